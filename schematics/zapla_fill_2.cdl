@@ -1,0 +1,3 @@
+* zapla_fill_2: rails, tie strips and wells only; no devices. Written by hand.
+.SUBCKT zapla_fill_2 VDD VSS
+.ENDS

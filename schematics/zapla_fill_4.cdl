@@ -1,0 +1,3 @@
+* zapla_fill_4: rails, tie strips and wells only; no devices. Written by hand.
+.SUBCKT zapla_fill_4 VDD VSS
+.ENDS

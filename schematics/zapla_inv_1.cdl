@@ -1,0 +1,5 @@
+* zapla_inv_1: Y = !A. Written by hand from the circuit.
+.SUBCKT zapla_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS

@@ -1,0 +1,1 @@
+"""zapla: a radiation-tolerant PLA generator and cell library for IHP SG13G2."""

@@ -1,0 +1,29 @@
+"""zapla cells: each name maps to the function call that draws it.
+
+Sizes (W in um, L = 0.13 um) are ours; the hand-written schematics in schematics/ state the same.
+"""
+from functools import partial
+
+from zapla.cells import logic, template
+
+CELLS = {
+    "zapla_inv_1": partial(logic.inv, "zapla_inv_1", wn=0.74, wp=1.12, fingers=1, width=1.44),
+    "zapla_inv_2": partial(logic.inv, "zapla_inv_2", wn=0.74, wp=1.12, fingers=2, width=1.92),
+    "zapla_buf_1": partial(logic.buf, "zapla_buf_1", wn1=0.50, wp1=0.80, wn2=0.74, wp2=1.12,
+                           fingers2=1, width=1.92),
+    "zapla_buf_2": partial(logic.buf, "zapla_buf_2", wn1=0.74, wp1=1.12, wn2=0.74, wp2=1.12,
+                           fingers2=2, width=2.40),
+    "zapla_tiehi": partial(template.tie, "zapla_tiehi", high=True),
+    "zapla_tielo": partial(template.tie, "zapla_tielo", high=False),
+    "zapla_tap": partial(template.tap, "zapla_tap"),
+    "zapla_fill_1": partial(template.fill, "zapla_fill_1", 0.48),
+    "zapla_fill_2": partial(template.fill, "zapla_fill_2", 0.96),
+    "zapla_fill_4": partial(template.fill, "zapla_fill_4", 1.92),
+    "zapla_fill_8": partial(template.fill, "zapla_fill_8", 3.84),
+}
+
+
+def build(name: str):
+    if name not in CELLS:
+        raise KeyError(f"no cell {name!r}; known: {', '.join(CELLS)}")
+    return CELLS[name]()

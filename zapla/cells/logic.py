@@ -1,0 +1,101 @@
+"""Inverters and buffers on the 5.04 um template.
+
+Input pins are Metal1 bars on a lane (tracks 4 and 6) over the gate's poly contact; outputs are the
+vertical drain strap joining NMOS and PMOS drains through the gap.
+"""
+from zapla import tech as T
+from zapla.cells.draw import CellDraw, DesignError
+from zapla.tech import rule
+
+HH = rule("Cnt.a") / 2 + rule("M1.c1")  # half height of a lane bar: Cont plus M1.c1 above/below
+M1B = rule("M1.b")
+
+
+def _centred_x0(width: float, length: float) -> float:
+    x0 = round(((width - length) / 2) / T.GRID) * T.GRID
+    return round(max(x0, T.EDGE_ACT), 3)
+
+
+def _stack_len(items) -> float:
+    """Activ length of a stack (same arithmetic as CellDraw.stack)."""
+    n, prev = 0.0, None
+    for it in items:
+        if it[0] == "c":
+            n += (rule("Cnt.c") if prev is None else rule("Cnt.f") + it[1]) + rule("Cnt.a")
+        else:
+            n += (rule("Cnt.f") if prev == "c" else rule("Gat.b")) + rule("Gat.a")
+        prev = it[0]
+    return n + rule("Cnt.c")
+
+
+def _drain_join(c: CellDraw, col, pin: str | None) -> None:
+    y1, y2 = col.strap["n"][0], col.strap["p"][1]
+    if pin:
+        c.pin(pin, col.x1, y1, col.x2, y2)
+    else:
+        c.rect("Metal1", col.x1, y1, col.x2, y2)
+
+
+def inv(name: str, wn: float, wp: float, fingers: int, width: float) -> CellDraw:
+    """Inverter with `fingers` parallel gates; sources outside, shared drains in between."""
+    if fingers < 1:
+        raise DesignError(f"{name}: fingers must be >= 1, got {fingers}")
+    items = [("c", 0)]
+    for _ in range(fingers):
+        items += [("g", wn, wp), ("c", 0)]
+    c = CellDraw(name, width)
+    cols, gates = c.stack(_centred_x0(width, _stack_len(items)), items)
+    for i, col in enumerate(cols):
+        if i % 2 == 0:
+            c.to_rail(col, "n")
+            c.to_rail(col, "p")
+        else:
+            _drain_join(c, col, "Y")
+    y_first = cols[1]
+    if fingers > 1:   # gates joined by a poly bar under the lane; drains cross it in Metal1
+        pe = rule("Cnt.d") + rule("Cnt.a") / 2
+        c.rect("GatPoly", gates[0].x1, T.LANE_LO - pe, gates[-1].x2, T.LANE_LO + pe)
+    xc = y_first.x1 - M1B - rule("Cnt.a") / 2
+    c.poly_contact(xc, T.LANE_LO)
+    c.pin("A", T.EDGE_M1 + 0.01, T.LANE_LO - HH, y_first.x1 - M1B, T.LANE_LO + HH)
+    return c
+
+
+def buf(name: str, wn1: float, wp1: float, wn2: float, wp2: float, fingers2: int,
+        width: float) -> CellDraw:
+    """Two inverters sharing the supply column: X(D1) G1 S G2 Y [G S ...].
+
+    A's poly contact sits on the low lane right of X's strap; X reaches the second stage's poly
+    contact along the high lane, over G1. The shared source column is `extra` wider so that
+    contact's poly pad keeps Gat.b from G1 and overlaps G2.
+    """
+    pad = rule("Cnt.d") * 2 + rule("Cnt.a")              # 0.30 poly pad
+    extra = round(rule("Gat.b") + pad - 2 * rule("Cnt.f") - rule("Cnt.a") - 0.02, 3)  # 0.08
+    items = [("c", 0), ("g", wn1, wp1), ("c", extra)]
+    for i in range(fingers2):
+        items += [("g", wn2, wp2), ("c", 0)]
+    c = CellDraw(name, width)
+    cols, gates = c.stack(_centred_x0(width, _stack_len(items)), items)
+    d1, s, y = cols[0], cols[1], cols[2]
+    g1, g2 = gates[0], gates[1]
+    _drain_join(c, d1, None)
+    for i, col in enumerate(cols[1:], start=1):
+        if i % 2 == 1:
+            c.to_rail(col, "n")
+            c.to_rail(col, "p")
+        else:
+            _drain_join(c, col, "X")
+    # A: poly contact on the low lane, M1.b right of X's strap; the bar runs right to M1.b before Y.
+    xa = d1.x2 + M1B + rule("Cnt.a") / 2
+    c.poly_contact(xa, T.LANE_LO)
+    c.pin("A", d1.x2 + M1B, T.LANE_LO - HH, y.x1 - M1B, T.LANE_LO + HH)
+    # internal node: high lane from X's strap to the stage-2 poly pad, Gat.b right of G1.
+    xn = g1.x2 + rule("Gat.b") + pad / 2
+    c.poly_contact(xn, T.LANE_HI)
+    c.rect("Metal1", d1.x1, T.LANE_HI - rule("Cnt.a") / 2, xn + rule("Cnt.a") / 2,
+           T.LANE_HI + rule("Cnt.a") / 2)
+    c.rect("Metal1", xn - rule("Cnt.a") / 2, T.LANE_HI - HH, xn + rule("Cnt.a") / 2, T.LANE_HI + HH)
+    if fingers2 > 1:
+        pe = pad / 2
+        c.rect("GatPoly", g2.x1, T.LANE_HI - pe, gates[-1].x2, T.LANE_HI + pe)
+    return c

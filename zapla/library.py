@@ -1,0 +1,253 @@
+"""The library flow for the template cells: draw, wrap, check, report.
+
+    python -m zapla.library cells     # build/gds/<cell>.gds
+    python -m zapla.library drc       # each cell between two zapla_tap, and the abutment array
+    python -m zapla.library lvs       # each cell against schematics/<cell>.cdl
+    python -m zapla.library xor       # no cell equals a kit cell
+    python -m zapla.library report    # reports/cells.md from the three verdicts
+
+Each check writes build/results/<check>.json and exits 1 if anything is not clean.
+"""
+import json
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from zapla import tech as T
+from zapla.cells import CELLS, build
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+GDS = BUILD / "gds"
+RESULTS = BUILD / "results"
+SCHEMATICS = ROOT / "schematics"
+TAP = "zapla_tap"
+ARRAY = "zapla_abut_array"
+# Cells without devices: the kit's LVS drops a circuit with no devices, so they are compared
+# abutted to an inverter, whose devices then prove the tie/fill joined and shorted nothing.
+NO_DEVICES = ("zapla_tap", "zapla_fill_1", "zapla_fill_2", "zapla_fill_4", "zapla_fill_8")
+LVS_NEIGHBOUR = "zapla_inv_1"
+KIT_EQUIV = {"zapla_inv_1": "sg13g2_inv_1", "zapla_inv_2": "sg13g2_inv_2",
+             "zapla_buf_1": "sg13g2_buf_1", "zapla_buf_2": "sg13g2_buf_2",
+             "zapla_tiehi": "sg13g2_tiehi", "zapla_tielo": "sg13g2_tielo",
+             "zapla_fill_1": "sg13g2_fill_1", "zapla_fill_2": "sg13g2_fill_2",
+             "zapla_fill_4": "sg13g2_fill_4", "zapla_fill_8": "sg13g2_fill_8"}
+
+
+def gds_path(name: str) -> Path:
+    return GDS / f"{name}.gds"
+
+
+def cell_width(name: str) -> float:
+    ly = db.Layout()
+    ly.read(str(gds_path(name)))
+    li = ly.find_layer(*T.LAYERS["prBoundary"])
+    return round(ly.cell(name).bbox_per_layer(li).width() * ly.dbu, 3)
+
+
+# --- step: cells ---------------------------------------------------------------------------------
+def make_cells(names=None) -> None:
+    for name in names or CELLS:
+        build(name).write(gds_path(name))
+        print(f"  {name}: {gds_path(name).relative_to(ROOT)}")
+
+
+# --- wrappers for the checks -----------------------------------------------------------------
+def _layout_with(names) -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = T.DBU
+    for n in dict.fromkeys(names):
+        ly.read(str(gds_path(n)))
+    return ly
+
+
+def _place(ly, top, name, x_um, y_um=0.0, mirror_x=False, flip=False, width=None):
+    """Instance `name` with its lower-left boundary corner at (x_um, y_um).
+
+    mirror_x: mirrored about the row's horizontal axis (the row above a shared rail);
+    flip: mirrored about the cell's vertical axis (a placer's FN/FS)."""
+    w = width if width is not None else cell_width(name)
+    x, y = int(round(x_um / T.DBU)), int(round(y_um / T.DBU))
+    if mirror_x and flip:
+        t = db.Trans(2, False, x + int(round(w / T.DBU)), y + int(round(T.ROW_H / T.DBU)))
+    elif mirror_x:
+        t = db.Trans(0, True, x, y + int(round(T.ROW_H / T.DBU)))
+    elif flip:
+        t = db.Trans(2, True, x + int(round(w / T.DBU)), y)
+    else:
+        t = db.Trans(0, False, x, y)
+    top.insert(db.CellInstArray(ly.cell(name).cell_index(), t))
+    return w
+
+
+def tapped(name: str, out: Path) -> Path:
+    """`name` between two zapla_tap cells, top cell <name>_tapped."""
+    ly = _layout_with([TAP, name])
+    top = ly.create_cell(f"{name}_tapped")
+    x = _place(ly, top, TAP, 0)
+    x += _place(ly, top, name, x)
+    _place(ly, top, TAP, x)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def abutment_array(out: Path, names=None) -> Path:
+    """Every cell in three rows sharing rails: row 0 as drawn, row 1 mirrored about its shared VDD
+    rail and in reverse order, row 2 as drawn but each cell flipped left-right; taps at both ends."""
+    names = list(names or CELLS)
+    ly = _layout_with(names)
+    top = ly.create_cell(ARRAY)
+    rows = [(names, False, False), (names[::-1], True, False), (names, False, True)]
+    for r, (order, mirror_x, flip) in enumerate(rows):
+        y, x = r * T.ROW_H, 0.0
+        for n in [TAP, *order, TAP]:
+            x += _place(ly, top, n, x, y, mirror_x=mirror_x, flip=flip)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def _read_cdl(name: str) -> str:
+    return (SCHEMATICS / f"{name}.cdl").read_text()
+
+
+def subckt_ports(cdl_text: str, name: str) -> list[str]:
+    m = re.search(rf"^\.SUBCKT\s+{name}\s+(.*)$", cdl_text, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .SUBCKT {name}")
+    return m.group(1).split()
+
+
+def lvs_context(name: str, out_gds: Path, out_cdl: Path) -> str:
+    """Flat cell <name>_ctx: LVS_NEIGHBOUR then `name`, and its netlist from the two hand-written
+    schematics instanced side by side."""
+    top_name = f"{name}_ctx"
+    ly = _layout_with([LVS_NEIGHBOUR, name])
+    top = ly.create_cell(top_name)
+    x = _place(ly, top, LVS_NEIGHBOUR, 0)
+    _place(ly, top, name, x)
+    top.flatten(True)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out_gds), db.SaveLayoutOptions())
+    nb, me = _read_cdl(LVS_NEIGHBOUR), _read_cdl(name)
+    nb_ports, me_ports = subckt_ports(nb, LVS_NEIGHBOUR), subckt_ports(me, name)
+    ports = list(dict.fromkeys(nb_ports + me_ports))
+    out_cdl.write_text(f"{nb}\n{me}\n.SUBCKT {top_name} {' '.join(ports)}\n"
+                       f"X0 {' '.join(nb_ports)} {LVS_NEIGHBOUR}\nX1 {' '.join(me_ports)} {name}\n"
+                       f".ENDS\n")
+    return top_name
+
+
+# --- steps: drc, lvs, xor ----------------------------------------------------------------------
+def _parallel(fn, jobs):
+    from zapla.checks.kit import workers
+    with ThreadPoolExecutor(workers()) as ex:
+        return list(ex.map(fn, jobs))
+
+
+def _save(check: str, rows: dict) -> bool:
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    (RESULTS / f"{check}.json").write_text(json.dumps(rows, indent=1, sort_keys=True))
+    bad = [k for k, v in rows.items() if not v["clean"]]
+    print(f"{check}: {len(rows) - len(bad)}/{len(rows)} clean" + (f"; FAIL: {', '.join(bad)}" if bad else ""))
+    return not bad
+
+
+def check_drc(names=None) -> bool:
+    from zapla.checks.drc import run_drc
+    names = list(names or CELLS)
+    jobs = [(n, tapped(n, BUILD / "drc" / f"{n}_tapped.gds"), f"{n}_tapped") for n in names]
+    jobs.append((ARRAY, abutment_array(BUILD / "drc" / f"{ARRAY}.gds"), ARRAY))
+
+    def one(job):
+        key, gds, top = job
+        t = time.time()
+        r = run_drc(gds, top, BUILD / "drc" / top)
+        print(f"  drc {top}: {r.summary()} ({time.time() - t:.0f} s)", flush=True)
+        return key, {"clean": r.clean, "summary": r.summary(), "db": r.db}
+    return _save("drc", dict(_parallel(one, jobs)))
+
+
+def check_lvs(names=None) -> bool:
+    from zapla.checks.lvs import run_lvs
+    names = list(names or CELLS)
+
+    def one(n):
+        t = time.time()
+        if n in NO_DEVICES:
+            gds, cdl = BUILD / "lvs" / f"{n}_ctx.gds", BUILD / "lvs" / f"{n}_ctx.cdl"
+            top = lvs_context(n, gds, cdl)
+        else:
+            gds, cdl, top = gds_path(n), SCHEMATICS / f"{n}.cdl", n
+        r = run_lvs(gds, cdl, top, BUILD / "lvs" / top)
+        print(f"  lvs {top}: {r.summary()} ({time.time() - t:.0f} s)", flush=True)
+        return n, {"clean": r.clean, "summary": r.summary(), "db": r.db, "top": top}
+    return _save("lvs", dict(_parallel(one, names)))
+
+
+def check_xor(names=None) -> bool:
+    from zapla.checks.xor import equal_kit_cells, kit_cells
+    kit = kit_cells()
+    rows = {}
+    for n in names or CELLS:
+        hits = equal_kit_cells(gds_path(n), n, kit)
+        rows[n] = {"clean": not hits, "summary": ", ".join(hits) or f"differs from all {len(kit)}"}
+        print(f"  xor {n}: {rows[n]['summary']}")
+    return _save("xor", rows)
+
+
+# --- step: report ------------------------------------------------------------------------------
+def kit_widths() -> dict[str, float]:
+    from zapla.checks.kit import KIT
+    lef = (KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef").read_text()
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^MACRO (\S+).*?SIZE ([\d.]+) BY", lef, re.M | re.S)}
+
+
+def report(_names=None) -> None:
+    res = {c: json.loads((RESULTS / f"{c}.json").read_text()) for c in ("drc", "lvs", "xor")}
+    kw = kit_widths()
+    lines = ["# zapla cells", "",
+             f"Row {T.ROW_H:.2f} um ({T.TRACKS} tracks of {T.TRACK} um), site {T.SITE_W} um. "
+             "DRC: the cell between two zapla_tap, kit deck with --no_density, items in the "
+             "result database. LVS: kit deck, every cross-reference pair a plain Match "
+             f"(cells without devices compared abutted to {LVS_NEIGHBOUR}). "
+             "XOR: Activ, GatPoly and Metal1 against every kit cell. Written by `make report`.", "",
+             "| cell | width um | area um2 | DRC | LVS | XOR | kit cell | kit width um | kit area um2 |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for n in CELLS:
+        w = cell_width(n)
+        k = KIT_EQUIV.get(n)
+        kwid = f"{kw[k]:.2f}" if k in kw else "-"
+        karea = f"{kw[k] * 3.78:.2f}" if k in kw else "-"
+        ok = lambda c: ("clean" if res[c][n]["clean"] else "FAIL " + res[c][n]["summary"]) if n in res[c] else "not run"
+        lines.append(f"| {n} | {w:.2f} | {w * T.ROW_H:.2f} | {ok('drc')} | {ok('lvs')} | "
+                     f"{ok('xor')} | {k or 'none'} | {kwid} | {karea} |")
+    arr = res["drc"].get(ARRAY)
+    lines += ["", f"Abutment array ({ARRAY}: every cell, 3 rows, row 1 mirrored, row 2 flipped): "
+              f"DRC {'clean' if arr and arr['clean'] else 'FAIL ' + (arr or {}).get('summary', 'not run')}.", ""]
+    out = ROOT / "reports" / "cells.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    print(f"wrote {out.relative_to(ROOT)}")
+
+
+def main(argv: list[str]) -> int:
+    steps = {"cells": make_cells, "drc": check_drc, "lvs": check_lvs, "xor": check_xor,
+             "report": report}
+    if not argv or argv[0] not in steps:
+        print(__doc__)
+        return 2
+    t = time.time()
+    ok = steps[argv[0]](argv[1:] or None)
+    print(f"{argv[0]}: {time.time() - t:.1f} s")
+    return 0 if ok in (None, True) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
