@@ -2,8 +2,11 @@
 
 run_lvs.py exits 0 on a mismatch (../shared/KIT.md), so its exit code is ignored. Every circuit,
 net, pin and device pair of the cross-reference must be a plain Match: MatchWithWarning (a wrong
-W, say) fails like a mismatch.
+W, say) fails like a mismatch. KLayout pairs a schematic pin with nothing, "Match", when the layout
+lacks that port, and a port net with an unnamed layout net: both count as failures here, and the
+deck's own "Status | PASS" line (its strict port check) must agree.
 """
+import re
 import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -35,6 +38,15 @@ def _name(obj) -> str:
     return obj.name if obj is not None and obj.name else "-"
 
 
+def _pin(p) -> str:
+    return p.name() if p is not None else "-"
+
+
+def deck_status(log: Path) -> str:
+    m = re.search(r"\|\s*Status\s*\|\s*(\w+)", log.read_text(errors="replace")) if log.exists() else None
+    return m.group(1) if m else "none"
+
+
 def read_lvsdb(path: Path) -> list[str]:
     lvs = db.LayoutVsSchematic()
     lvs.read(str(path))
@@ -47,6 +59,14 @@ def read_lvsdb(path: Path) -> list[str]:
         problems.append("no circuit compared")
     for cp in pairs:
         c = f"{_name(cp.first())}/{_name(cp.second())}"
+        for p in xref.each_pin_pair(cp):
+            if p.first() is None or p.second() is None:
+                problems.append(f"pin {_pin(p.first())}/{_pin(p.second())}: missing in "
+                                f"{'layout' if p.first() is None else 'schematic'}")
+        for p in xref.each_net_pair(cp):
+            a, b = p.first(), p.second()
+            if a is not None and b is not None and b.pin_count() and a.name.upper() != b.name.upper():
+                problems.append(f"port net {b.name} matched to layout net {a.name}")
         if cp.status() != MATCH:
             problems.append(f"circuit {c}: {cp.status()}")
         for kind, it in (("net", xref.each_net_pair), ("pin", xref.each_pin_pair),
@@ -68,4 +88,7 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
     if dbs:
         res.db = str(dbs[0])
         res.problems = read_lvsdb(dbs[0])
+    status = deck_status(run_dir / "run.log")
+    if status != "PASS":
+        res.problems.append(f"deck status {status}")
     return res

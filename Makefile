@@ -1,0 +1,56 @@
+# zapla: one Makefile drives the library flow.
+#   make        set up .venv if missing, build every cell, run every check, write the reports
+#   make test   the test suite: the same checks, then tests that damage copies and expect failure
+SHELL := /bin/bash
+PY312 ?= $(or $(wildcard $(PYENV_ROOT)/versions/3.12.1/bin/python),$(shell command -v python3.12))
+VENV := .venv
+PY := $(VENV)/bin/python
+LIB := $(PY) -m zapla.library
+TIMING := build/timing.txt
+# time one step into $(TIMING): $(call timed,name,command)
+timed = (s=$$(date +%s); $(2); rc=$$?; printf '%-8s %5d s\n' $(1) $$(( $$(date +%s) - s )) >> $(TIMING); exit $$rc)
+
+.PHONY: all setup cells drc lvs xor check report test timing clean
+
+all: check report timing
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: Makefile
+	@test -n "$(PY312)" || { echo "no Python 3.12: set PY312=/path/to/python3.12"; exit 1; }
+	test -x $(PY) || $(PY312) -m venv $(VENV)
+	$(PY) -m pip install -q uv
+	$(VENV)/bin/uv pip install -q --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
+	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps ihp-gdsfactory==2.0.1
+	$(VENV)/bin/uv pip install -q --python $(PY) klayout-pex
+	touch $@
+
+cells: setup
+	@mkdir -p build; : > $(TIMING)
+	@$(call timed,cells,$(LIB) cells)
+
+drc: cells
+	@$(call timed,drc,$(LIB) drc)
+
+lvs: cells
+	@$(call timed,lvs,$(LIB) lvs)
+
+xor: cells
+	@$(call timed,xor,$(LIB) xor)
+
+# every check runs even when an earlier one fails; the target fails if any did
+check: cells
+	@rc=0; for c in drc lvs xor; do $(call timed,$$c,$(LIB) $$c) || rc=1; done; exit $$rc
+
+report: setup
+	$(LIB) report
+
+test: check
+	@$(call timed,pytest,$(PY) -m pytest -q tests)
+	@$(MAKE) --no-print-directory timing
+
+timing:
+	@echo "--- timing ---"; cat $(TIMING)
+
+clean:
+	rm -rf build
