@@ -1,0 +1,48 @@
+# zapla
+
+A radiation-tolerant control-logic PLA generator and its cell library for IHP SG13G2 (open PDK at
+`$PDK_ROOT/ihp-sg13g2`). This first part is the row template and its cells, signed off with the
+kit's own DRC and LVS decks.
+
+## Set-up and use (a fresh machine)
+
+    make          # creates .venv if missing, builds every cell, runs every check, writes reports/
+    make test     # the test suite (the same checks, then tests that damage copies and expect failure)
+
+`make` makes a Python 3.12 virtual environment with `$PYENV_ROOT/versions/3.12.1/bin/python -m venv`
+(else `python3.12` from PATH; or set `PY312=`), installs uv into it, and with uv installs, pinned:
+`gdsfactory~=9.51.0`, `gplugins[sax]~=2.1.0`, `pdk-schema`, `scikit-rf`, `pytest`,
+`ihp-gdsfactory==2.0.1` (`--no-deps`) and `klayout-pex`. The kit's DRC and LVS scripts run under the
+machine's `$PYTHON_EXE` (system Python with klayout), as the kit expects; `PDK=ihp-sg13g2` is set for
+them (the machine's default is sky130A).
+
+Steps, each a make target: `make cells` (GDS in `build/gds/<cell>.gds`, never committed), `make drc`,
+`make lvs`, `make xor`, `make report` (`reports/cells.md`). Results of each check are in
+`build/results/<check>.json`; a check fails the target if any item is not clean.
+
+## Layout
+| path | what |
+|---|---|
+| `zapla/tech.py` | kit layer numbers, the rules we draw to (value and name), the 5.04 um template |
+| `zapla/cells/` | one module per family: `draw.py` (frame, stacks, contacts, pins), `logic.py` (inv, buf), `template.py` (tap, fill, ties) |
+| `zapla/checks/` | kit DRC, kit LVS and KLayout XOR wrappers that read the result databases |
+| `zapla/library.py` | the flow: cells, wrappers for the checks, report |
+| `schematics/` | hand-written LVS netlists, one per cell |
+| `docs/template.md` | the template policy, each number with the rule that sets it |
+| `reports/cells.md` | cell, width, area, verdicts, the kit's equivalent |
+
+Cells are drawn with `klayout.db` on our own layer map; ihp-gdsfactory's PCells are not used for
+the row cells (its Metal1 rules are 0.14/0.14 where the deck wants 0.16/0.18, and `import ihp` costs
+~25 s). Its `sg13g2_*` cells are copies of the kit's and are never used.
+
+## Checks, and how they were seen to fail
+- **DRC**: `run_drc.py --no_density`; every item in `*_full.lyrdb` counts, and the exit code must be 0.
+  Test: a Metal1 shape 0.12 um from the output strap (M1.b 0.18) is caught.
+- **LVS**: `run_lvs.py`; its exit code is 0 even on a mismatch, so the `.lvsdb` cross-reference is
+  read: every circuit, net, pin and device pair must be a plain Match, no schematic port may be
+  missing from the layout or matched to an unnamed net, and the deck's `Status | PASS` must agree.
+  Cells without devices (tap, fill) are compared abutted to `zapla_inv_1` with a netlist made of the
+  two hand-written subcircuits: the kit's LVS drops a circuit with no devices. Tests: the poly contact
+  of inv_1's input removed, buf_1's inner node cut, a wrong W in the schematic: each fails.
+- **XOR**: Activ, GatPoly and Metal1 of each cell against all kit standard cells, in four
+  orientations, names ignored. Tests: a renamed and a mirrored kit cell are caught.

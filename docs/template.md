@@ -1,0 +1,88 @@
+# The zapla row template (SG13G2)
+
+All numbers in um, in cell coordinates: x = 0 is the cell's left side, y = 0 the centre of the VSS
+rail, y = 5.04 the centre of the VDD rail. The code that holds them is `zapla/tech.py`; rule values
+are the kit deck's (`sg13g2_tech_default.json`, `docs/*_rules.md` beside `run_drc.py`).
+
+## Row and tracks
+| item | value | set by |
+|---|---|---|
+| site | 0.48 x 5.04 | vertical (Metal2) track pitch; 12 horizontal tracks |
+| horizontal tracks | y = 0.42 k, k = 0..12 | 0.42 pitch; rails on tracks 0 and 12 |
+| cell width | a whole number of sites | placement on the site grid (checked: `DesignError`) |
+| prBoundary (189/4) | 0..W x 0..5.04 | |
+| grid | 0.005 | manufacturing grid; every edge is checked on it |
+
+## Rails and rail tie strips
+| item | y | set by |
+|---|---|---|
+| VSS rail, Metal1 (pin 8/2, label 8/25) | -0.22..0.22 (0.44 wide) | half in each row; OpenROAD follow-pins of 0.44 |
+| VDD rail, Metal1 (pin 8/2, label 8/25) | 4.82..5.26 | same |
+| ptap strip, Activ under VSS, full cell width | -0.15..0.15 | Cnt.a 0.16 + 2 x Cnt.c 0.07 = 0.30 |
+| its pSD | -0.18..0.18, 0.03 past both cell sides | pSD.c1 0.03 (also at a row's open end); height 0.36 >= pSD.a 0.31 |
+| ntap strip, Activ under VDD, no pSD | 4.89..5.19 | as the ptap strip |
+| strip Cont | one per site, at x = 0.24 + 0.48 k | Cnt.b: 0.32 apart across any abutment |
+
+Every row cell carries both strips, so every cell is tapped by itself, as the kit's are: each
+transistor lies within 1.9 um of a tie, far inside LU.a / LU.b (20 um).
+
+## Wells and implants
+| edge | y / x | set by |
+|---|---|---|
+| NWell lower edge | 2.31 | >= NMOS Activ top 1.86 + NW.d 0.31 = 2.17; <= PMOS Activ bottom 2.74 - NW.c 0.31 = 2.43 |
+| NWell upper edge | 5.43 (0.39 above the cell) | ntap strip top 5.19 + NW.e 0.24 |
+| NWell past the cell sides | 0.24 | NW.e 0.24 round the ntap strip, which reaches the sides |
+| PMOS pSD | 2.31..4.86, x 0..W | lower edge with the NWell; upper edge: ntap Cont 4.96 - Cnt.g1 0.09 = 4.87 and ntap Activ 4.89 - pSD.d1 0.03 |
+| nSD | not drawn | N+ is the default where pSD is absent |
+
+A mirrored row above shares the VDD rail, ntap strip and NWell (same net, NWell overlaps merge);
+a mirrored row below shares the VSS rail, ptap strip and its pSD. Alternate rows mirror about
+their shared rail; the abutment array of `make drc` proves it.
+
+## Where transistors may lie
+| zone | y | set by |
+|---|---|---|
+| NMOS Activ | 0.48..1.86 (W <= 1.38) | bottom: ptap pSD 0.18 + pSD.j 0.30 (pSD to NFET gate); also >= strip Activ 0.15 + Act.b 0.21 |
+| gap | 1.86..2.74 at least | NW.d + NW.c round the NWell edge; pSD.j / pSD.i round the pSD edge |
+| PMOS Activ | 2.74..4.56 (W <= 1.82) | top: pSD 4.86 - pSD.i 0.30 (pSD round PFET gate); ntap Activ 4.89 - Act.b 0.21 = 4.68 |
+| transistor Activ to the cell side | >= 0.18 | pSD.c 0.18 (PMOS pSD ends at the side); >= Act.b / 2 |
+| PFET gate to the cell side | >= 0.30 | pSD.i 0.30 |
+| GatPoly / Metal1 (not rails) to the side | >= 0.09 | Gat.b / 2, M1.b / 2 |
+
+NMOS Activ is bottom-aligned at 0.48 and PMOS Activ top-aligned at 4.56, so the gap grows as the
+devices shrink. Poly end caps: Gat.c 0.18 past Activ, leaving Gat.d 0.07 to the strips.
+
+## Lanes and pins
+Poly contacts (Cont on a 0.30 GatPoly pad, Cnt.d 0.07) sit on two lanes in the gap:
+| lane | y | needs |
+|---|---|---|
+| low, track 4 | 1.68 | NMOS Activ top <= 1.68 - 0.08 - Cnt.e 0.14 = 1.46 |
+| high, track 6 | 2.52 | PMOS Activ bottom >= 2.52 + 0.08 + Cnt.e 0.14 = 2.74 |
+
+The lanes are two tracks apart because pads on neighbouring tracks would be 0.12 apart, under
+Gat.b 0.18. Inputs are Metal1 bars 0.26 tall on a lane (Cont with the M1.c1 0.05 end cap above and
+below; area >= M1.d 0.09); outputs are the vertical drain strap joining NMOS and PMOS drains. All
+pins are Metal1 (`Metal1.pin` 8/2 with a `Metal1.text` 8/25 label); Metal1 inside cells keeps
+M1.b 0.18 (M1.e 0.22 next to the rails).
+
+## Tie rings and tap policy
+Each row has a ptap ring round its NMOS and an ntap ring round its PMOS, closed like this:
+- the long side on the rail: the rail tie strip, continuous across every abutted cell;
+- the short sides: `zapla_tap` (0.96 wide), whose vertical ptap (x 0.33..0.63, y 0..1.86, pSD
+  0.03 round it and 0.30 = pSD.j from the cell sides) rises from the VSS strip through the NMOS
+  zone, and whose vertical ntap (same x, y 2.74..5.04) falls from the VDD strip through the PMOS zone;
+  the ptap stops NW.f 0.24 short of the NWell (<= 2.07), the ntap starts NW.e 0.24 inside it (>= 2.55);
+- the side facing the well edge stays open: gates cross it from NMOS to PMOS, and a tie there would
+  make transistors of every crossing gate.
+
+Row cells are self-tapped (strips), so a row of them needs no tap cell for LU.a / LU.b. Tapless
+tiles (the PLA array, later) must lie within 20 um of a tie (LU.a for P+ in NWell, LU.b for N+ in
+PWell; the deck grows the ties by 20 um and flags Activ it does not touch), so tap columns or rows
+are placed at most 40 um apart, each tile then no more than 20 um from one, and every row starts and
+ends with a `zapla_tap`. For single-event latch-up margin in space use, the PLA uses closer taps than
+that limit; the array issue states its pitch.
+
+## Checks on the template
+- `make drc`: each cell between two `zapla_tap`, and the abutment array (every cell, 3 rows, the
+  middle row mirrored about its shared rail and reversed, the top row flipped left-right).
+- `make lvs`, `make xor`: see the README.
