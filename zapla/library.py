@@ -202,16 +202,21 @@ def check_xor(names=None) -> bool:
 
 
 # --- step: report ------------------------------------------------------------------------------
-def kit_widths() -> dict[str, float]:
+def kit_sizes() -> dict[str, tuple[float, float]]:
+    """(width, height) of every kit cell, read from the kit's LEF."""
     from zapla.checks.kit import KIT
     lef = (KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef").read_text()
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^MACRO (\S+).*?SIZE ([\d.]+) BY", lef, re.M | re.S)}
+    return {m.group(1): (float(m.group(2)), float(m.group(3)))
+            for m in re.finditer(r"^MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", lef, re.M | re.S)}
+
+
+def kit_widths() -> dict[str, float]:
+    return {k: v[0] for k, v in kit_sizes().items()}
 
 
 def report(_names=None) -> None:
     res = {c: json.loads((RESULTS / f"{c}.json").read_text()) for c in ("drc", "lvs", "xor")}
-    kw = kit_widths()
+    ks = kit_sizes()
     lines = ["# zapla cells", "",
              f"Row {T.ROW_H:.2f} um ({T.TRACKS} tracks of {T.TRACK} um), site {T.SITE_W} um. "
              "DRC: the cell between two zapla_tap, kit deck with --no_density, items in the "
@@ -223,8 +228,8 @@ def report(_names=None) -> None:
     for n in CELLS:
         w = cell_width(n)
         k = KIT_EQUIV.get(n)
-        kwid = f"{kw[k]:.2f}" if k in kw else "-"
-        karea = f"{kw[k] * 3.78:.2f}" if k in kw else "-"
+        kwid = f"{ks[k][0]:.2f}" if k in ks else "-"
+        karea = f"{ks[k][0] * ks[k][1]:.2f}" if k in ks else "-"
         ok = lambda c: ("clean" if res[c][n]["clean"] else "FAIL " + res[c][n]["summary"]) if n in res[c] else "not run"
         lines.append(f"| {n} | {w:.2f} | {w * T.ROW_H:.2f} | {ok('drc')} | {ok('lvs')} | "
                      f"{ok('xor')} | {k or 'none'} | {kwid} | {karea} |")
