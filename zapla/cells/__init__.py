@@ -2,6 +2,7 @@
 
 Sizes (W in um, L = 0.13 um) are ours; the hand-written schematics in schematics/ state the same.
 """
+from dataclasses import dataclass, field
 from functools import partial
 
 from zapla.cells import logic, template
@@ -21,6 +22,38 @@ CELLS = {
     "zapla_fill_4": partial(template.fill, "zapla_fill_4", 1.92),
     "zapla_fill_8": partial(template.fill, "zapla_fill_8", 3.84),
 }
+
+
+@dataclass(frozen=True)
+class CellInfo:
+    """What the views need to know of a cell besides its layout.
+
+    kind: 'comb' (logic), 'tiehi', 'tielo', 'tap' or 'fill'. outputs: pin -> Liberty function.
+    lef_class: the LEF CLASS line. Every cell has the power pins VDD and VSS.
+    """
+    kind: str
+    footprint: str
+    lef_class: str
+    inputs: tuple = ()
+    outputs: dict = field(default_factory=dict)
+
+
+def _comb(footprint, inp, out, fn):
+    return CellInfo("comb", footprint, "CORE", (inp,), {out: fn})
+
+
+INFO = {
+    "zapla_inv_1": _comb("inv", "A", "Y", "!A"),
+    "zapla_inv_2": _comb("inv", "A", "Y", "!A"),
+    "zapla_buf_1": _comb("buf", "A", "X", "A"),
+    "zapla_buf_2": _comb("buf", "A", "X", "A"),
+    "zapla_tiehi": CellInfo("tiehi", "tiehi", "CORE TIEHIGH", (), {"HI": "1"}),
+    "zapla_tielo": CellInfo("tielo", "tielo", "CORE TIELOW", (), {"LO": "0"}),
+    "zapla_tap": CellInfo("tap", "tap", "CORE WELLTAP"),
+    **{f"zapla_fill_{n}": CellInfo("fill", f"fill_{n}", "CORE SPACER") for n in (1, 2, 4, 8)},
+}
+POWER_PINS = ("VDD", "VSS")
+assert set(INFO) == set(CELLS)
 
 
 def build(name: str):
