@@ -1,0 +1,76 @@
+"""LEF abstracts: written from the GDS, checked against it, seen to fail when damaged, read by OpenROAD."""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from zapla.cells import INFO
+from zapla.checks.kit import KIT
+from zapla.library import GDS, make_cells
+from zapla.views.lef import check_lef_against_gds, write_lef
+
+TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+
+
+@pytest.fixture(scope="module")
+def lef(tmp_path_factory):
+    if not all((GDS / f"{n}.gds").exists() for n in INFO):
+        make_cells()
+    path = tmp_path_factory.mktemp("lef") / "zapla.lef"
+    write_lef(path)
+    return path
+
+
+def test_fresh_lef_matches_gds(lef):
+    assert check_lef_against_gds(lef, GDS) == []
+    text = lef.read_text()
+    assert [m for m in re.findall(r"^MACRO (\S+)", text, re.M)] == list(INFO)
+    assert write_lef(lef.with_name("again.lef")) == text   # deterministic
+
+
+def _macro_span(text, cell):
+    return text.index(f"MACRO {cell}\n"), text.index(f"END {cell}\n")
+
+
+def test_moved_pin_rect_fails(lef, tmp_path):
+    text = lef.read_text()
+    a, b = _macro_span(text, "zapla_inv_1")
+    lines = text[a:b].split("\n")
+    # the first RECT of pin Y, moved 0.5 um to the right
+    i = next(k for k in range(lines.index("  PIN Y"), len(lines)) if lines[k].split()[:1] == ["RECT"])
+    x1, y1, x2, y2 = map(float, lines[i].split()[1:5])
+    lines[i] = f"        RECT {x1 + 0.5:.3f} {y1:.3f} {x2 + 0.5:.3f} {y2:.3f} ;"
+    body = "\n".join(lines)
+    bad = tmp_path / "moved.lef"
+    bad.write_text(text[:a] + body + text[b:])
+    problems = check_lef_against_gds(bad, GDS)
+    assert problems and all("zapla_inv_1" in p and "pin Y" in p for p in problems), problems
+
+
+def test_removed_pin_fails(lef, tmp_path):
+    text = lef.read_text()
+    a, b = _macro_span(text, "zapla_buf_1")
+    body = re.sub(r"  PIN A\n.*?  END A\n", "", text[a:b], flags=re.S)
+    bad = tmp_path / "removed.lef"
+    bad.write_text(text[:a] + body + text[b:])
+    problems = check_lef_against_gds(bad, GDS)
+    assert any("zapla_buf_1" in p and "pin A" in p for p in problems), problems
+
+
+def test_layers_exist_in_tech_lef(lef):
+    tech = set(re.findall(r"^LAYER (\S+)", TECH_LEF.read_text(), re.M))
+    ours = set(re.findall(r"^\s*LAYER (\S+) ;", lef.read_text(), re.M))
+    assert ours and ours <= tech, ours - tech
+
+
+def test_openroad_reads_lef(lef, tmp_path):
+    if shutil.which("openroad") is None:
+        pytest.skip("openroad is not on PATH")
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_lef {TECH_LEF}\nread_lef {lef}\n")
+    r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(tcl)],
+                       capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    assert not [l for l in out.splitlines() if "ERROR" in l], out

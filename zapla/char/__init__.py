@@ -1,0 +1,1 @@
+"""Characterisation: ngspice benches on extracted netlists, at the kit's corners."""

@@ -1,0 +1,99 @@
+"""ngspice with the kit's models: corners, decks around an extracted cell, measurement parsing."""
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from zapla.checks.kit import KIT, PDK_ROOT
+from zapla.checks.pex import subckt_ports
+
+MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str      # the kit's Liberty corner name
+    models: str    # section of cornerMOSlv.lib
+    vdd: float
+    temp: float
+
+
+CORNERS = {c.name: c for c in [
+    Corner("typ_1p20V_25C", "mos_tt", 1.20, 25),
+    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
+    Corner("fast_1p32V_m40C", "mos_ff", 1.32, -40),
+]}
+# functional checks run at these two (issue 3: typical and slow)
+CHECK_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+class CharError(RuntimeError):
+    """A simulation or measurement failed; the message names cell, corner and point."""
+
+
+def header(corner: Corner, netlist: Path) -> str:
+    return (f".lib {MODELS} {corner.models}\n.include {netlist}\n.temp {corner.temp}\n"
+            f".option reltol=1e-4\n")
+
+
+def instance(netlist: Path, cell: str, nodes: dict[str, str], name: str = "X1") -> str:
+    """An instance line in the extracted subckt's own port order; every port must be mapped."""
+    ports = subckt_ports(netlist, cell)
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise CharError(f"{cell}: extracted ports {missing} have no node in the bench")
+    return f"{name} {' '.join(nodes[p] for p in ports)} {cell}\n"
+
+
+def run(deck: str, workdir: Path, tag: str, what: str) -> str:
+    """Run one deck in batch mode; return the console text. `what` names cell/corner/point."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not (workdir / ".spiceinit").exists():
+        shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    sp = workdir / f"{tag}.sp"
+    sp.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, env=env, timeout=900,
+                           capture_output=True, text=True)
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{what}: ngspice timed out") from None
+    out = p.stdout + p.stderr
+    (workdir / f"{tag}.log").write_text(out)
+    bad = re.search(r"(timestep too small|singular matrix|simulation\(s\) aborted|"
+                    r"doAnalyses: .*failed|Error on line)", out, re.I)
+    if p.returncode != 0 or bad:
+        raise CharError(f"{what}: ngspice failed ({bad.group(1) if bad else f'exit {p.returncode}'}),"
+                        f" see {workdir / (tag + '.log')}")
+    return out
+
+
+MEAS = re.compile(r"^([-\w().#]+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def measures(text: str) -> list[tuple[str, float]]:
+    """Every `name = value` line ngspice printed, in order (control-mode meas and print)."""
+    return [(m.group(1).lower(), float(m.group(2))) for m in MEAS.finditer(text)]
+
+
+def blocks(text: str, marker: str = "POINT") -> list[dict[str, float]]:
+    """Split the measures into the blocks that `echo POINT k` lines open."""
+    out, cur = [], None
+    for line in text.splitlines():
+        if line.startswith(marker):
+            cur = {}
+            out.append(cur)
+            continue
+        m = MEAS.match(line)
+        if m and cur is not None:
+            cur[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def require(values: dict, names, what: str) -> None:
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise CharError(f"{what}: no result for {', '.join(missing)} (no crossing?)")

@@ -1,0 +1,1 @@
+"""zapla views: text views (Verilog, Liberty, LEF) written from zapla.cells.INFO."""
