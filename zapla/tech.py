@@ -91,9 +91,7 @@ PTAP_PSD_HW = 0.18       # pSD over the VSS tie strip: TIE_HW + pSD.c1 (0.03); 0
 PTAP_PSD_SIDE = 0.03     # that pSD past the cell sides: pSD.c1, so a row's end is enclosed too
 
 NMOS_Y0 = 0.48           # lowest NMOS Activ: pSD (0.18) + pSD.j (0.30)
-NMOS_Y1 = 1.86           # highest NMOS Activ (template limit)
-WELL_Y = 2.31            # NWell and PMOS pSD lower edge: NMOS_Y1 + NW.d, PMOS_Y0 - NW.c
-PMOS_Y0 = 2.74           # lowest PMOS Activ (template limit)
+WELL_Y = 2.31            # NWell and PMOS pSD lower edge (NW.d / NW.c / pSD.i / pSD.j all met, docs)
 PMOS_Y1 = 4.56           # highest PMOS Activ: PSD_Y1 - pSD.i
 PSD_Y1 = 4.86            # PMOS pSD upper edge: VDD tie Cont (4.96) - Cnt.g1, tie Activ (4.89) - pSD.d1
 NWELL_Y1 = ROW_H + TIE_HW + 0.24   # 5.43: NW.e over the VDD tie strip
@@ -106,8 +104,18 @@ EDGE_GATE = 0.30         # PFET gate to the cell side, pSD ending at the side: p
 
 # Horizontal Metal1 lanes through the gap between NMOS and PMOS, on tracks 4 and 6. Poly contacts
 # sit on them; lanes two tracks apart keep poly pads Gat.b apart (one track apart they are not).
-LANE_LO = 4 * TRACK      # 1.68: needs NMOS Activ top <= 1.68 - 0.08 - Cnt.e = 1.46
-LANE_HI = 6 * TRACK      # 2.52: needs PMOS Activ bottom >= 2.52 + 0.08 + Cnt.e = 2.74
+LANE_LO = 4 * TRACK      # 1.68
+LANE_HI = 6 * TRACK      # 2.52
+LANE_HH = 0.13           # half height of a lane bar: Cont 0.08 + M1.c1 0.05
+
+# Transistors hug the gap: NMOS Activ is top-aligned, PMOS Activ bottom-aligned, so output straps
+# and gate poly (switched capacitance) are as short as the lanes allow, and the long straps are the
+# supply ones, which switch nothing.
+NMOS_Y1 = 1.46           # NMOS Activ top: LANE_LO - 0.08 - Cnt.e (0.14)
+PMOS_Y0 = 2.74           # PMOS Activ bottom: LANE_HI + 0.08 + Cnt.e
+# Cont in the zones stay where their straps keep M1.b from a lane bar that crosses above them:
+NCONT_Y1 = 1.32          # top of the highest NMOS Cont: LANE_LO - LANE_HH - M1.b - M1.c1
+PCONT_Y0 = 2.88          # bottom of the lowest PMOS Cont: LANE_HI + LANE_HH + M1.b + M1.c1
 
 LIB = "zapla"
 

@@ -10,7 +10,7 @@ from zapla.cells import logic, template
 CELLS = {
     "zapla_inv_1": partial(logic.inv, "zapla_inv_1", wn=0.74, wp=1.12, fingers=1, width=1.44),
     "zapla_inv_2": partial(logic.inv, "zapla_inv_2", wn=0.74, wp=1.12, fingers=2, width=1.92),
-    "zapla_buf_1": partial(logic.buf, "zapla_buf_1", wn1=0.50, wp1=0.80, wn2=0.74, wp2=1.12,
+    "zapla_buf_1": partial(logic.buf, "zapla_buf_1", wn1=0.52, wp1=0.80, wn2=0.76, wp2=1.16,
                            fingers2=1, width=1.92),
     "zapla_buf_2": partial(logic.buf, "zapla_buf_2", wn1=0.74, wp1=1.12, wn2=0.74, wp2=1.12,
                            fingers2=2, width=2.40),

@@ -14,6 +14,7 @@ from zapla import tech as T
 from zapla.tech import rule
 
 CNT = rule("Cnt.a")
+OUT_ROWS = 2   # Cont rows on a switching drain: ~10 ohm with salicided Activ, half the strap
 CNT_HALF = CNT / 2
 
 
@@ -48,6 +49,7 @@ class Column:
     """A contact column of a stack: x extent of its Cont and, per zone, the M1 strap y extent."""
     x1: float
     x2: float
+    out: bool = False                           # a switching node: Cont only next to the gap
     strap: dict = field(default_factory=dict)   # 'n'/'p' -> (y1, y2) of the Metal1 over the Cont
 
     @property
@@ -121,7 +123,8 @@ class CellDraw:
         """Draw a diffusion stack shared by NMOS (bottom) and PMOS (top) starting at Activ x0.
 
         items: ('c', extra) a contact column, `extra` um further from the previous gate than
-        Cnt.f; ('g', wn, wp) a gate of NMOS width wn and PMOS width wp (0: no device in that
+        Cnt.f; ('c', extra, 'out') one on a switching node, whose Cont (at most OUT_ROWS rows) keep
+        next to the gap so its strap, switched capacitance, stays short; ('g', wn, wp) a gate of NMOS width wn and PMOS width wp (0: no device in that
         zone); two gates in a row share uncontacted diffusion at Gat.b. NMOS Activ is aligned to
         the template's lower limit, PMOS Activ to its upper limit, so the gap between them (where
         poly contacts lie on the lanes) is as tall as the cell allows.
@@ -134,7 +137,7 @@ class CellDraw:
         for it in items:
             if it[0] == "c":
                 gap = rule("Cnt.c") if prev is None else rule("Cnt.f") + it[1]
-                cols.append(Column(cur + gap, cur + gap + CNT))
+                cols.append(Column(cur + gap, cur + gap + CNT, out=len(it) > 2 and it[2] == "out"))
                 spans.append(("c", cur, None))
                 cur = cur + gap + CNT
             else:
@@ -164,15 +167,15 @@ class CellDraw:
 
     def _zone_y(self, zone: str, h: float) -> tuple[float, float]:
         if zone == "n":
-            y = (T.NMOS_Y0, T.NMOS_Y0 + h)
-            if y[1] > T.NMOS_Y1 + 1e-9:
+            y = (round(T.NMOS_Y1 - h, 3), T.NMOS_Y1)
+            if y[0] < T.NMOS_Y0 - 1e-9:
                 raise DesignError(f"{self.name}: NMOS W {h} um exceeds the template's "
-                                  f"{T.NMOS_Y1 - T.NMOS_Y0:.2f} um (NW.d to the NWell edge)")
+                                  f"{T.NMOS_Y1 - T.NMOS_Y0:.2f} um (pSD.j to the VSS tie pSD)")
         else:
-            y = (T.PMOS_Y1 - h, T.PMOS_Y1)
-            if y[0] < T.PMOS_Y0 - 1e-9:
+            y = (T.PMOS_Y0, round(T.PMOS_Y0 + h, 3))
+            if y[1] > T.PMOS_Y1 + 1e-9:
                 raise DesignError(f"{self.name}: PMOS W {h} um exceeds the template's "
-                                  f"{T.PMOS_Y1 - T.PMOS_Y0:.2f} um (NW.c to the NWell edge)")
+                                  f"{T.PMOS_Y1 - T.PMOS_Y0:.2f} um (pSD.i to the pSD edge)")
         return y
 
     def _draw_stack(self, spans, cols, gates) -> None:
@@ -213,15 +216,20 @@ class CellDraw:
                         if col.x1 < step + rule("Cnt.c") - 1e-9:
                             raise DesignError(f"{self.name}: Cont at {col.x1} too close to an Activ step (Cnt.c)")
                         self.rect("Activ", step, ty1, sp[2], ty2)
-                ys = contact_rows(y1, y2)
+                # Cont keep clear of lane bars above/below (NCONT_Y1 / PCONT_Y0)
+                c = rule("Cnt.c")
+                ys = contact_rows(y1, min(y2, T.NCONT_Y1 + c)) if zone == "n" else \
+                    contact_rows(max(y1, T.PCONT_Y0 - c), y2)
+                if col.out:
+                    ys = ys[-OUT_ROWS:] if zone == "n" else ys[:OUT_ROWS]
                 for yc in ys:
                     self.cont(col.xc, yc)
                 ext = rule("M1.c1")
                 col.strap[zone] = (round(ys[0] - CNT_HALF - ext, 3), round(ys[-1] + CNT_HALF + ext, 3))
                 self.rect("Metal1", col.x1, col.strap[zone][0], col.x2, col.strap[zone][1])
         for g in gates:
-            ylo = T.NMOS_Y0 - rule("Gat.c") if g.wn else T.PMOS_Y1 - g.wp - rule("Gat.c")
-            yhi = T.PMOS_Y1 + rule("Gat.c") if g.wp else T.NMOS_Y0 + g.wn + rule("Gat.c")
+            ylo = (self._zone_y("n", g.wn)[0] if g.wn else T.PMOS_Y0) - rule("Gat.c")
+            yhi = (self._zone_y("p", g.wp)[1] if g.wp else T.NMOS_Y1) + rule("Gat.c")
             self.rect("GatPoly", g.x1, ylo, g.x2, yhi)
 
     # --- wiring helpers -----------------------------------------------------------------------

@@ -41,8 +41,8 @@ def inv(name: str, wn: float, wp: float, fingers: int, width: float) -> CellDraw
     if fingers < 1:
         raise DesignError(f"{name}: fingers must be >= 1, got {fingers}")
     items = [("c", 0)]
-    for _ in range(fingers):
-        items += [("g", wn, wp), ("c", 0)]
+    for k in range(fingers):
+        items += [("g", wn, wp), ("c", 0, "out") if k % 2 == 0 else ("c", 0)]
     c = CellDraw(name, width)
     cols, gates = c.stack(_centred_x0(width, _stack_len(items)), items)
     for i, col in enumerate(cols):
@@ -71,9 +71,9 @@ def buf(name: str, wn1: float, wp1: float, wn2: float, wp2: float, fingers2: int
     """
     pad = rule("Cnt.d") * 2 + rule("Cnt.a")              # 0.30 poly pad
     extra = round(rule("Gat.b") + pad - 2 * rule("Cnt.f") - rule("Cnt.a") - 0.02, 3)  # 0.08
-    items = [("c", 0), ("g", wn1, wp1), ("c", extra)]
+    items = [("c", 0, "out"), ("g", wn1, wp1), ("c", extra)]
     for i in range(fingers2):
-        items += [("g", wn2, wp2), ("c", 0)]
+        items += [("g", wn2, wp2), ("c", 0, "out") if i % 2 == 0 else ("c", 0)]
     c = CellDraw(name, width)
     cols, gates = c.stack(_centred_x0(width, _stack_len(items)), items)
     d1, s, y = cols[0], cols[1], cols[2]

@@ -17,8 +17,8 @@ def tap(name: str = "zapla_tap", width: float = 0.96) -> CellDraw:
     x1, x2 = TAP_STRIP
     xc = (x1 + x2) / 2
     psd = rule("pSD.c1")
-    ptap_top = T.NMOS_Y1
-    ntap_bot = T.PMOS_Y0
+    ptap_top = 1.86   # <= WELL_Y - NW.f (2.07); covers the whole NMOS zone
+    ntap_bot = 2.74   # >= WELL_Y + NW.e (2.55); covers the whole PMOS zone
     c.rect("Activ", x1, 0, x2, ptap_top)
     c.rect("pSD", x1 - psd, 0, x2 + psd, ptap_top + psd)
     c.rect("Activ", x1, ntap_bot, x2, T.ROW_H)

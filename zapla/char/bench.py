@@ -3,6 +3,11 @@ capacitance, a functional check against its function, and DC checks for cells wi
 
 Thresholds follow the kit's Liberty: delays 50 %-50 %, transitions 20 %-80 %, slews given 20-80 %
 (so a ramp lasts slew / 0.6). Energies are per transition, in pJ (pF x V^2, the Liberty unit).
+
+Internal energy of an edge: the charge drawn from VDD and the charge sunk into VSS over the edge's
+window, each less its static (leakage) part, averaged and times VDD, less half the load's C V^2.
+Splitting the two supplies evenly gives rise and fall edges each their share of the short-circuit and
+internal-node energy, and over a full cycle the two edges sum to the supply energy less C V^2.
 """
 import itertools
 from dataclasses import dataclass
@@ -47,8 +52,13 @@ def arcs(info) -> list[Arc]:
     return out
 
 
+def supplies(v: float) -> str:
+    """VDD and a 0 V VSS source, so the current into each rail can be measured."""
+    return f"VDD vdd 0 {v}\nVSS vss 0 0"
+
+
 def _nodes(info, extra: dict | None = None) -> dict:
-    nodes = {"VDD": "vdd", "VSS": "0"}
+    nodes = {"VDD": "vdd", "VSS": "vss"}
     for p in (*info.inputs, *info.outputs):
         nodes[p] = p.lower()
     nodes.update(extra or {})
@@ -56,8 +66,9 @@ def _nodes(info, extra: dict | None = None) -> dict:
 
 
 def timing_slew(cell: str, info, corner: Corner, arc: Arc, slew: float, netlist: Path,
-                workdir: Path) -> list[dict]:
-    """All loads at one input slew for one arc: delays, transitions, energies, input charge."""
+                workdir: Path, loads=LOADS) -> list[dict]:
+    """All loads at one input slew for one arc: delays, transitions, energies, input charge.
+    Any slew and loads may be asked for (the table check re-simulates off-grid points)."""
     v = corner.vdd
     ramp = slew / 0.6
     t1 = 0.2 + 0.1 * ramp
@@ -66,7 +77,7 @@ def timing_slew(cell: str, info, corner: Corner, arc: Arc, slew: float, netlist:
     tstop = t2 + settle
     a, y = arc.inp.lower(), arc.out.lower()
     lines = [f"* {cell} {arc.inp}->{arc.out} {corner.name} slew {slew} ns", spice.header(corner, netlist),
-             f"VDD vdd 0 {v}",
+             supplies(v),
              f"VIN {a} 0 PWL(0 0 {t1}n 0 {t1 + ramp}n {v} {t2}n {v} {t2 + ramp}n 0)"]
     for p, val in arc.side:
         lines.append(f"V{p} {p.lower()} 0 {v * val}")
@@ -74,30 +85,37 @@ def timing_slew(cell: str, info, corner: Corner, arc: Arc, slew: float, netlist:
     for o in info.outputs:
         if o != arc.out:
             lines.append(f"CO{o} {o.lower()} 0 {FUNC_LOAD}p")
-    lines.append(f"CL {y} 0 {LOADS[0]}p")
+    lines.append(f"CL {y} 0 {loads[0]}p")
     e1, e2 = ("rise", "fall") if arc.positive else ("fall", "rise")
     ctl = [".control", "set noaskquit"]
-    for k, load in enumerate(LOADS):
+    for k, load in enumerate(loads):
         ctl += [f"alter CL = {load}p", f"tran 1p {tstop}n 0 5p", f"echo POINT {k}"]
         for n, (edge, tin, tend, ein) in enumerate(((e1, t1, t2, "rise"), (e2, t2, tstop, "fall"))):
             lo, hi = (0.2 * v, 0.8 * v) if edge == "rise" else (0.8 * v, 0.2 * v)
             ctl += [f"meas tran d{n} trig v({a}) val={v / 2} {ein}=1 targ v({y}) val={v / 2} {edge}=1",
                     f"meas tran t{n} trig v({y}) val={lo} {edge}=1 targ v({y}) val={hi} {edge}=1",
                     f"meas tran q{n} integ i(VDD) from={tin - 0.05}n to={tend}n",
+                    f"meas tran g{n} integ i(VSS) from={tin - 0.05}n to={tend}n",
+                    f"meas tran sq{n} find i(VDD) at={tend - 0.02}n",
+                    f"meas tran sg{n} find i(VSS) at={tend - 0.02}n",
                     f"meas tran c{n} integ i(VIN) from={tin - 0.05}n to={tend}n"]
     ctl += ["quit", ".endc", ".end"]
     what = f"{cell} {corner.name} {arc.inp}->{arc.out} slew {slew} ns"
-    text = spice.run("\n".join(lines + ctl) + "\n", workdir, f"{arc.inp}_{arc.out}_s{SLEWS.index(slew)}", what)
+    tag = f"{arc.inp}_{arc.out}_s{slew:g}" + ("" if loads == LOADS else "_" + "_".join(f"{x:g}" for x in loads))
+    text = spice.run("\n".join(lines + ctl) + "\n", workdir, tag, what)
     pts = spice.blocks(text)
-    if len(pts) != len(LOADS):
-        raise CharError(f"{what}: {len(pts)} of {len(LOADS)} load points simulated")
+    if len(pts) != len(loads):
+        raise CharError(f"{what}: {len(pts)} of {len(loads)} load points simulated")
     rows = []
-    for load, m in zip(LOADS, pts):
-        spice.require(m, ("d0", "t0", "q0", "c0", "d1", "t1", "q1", "c1"), f"{what} load {load} pF")
+    for load, m in zip(loads, pts):
+        spice.require(m, [f"{k}{n}" for k in ("d", "t", "q", "g", "sq", "sg", "c") for n in (0, 1)],
+                      f"{what} load {load} pF")
         row = {}
-        for n, edge in ((0, e1), (1, e2)):
-            supply = -m[f"q{n}"] * v * 1e12                       # pJ drawn from VDD
-            internal = supply - (load * v * v if edge == "rise" else 0.0)
+        for n, edge, (tin, tend) in ((0, e1, (t1, t2)), (1, e2, (t2, tstop))):
+            span = (tend - tin + 0.05) * 1e-9
+            q_vdd = -(m[f"q{n}"] - m[f"sq{n}"] * span)            # C drawn from VDD, static removed
+            q_vss = m[f"g{n}"] - m[f"sg{n}"] * span               # C sunk into VSS, static removed
+            internal = (q_vdd + q_vss) / 2 * v * 1e12 - load * v * v / 2   # pJ
             row[edge] = {"delay": m[f"d{n}"] * 1e9, "transition": m[f"t{n}"] * 1e9,  # 20-80 %, derate 1
                          "energy": internal}
             if m[f"d{n}"] <= 0 or m[f"t{n}"] <= 0:
@@ -117,7 +135,7 @@ def leakage(cell: str, info, corner: Corner, netlist: Path, workdir: Path) -> li
     """Static power (pW) at every input state; outputs from the function give the `when`."""
     v = corner.vdd
     vecs = _vectors(info) if info.inputs else [{}]
-    lines = [f"* {cell} leakage {corner.name}", spice.header(corner, netlist), f"VDD vdd 0 {v}"]
+    lines = [f"* {cell} leakage {corner.name}", spice.header(corner, netlist), supplies(v)]
     for p in info.inputs:
         lines.append(f"V{p} {p.lower()} 0 0")
     lines.append(spice.instance(netlist, cell, _nodes(info)))
@@ -148,7 +166,7 @@ def functional(cell: str, info, corner: Corner, netlist: Path, workdir: Path) ->
     v = corner.vdd
     vecs = _vectors(info)
     edge = 0.05
-    lines = [f"* {cell} functional {corner.name}", spice.header(corner, netlist), f"VDD vdd 0 {v}"]
+    lines = [f"* {cell} functional {corner.name}", spice.header(corner, netlist), supplies(v)]
     for p in info.inputs:
         pts, t, prev = ["0", "0"], 0.0, 0
         for vec in vecs:
@@ -192,7 +210,7 @@ def tie_dc(cell: str, info, corner: Corner, netlist: Path, workdir: Path) -> dic
     (o, fn), = info.outputs.items()
     high = fn == "1"
     load = f"I{o} {o.lower()} 0 {TIE_LOAD_UA}u" if high else f"I{o} vdd {o.lower()} {TIE_LOAD_UA}u"
-    deck = "\n".join([f"* {cell} tie DC {corner.name}", spice.header(corner, netlist), f"VDD vdd 0 {v}",
+    deck = "\n".join([f"* {cell} tie DC {corner.name}", spice.header(corner, netlist), supplies(v),
                       spice.instance(netlist, cell, _nodes(info)), load, ".control", "set noaskquit",
                       "op", "echo POINT 0", f"print v({o.lower()})", "quit", ".endc", ".end"]) + "\n"
     what = f"{cell} {corner.name} tie DC"
@@ -208,7 +226,7 @@ def tie_dc(cell: str, info, corner: Corner, netlist: Path, workdir: Path) -> dic
 def rail_leak(cell: str, info, corner: Corner, netlist: Path, workdir: Path) -> dict:
     """Tap and fill: DC current from VDD to VSS in the extracted netlist, bound LEAK_BOUND_PA."""
     deck = "\n".join([f"* {cell} rail leakage {corner.name}", spice.header(corner, netlist),
-                      f"VDD vdd 0 {corner.vdd}", spice.instance(netlist, cell, _nodes(info)),
+                      supplies(corner.vdd), spice.instance(netlist, cell, _nodes(info)),
                       "Rkeep vdd 0 1e15", ".control", "set noaskquit", "op", "echo POINT 0",
                       "print -i(VDD)", "quit", ".endc", ".end"]) + "\n"
     what = f"{cell} {corner.name} rail leakage"

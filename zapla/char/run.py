@@ -2,6 +2,7 @@
 
     python -m zapla.char.run pex      # build/pex/<cell>.pex.spice
     python -m zapla.char.run char     # build/char/<corner>/<cell>.json, then the functional verdicts
+    python -m zapla.char.run kitref   # the kit's equivalent cells on the same bench (build/char/kitref.json)
 
 A failed extraction, simulation or measurement stops the run naming cell, corner and point, and
 no result file of that run is written (results are written only once every job has finished).
@@ -139,11 +140,24 @@ def load(corner: str, names=None) -> dict:
     return {n: json.loads((CHAR / corner / f"{n}.json").read_text()) for n in (names or CELLS)}
 
 
+def run_kitref() -> dict:
+    from zapla.char.kitref import measure, save
+    from zapla.library import KIT_EQUIV
+    pairs = [(ours, kit) for ours, kit in KIT_EQUIV.items() if INFO[ours].kind == "comb"]
+    res = _run_all([(kit, lambda o=ours, k=kit: measure(k, o, CHAR / "kitref" / k)) for ours, kit in pairs],
+                   "kitref")
+    data = {ours: r for (ours, _), r in zip(pairs, res)}
+    save(data, CHAR / "kitref.json")
+    return data
+
+
 def main(argv) -> int:
     t = time.time()
     try:
         if argv[:1] == ["pex"]:
             run_pex(argv[1:] or None)
+        elif argv[:1] == ["kitref"]:
+            run_kitref()
         elif argv[:1] == ["char"]:
             bad = verdicts(run_char(argv[1:] or None))
             for b in bad:

@@ -35,7 +35,7 @@ class CharError(RuntimeError):
 
 
 def header(corner: Corner, netlist: Path) -> str:
-    return (f".lib {MODELS} {corner.models}\n.include {netlist}\n.temp {corner.temp}\n"
+    return (f".lib {MODELS} {corner.models}\n.include {Path(netlist).resolve()}\n.temp {corner.temp}\n"
             f".option reltol=1e-4\n")
 
 

@@ -1,1 +1,38 @@
-"""zapla views: text views (Verilog, Liberty, LEF) written from zapla.cells.INFO."""
+"""Views of the library: LEF, Liberty and Verilog, each generated, never hand-edited."""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def kit_point_delays() -> dict:
+    """{(cell, input, output): (rise, fall)} at the typical corner and the kit's table point, for
+    the Verilog specify blocks."""
+    from zapla.char.bench import KIT_POINT
+    from zapla.char.spice import CHECK_CORNERS
+    from zapla.views.liberty_read import interpolate
+    from zapla.char.bench import LOADS, SLEWS
+    from zapla.char.run import load
+    out = {}
+    for cell, rec in load(CHECK_CORNERS[0]).items():
+        for a in rec.get("arcs", {}).values():
+            val = lambda e: interpolate(SLEWS, LOADS, [[r[e]["delay"] for r in row] for row in a["rows"]], *KIT_POINT)
+            out[(cell, a["inp"], a["out"])] = (round(val("rise"), 3), round(val("fall"), 3))
+    return out
+
+
+def write_all(out: Path | None = None) -> list[Path]:
+    """LEF from the GDS, Liberty and Verilog from build/char; returns the paths written."""
+    from zapla.char.spice import CORNERS
+    from zapla.views.lef import write_lef
+    from zapla.views.liberty import LIB_NAME, write_liberty
+    from zapla.views.verilog import write_verilog
+    out = Path(out) if out else ROOT
+    paths = [out / "lef" / "zapla.lef"]
+    write_lef(paths[0])
+    for corner in CORNERS:
+        p = out / "lib" / f"{LIB_NAME}_{corner}.lib"
+        write_liberty(corner, p)
+        paths.append(p)
+    paths.append(out / "verilog" / "zapla.v")
+    write_verilog(paths[-1], delays=kit_point_delays())
+    return paths

@@ -1,0 +1,443 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+SITE zapla_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 5.04 ;
+END zapla_site
+
+MACRO zapla_inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_inv_1 0 0 ;
+  SIZE 1.44 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 1.55 0.715 1.81 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.895 0.755 1.055 3.465 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.44 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.385 0.22 0.545 1.355 ;
+      RECT 0.385 2.865 0.545 4.82 ;
+  END
+END zapla_inv_1
+
+MACRO zapla_inv_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_inv_2 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 1.55 0.7 1.81 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.88 0.755 1.04 3.465 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.37 0.22 0.53 1.355 ;
+      RECT 0.37 2.865 0.53 4.82 ;
+      RECT 1.39 0.22 1.55 1.355 ;
+      RECT 1.39 2.865 1.55 4.82 ;
+  END
+END zapla_inv_2
+
+MACRO zapla_buf_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_buf_1 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.67 1.55 1.25 1.81 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.43 0.745 1.59 3.485 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.33 1.035 0.49 2.44 ;
+      RECT 0.33 2.44 0.98 2.6 ;
+      RECT 0.33 2.6 0.49 3.475 ;
+      RECT 0.92 0.22 1.08 1.295 ;
+      RECT 0.92 2.875 1.08 4.82 ;
+      RECT 0.98 2.39 1.14 2.65 ;
+  END
+END zapla_buf_1
+
+MACRO zapla_buf_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_buf_2 0 0 ;
+  SIZE 2.4 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.655 1.55 1.235 1.81 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.415 0.755 1.575 3.465 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.4 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.315 0.755 0.475 2.44 ;
+      RECT 0.315 2.44 0.965 2.6 ;
+      RECT 0.315 2.6 0.475 3.465 ;
+      RECT 0.905 0.22 1.065 1.355 ;
+      RECT 0.905 2.865 1.065 4.82 ;
+      RECT 0.965 2.39 1.125 2.65 ;
+      RECT 1.925 0.22 2.085 1.355 ;
+      RECT 1.925 2.865 2.085 4.82 ;
+  END
+END zapla_buf_2
+
+MACRO zapla_tiehi
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_tiehi 0 0 ;
+  SIZE 1.44 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.88 2.39 1.04 3.495 ;
+    END
+  END HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.44 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.37 0.22 0.53 1.305 ;
+      RECT 0.37 2.895 0.53 4.82 ;
+      RECT 0.625 1.55 1.04 1.81 ;
+      RECT 0.88 1.045 1.04 1.55 ;
+  END
+END zapla_tiehi
+
+MACRO zapla_tielo
+  CLASS CORE TIELOW ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_tielo 0 0 ;
+  SIZE 1.44 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.88 1.045 1.04 1.81 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.44 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.37 0.22 0.53 1.305 ;
+      RECT 0.37 2.895 0.53 4.82 ;
+      RECT 0.625 2.39 1.04 2.65 ;
+      RECT 0.88 2.65 1.04 3.495 ;
+  END
+END zapla_tielo
+
+MACRO zapla_tap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_tap 0 0 ;
+  SIZE 0.96 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 0.96 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.4 0.22 0.56 1.835 ;
+      RECT 0.4 2.815 0.56 4.82 ;
+  END
+END zapla_tap
+
+MACRO zapla_fill_1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_fill_1 0 0 ;
+  SIZE 0.48 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 0.48 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.48 0.22 ;
+    END
+  END VSS
+END zapla_fill_1
+
+MACRO zapla_fill_2
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_fill_2 0 0 ;
+  SIZE 0.96 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 0.96 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+END zapla_fill_2
+
+MACRO zapla_fill_4
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_fill_4 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+END zapla_fill_4
+
+MACRO zapla_fill_8
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_fill_8 0 0 ;
+  SIZE 3.84 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 3.84 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+    END
+  END VSS
+END zapla_fill_8
+
+END LIBRARY
