@@ -10,9 +10,11 @@ TIMING := build/timing.txt
 # time one step into $(TIMING): $(call timed,name,command)
 timed = (s=$$(date +%s); $(2); rc=$$?; printf '%-8s %5d s\n' $(1) $$(( $$(date +%s) - s )) >> $(TIMING); exit $$rc)
 
-.PHONY: all setup cells drc lvs xor check report test timing clean
+CHAR := $(PY) -m zapla.char.run
 
-all: check report timing
+.PHONY: all setup cells drc lvs xor check pex char kitref views report test timing clean
+
+all: check char kitref report timing
 
 setup: $(VENV)/.done
 
@@ -42,11 +44,27 @@ xor: cells
 check: cells
 	@rc=0; for c in drc lvs xor; do $(call timed,$$c,$(LIB) $$c) || rc=1; done; exit $$rc
 
+# extraction (klayout-pex 2.5D RC) and characterisation at the three corners, with the functional,
+# tie and rail-leakage checks; kitref measures the kit's equivalent cells on the same bench
+pex: cells
+	@$(call timed,pex,$(CHAR) pex)
+
+char: pex
+	@$(call timed,char,$(CHAR) char)
+
+kitref: setup
+	@$(call timed,kitref,$(CHAR) kitref)
+
+# regenerate the committed views: lef/zapla.lef, lib/zapla_<corner>.lib, verilog/zapla.v
+views: char
+	$(PY) -m zapla.views
+
 report: setup
 	$(LIB) report
 
-test: check
+test: check char kitref
 	@$(call timed,pytest,$(PY) -m pytest -q tests)
+	@$(LIB) report
 	@$(MAKE) --no-print-directory timing
 
 timing:

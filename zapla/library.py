@@ -236,6 +236,10 @@ def report(_names=None) -> None:
     arr = res["drc"].get(ARRAY)
     lines += ["", f"Abutment array ({ARRAY}: every cell, 3 rows, row 1 mirrored, row 2 flipped): "
               f"DRC {'clean' if arr and arr['clean'] else 'FAIL ' + (arr or {}).get('summary', 'not run')}.", ""]
+    from zapla.char.run import CHAR
+    if (CHAR / "typ_1p20V_25C").exists():
+        from zapla.char.summary import section
+        lines += section() + [""]
     out = ROOT / "reports" / "cells.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))

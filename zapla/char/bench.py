@@ -237,4 +237,4 @@ def rail_leak(cell: str, info, corner: Corner, netlist: Path, workdir: Path) -> 
     # Rkeep (1e15 ohm, 1.3 fA) only keeps the node defined when the cell has no device at all
     pa = (cur - corner.vdd / 1e15) * 1e12
     return {"current_pA": pa, "pass": abs(pa) < LEAK_BOUND_PA,
-            "stated": f"|I(VDD->VSS)| < {LEAK_BOUND_PA} pA"}
+            "stated": f"VDD to VSS current below {LEAK_BOUND_PA} pA"}

@@ -26,7 +26,7 @@ def check_point(lib_path: Path, cell: str, corner: str, slew: float, load: float
             sim = row[edge][key]
             err = abs(table - sim) / sim
             lines.append(f"{cell} {arc.inp}->{arc.out} {kind} at {slew} ns / {load} pF: "
-                         f"table {table:.4f}, simulated {sim:.4f} ({err * 100:+.1f} %)")
+                         f"table {table:.4f}, simulated {sim:.4f} ({(table - sim) / sim * 100:+.1f} %)")
             if err > tol:
                 problems.append(lines[-1])
     return problems, lines

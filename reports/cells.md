@@ -17,3 +17,66 @@ Row 5.04 um (12 tracks of 0.42 um), site 0.48 um. DRC: the cell between two zapl
 | zapla_fill_8 | 3.84 | 19.35 | clean | clean | clean | sg13g2_fill_8 | 3.84 | 14.52 |
 
 Abutment array (zapla_abut_array: every cell, 3 rows, row 1 mirrored, row 2 flipped): DRC clean.
+
+## Performance at typ (1.20 V, 25 C), the kit's table point (input slew 0.3294 ns, load 0.0648 pF)
+
+zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the kit's Liberty. kit bench: the kit's cell extracted by the same kpex run and simulated by the same bench as ours, so its ratio compares like with like (the kit's Liberty comes from another characteriser). Energy: internal energy per output transition, the mean of rise and fall.
+
+| cell | quantity | zapla | kit lib | zapla / kit lib | kit bench | zapla / kit bench |
+|---|---|---|---|---|---|---|
+| zapla_inv_1 | rise delay ns | 0.3338 | 0.3633 | 0.92 | 0.3338 | 1.00 |
+| zapla_inv_1 | fall delay ns | 0.3031 | 0.3372 | 0.90 | 0.3031 | 1.00 |
+| zapla_inv_1 | rise transition ns | 0.2791 | 0.3104 | 0.90 | 0.279 | 1.00 |
+| zapla_inv_1 | fall transition ns | 0.2145 | 0.2576 | 0.83 | 0.2146 | 1.00 |
+| zapla_inv_1 | input cap fF | 4.146 | 2.867 | 1.45 | 4.097 | 1.01 |
+| zapla_inv_1 | leakage pW | 47.38 | 63 | 0.75 | 47.38 | 1.00 |
+| zapla_inv_1 | energy fJ | 2.062 | 1.705 | 1.21 | 2.083 | 0.99 |
+| zapla_inv_2 | rise delay ns | 0.2396 | 0.2487 | 0.96 | 0.2398 | 1.00 |
+| zapla_inv_2 | fall delay ns | 0.2242 | 0.2348 | 0.95 | 0.2244 | 1.00 |
+| zapla_inv_2 | rise transition ns | 0.1731 | 0.1978 | 0.87 | 0.1731 | 1.00 |
+| zapla_inv_2 | fall transition ns | 0.1422 | 0.1702 | 0.84 | 0.1423 | 1.00 |
+| zapla_inv_2 | input cap fF | 8.106 | 5.675 | 1.43 | 8.064 | 1.01 |
+| zapla_inv_2 | leakage pW | 94.75 | 126 | 0.75 | 94.75 | 1.00 |
+| zapla_inv_2 | energy fJ | 3.433 | 3.163 | 1.09 | 3.539 | 0.97 |
+| zapla_buf_1 | rise delay ns | 0.3243 | 0.3178 | 1.02 | 0.3292 | 0.98 |
+| zapla_buf_1 | fall delay ns | 0.2971 | 0.2872 | 1.03 | 0.2993 | 0.99 |
+| zapla_buf_1 | rise transition ns | 0.263 | 0.2718 | 0.97 | 0.2732 | 0.96 |
+| zapla_buf_1 | fall transition ns | 0.2012 | 0.2056 | 0.98 | 0.2071 | 0.97 |
+| zapla_buf_1 | input cap fF | 3.121 | 2.263 | 1.38 | 3.304 | 0.94 |
+| zapla_buf_1 | leakage pW | 96.22 | 110.3 | 0.87 | 95.95 | 1.00 |
+| zapla_buf_1 | energy fJ | 6.819 | 6.014 | 1.13 | 7.018 | 0.97 |
+| zapla_buf_2 | rise delay ns | 0.2492 | 0.2546 | 0.98 | 0.2651 | 0.94 |
+| zapla_buf_2 | fall delay ns | 0.2435 | 0.2447 | 1.00 | 0.257 | 0.95 |
+| zapla_buf_2 | rise transition ns | 0.1415 | 0.1431 | 0.99 | 0.1436 | 0.99 |
+| zapla_buf_2 | fall transition ns | 0.1118 | 0.1132 | 0.99 | 0.1139 | 0.98 |
+| zapla_buf_2 | input cap fF | 4.272 | 2.619 | 1.63 | 3.856 | 1.11 |
+| zapla_buf_2 | leakage pW | 167.6 | 181.5 | 0.92 | 162.3 | 1.03 |
+| zapla_buf_2 | energy fJ | 11.42 | 10.19 | 1.12 | 11.75 | 0.97 |
+
+## Cells without logic, every corner
+
+| cell | corner | check | result |
+|---|---|---|---|
+| zapla_tiehi | typ_1p20V_25C | HI within 50 mV of its rail at 10 uA | 1.175 V, 24.6 mV from the rail: pass |
+| zapla_tielo | typ_1p20V_25C | LO within 50 mV of its rail at 10 uA | 0.016 V, 15.7 mV from the rail: pass |
+| zapla_tap | typ_1p20V_25C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_fill_1 | typ_1p20V_25C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_fill_2 | typ_1p20V_25C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_fill_4 | typ_1p20V_25C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_fill_8 | typ_1p20V_25C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_tiehi | slow_1p08V_125C | HI within 50 mV of its rail at 10 uA | 1.046 V, 34.4 mV from the rail: pass |
+| zapla_tielo | slow_1p08V_125C | LO within 50 mV of its rail at 10 uA | 0.024 V, 24.1 mV from the rail: pass |
+| zapla_tap | slow_1p08V_125C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_fill_1 | slow_1p08V_125C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_fill_2 | slow_1p08V_125C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_fill_4 | slow_1p08V_125C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_fill_8 | slow_1p08V_125C | VDD to VSS current below 1.0 pA | 0 pA: pass |
+| zapla_tiehi | fast_1p32V_m40C | HI within 50 mV of its rail at 10 uA | 1.303 V, 17.0 mV from the rail: pass |
+| zapla_tielo | fast_1p32V_m40C | LO within 50 mV of its rail at 10 uA | 0.013 V, 12.6 mV from the rail: pass |
+| zapla_tap | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
+| zapla_fill_1 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
+| zapla_fill_2 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
+| zapla_fill_4 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
+| zapla_fill_8 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
+
+Characterisation of the library at three corners: 131 simulations, 29.4 s on 4 workers.
