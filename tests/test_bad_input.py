@@ -12,8 +12,8 @@ from zapla.library import GDS
     (lambda: logic.inv("bad_w", 0.74, 1.12, 1, width=0.96), ["pSD.c"]),
     (lambda: logic.inv("bad_w", 0.10, 1.12, 1, width=1.44), ["Act.a", "0.1"]),
     (lambda: logic.inv("bad_w", 0.20, 1.12, 1, width=1.44), ["Cnt.c", "0.2"]),
-    (lambda: logic.inv("bad_w", 1.60, 1.12, 1, width=1.44), ["NW.d", "1.6"]),
-    (lambda: logic.inv("bad_w", 0.74, 2.00, 1, width=1.44), ["NW.c", "2.0"]),
+    (lambda: logic.inv("bad_w", 1.60, 1.12, 1, width=1.44), ["pSD.j", "1.6"]),
+    (lambda: logic.inv("bad_w", 0.74, 2.00, 1, width=1.44), ["pSD.i", "2.0"]),
     (lambda: logic.inv("bad_w", 0.74, 1.123, 1, width=1.44), ["grid"]),
     (lambda: template.tie("bad_w", True, wn=0.12), ["Act.a"]),
 ])

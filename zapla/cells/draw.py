@@ -218,8 +218,12 @@ class CellDraw:
                         self.rect("Activ", step, ty1, sp[2], ty2)
                 # Cont keep clear of lane bars above/below (NCONT_Y1 / PCONT_Y0)
                 c = rule("Cnt.c")
-                ys = contact_rows(y1, min(y2, T.NCONT_Y1 + c)) if zone == "n" else \
-                    contact_rows(max(y1, T.PCONT_Y0 - c), y2)
+                try:
+                    ys = contact_rows(y1, min(y2, T.NCONT_Y1 + c)) if zone == "n" else \
+                        contact_rows(max(y1, T.PCONT_Y0 - c), y2)
+                except DesignError as e:
+                    raise DesignError(f"{self.name}: {'N' if zone == 'n' else 'P'}MOS W {lo} um "
+                                      f"leaves no room for a Cont clear of the lane bars: {e}") from None
                 if col.out:
                     ys = ys[-OUT_ROWS:] if zone == "n" else ys[:OUT_ROWS]
                 for yc in ys:

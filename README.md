@@ -1,8 +1,8 @@
 # zapla
 
 A radiation-tolerant control-logic PLA generator and its cell library for IHP SG13G2 (open PDK at
-`$PDK_ROOT/ihp-sg13g2`). This first part is the row template and its cells, signed off with the
-kit's own DRC and LVS decks.
+`$PDK_ROOT/ihp-sg13g2`). So far: the row template and its cells, signed off with the kit's own DRC
+and LVS decks, extracted, simulated and described in LEF, Liberty and Verilog.
 
 ## Set-up and use (a fresh machine)
 
@@ -17,15 +17,46 @@ machine's `$PYTHON_EXE` (system Python with klayout), as the kit expects; `PDK=i
 them (the machine's default is sky130A).
 
 Steps, each a make target: `make cells` (GDS in `build/gds/<cell>.gds`, never committed), `make drc`,
-`make lvs`, `make xor`, `make report` (`reports/cells.md`). Results of each check are in
+`make lvs`, `make xor`, `make pex` (klayout-pex 2.5D RC, `build/pex/<cell>.pex.spice`), `make char`
+(ngspice at three corners, with the functional checks), `make kitref` (the kit's equivalent cells on
+the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/zapla_<corner>.lib`,
+`verilog/zapla.v`), `make report` (`reports/cells.md`). Results of each check are in
 `build/results/<check>.json`; a check fails the target if any item is not clean.
+
+## Extraction, characterisation, views
+- **Extraction**: klayout-pex 2.5D in RC mode. Its Magic engine refuses the Magic here (8.3.629;
+  it needs 8.3.679, older Magic double-counts sidewall C), and the 2.5D engine runs the kit's LVS
+  first, so nets keep the schematic's names. Benches read the extracted `.SUBCKT` line for port order.
+- **Corners**: `typ_1p20V_25C` (mos_tt), `slow_1p08V_125C` (mos_ss), `fast_1p32V_m40C` (mos_ff).
+- **Works after extraction**: every logic cell steps through all input vectors at typ and slow and
+  each output must be a clean level equal to its function; tie outputs stay within 50 mV of their
+  rail with 10 uA drawn; tap and fill pass less than 1 pA from VDD to VSS (their extracted netlists
+  have no device, so this proves no short).
+- **Liberty**: the kit's 7 x 7 grid (slew 0.0186-2.5074 ns x load 0.001-0.3 pF), 50 % delays,
+  20-80 % transitions, internal energy per edge (VDD and VSS charge over the edge, static part
+  removed, averaged, less half C V^2), leakage per input state with `when`, pin capacitance from the
+  input charge per edge, pg_pins, footprints; tap and fill `dont_use`/`dont_touch`, fill
+  `is_filler_cell`. Values have 4 significant digits and no date, so regeneration is byte-exact and
+  nothing is normalised. Characterising the library takes ~30 s on 4 workers (`build/char/time.txt`).
+- **Honest tables**: a test re-simulates each cell at 0.25 ns / 0.05 pF (between grid points) and
+  wants every delay and transition within 10 % of the interpolated table; a copy of the Liberty with
+  one delay halved fails the same check.
+- **LEF** from the GDS: pins are the real `Metal1.pin` shapes, OBS is the rest of Metal1; a test
+  compares LEF pins with the GDS pin shapes and catches a moved or missing pin. OpenROAD reads it
+  with the kit's tech LEF.
+- **Verilog** with `specify` (typical delays at the kit's table point); a test drives every input
+  combination in Icarus and compares with the Liberty `function`.
+- The kit's cells are measured beside ours on the same bench (extracted by the same kpex run from
+  the kit's GDS and CDL where they lie), because the kit's Liberty comes from another characteriser.
 
 ## Layout
 | path | what |
 |---|---|
 | `zapla/tech.py` | kit layer numbers, the rules we draw to (value and name), the 5.04 um template |
 | `zapla/cells/` | one module per family: `draw.py` (frame, stacks, contacts, pins), `logic.py` (inv, buf), `template.py` (tap, fill, ties) |
-| `zapla/checks/` | kit DRC, kit LVS and KLayout XOR wrappers that read the result databases |
+| `zapla/checks/` | kit DRC, kit LVS and KLayout XOR wrappers that read the result databases; kpex |
+| `zapla/char/` | ngspice benches (`bench.py`), corners (`spice.py`), the parallel run, kit reference, table check |
+| `zapla/views/` | LEF, Liberty and Verilog writers and readers |
 | `zapla/library.py` | the flow: cells, wrappers for the checks, report |
 | `schematics/` | hand-written LVS netlists, one per cell |
 | `docs/template.md` | the template policy, each number with the rule that sets it |

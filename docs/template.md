@@ -29,7 +29,7 @@ transistor lies within 1.9 um of a tie, far inside LU.a / LU.b (20 um).
 ## Wells and implants
 | edge | y / x | set by |
 |---|---|---|
-| NWell lower edge | 2.31 | >= NMOS Activ top 1.86 + NW.d 0.31 = 2.17; <= PMOS Activ bottom 2.74 - NW.c 0.31 = 2.43 |
+| NWell lower edge | 2.31 | >= NMOS Activ top 1.46 + NW.d 0.31 = 1.77 and >= tap ptap top 1.86 + NW.f 0.24 = 2.10; <= PMOS Activ bottom 2.74 - NW.c 0.31 = 2.43 |
 | NWell upper edge | 5.43 (0.39 above the cell) | ntap strip top 5.19 + NW.e 0.24 |
 | NWell past the cell sides | 0.24 | NW.e 0.24 round the ntap strip, which reaches the sides |
 | PMOS pSD | 2.31..4.86, x 0..W | lower edge with the NWell; upper edge: ntap Cont 4.96 - Cnt.g1 0.09 = 4.87 and ntap Activ 4.89 - pSD.d1 0.03 |
@@ -42,15 +42,20 @@ their shared rail; the abutment array of `make drc` proves it.
 ## Where transistors may lie
 | zone | y | set by |
 |---|---|---|
-| NMOS Activ | 0.48..1.86 (W <= 1.38) | bottom: ptap pSD 0.18 + pSD.j 0.30 (pSD to NFET gate); also >= strip Activ 0.15 + Act.b 0.21 |
-| gap | 1.86..2.74 at least | NW.d + NW.c round the NWell edge; pSD.j / pSD.i round the pSD edge |
-| PMOS Activ | 2.74..4.56 (W <= 1.82) | top: pSD 4.86 - pSD.i 0.30 (pSD round PFET gate); ntap Activ 4.89 - Act.b 0.21 = 4.68 |
+| NMOS Activ | 0.48..1.46, top-aligned at 1.46 (W <= 0.98) | bottom: ptap pSD 0.18 + pSD.j 0.30 (pSD to NFET gate), also >= strip Activ 0.15 + Act.b 0.21; top: low lane 1.68 - Cont 0.08 - Cnt.e 0.14 |
+| gap | 1.46..2.74 | holds the two lanes; NWell edge 2.31 is >= 1.46 + NW.d 0.31 and <= 2.74 - NW.c 0.31; pSD edge 2.31 is >= 1.46 + pSD.j 0.30 and <= 2.74 - pSD.i 0.30 |
+| PMOS Activ | 2.74..4.56, bottom-aligned at 2.74 (W <= 1.82) | bottom: high lane 2.52 + 0.08 + Cnt.e 0.14; top: pSD 4.86 - pSD.i 0.30 (pSD round PFET gate), and ntap Activ 4.89 - Act.b 0.21 = 4.68 |
+| NMOS Cont | top <= 1.32 | low-lane bar bottom 1.55 - M1.b 0.18 - M1.c1 0.05, so a source strap under a lane bar keeps M1.b |
+| PMOS Cont | bottom >= 2.88 | high-lane bar top 2.65 + M1.b 0.18 + M1.c1 0.05 |
 | transistor Activ to the cell side | >= 0.18 | pSD.c 0.18 (PMOS pSD ends at the side); >= Act.b / 2 |
 | PFET gate to the cell side | >= 0.30 | pSD.i 0.30 |
 | GatPoly / Metal1 (not rails) to the side | >= 0.09 | Gat.b / 2, M1.b / 2 |
 
-NMOS Activ is bottom-aligned at 0.48 and PMOS Activ top-aligned at 4.56, so the gap grows as the
-devices shrink. Poly end caps: Gat.c 0.18 past Activ, leaving Gat.d 0.07 to the strips.
+Devices hug the gap: NMOS Activ is top-aligned, PMOS Activ bottom-aligned, so drain straps and
+gate poly, the switched capacitance, are as short as the lanes allow; the long straps are the
+supply ones, which switch nothing. A switching drain column carries at most two Cont rows, next to
+the gap (about 10 ohm on salicided Activ), which halves its strap again. Poly end caps: Gat.c 0.18
+past Activ.
 
 ## Lanes and pins
 Poly contacts (Cont on a 0.30 GatPoly pad, Cnt.d 0.07) sit on two lanes in the gap:
