@@ -1,7 +1,6 @@
 """ngspice with the kit's models: corners, decks around an extracted cell, measurement parsing."""
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,8 +50,12 @@ def instance(netlist: Path, cell: str, nodes: dict[str, str], name: str = "X1") 
 def run(deck: str, workdir: Path, tag: str, what: str) -> str:
     """Run one deck in batch mode; return the console text. `what` names cell/corner/point."""
     workdir.mkdir(parents=True, exist_ok=True)
-    if not (workdir / ".spiceinit").exists():
-        shutil.copy(SPICEINIT, workdir / ".spiceinit")
+    init = workdir / ".spiceinit"
+    if not init.exists():
+        # The kit's .spiceinit (OSDI models, source path), and one thread per ngspice: its OpenMP
+        # default takes every core, and parallel runs on 2 cores then spin against each other
+        # (a 0.7 s deck took 6 minutes).
+        init.write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     sp = workdir / f"{tag}.sp"
     sp.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
