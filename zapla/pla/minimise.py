@@ -21,9 +21,9 @@ from .personality import Personality, PlaError
 from .verify import MAX_TABLE_INPUTS, first_difference, literal_masks, table_of
 
 PRIME_LIMIT = 200_000     # tagged cubes Quine-McCluskey may make before we call it too dear
-COVER_NODES = 3_000       # branch-and-bound nodes for the exact cover
-AIM_LIMIT = 0             # longest cover for which EXPAND aims at the other cubes
-IRR_NODES = 300           # nodes for the small covers inside IRREDUNDANT
+COVER_WORK = 60_000       # branch-and-bound effort (rows handled, summed over nodes) for the
+                          # exact cover: about a second; counted, not timed, to stay deterministic
+IRR_WORK = 5_000          # the same for the small covers inside IRREDUNDANT
 
 
 def bits(x):
@@ -100,24 +100,24 @@ def _greedy(rows):
     return chosen
 
 
-def min_cover(rows, bound=None, budget=COVER_NODES):
+def min_cover(rows, bound=None, budget=COVER_WORK):
     """Smallest set of columns (as a bit mask) that hits every row, each row being a bit mask of
     the columns covering it. With bound, only a cover smaller than bound is wanted (else None).
-    Returns (cover, complete): complete is False when the node budget cut the search short."""
+    Returns (cover, complete): complete is False when the budget cut the search short."""
     best = _greedy(rows)
     if bound is not None and best.bit_count() >= bound:
         best, best_n = None, bound
     else:
         best_n = best.bit_count()
-    nodes = 0
+    work = 0
     complete = True
 
     def search(rows, chosen):
-        nonlocal best, best_n, nodes, complete
-        if nodes >= budget:
+        nonlocal best, best_n, work, complete
+        if work >= budget:
             complete = False
             return
-        nodes += 1
+        work += len(rows)
         rows, chosen = _reduce(rows, chosen)
         if rows is None:
             return
@@ -203,26 +203,12 @@ class Minimiser:
 
     # EXPAND
 
-    def implicant(self, inp, out):
-        s = self.mask(inp, keep=False)     # trial supercubes: too many to keep
-        return not any(s & self.off[j] for j in bits(out))
-
-    def expand_cube(self, inp, out, covered, rest=()):
-        """Raise a cube to a prime.
-        First, as espresso, toward the other cubes of the cover: of the cubes whose supercube with
-        ours is still an implicant, take the one whose supercube holds most of the others, until
-        none is left. Then raise literals and outputs one at a time, each time the raise that
-        covers most on-set points not yet covered by this pass's primes (then most on-set
-        points, then the lowest index), so the cube grows toward what is still uncovered."""
-        feasible = [d for d in rest if self.implicant(inp | d[0], out | d[1])]
-        while feasible:
-            def held(d):
-                si, so = inp | d[0], out | d[1]
-                return sum(1 for e in feasible if not e[0] & ~si and not e[1] & ~so)
-            d = max(feasible, key=held)
-            inp, out = inp | d[0], out | d[1]
-            feasible = [e for e in feasible if (e[0] & ~inp or e[1] & ~out)
-                        and self.implicant(inp | e[0], out | e[1])]
+    def expand_cube(self, inp, out, covered):
+        """Raise literals and outputs one at a time until the cube is a prime. Each step takes the
+        raise that covers most on-set points not yet covered by this pass's primes (then most
+        on-set points, then the lowest index), so the cube grows toward what is still uncovered.
+        (Espresso instead aims at the other cubes of the cover; on our tests that found no
+        smaller covers and cost a pass over the cover per cube.)"""
         s = self.mask(inp)
         while True:
             best = None
@@ -231,7 +217,7 @@ class Minimiser:
                 f = inp >> 2 * i & 3
                 if f == 3:
                     continue
-                shift = 1 << (self.n - 1 - i)
+                shift = 1 << (self.n - 1 - i)       # flipping input i moves a minterm this far
                 t = s | (s << shift if f == 1 else s >> shift)
                 if any(t & self.off[j] for j in outs):
                     continue
@@ -253,18 +239,16 @@ class Minimiser:
 
     def expand(self, cubes):
         """Every cube to a prime; a cube whose on-set points the primes made so far already cover
-        is dropped. Large cubes go first: they are the ones most likely to swallow others.
-        Aiming at the other cubes costs a pass over them per cube: not done on a long start cover
-        (say all minterms), where aiming at uncovered points does as well."""
-        order = sorted(cubes, key=lambda c: (-self.mask(c[0]).bit_count() * c[1].bit_count(), c))
-        aim = len(order) <= AIM_LIMIT
+        is dropped. Small cubes first: they have the fewest ways to grow (slightly smaller covers
+        than largest-first on our random tests)."""
+        order = sorted(cubes, key=lambda c: (self.mask(c[0]).bit_count() * c[1].bit_count(), c))
         covered = [0] * self.m
         primes = []
-        for k, (inp, out) in enumerate(order):
+        for inp, out in order:
             s = self.mask(inp)
             if not any(s & self.on[j] & ~covered[j] for j in bits(out)):
                 continue
-            p = self.expand_cube(inp, out, covered, order[k + 1:] if aim else ())
+            p = self.expand_cube(inp, out, covered)
             if p not in primes:
                 primes.append(p)
                 s = self.mask(p[0])
@@ -304,7 +288,7 @@ class Minimiser:
             rows.update(classes)
         return sorted(rows)
 
-    def irredundant(self, cubes, budget=IRR_NODES):
+    def irredundant(self, cubes, budget=IRR_WORK):
         """Keep the cubes that alone cover some point, and the fewest of the others that cover
         the rest (a small covering problem, as espresso's IRREDUNDANT)."""
         _, twice = self._counts(cubes)
@@ -458,20 +442,28 @@ class Minimiser:
                     result[k] = (inp, out)
         return [c for c in result if c[1]]
 
-    def run(self, start=None, exact=True):
-        cubes = self.irredundant(self.expand(start or self.minterm_cover()))
+    def heuristic(self, start):
+        cubes = self.irredundant(self.expand(start))
         while True:
-            trial, misses = cubes, 0
-            while misses < 3:
-                trial = self.irredundant(self.expand(self.reduce(trial)))
-                if self.cost(trial) < self.cost(cubes):
-                    cubes, misses = trial, 0
-                else:
-                    misses += 1
+            while True:
+                # the old cover joins the new primes: IRREDUNDANT then never does worse
+                pool = self.expand(self.reduce(cubes)) + cubes
+                trial = self.irredundant(list(dict.fromkeys(pool)))
+                if self.cost(trial) >= self.cost(cubes):
+                    break
+                cubes = trial
             again = self.last_gasp(cubes)
             if self.cost(again) >= self.cost(cubes):
-                break
+                return cubes
             cubes = again
+
+    def run(self, start=None, exact=True):
+        start = start or self.minterm_cover()
+        # Two starts, the better result kept: the rows as given, and one cube per output (a row
+        # with many outputs can hardly grow in its inputs; split, each part grows first and then
+        # takes on the outputs it can serve).
+        split = [(inp, 1 << j) for inp, out in start for j in bits(out)]
+        cubes = min(self.heuristic(start), self.heuristic(split), key=self.cost)
         proved, n_primes = False, 0
         if exact:
             better, proved, n_primes = self.exact(len(cubes))

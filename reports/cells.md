@@ -79,4 +79,4 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_fill_4 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 | zapla_fill_8 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 
-Characterisation of the library at three corners: 131 simulations, 29.4 s on 4 workers.
+Characterisation of the library at three corners: 131 simulations, 70.7 s on 2 workers.
