@@ -11,7 +11,7 @@ The flow:
      EXPAND / IRREDUNDANT while the cover shrinks, and LAST_GASP when it stops shrinking.
   2. Exact where cheap: all multi-output primes by tagged Quine-McCluskey, then a branch-and-bound
      unate covering bounded by the heuristic's count. When the search completes the count is
-     proved minimal; when the prime or node budget runs out, the heuristic result stands.
+     proved minimal; when the prime or work budget runs out, the heuristic result stands.
   3. Output connections that no minterm needs are dropped (fewer OR-plane devices).
 Every choice is made in a fixed order, so the same input always gives the same cover.
 """
@@ -38,7 +38,7 @@ def bits(x):
 
 # --- unate covering: pick the fewest columns so that every row holds a picked column ----------
 
-def _reduce(rows, chosen, rowdom=True):
+def _reduce(rows, chosen):
     """Essential columns, row dominance and column dominance until nothing changes.
     Returns (rows, chosen), or (None, chosen) when some row can no longer be covered."""
     while True:
@@ -53,12 +53,11 @@ def _reduce(rows, chosen, rowdom=True):
             chosen |= ess
             rows = [x for x in rows if not x & ess]
             continue
-        if rowdom:                  # a row that contains another row is covered with it
-            kept = []
-            for x in rows:
-                if not any(y & x == y for y in kept):
-                    kept.append(x)
-            rows = kept
+        kept = []                   # a row that contains another row is covered with it
+        for x in rows:
+            if not any(y & x == y for y in kept):
+                kept.append(x)
+        rows = kept
         col_rows = {}
         for r, x in enumerate(rows):
             for c in bits(x):
@@ -104,7 +103,8 @@ def min_cover(rows, bound=None, budget=COVER_WORK):
     """Smallest set of columns (as a bit mask) that hits every row, each row being a bit mask of
     the columns covering it. With bound, only a cover smaller than bound is wanted (else None).
     Returns (cover, complete): complete is False when the budget cut the search short."""
-    best = _greedy(rows)
+    rows, first = _reduce(rows, 0)
+    best = first | _greedy(rows)
     if bound is not None and best.bit_count() >= bound:
         best, best_n = None, bound
     else:
@@ -138,7 +138,7 @@ def min_cover(rows, bound=None, budget=COVER_WORK):
             search([x & ~excluded for x in rows if not x >> c & 1], chosen | 1 << c)
             excluded |= 1 << c
 
-    search(rows, 0)
+    search(rows, first)
     return best, complete
 
 
@@ -152,6 +152,8 @@ class Result:
 
 
 class Minimiser:
+    """The minimiser for one specification (a verify.Table)."""
+
     def __init__(self, table):
         if table.n_in > MAX_TABLE_INPUTS:
             raise ValueError("too many inputs for the exhaustive table")
@@ -420,7 +422,14 @@ class Minimiser:
         primes = self.primes()
         if primes is None:
             return None, False, 0
-        rows = self._rows(primes, self.on)
+        rows = {}        # point (output j, minterm) -> mask of the primes covering it
+        for c, (inp, out) in enumerate(primes):
+            s = self.mask(inp)
+            for j in bits(out):
+                for mt in bits(s & self.on[j]):
+                    key = j << self.n | mt
+                    rows[key] = rows.get(key, 0) | 1 << c
+        rows = sorted(set(rows.values()))
         pick, complete = min_cover(rows, bound=bound)
         cover = [primes[c] for c in bits(pick)] if pick is not None else None
         return cover, complete, len(primes)
@@ -443,6 +452,8 @@ class Minimiser:
         return [c for c in result if c[1]]
 
     def heuristic(self, start):
+        """EXPAND, IRREDUNDANT, then REDUCE / EXPAND / IRREDUNDANT and LAST_GASP while the cost
+        (terms, then literals and output connections) goes down."""
         cubes = self.irredundant(self.expand(start))
         while True:
             while True:

@@ -106,7 +106,8 @@ def parse_pla(text, file="<pla>"):
                 n_p, p_line = _int(file, n, args[0], ".p") if args[0] != "0" else 0, n
             elif key == ".type":
                 if args[0] not in TYPES:
-                    raise PlaError(file, n, f"unknown .type {args[0]!r} (known: {', '.join(TYPES)})")
+                    raise PlaError(file, n, f"unknown .type {args[0]!r} "
+                                   f"(known: {', '.join(TYPES)})")
                 if cubes:
                     raise PlaError(file, n, ".type after the first product term")
                 kind = args[0]
