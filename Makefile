@@ -12,9 +12,9 @@ timed = (s=$$(date +%s); $(2); rc=$$?; printf '%-8s %5d s\n' $(1) $$(( $$(date +
 
 CHAR := $(PY) -m zapla.char.run
 
-.PHONY: all setup cells drc lvs xor check pex char kitref views report test timing clean
+.PHONY: all setup cells drc lvs xor check pex char kitref views report array bench-minimise test timing clean
 
-all: check char kitref report timing
+all: check char kitref array report timing
 
 setup: $(VENV)/.done
 
@@ -25,6 +25,9 @@ $(VENV)/.done: Makefile
 	$(VENV)/bin/uv pip install -q --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
 	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps ihp-gdsfactory==2.0.1
 	$(VENV)/bin/uv pip install -q --python $(PY) klayout-pex
+	@# the console script: zapla runs from this checkout (nothing else is installed for it)
+	printf '#!/bin/sh\nPYTHONPATH="%s$${PYTHONPATH:+:$$PYTHONPATH}" exec "%s" -m zapla.pla.cli "$$@"\n' "$(CURDIR)" "$(CURDIR)/$(PY)" > $(VENV)/bin/zapla
+	chmod +x $(VENV)/bin/zapla
 	touch $@
 
 cells: setup
@@ -62,7 +65,15 @@ views: char
 report: setup
 	$(LIB) report
 
-test: check char kitref
+# the PLA critical path (conditional evaluation and Blair-style) at tt and ss: reports/array.md
+array: setup
+	@$(call timed,array,$(PY) -m zapla.char.array_bench)
+
+# minimiser benchmark (not a timed test): reports/minimise.md
+bench-minimise: setup
+	$(PY) -m zapla.pla.bench
+
+test: check char kitref array
 	@$(call timed,pytest,$(PY) -m pytest -q tests)
 	@$(LIB) report
 	@$(MAKE) --no-print-directory timing

@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -55,7 +56,10 @@ def run(deck: str, workdir: Path, tag: str, what: str) -> str:
         # The kit's .spiceinit (OSDI models, source path), and one thread per ngspice: its OpenMP
         # default takes every core, and parallel runs on 2 cores then spin against each other
         # (a 0.7 s deck took 6 minutes).
-        init.write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+        # (written whole, then renamed: parallel runs share the folder)
+        tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+        tmp.replace(init)
     sp = workdir / f"{tag}.sp"
     sp.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")

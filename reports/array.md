@@ -1,0 +1,21 @@
+# PLA critical path (schematic netlists)
+
+The critical path of ../shared/reference/000_65bfe0c69848eef6.txt Fig. 2 built from zapla's hand-written leaf-cell schematics: 16 AND-plane pull-downs on the product line (one driven, the rest grounded), 8 on the output line, delay chain of 2 stages, 10 fF on the output. The input alternates high/low each cycle. Extracted netlists replace the schematics once the leaf cells are drawn. Written by `make array`; waveforms in build/array/critical_path_<corner>.png.
+
+| driver | corner | 200 MHz output per cycle (V) | correct | CLK to out ns | energy fJ/cycle |
+|---|---|---|---|---|---|
+| condeval | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.358 | 72.5 |
+| blair | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.346 | 130.2 |
+| condeval | slow_1p08V_125C | 1.08, 0.00, 1.08, 0.00 | yes | 0.580 | 59.0 |
+| blair | slow_1p08V_125C | 1.08, 0.00, 1.08, 0.00 | yes | 0.571 | 76.8 |
+
+Conditional evaluation costs +3.3 % delay over Blair-style at tt (target: at most +10 %).
+
+| MHz | condeval uW | blair uW | change | paper |
+|---|---|---|---|---|
+| 50 | 3.63 | 20.79 | -82.5 % | -76.8 % |
+| 100 | 7.25 | 22.54 | -67.8 % | - |
+| 150 | 10.88 | 24.30 | -55.2 % | - |
+| 200 | 14.50 | 26.05 | -44.3 % | -30.5 % |
+
+Delay chain: the slow corner needs 1 stage(s) (MIN_STAGES = 1); the shipped chain has 2. With 0 stages the pull-up is cut before a rises: output per cycle typ_1p20V_25C 0.00, 0.00, 0.00, 0.00 (WRONG); slow_1p08V_125C 0.00, 0.00, 0.00, 0.00 (WRONG).
