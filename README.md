@@ -49,6 +49,28 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
 - The kit's cells are measured beside ours on the same bench (extracted by the same kpex run from
   the kit's GDS and CDL where they lie), because the kit's Liberty comes from another characteriser.
 
+## PLA personalities (`zapla` command)
+Set-up writes `.venv/bin/zapla` (it runs `zapla.pla.cli` from this checkout):
+
+    .venv/bin/zapla minimise IN.pla -o OUT.pla    # our own multi-output minimiser, then verified
+    .venv/bin/zapla verify ORIG.pla MIN.pla       # exit 0 equal, 1 different (first differing row shown), 2 bad input
+    .venv/bin/zapla expand IN.pla                 # exhaustive truth table
+    .venv/bin/zapla equations IN.eqn -o OUT.pla   # INORDER/OUTORDER equations with & | ^ ! ( ) and intermediates
+    .venv/bin/zapla verilog IN.pla -o OUT.v       # AND plane and OR plane as separate assignments
+
+Berkeley PLA format (`.i .o .p .ilb .ob .type f/fd/fr/fdr .e`); errors name file:line; output files
+are written whole or not at all. The minimiser is exact (prime generation and branch-and-bound
+covering, with a work budget so results are deterministic) where that is cheap, and an
+expand/irredundant/reduce/last-gasp loop beyond; inputs up to 16. `make bench-minimise` writes
+`reports/minimise.md` (rd53 31 and squar5 25 product terms, as published for espresso). The two
+cases in `tests/cases/` (4/4/12 and 6/6/38) are built from essential primes, so their counts are
+proved minimal.
+
+## PLA array (in progress)
+`make array` runs the critical path of the dynamic NOR-NOR PLA (conditional evaluation and the
+Blair-style comparison) on the leaf cells' hand-written schematics at tt and ss and writes
+`reports/array.md` and waveforms under `build/array/`. The leaf-cell layouts come next.
+
 ## Layout
 | path | what |
 |---|---|
@@ -57,6 +79,7 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
 | `zapla/checks/` | kit DRC, kit LVS and KLayout XOR wrappers that read the result databases; kpex |
 | `zapla/char/` | ngspice benches (`bench.py`), corners (`spice.py`), the parallel run, kit reference, table check |
 | `zapla/views/` | LEF, Liberty and Verilog writers and readers |
+| `zapla/pla/` | personality reader/writer, equations, minimiser, verifier, Verilog planes, CLI, bench |
 | `zapla/library.py` | the flow: cells, wrappers for the checks, report |
 | `schematics/` | hand-written LVS netlists, one per cell |
 | `docs/template.md` | the template policy, each number with the rule that sets it |
