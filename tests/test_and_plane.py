@@ -1,0 +1,50 @@
+"""AND plane tiles abut: a 4-input x 6-term plane with 1, 0 and - mixed, mirrored columns and its
+tap rows is DRC-clean and LVS-clean against a netlist generated from the personality."""
+from pathlib import Path
+
+import pytest
+
+from zapla.cells.array import AND_W, ROW_H, and_plane, and_plane_cdl
+from zapla.cells.draw import DesignError
+from zapla.checks.drc import run_drc
+from zapla.checks.lvs import run_lvs
+from zapla.library import BUILD
+
+ROWS = ["10-1", "0-10", "-1-0", "1100", "--01", "0-1-"]
+WORK = BUILD / "and_plane"
+
+
+def _write(rows, tag):
+    gds, cdl = WORK / tag / "plane.gds", WORK / tag / "plane.cdl"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    and_plane(rows).write(str(gds))
+    cdl.write_text(and_plane_cdl(rows))
+    return gds, cdl
+
+
+def test_and_plane_drc_and_lvs_clean():
+    gds, cdl = _write(ROWS, "ok")
+    d = run_drc(gds, "zapla_and_plane", WORK / "ok" / "drc")
+    assert d.clean, d.summary()
+    l = run_lvs(gds, cdl, "zapla_and_plane", WORK / "ok" / "lvs")
+    assert l.clean, l.summary()
+
+
+def test_lvs_catches_a_wrong_crosspoint():
+    """Layout from the personality, schematic from a personality with one '1' made '-'."""
+    gds, _ = _write(ROWS, "fault")
+    wrong = [ROWS[0][:0] + "-" + ROWS[0][1:]] + ROWS[1:]
+    cdl = WORK / "fault" / "wrong.cdl"
+    cdl.write_text(and_plane_cdl(wrong))
+    assert not run_lvs(gds, cdl, "zapla_and_plane", WORK / "fault" / "lvs").clean
+
+
+def test_crosspoint_area_per_input_line():
+    """Target: at most 1.0 um2 per input line per product term (two lines per tile)."""
+    assert AND_W * ROW_H / 2 <= 1.0
+
+
+@pytest.mark.parametrize("rows", [["10x1"], ["10", "101"], []])
+def test_bad_personality_refused(rows):
+    with pytest.raises(DesignError):
+        and_plane(rows)

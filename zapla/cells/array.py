@@ -1,0 +1,178 @@
+"""AND-plane tiles of the dynamic NOR-NOR PLA, and a generator for a tapped AND plane.
+
+One tile is one input (its true line xt and complement line xc, vertical GatPoly) by one product
+row (the product line a, horizontal Metal1). Ground is a vertical N+ strip on each tile side,
+half in each tile, so mirrored neighbours share it. See docs/array.md for the pitch and why.
+
+    x: strip 0..0.15 | Gat.d | xt 0.22..0.35 | Cont room | xc 0.76..0.89 | Gat.d | strip 0.96..1.11
+    y: row 0.84 (two tracks); transistor tab 0.12..0.72 (W 0.60), Act.b 0.24 to the next row's;
+       a on Metal1 0.34..0.50 over the drain Cont.
+"""
+import klayout.db as db
+
+from zapla import tech as T
+from zapla.cells.draw import CellDraw, DesignError
+from zapla.tech import rule
+
+AND_W = 1.11                 # 2 x (strip half 0.15 + Gat.d 0.07 + poly 0.13) + 0.41 Cont room
+ROW_H = 2 * T.TRACK          # 0.84
+STRIP_HW = 0.15              # ground strip half width (Cnt.a + 2 Cnt.c = 0.30 where contacted)
+XT = (0.22, 0.35)            # true input line: strip 0.15 + Gat.d 0.07
+XC = (0.76, 0.89)            # complement line, mirror image
+TAB = (0.12, 0.72)           # pull-down W 0.60; 0.24 >= Act.b to the next row's tab
+A_Y = 0.42                   # product line centre
+TAP_H = 5 * T.TRACK          # 2.10: tap row (strip ends and ptap 0.42 tall for Act.d, pSD 0.70 for pSD.k)
+STUB = 0.42                  # strip end / ptap height: 0.30 x 0.42 = 0.126 um2 >= Act.d 0.122
+AND_KINDS = {"1": "zapla_and_1", "0": "zapla_and_0", "-": "zapla_and_x"}
+
+
+def and_tile(kind: str) -> CellDraw:
+    """'1': literal x, NMOS on xc; '0': literal !x, NMOS on xt; '-': lines only."""
+    if kind not in AND_KINDS:
+        raise DesignError(f"unknown AND-plane personality character {kind!r}: use 1, 0 or -")
+    c = CellDraw(AND_KINDS[kind], 0.48, frame=False)   # width checked below, not a row cell
+    c.w = AND_W
+    c.rect("prBoundary", 0, 0, AND_W, ROW_H)
+    for x1, x2 in (XT, XC):
+        c.rect("GatPoly", x1, 0, x2, ROW_H)
+    c.rect("Activ", 0, 0, STRIP_HW, ROW_H)
+    c.rect("Activ", AND_W - STRIP_HW, 0, AND_W, ROW_H)
+    c.rect("Metal1", 0, A_Y - 0.08, AND_W, A_Y + 0.08)
+    if kind == "1":   # drain Cont Cnt.f left of xc; tab from Gat.d right of xt to the right strip
+        cx = XC[0] - rule("Cnt.f") - 0.08
+        c.rect("Activ", XT[1] + rule("Gat.d"), TAB[0], AND_W, TAB[1])
+        c.cont(cx, A_Y)
+    elif kind == "0":
+        cx = XT[1] + rule("Cnt.f") + 0.08
+        c.rect("Activ", 0, TAB[0], XC[0] - rule("Gat.d"), TAB[1])
+        c.cont(cx, A_Y)
+    return c
+
+
+def _copy(ly: db.Layout, tile: CellDraw) -> db.Cell:
+    cell = ly.cell(tile.name)
+    if cell is None:
+        cell = ly.create_cell(tile.name)
+        cell.copy_tree(tile.top)
+    return cell
+
+
+def _um(v):
+    return int(round(v / T.DBU))
+
+
+def tap_row(ly: db.Layout, n_in: int, name: str) -> db.Cell:
+    """A row across the plane that ends the ground strips with Cont, puts a ptap between the
+    ends, and joins them all on a Metal1 VSS band. The input lines pass through."""
+    c = ly.create_cell(name)
+    li = {k: ly.layer(*T.LAYERS[k]) for k in ("Activ", "GatPoly", "Cont", "Metal1", "pSD",
+                                               "prBoundary", "Metal1.pin", "Metal1.text")}
+    box = lambda k, x1, y1, x2, y2: c.shapes(li[k]).insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+    w = n_in * AND_W
+    box("prBoundary", 0, 0, w, TAP_H)
+    for i in range(n_in):
+        x0 = i * AND_W
+        for x1, x2 in (XT, XC) if i % 2 == 0 else ((AND_W - XC[1], AND_W - XC[0]), (AND_W - XT[1], AND_W - XT[0])):
+            box("GatPoly", x0 + x1, 0, x0 + x2, TAP_H)
+    for k in range(n_in + 1):
+        xs = k * AND_W
+        lo, hi = xs - STRIP_HW, xs + STRIP_HW     # at the plane's sides it pokes out by 0.15
+        for y1, y2 in ((0, STUB), (TAP_H - STUB, TAP_H)):      # strip ends, contacted
+            box("Activ", lo, y1, hi, y2)
+        ym = TAP_H / 2
+        box("Activ", lo, ym - STUB / 2, hi, ym + STUB / 2)     # ptap
+        # pSD 0.36 x 0.70 >= pSD.k 0.25 um2; 0.28 from the strip ends >= pSD.d 0.18
+        box("pSD", lo - rule("pSD.c1"), ym - 0.35, hi + rule("pSD.c1"), ym + 0.35)
+        for yc in (STUB / 2, ym, TAP_H - STUB / 2):
+            box("Cont", xs - 0.08, yc - 0.08, xs + 0.08, yc + 0.08)
+    # the VSS band keeps M1.c1 (0.05) round the Cont at the row's edges and the plane's sides
+    band = (-STRIP_HW, 0.02, w + STRIP_HW, TAP_H - 0.02)
+    box("Metal1", *band)
+    box("Metal1.pin", *band)
+    c.shapes(li["Metal1.text"]).insert(db.Text("VSS", db.Trans(_um(w / 2), _um(TAP_H / 2))))
+    return c
+
+
+def _lines(i: int) -> list[tuple[str, float, float]]:
+    """(name, x1, x2) of input i's two lines in plane coordinates; odd columns are mirrored."""
+    x0 = i * AND_W
+    if i % 2 == 0:
+        return [(f"xt{i}", x0 + XT[0], x0 + XT[1]), (f"xc{i}", x0 + XC[0], x0 + XC[1])]
+    return [(f"xc{i}", x0 + AND_W - XC[1], x0 + AND_W - XC[0]),
+            (f"xt{i}", x0 + AND_W - XT[1], x0 + AND_W - XT[0])]
+
+
+def pin_row(ly: db.Layout, n_in: int, name: str) -> db.Cell:
+    """Where the input buffers will connect: each input line ends in a poly contact with a Metal1
+    pad and its label (the kit's LVS takes labels on Metal1, not on GatPoly)."""
+    c = ly.create_cell(name)
+    li = {k: ly.layer(*T.LAYERS[k]) for k in ("GatPoly", "Cont", "Metal1", "prBoundary",
+                                               "Metal1.pin", "Metal1.text")}
+    box = lambda k, x1, y1, x2, y2: c.shapes(li[k]).insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+    box("prBoundary", 0, 0, n_in * AND_W, ROW_H)
+    yc = ROW_H / 2
+    for i in range(n_in):
+        for nm, x1, x2 in _lines(i):
+            xm = (x1 + x2) / 2
+            box("GatPoly", x1, 0, x2, yc)
+            box("GatPoly", xm - 0.15, yc - 0.15, xm + 0.15, yc + 0.15)
+            box("Cont", xm - 0.08, yc - 0.08, xm + 0.08, yc + 0.08)
+            for k in ("Metal1", "Metal1.pin"):
+                box(k, xm - 0.13, yc - 0.20, xm + 0.13, yc + 0.20)
+            c.shapes(li["Metal1.text"]).insert(db.Text(nm, db.Trans(_um(xm), _um(yc))))
+    return c
+
+
+def and_plane(rows: list[str], name: str = "zapla_and_plane", tap_every: int = 16) -> db.Layout:
+    """Tile a personality's AND plane (one string of 1/0/- per product term): pin row on top, tap
+    rows above the first product row, every `tap_every` rows and below the last; odd input
+    columns mirrored about their vertical axis (shared ground strips)."""
+    if not rows or len({len(r) for r in rows}) != 1:
+        raise DesignError("AND plane: rows must be non-empty and all of one width")
+    bad = sorted({ch for r in rows for ch in r} - set(AND_KINDS))
+    if bad:
+        raise DesignError(f"unknown AND-plane personality character(s) {bad}: use 1, 0 or -")
+    n_in = len(rows[0])
+    ly = db.Layout()
+    ly.dbu = T.DBU
+    top = ly.create_cell(name)
+    tiles = {k: _copy(ly, and_tile(k)) for k in AND_KINDS}
+    tap = tap_row(ly, n_in, f"{name}_tap")
+    place = lambda cell, x, y, mirror=False: top.insert(db.CellInstArray(
+        cell.cell_index(), db.Trans(2, True, _um(x + AND_W), _um(y)) if mirror else db.Trans(_um(x), _um(y))))
+    y = 0.0
+    li_t = ly.layer(*T.LAYERS["Metal1.text"])
+    for k, r in enumerate(rows):
+        if k % tap_every == 0:
+            place(tap, 0, y)
+            y += TAP_H
+        for i, ch in enumerate(r):
+            place(tiles[ch], i * AND_W, y, mirror=i % 2 == 1)
+        top.shapes(li_t).insert(db.Text(f"a{k}", db.Trans(_um(0.5), _um(y + A_Y))))
+        # the label needs a pin shape under it on Metal1.pin
+        top.shapes(ly.layer(*T.LAYERS["Metal1.pin"])).insert(
+            db.Box(_um(0.3), _um(y + A_Y - 0.08), _um(0.7), _um(y + A_Y + 0.08)))
+        y += ROW_H
+    place(tap, 0, y)
+    y += TAP_H
+    place(pin_row(ly, n_in, f"{name}_pins"), 0, y)
+    # outer halves of the side strips, so the last columns' sources keep Act.c (0.23) past the gate
+    li_a = ly.layer(*T.LAYERS["Activ"])
+    w = n_in * AND_W
+    for x1, x2 in ((-STRIP_HW, 0), (w, w + STRIP_HW)):
+        top.shapes(li_a).insert(db.Box(_um(x1), 0, _um(x2), _um(y - ROW_H)))
+    return ly
+
+
+def and_plane_cdl(rows: list[str], name: str = "zapla_and_plane") -> str:
+    """The AND plane's netlist from the personality (not from any layout): per product term k and
+    input i, '1' puts an NMOS from a<k> to VSS on xc<i>, '0' one on xt<i>."""
+    n_in = len(rows[0])
+    ports = [f"a{k}" for k in range(len(rows))] + [f"x{t}{i}" for i in range(n_in) for t in "tc"] + ["VSS"]
+    lines = [f"* {name}: AND plane generated from the personality", f".SUBCKT {name} {' '.join(ports)}"]
+    for k, r in enumerate(rows):
+        for i, ch in enumerate(r):
+            if ch != "-":
+                gate = f"xc{i}" if ch == "1" else f"xt{i}"
+                lines.append(f"MN{k}_{i} a{k} {gate} VSS VSS sg13_lv_nmos W=0.60u L=0.13u")
+    return "\n".join(lines + [".ENDS", ""])
