@@ -48,3 +48,24 @@ def test_crosspoint_area_per_input_line():
 def test_bad_personality_refused(rows):
     with pytest.raises(DesignError):
         and_plane(rows)
+
+
+OR_COLS = ["101", "011", "110", "100", "001"]   # 5 products (odd: a lone mirrored-pair half) x 3 outputs
+
+
+def test_or_plane_drc_and_lvs_clean():
+    from zapla.cells.array import or_plane, or_plane_cdl
+    gds, cdl = WORK / "or" / "plane.gds", WORK / "or" / "plane.cdl"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    or_plane(OR_COLS).write(str(gds))
+    cdl.write_text(or_plane_cdl(OR_COLS))
+    d = run_drc(gds, "zapla_or_plane", WORK / "or" / "drc")
+    assert d.clean, d.summary()
+    l = run_lvs(gds, cdl, "zapla_or_plane", WORK / "or" / "lvs")
+    assert l.clean, l.summary()
+
+
+def test_or_plane_bad_character_refused():
+    from zapla.cells.array import or_plane
+    with pytest.raises(DesignError, match="OR-plane"):
+        or_plane(["1-1"])

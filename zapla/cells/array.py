@@ -176,3 +176,110 @@ def and_plane_cdl(rows: list[str], name: str = "zapla_and_plane") -> str:
                 gate = f"xc{i}" if ch == "1" else f"xt{i}"
                 lines.append(f"MN{k}_{i} a{k} {gate} VSS VSS sg13_lv_nmos W=0.60u L=0.13u")
     return "\n".join(lines + [".ENDS", ""])
+
+
+# --- OR plane ----------------------------------------------------------------------------------
+# One tile is one output line b (vertical Metal1) by one product row c (horizontal GatPoly, from
+# zapla_ifc). Ground is a horizontal N+ strip on the row's top edge, half in each row, so rows
+# mirrored about it share it. The pull-down is a vertical tab from the strip across c to the drain.
+#   y: drain Cont 0.22..0.38 | Cnt.f | c 0.49..0.62 | Gat.d | strip 0.69..0.84 (half)
+#   x: tab 0.11..0.61 (W 0.50), Act.b 0.22 to the next column's; b on Metal1 0.28..0.44.
+OR_W = 0.72
+C_Y = (0.49, 0.62)
+OR_TAB = (0.11, 0.61)
+OR_KINDS = {"1": "zapla_or_1", "0": "zapla_or_0"}
+OR_TAP_W = TAP_H           # the tap column is the AND tap row turned on its side
+
+
+def or_tile(kind: str) -> CellDraw:
+    """'1': product in the output, NMOS from b to ground gated by c; '0': lines only."""
+    if kind not in OR_KINDS:
+        raise DesignError(f"unknown OR-plane personality character {kind!r}: use 1 or 0")
+    c = CellDraw(OR_KINDS[kind], 0.48, frame=False)
+    c.w = OR_W
+    c.rect("prBoundary", 0, 0, OR_W, ROW_H)
+    c.rect("GatPoly", 0, C_Y[0], OR_W, C_Y[1])
+    c.rect("Activ", 0, ROW_H - STRIP_HW, OR_W, ROW_H)
+    xm = (OR_TAB[0] + OR_TAB[1]) / 2
+    c.rect("Metal1", xm - 0.08, 0, xm + 0.08, ROW_H)
+    if kind == "1":
+        yc = C_Y[0] - rule("Cnt.f") - 0.08
+        c.rect("Activ", OR_TAB[0], yc - 0.08 - rule("Cnt.c"), OR_TAB[1], ROW_H)
+        c.cont(xm, yc)
+    return c
+
+
+def _or_rows(n_rows: int):
+    """(y of row k, mirrored?) : even rows as drawn (strip on top), odd rows mirrored about their
+    bottom edge so that they share the strip with the row below."""
+    return [(k * ROW_H, k % 2 == 1) for k in range(n_rows)]
+
+
+def or_plane(cols: list[str], name: str = "zapla_or_plane") -> db.Layout:
+    """Tile an OR plane: cols[k] is product k's row of 1/0 over the outputs. A tap column on the
+    left (strip ends, ptaps, VSS) with the c pins beyond it, and b pins below the plane."""
+    if not cols or len({len(r) for r in cols}) != 1:
+        raise DesignError("OR plane: rows must be non-empty and all of one width")
+    bad = sorted({ch for r in cols for ch in r} - set(OR_KINDS))
+    if bad:
+        raise DesignError(f"unknown OR-plane personality character(s) {bad}: use 1 or 0")
+    n_out, n_rows = len(cols[0]), len(cols)
+    ly = db.Layout()
+    ly.dbu = T.DBU
+    top = ly.create_cell(name)
+    tiles = {k: _copy(ly, or_tile(k)) for k in OR_KINDS}
+    li = {k: ly.layer(*T.LAYERS[k]) for k in ("Activ", "GatPoly", "Cont", "Metal1", "pSD",
+                                               "Metal1.pin", "Metal1.text")}
+    box = lambda k, x1, y1, x2, y2: top.shapes(li[k]).insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+    x0 = 0.84 + OR_TAP_W          # pin column (0.84) then tap column, then the tiles
+    h = n_rows * ROW_H
+    for k, (y, mirror) in enumerate(_or_rows(n_rows)):
+        for j, ch in enumerate(cols[k]):
+            x = x0 + j * OR_W
+            t = db.Trans(0, True, _um(x), _um(y + ROW_H)) if mirror else db.Trans(_um(x), _um(y))
+            top.insert(db.CellInstArray(tiles[ch].cell_index(), t))
+        # c crosses the tap column and ends in a poly contact and Metal1 pad, labelled
+        cy = y + (ROW_H - (C_Y[0] + C_Y[1]) / 2 if mirror else (C_Y[0] + C_Y[1]) / 2)
+        # c from its pad across the tap column, and Gat.c (0.18) past the last column's tab
+        box("GatPoly", 0.42, cy - 0.065, x0 + n_out * OR_W + 0.10, cy + 0.065)
+        box("GatPoly", 0.27, cy - 0.15, 0.57, cy + 0.15)
+        box("Cont", 0.34, cy - 0.08, 0.50, cy + 0.08)
+        for kk in ("Metal1", "Metal1.pin"):
+            box(kk, 0.22, cy - 0.13, 0.62, cy + 0.13)
+        top.shapes(li["Metal1.text"]).insert(db.Text(f"c{k}", db.Trans(_um(0.42), _um(cy))))
+    # strips: every row boundary with a strip (top of even rows), ends contacted in the tap column
+    strips = [k * ROW_H + ROW_H for k in range(0, n_rows, 2)]   # shared by rows 2i and 2i+1
+    tx = 0.84
+    for ys in strips:
+        lo, hi = ys - STRIP_HW, ys + STRIP_HW
+        for x1, x2 in ((tx, tx + STUB), (tx + OR_TAP_W - STUB, x0)):
+            box("Activ", x1, lo, x2, hi)
+        xm = tx + OR_TAP_W / 2
+        box("Activ", xm - STUB / 2, lo, xm + STUB / 2, hi)
+        box("pSD", xm - 0.35, lo - rule("pSD.c1"), xm + 0.35, hi + rule("pSD.c1"))
+        for xc in (tx + STUB / 2, xm, tx + OR_TAP_W - STUB / 2):
+            box("Cont", xc - 0.08, ys - 0.08, xc + 0.08, ys + 0.08)
+        # outer half of a strip at the plane's top edge, and past the last column (Act.c)
+        box("Activ", x0, lo, x0 + n_out * OR_W + STRIP_HW, hi)
+    box("Metal1", tx + 0.02, -STRIP_HW, tx + OR_TAP_W - 0.02, h + STRIP_HW)
+    box("Metal1.pin", tx + 0.02, -STRIP_HW, tx + OR_TAP_W - 0.02, h + STRIP_HW)
+    top.shapes(li["Metal1.text"]).insert(db.Text("VSS", db.Trans(_um(tx + OR_TAP_W / 2), _um(h / 2))))
+    for j in range(n_out):
+        xm = x0 + j * OR_W + (OR_TAB[0] + OR_TAB[1]) / 2
+        box("Metal1", xm - 0.08, -0.6, xm + 0.08, 0)
+        box("Metal1.pin", xm - 0.08, -0.6, xm + 0.08, -0.2)
+        top.shapes(li["Metal1.text"]).insert(db.Text(f"b{j}", db.Trans(_um(xm), _um(-0.4))))
+    return ly
+
+
+def or_plane_cdl(cols: list[str], name: str = "zapla_or_plane") -> str:
+    """The OR plane's netlist from the personality: product k in output j puts an NMOS from b<j>
+    to VSS gated by c<k>."""
+    n_out = len(cols[0])
+    ports = [f"c{k}" for k in range(len(cols))] + [f"b{j}" for j in range(n_out)] + ["VSS"]
+    lines = [f"* {name}: OR plane generated from the personality", f".SUBCKT {name} {' '.join(ports)}"]
+    for k, r in enumerate(cols):
+        for j, ch in enumerate(r):
+            if ch == "1":
+                lines.append(f"MN{k}_{j} b{j} c{k} VSS VSS sg13_lv_nmos W=0.50u L=0.13u")
+    return "\n".join(lines + [".ENDS", ""])
