@@ -69,7 +69,10 @@ proved minimal.
 ## PLA array (in progress)
 `make array` runs the critical path of the dynamic NOR-NOR PLA (conditional evaluation and the
 Blair-style comparison) on the leaf cells' hand-written schematics at tt and ss and writes
-`reports/array.md` and waveforms under `build/array/`. The leaf-cell layouts come next.
+`reports/array.md` and waveforms under `build/array/`. The AND- and OR-plane crosspoint tiles,
+their tap rows/columns and plane generators are drawn and signed off (DRC clean, LVS against
+netlists generated from the personality); `docs/array.md` gives pitch, orientation and crosspoint
+areas. The pitch-matched peripheral cells come next.
 
 ## Layout
 | path | what |

@@ -1,0 +1,75 @@
+# The zapla PLA array: circuit, tiles, pitch and orientation
+
+## Circuit (critical path: ../shared/reference/000_65bfe0c69848eef6.txt, sections 2-3, Figs. 1-3)
+Dynamic NOR-NOR. Each product line `a` is pre-discharged by `zapla_pdrv`'s NMOS while CLK is high.
+When CLK falls, two series PMOS (CLK, then `cut`) pull `a` up unless an AND-plane pull-down holds
+it low (its literal is false). `zapla_condeval` (a minimum inverter turning the delay chain's
+`clkd_b` into `clkd`, and `cut = NOR(clkd, a)`) keeps `cut` low while the delayed clock is still
+high, then raises it only on lines that stayed low, which opens the pull-up and ends the
+short-circuit current Blair's driver (`zapla_pdrv_blair`, one PMOS on CLK) draws for the whole
+evaluation. `zapla_ifc` buffers `a` onto the OR plane's gate line `c`; OR-plane pull-downs discharge
+the output line `b`, which `zapla_outbuf` pre-charges while CLK is high, keeps with a weak keeper and
+inverts to the output. Schematics: `schematics/zapla_*.cdl`, written by hand.
+
+`zapla_dlychain` with n stages is 2n+1 inverters from CLK to `clkd_b`. Its delay must outlast the
+rise of `a` at the slow corner, or the pull-up is cut first and a true product reads false (the
+race). On a 16-input product line the slow corner needs 1 stage; the shipped chain has 2; 0 stages
+fails at tt and ss (reports/array.md, tests/test_array_bench.py). Requests below 1 are refused.
+
+Sizes: AND pull-down W 0.60, OR pull-down W 0.50 (crosspoint tiles); pdrv PMOS 0.70 + 0.70 in
+series (Blair: 0.30), pre-discharge NMOS 0.30; condeval minimum; all L 0.13.
+
+## AND plane tile (`zapla_and_1`, `zapla_and_0`, `zapla_and_x`)
+One input (its true line `xt` and complement line `xc`, vertical GatPoly) by one product row (the
+product line `a`, horizontal Metal1 over the drain Cont). Ground: vertical N+ strips, half on each
+tile side.
+
+| item | value | set by |
+|---|---|---|
+| tile | 1.11 x 0.84 um | x: 2 x (strip half 0.15 + Gat.d 0.07 + poly 0.13) + 0.41 (Cnt.c 0.07 + Cont 0.16 + Cnt.f 0.11 + Gat.d slack); y: two tracks |
+| input lines | xt 0.22..0.35, xc 0.76..0.89 | Gat.d from the strips |
+| pull-down tab | y 0.12..0.72 (W 0.60) | Act.b: 0.24 to the next row's tab |
+| drain Cont | Cnt.f (0.11) from its gate, Gat.d (0.07) from the other line | |
+| product line | Metal1 0.16 at y 0.34..0.50 | runs through every tile; M1.c1 met left/right |
+| '1' | NMOS on xc (literal x: pulls a low when x = 0) | |
+| '0' | NMOS on xt | |
+| '-' | lines only | |
+
+Crosspoint area: 1.11 x 0.84 = 0.932 um2 per input, 0.466 um2 per input line per product term
+(target: at most 1.0).
+
+Orientation: odd input columns are mirrored about their vertical axis, so neighbours share a ground
+strip (even column: xt left of xc; odd: xc left of xt). The tile is symmetric about its
+horizontal axis, so mirrored rows equal unmirrored ones. Ground strips are contacted in tap rows.
+
+## OR plane tile (`zapla_or_1`, `zapla_or_0`)
+One output line `b` (vertical Metal1) by one product row `c` (horizontal GatPoly from
+`zapla_ifc`). Ground: horizontal N+ strips on row edges, half in each row.
+
+| item | value | set by |
+|---|---|---|
+| tile | 0.72 x 0.84 um | x: tab 0.50 + Act.b 0.22; y: two tracks |
+| c line | y 0.49..0.62 | Gat.d (0.07) below the strip |
+| pull-down tab | x 0.11..0.61 (W 0.50), from the drain Cont (Cnt.f below c) to the strip | |
+| output line | Metal1 0.16 at x 0.28..0.44, through every tile | |
+
+OR crosspoint area: 0.72 x 0.84 = 0.605 um2. Orientation: odd product rows are mirrored about their
+lower edge, so rows 2i and 2i+1 share one strip; strips are contacted in the tap column.
+
+## Taps and pins
+- AND tap row (2.10 um = 5 tracks, across the plane): each ground strip ends in a contacted 0.30 x
+  0.42 stub (Act.d), with a ptap (pSD 0.36 x 0.70 for pSD.k, 0.28 from the stubs for pSD.d)
+  between the ends, all on a Metal1 VSS band. The input lines pass through (Gat.d 0.07 from the
+  stubs). Tap rows go above the first product row, every 16 rows and below the last, so every
+  N+ is well inside LU.b's 20 um (16 x 0.84 + 2.10 = 15.5 um between tap rows).
+- OR tap column (2.10 um wide, on the plane's c side): the same, turned on its side.
+- The planes' sides get the outer halves of the edge strips, so the last pull-downs keep Act.c
+  (0.23) past the gate, and c lines run 0.10 past the last OR column for Gat.c.
+- Pins for the plane tests: input lines end in poly contacts with Metal1 pads (the kit's LVS reads
+  labels on Metal1, not GatPoly); product lines and output lines are labelled on Metal1.
+
+## Status
+AND and OR planes with their taps are DRC-clean with the kit deck and LVS-clean against netlists
+generated from the personality (tests/test_and_plane.py). The critical-path bench runs on the
+hand-written schematics. Still to draw: the pitch-matched peripheral cells (pdrv, pdrv_blair,
+condeval, dlychain, inbuf, ifc, outbuf), the full test array with drivers, and the extracted bench.
