@@ -14,7 +14,7 @@ signal, bit m = minterm m), so inputs are limited to MAX_TABLE_INPUTS.
 """
 import re
 
-from .personality import Personality, PlaError
+from .personality import Personality, PlaError, read_text
 from .verify import MAX_TABLE_INPUTS, literal_masks
 
 TOKEN = re.compile(r"\s*(?:(#.*)|([A-Za-z_][A-Za-z0-9_]*)|([01])(?![A-Za-z0-9_])|([=;()&|^!]))")
@@ -191,13 +191,4 @@ def _build(stmts, file, last):
 
 
 def read_equations(path):
-    try:
-        with open(path, "rb") as f:
-            data = f.read()
-    except OSError as e:
-        raise PlaError(path, None, f"cannot read: {e.strerror}") from None
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as e:
-        raise PlaError(path, data[:e.start].count(b"\n") + 1, "not UTF-8 text") from None
-    return parse_equations(text, path)
+    return parse_equations(read_text(path), path)

@@ -182,18 +182,22 @@ def _check_contradictions(p):
                                f"(rows at lines {first} and {second})")
 
 
-def read_pla(path):
-    """Read a .pla file; anything wrong with it is a PlaError."""
+def read_text(path) -> str:
+    """A personality or equation file as text; unreadable or non-UTF-8 input is a PlaError."""
     try:
         with open(path, "rb") as f:
             data = f.read()
     except OSError as e:
         raise PlaError(path, None, f"cannot read: {e.strerror}") from None
     try:
-        text = data.decode("utf-8")
+        return data.decode("utf-8")
     except UnicodeDecodeError as e:
-        line = data[:e.start].count(b"\n") + 1
-        raise PlaError(path, line, "not UTF-8 text") from None
+        raise PlaError(path, data[:e.start].count(b"\n") + 1, "not UTF-8 text") from None
+
+
+def read_pla(path):
+    """Read a .pla file; anything wrong with it is a PlaError."""
+    text = read_text(path)
     return parse_pla(text, path)
 
 
