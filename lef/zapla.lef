@@ -216,6 +216,128 @@ MACRO zapla_buf_2
   END
 END zapla_buf_2
 
+MACRO zapla_inbuf
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_inbuf 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.67 1.55 1.25 1.81 ;
+    END
+  END A
+  PIN XC
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.33 1.045 0.49 3.45 ;
+    END
+  END XC
+  PIN XT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.43 1.045 1.59 3.45 ;
+    END
+  END XT
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.49 2.44 0.98 2.6 ;
+      RECT 0.92 0.22 1.08 1.305 ;
+      RECT 0.92 2.85 1.08 4.82 ;
+      RECT 0.98 2.39 1.14 2.65 ;
+  END
+END zapla_inbuf
+
+MACRO zapla_dlychain
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_dlychain 0 0 ;
+  SIZE 5.28 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 1.55 0.595 1.81 ;
+    END
+  END CLK
+  PIN CLKD_B
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.855 1.095 5.015 3.205 ;
+    END
+  END CLKD_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 5.28 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 5.28 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.265 0.22 0.425 1.355 ;
+      RECT 0.265 2.945 0.425 4.82 ;
+      RECT 0.775 1.095 0.935 3.205 ;
+      RECT 0.935 1.55 1.615 1.81 ;
+      RECT 1.285 0.22 1.445 1.355 ;
+      RECT 1.285 2.945 1.445 4.82 ;
+      RECT 1.795 1.095 1.955 3.205 ;
+      RECT 1.955 1.55 2.635 1.81 ;
+      RECT 2.305 0.22 2.465 1.355 ;
+      RECT 2.305 2.945 2.465 4.82 ;
+      RECT 2.815 1.095 2.975 3.205 ;
+      RECT 2.975 1.55 3.655 1.81 ;
+      RECT 3.325 0.22 3.485 1.355 ;
+      RECT 3.325 2.945 3.485 4.82 ;
+      RECT 3.835 1.095 3.995 3.205 ;
+      RECT 3.995 1.55 4.675 1.81 ;
+      RECT 4.345 0.22 4.505 1.355 ;
+      RECT 4.345 2.945 4.505 4.82 ;
+  END
+END zapla_dlychain
+
 MACRO zapla_tiehi
   CLASS CORE TIEHIGH ;
   ORIGIN 0 0 ;

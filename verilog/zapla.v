@@ -63,6 +63,39 @@ module zapla_buf_2 (
     endspecify
 endmodule
 
+module zapla_inbuf (
+    output XC,
+    output XT,
+    input A
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VSS
+`endif
+);
+    assign XC = ~A;
+    assign XT = A;
+    specify
+        (A => XC) = (0.432, 0.387);
+        (A => XT) = (0.508, 0.483);
+    endspecify
+endmodule
+
+module zapla_dlychain (
+    output CLKD_B,
+    input CLK
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VSS
+`endif
+);
+    assign CLKD_B = ~CLK;
+    specify
+        (CLK => CLKD_B) = (0.573, 0.516);
+    endspecify
+endmodule
+
 module zapla_tiehi (
     output HI
 `ifdef USE_POWER_PINS

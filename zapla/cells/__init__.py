@@ -14,6 +14,12 @@ CELLS = {
                            fingers2=1, width=1.92),
     "zapla_buf_2": partial(logic.buf, "zapla_buf_2", wn1=0.74, wp1=1.12, wn2=0.74, wp2=1.12,
                            fingers2=2, width=2.40),
+    # PLA periphery drawn as row cells: the complementing input buffer and the clock delay chain
+    # (2 stages = 5 inverters, CLK to CLKD_B; zapla.char.array_bench gives the race it must win)
+    "zapla_inbuf": partial(logic.buf, "zapla_inbuf", wn1=0.50, wp1=0.75, wn2=0.50, wp2=0.75,
+                           fingers2=1, width=1.92, out_pin="XT", inner_pin="XC"),
+    "zapla_dlychain": partial(logic.inv_chain, "zapla_dlychain", [(0.40, 0.60)] * 5,
+                              [None] * 4 + ["CLKD_B"], 5.28, in_pin="CLK"),
     "zapla_tiehi": partial(template.tie, "zapla_tiehi", high=True),
     "zapla_tielo": partial(template.tie, "zapla_tielo", high=False),
     "zapla_tap": partial(template.tap, "zapla_tap"),
@@ -47,6 +53,8 @@ INFO = {
     "zapla_inv_2": _comb("inv", "A", "Y", "!A"),
     "zapla_buf_1": _comb("buf", "A", "X", "A"),
     "zapla_buf_2": _comb("buf", "A", "X", "A"),
+    "zapla_inbuf": CellInfo("comb", "inbuf", "CORE", ("A",), {"XC": "!A", "XT": "A"}),
+    "zapla_dlychain": CellInfo("comb", "dlychain", "CORE", ("CLK",), {"CLKD_B": "!CLK"}),
     "zapla_tiehi": CellInfo("tiehi", "tiehi", "CORE TIEHIGH", (), {"HI": "1"}),
     "zapla_tielo": CellInfo("tielo", "tielo", "CORE TIELOW", (), {"LO": "0"}),
     "zapla_tap": CellInfo("tap", "tap", "CORE WELLTAP"),

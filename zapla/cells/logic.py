@@ -62,12 +62,13 @@ def inv(name: str, wn: float, wp: float, fingers: int, width: float) -> CellDraw
 
 
 def buf(name: str, wn1: float, wp1: float, wn2: float, wp2: float, fingers2: int,
-        width: float) -> CellDraw:
+        width: float, out_pin: str = "X", inner_pin: str | None = None) -> CellDraw:
     """Two inverters sharing the supply column: X(D1) G1 S G2 Y [G S ...].
 
     A's poly contact sits on the low lane right of X's strap; X reaches the second stage's poly
     contact along the high lane, over G1. The shared source column is `extra` wider so that
-    contact's poly pad keeps Gat.b from G1 and overlaps G2.
+    contact's poly pad keeps Gat.b from G1 and overlaps G2. inner_pin makes the first stage's
+    output a pin too (the input buffer's complement line).
     """
     pad = rule("Cnt.d") * 2 + rule("Cnt.a")              # 0.30 poly pad
     extra = round(rule("Gat.b") + pad - 2 * rule("Cnt.f") - rule("Cnt.a") - 0.02, 3)  # 0.08
@@ -78,13 +79,13 @@ def buf(name: str, wn1: float, wp1: float, wn2: float, wp2: float, fingers2: int
     cols, gates = c.stack(_centred_x0(width, _stack_len(items)), items)
     d1, s, y = cols[0], cols[1], cols[2]
     g1, g2 = gates[0], gates[1]
-    _drain_join(c, d1, None)
+    _drain_join(c, d1, inner_pin)
     for i, col in enumerate(cols[1:], start=1):
         if i % 2 == 1:
             c.to_rail(col, "n")
             c.to_rail(col, "p")
         else:
-            _drain_join(c, col, "X")
+            _drain_join(c, col, out_pin)
     # A: poly contact on the low lane, M1.b right of X's strap; the bar runs right to M1.b before Y.
     xa = d1.x2 + M1B + rule("Cnt.a") / 2
     c.poly_contact(xa, T.LANE_LO)
@@ -98,4 +99,33 @@ def buf(name: str, wn1: float, wp1: float, wn2: float, wp2: float, fingers2: int
     if fingers2 > 1:
         pe = pad / 2
         c.rect("GatPoly", g2.x1, T.LANE_HI - pe, gates[-1].x2, T.LANE_HI + pe)
+    return c
+
+
+def inv_chain(name: str, sizes: list[tuple[float, float]], pins: list[str | None], width: float,
+              in_pin: str = "A") -> CellDraw:
+    """Inverters in a row, each its own diffusion [S G D], stage i's drain driving stage i+1's
+    gate along the low lane (the wire crosses only the next stage's source, which stays out of the
+    gap). pins[i] names stage i's output pin, or None for an inner node."""
+    if len(pins) != len(sizes) or not sizes:
+        raise DesignError(f"{name}: one pin entry per stage, at least one stage")
+    unit = _stack_len([("c", 0), ("g", 0, 0), ("c", 0)])          # 0.81
+    gap = rule("Act.b")
+    length = len(sizes) * unit + (len(sizes) - 1) * gap
+    c = CellDraw(name, width)
+    x = _centred_x0(width, length)
+    prev = None
+    for i, ((wn, wp), pin) in enumerate(zip(sizes, pins)):
+        (s, d), (g,) = c.stack(round(x, 3), [("c", 0), ("g", wn, wp), ("c", 0, "out")])
+        c.to_rail(s, "n")
+        c.to_rail(s, "p")
+        _drain_join(c, d, pin)
+        xc = d.x1 - M1B - rule("Cnt.a") / 2               # poly contact left of this drain
+        c.poly_contact(xc, T.LANE_LO)
+        if prev is None:
+            c.pin(in_pin, T.EDGE_M1 + 0.01, T.LANE_LO - HH, d.x1 - M1B, T.LANE_LO + HH)
+        else:   # from the previous drain strap to this gate's contact, over this stage's source
+            c.rect("Metal1", prev.x1, T.LANE_LO - HH, d.x1 - M1B, T.LANE_LO + HH)
+        prev = d
+        x += unit + gap
     return c

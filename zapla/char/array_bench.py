@@ -48,8 +48,8 @@ def dlychain_cdl(stages: int) -> str:
              f".SUBCKT zapla_dlychain_{stages} CLK clkd_b VDD VSS"]
     nodes = ["CLK"] + [f"d{i}" for i in range(1, 2 * stages + 1)] + ["clkd_b"]
     for i, (a, y) in enumerate(zip(nodes, nodes[1:])):
-        lines += [f"MN{i} {y} {a} VSS VSS sg13_lv_nmos W=0.30u L=0.13u",
-                  f"MP{i} {y} {a} VDD VDD sg13_lv_pmos W=0.45u L=0.13u"]
+        lines += [f"MN{i} {y} {a} VSS VSS sg13_lv_nmos W=0.40u L=0.13u",
+                  f"MP{i} {y} {a} VDD VDD sg13_lv_pmos W=0.60u L=0.13u"]
     return "\n".join(lines + [".ENDS", ""])
 
 

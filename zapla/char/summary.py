@@ -57,7 +57,7 @@ def section() -> list[str]:
              "| cell | quantity | zapla | kit lib | zapla / kit lib | kit bench | zapla / kit bench |",
              "|---|---|---|---|---|---|---|"]
     for n in CELLS:
-        if INFO[n].kind != "comb":
+        if INFO[n].kind != "comb" or n not in KIT_EQUIV:   # the kit has no PLA periphery
             continue
         ours = _ours(recs[n])
         kl = _kit_lib(kit, KIT_EQUIV[n], ours["out"])

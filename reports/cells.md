@@ -8,6 +8,8 @@ Row 5.04 um (12 tracks of 0.42 um), site 0.48 um. DRC: the cell between two zapl
 | zapla_inv_2 | 1.92 | 9.68 | clean | clean | clean | sg13g2_inv_2 | 1.92 | 7.26 |
 | zapla_buf_1 | 1.92 | 9.68 | clean | clean | clean | sg13g2_buf_1 | 1.92 | 7.26 |
 | zapla_buf_2 | 2.40 | 12.10 | clean | clean | clean | sg13g2_buf_2 | 2.40 | 9.07 |
+| zapla_inbuf | 1.92 | 9.68 | clean | clean | clean | none | - | - |
+| zapla_dlychain | 5.28 | 26.61 | clean | clean | clean | none | - | - |
 | zapla_tiehi | 1.44 | 7.26 | clean | clean | clean | sg13g2_tiehi | 1.92 | 7.26 |
 | zapla_tielo | 1.44 | 7.26 | clean | clean | clean | sg13g2_tielo | 1.92 | 7.26 |
 | zapla_tap | 0.96 | 4.84 | clean | clean | clean | none | - | - |
@@ -79,4 +81,4 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_fill_4 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 | zapla_fill_8 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 
-Characterisation of the library at three corners: 131 simulations, 70.7 s on 2 workers.
+Characterisation of the library at three corners: 204 simulations, 74.0 s on 4 workers.
