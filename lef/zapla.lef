@@ -338,6 +338,230 @@ MACRO zapla_dlychain
   END
 END zapla_dlychain
 
+MACRO zapla_pdrv
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_pdrv 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.71 1.55 1.01 2.21 ;
+    END
+  END CLK
+  PIN CUT
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.19 1.55 1.82 2.21 ;
+    END
+  END CUT
+  PIN A
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.37 1.095 0.53 2.65 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.37 2.9 0.53 4.82 ;
+      RECT 0.53 2.44 1.39 2.6 ;
+      RECT 0.88 0.22 1.04 1.355 ;
+      RECT 1.39 2.39 1.55 3.5 ;
+  END
+END zapla_pdrv
+
+MACRO zapla_pdrv_blair
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_pdrv_blair 0 0 ;
+  SIZE 1.44 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.725 1.55 1.34 1.81 ;
+    END
+  END CLK
+  PIN A
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.385 1.095 0.545 2.65 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.44 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.385 2.845 0.545 4.82 ;
+      RECT 0.545 2.44 0.895 2.6 ;
+      RECT 0.895 0.22 1.055 1.355 ;
+      RECT 0.895 2.39 1.055 3.105 ;
+  END
+END zapla_pdrv_blair
+
+MACRO zapla_condeval
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_condeval 0 0 ;
+  SIZE 2.88 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.21 1.55 2.78 1.81 ;
+    END
+  END A
+  PIN CLKD_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 1.55 0.67 1.81 ;
+    END
+  END CLKD_B
+  PIN CUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.87 1.095 2.03 2.65 ;
+    END
+  END CUT
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.88 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.88 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.34 0.22 0.5 1.355 ;
+      RECT 0.34 2.945 0.5 4.82 ;
+      RECT 0.85 1.095 1.01 3.205 ;
+      RECT 1.01 1.55 1.69 1.81 ;
+      RECT 1.36 0.22 1.52 1.355 ;
+      RECT 1.36 2.975 1.52 4.82 ;
+      RECT 1.87 2.975 2.03 3.575 ;
+      RECT 2.03 2.44 2.38 2.6 ;
+      RECT 2.38 0.22 2.54 1.355 ;
+      RECT 2.38 2.39 2.54 3.575 ;
+  END
+END zapla_condeval
+
+MACRO zapla_ifc
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_ifc 0 0 ;
+  SIZE 1.92 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.67 1.55 1.25 1.81 ;
+    END
+  END A
+  PIN C
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.43 1.045 1.59 3.45 ;
+    END
+  END C
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 1.92 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.33 1.095 0.49 2.44 ;
+      RECT 0.33 2.44 0.98 2.6 ;
+      RECT 0.33 2.6 0.49 3.205 ;
+      RECT 0.92 0.22 1.08 1.355 ;
+      RECT 0.92 2.945 1.08 4.82 ;
+      RECT 0.98 2.39 1.14 2.65 ;
+  END
+END zapla_ifc
+
 MACRO zapla_tiehi
   CLASS CORE TIEHIGH ;
   ORIGIN 0 0 ;

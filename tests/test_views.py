@@ -78,8 +78,10 @@ def test_every_cell_works_after_extraction(corner):
     """The characterisation run's functional, tie and rail-leakage verdicts, read back."""
     import json
     for n in CELLS:
-        rec = json.loads((CHAR / corner / f"{n}.json").read_text())
         kind = INFO[n].kind
+        if kind == "dynamic":      # proved by tests/test_array_bench.py
+            continue
+        rec = json.loads((CHAR / corner / f"{n}.json").read_text())
         if kind == "comb":
             assert rec["functional"] == [], rec["functional"]
         elif kind in ("tiehi", "tielo"):

@@ -96,6 +96,38 @@ module zapla_dlychain (
     endspecify
 endmodule
 
+module zapla_condeval (
+    output CUT,
+    input A,
+    input CLKD_B
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VSS
+`endif
+);
+    assign CUT = CLKD_B & ~A;
+    specify
+        (A => CUT) = (0.56, 0.44);
+        (CLKD_B => CUT) = (0.581, 0.445);
+    endspecify
+endmodule
+
+module zapla_ifc (
+    output C,
+    input A
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VSS
+`endif
+);
+    assign C = A;
+    specify
+        (A => C) = (0.414, 0.373);
+    endspecify
+endmodule
+
 module zapla_tiehi (
     output HI
 `ifdef USE_POWER_PINS

@@ -5,7 +5,7 @@ Sizes (W in um, L = 0.13 um) are ours; the hand-written schematics in schematics
 from dataclasses import dataclass, field
 from functools import partial
 
-from zapla.cells import logic, template
+from zapla.cells import driver, logic, template
 
 CELLS = {
     "zapla_inv_1": partial(logic.inv, "zapla_inv_1", wn=0.74, wp=1.12, fingers=1, width=1.44),
@@ -20,6 +20,11 @@ CELLS = {
                            fingers2=1, width=1.92, out_pin="XT", inner_pin="XC"),
     "zapla_dlychain": partial(logic.inv_chain, "zapla_dlychain", [(0.40, 0.60)] * 5,
                               [None] * 4 + ["CLKD_B"], 5.28, in_pin="CLK"),
+    "zapla_pdrv": partial(driver.pdrv, "zapla_pdrv", False, 1.92),
+    "zapla_pdrv_blair": partial(driver.pdrv, "zapla_pdrv_blair", True, 1.44),
+    "zapla_condeval": partial(driver.condeval, "zapla_condeval", 2.88),
+    "zapla_ifc": partial(logic.buf, "zapla_ifc", wn1=0.40, wp1=0.60, wn2=0.50, wp2=0.75,
+                         fingers2=1, width=1.92, out_pin="C"),
     "zapla_tiehi": partial(template.tie, "zapla_tiehi", high=True),
     "zapla_tielo": partial(template.tie, "zapla_tielo", high=False),
     "zapla_tap": partial(template.tap, "zapla_tap"),
@@ -34,7 +39,7 @@ CELLS = {
 class CellInfo:
     """What the views need to know of a cell besides its layout.
 
-    kind: 'comb' (logic), 'tiehi', 'tielo', 'tap' or 'fill'. outputs: pin -> Liberty function.
+    kind: 'comb' (logic), 'dynamic' (clocked node, no Liberty), 'tiehi', 'tielo', 'tap' or 'fill'. outputs: pin -> Liberty function.
     lef_class: the LEF CLASS line. Every cell has the power pins VDD and VSS.
     """
     kind: str
@@ -55,12 +60,20 @@ INFO = {
     "zapla_buf_2": _comb("buf", "A", "X", "A"),
     "zapla_inbuf": CellInfo("comb", "inbuf", "CORE", ("A",), {"XC": "!A", "XT": "A"}),
     "zapla_dlychain": CellInfo("comb", "dlychain", "CORE", ("CLK",), {"CLKD_B": "!CLK"}),
+    # dynamic: the product-line drivers, whose A is a pre-discharged node, not a function of the
+    # inputs; they are proved by the critical-path bench (zapla.char.array_bench), not by Liberty
+    "zapla_pdrv": CellInfo("dynamic", "pdrv", "CORE", ("CLK", "CUT"), {"A": ""}),
+    "zapla_pdrv_blair": CellInfo("dynamic", "pdrv", "CORE", ("CLK",), {"A": ""}),
+    "zapla_condeval": CellInfo("comb", "condeval", "CORE", ("A", "CLKD_B"), {"CUT": "CLKD_B&!A"}),
+    "zapla_ifc": CellInfo("comb", "buf", "CORE", ("A",), {"C": "A"}),
     "zapla_tiehi": CellInfo("tiehi", "tiehi", "CORE TIEHIGH", (), {"HI": "1"}),
     "zapla_tielo": CellInfo("tielo", "tielo", "CORE TIELOW", (), {"LO": "0"}),
     "zapla_tap": CellInfo("tap", "tap", "CORE WELLTAP"),
     **{f"zapla_fill_{n}": CellInfo("fill", f"fill_{n}", "CORE SPACER") for n in (1, 2, 4, 8)},
 }
 POWER_PINS = ("VDD", "VSS")
+# cells with Liberty, Verilog and characterisation (the dynamic drivers have none)
+LIBERTY_CELLS = [n for n in CELLS if INFO[n].kind != "dynamic"]
 assert set(INFO) == set(CELLS)
 
 

@@ -50,6 +50,7 @@ class Column:
     x1: float
     x2: float
     out: bool = False                           # a switching node: Cont only next to the gap
+    only: str | None = None                     # 'n' or 'p': Cont in that zone only
     strap: dict = field(default_factory=dict)   # 'n'/'p' -> (y1, y2) of the Metal1 over the Cont
 
     @property
@@ -123,7 +124,8 @@ class CellDraw:
         """Draw a diffusion stack shared by NMOS (bottom) and PMOS (top) starting at Activ x0.
 
         items: ('c', extra) a contact column, `extra` um further from the previous gate than
-        Cnt.f; ('c', extra, 'out') one on a switching node, whose Cont (at most OUT_ROWS rows) keep
+        Cnt.f; ('c', extra, 'n') / ('c', extra, 'p') one contacted in that zone only (the other
+        zone's diffusion there is an uncontacted series node); ('c', extra, 'out') one on a switching node, whose Cont (at most OUT_ROWS rows) keep
         next to the gap so its strap, switched capacitance, stays short; ('g', wn, wp) a gate of NMOS width wn and PMOS width wp (0: no device in that
         zone); two gates in a row share uncontacted diffusion at Gat.b. NMOS Activ is aligned to
         the template's lower limit, PMOS Activ to its upper limit, so the gap between them (where
@@ -137,7 +139,9 @@ class CellDraw:
         for it in items:
             if it[0] == "c":
                 gap = rule("Cnt.c") if prev is None else rule("Cnt.f") + it[1]
-                cols.append(Column(cur + gap, cur + gap + CNT, out=len(it) > 2 and it[2] == "out"))
+                role = it[2] if len(it) > 2 else None
+                cols.append(Column(cur + gap, cur + gap + CNT, out=role == "out",
+                                   only=role if role in ("n", "p") else None))
                 spans.append(("c", cur, None))
                 cur = cur + gap + CNT
             else:
@@ -201,6 +205,8 @@ class CellDraw:
                 lo, hi = min(ws), max(ws)
                 y1, y2 = self._zone_y(zone, lo)
                 self.rect("Activ", sp[1], y1, sp[2], y2)
+                if col.only and col.only != zone:
+                    continue
                 if hi > lo + 1e-9:
                     # The taller neighbour's Activ steps up Gat.d away from the shorter gate's end
                     # cap; the Cont keep Cnt.c inside the step.

@@ -72,7 +72,9 @@ def timing_slew(cell: str, info, corner: Corner, arc: Arc, slew: float, netlist:
     v = corner.vdd
     ramp = slew / 0.6
     t1 = 0.2 + 0.1 * ramp
-    settle = ramp + 1.5 + 12 * max(LOADS)   # worst: 0.3 pF at the slow corner settles in < 5 ns
+    # window per edge: the weakest output here (condeval CUT, two series PMOS) needs ~25 ns/pF at
+    # the slow corner to pass 80 %
+    settle = ramp + 1.5 + 25 * max(loads)
     t2 = t1 + settle
     tstop = t2 + settle
     a, y = arc.inp.lower(), arc.out.lower()

@@ -13,7 +13,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from zapla.cells import CELLS, INFO
+from zapla.cells import CELLS, INFO, LIBERTY_CELLS
 from zapla.char import bench
 from zapla.char.spice import CHECK_CORNERS, CORNERS, CharError
 from zapla.checks.kit import workers
@@ -106,7 +106,7 @@ def assemble(jobs, results) -> dict:
 
 
 def run_char(names=None, corners=None) -> dict:
-    names = list(names or CELLS)
+    names = list(names or LIBERTY_CELLS)
     corners = list(corners or CORNERS)
     missing = [n for n in names if not pex_path(n).exists()]
     if missing:
@@ -137,7 +137,7 @@ def verdicts(data: dict) -> list[str]:
 
 
 def load(corner: str, names=None) -> dict:
-    return {n: json.loads((CHAR / corner / f"{n}.json").read_text()) for n in (names or CELLS)}
+    return {n: json.loads((CHAR / corner / f"{n}.json").read_text()) for n in (names or LIBERTY_CELLS)}
 
 
 def run_kitref() -> dict:

@@ -34,5 +34,6 @@ def write_all(out: Path | None = None) -> list[Path]:
         write_liberty(corner, p)
         paths.append(p)
     paths.append(out / "verilog" / "zapla.v")
-    write_verilog(paths[-1], delays=kit_point_delays())
+    from zapla.cells import LIBERTY_CELLS
+    write_verilog(paths[-1], names=LIBERTY_CELLS, delays=kit_point_delays())
     return paths

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from zapla import tech as T
-from zapla.cells import CELLS, INFO
+from zapla.cells import INFO, LIBERTY_CELLS
 from zapla.char.bench import LOADS, SLEWS
 from zapla.char.spice import CORNERS
 
@@ -128,7 +128,7 @@ def liberty_text(corner: str, records: dict, areas: dict) -> str:
 def write_liberty(corner: str, path: Path, names=None) -> str:
     from zapla.char.run import load
     from zapla.library import cell_width
-    names = list(names or CELLS)
+    names = list(names or LIBERTY_CELLS)
     records = load(corner, names)
     text = liberty_text(corner, records, {n: cell_width(n) * T.ROW_H for n in names})
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -16,8 +16,12 @@ rise of `a` at the slow corner, or the pull-up is cut first and a true product r
 race). On a 16-input product line the slow corner needs 1 stage; the shipped chain has 2; 0 stages
 fails at tt and ss (reports/array.md, tests/test_array_bench.py). Requests below 1 are refused.
 
-Sizes: AND pull-down W 0.60, OR pull-down W 0.50 (crosspoint tiles); pdrv PMOS 0.70 + 0.70 in
-series (Blair: 0.30), pre-discharge NMOS 0.30; condeval minimum; all L 0.13.
+Sizes: AND pull-down W 0.60, OR pull-down W 0.50 (crosspoint tiles); pdrv PMOS 0.85 + 0.85 in
+series against Blair's single 0.40 (the row template's smallest contacted PMOS), pre-discharge
+NMOS 0.40; condeval inverter 0.40/0.60, NOR 0.40 NMOS and 1.00 + 1.00 series PMOS (so CUT rises
+promptly once the delayed clock falls); delay-chain inverters 0.40/0.60; all L 0.13. The margins
+are thin: with the pull-up at 0.80 the delay cost is +10.9 % over Blair; at 0.85 and a 0.80 NOR
+pull-up a zero-stage chain no longer shows the race. Both are re-measured by the tests.
 
 ## AND plane tile (`zapla_and_1`, `zapla_and_0`, `zapla_and_x`)
 One input (its true line `xt` and complement line `xc`, vertical GatPoly) by one product row (the
@@ -68,8 +72,16 @@ lower edge, so rows 2i and 2i+1 share one strip; strips are contacted in the tap
 - Pins for the plane tests: input lines end in poly contacts with Metal1 pads (the kit's LVS reads
   labels on Metal1, not GatPoly); product lines and output lines are labelled on Metal1.
 
+## Periphery (row cells, for now)
+`zapla_inbuf`, `zapla_dlychain`, `zapla_pdrv`, `zapla_pdrv_blair`, `zapla_condeval` and
+`zapla_ifc` are drawn as 5.04 um template row cells and signed off like the library's cells (DRC
+between taps and in the abutment array, LVS, XOR, extraction, LEF; Liberty and Verilog for the
+static ones: inbuf, dlychain, condeval, ifc). They are not yet pitch-matched to the 0.84 um
+product rows: six product rows span one template row, so a first macro can place six drivers side
+by side per row band, at an area cost that pitch-matched slices would remove.
+
 ## Status
 AND and OR planes with their taps are DRC-clean with the kit deck and LVS-clean against netlists
 generated from the personality (tests/test_and_plane.py). The critical-path bench runs on the
-hand-written schematics. Still to draw: the pitch-matched peripheral cells (pdrv, pdrv_blair,
-condeval, dlychain, inbuf, ifc, outbuf), the full test array with drivers, and the extracted bench.
+hand-written schematics. Still to do: `zapla_outbuf`'s layout, the full test array with drivers
+(and its generated schematic), the bench on extracted netlists, pitch-matched driver slices.

@@ -10,6 +10,10 @@ Row 5.04 um (12 tracks of 0.42 um), site 0.48 um. DRC: the cell between two zapl
 | zapla_buf_2 | 2.40 | 12.10 | clean | clean | clean | sg13g2_buf_2 | 2.40 | 9.07 |
 | zapla_inbuf | 1.92 | 9.68 | clean | clean | clean | none | - | - |
 | zapla_dlychain | 5.28 | 26.61 | clean | clean | clean | none | - | - |
+| zapla_pdrv | 1.92 | 9.68 | clean | clean | clean | none | - | - |
+| zapla_pdrv_blair | 1.44 | 7.26 | clean | clean | clean | none | - | - |
+| zapla_condeval | 2.88 | 14.52 | clean | clean | clean | none | - | - |
+| zapla_ifc | 1.92 | 9.68 | clean | clean | clean | none | - | - |
 | zapla_tiehi | 1.44 | 7.26 | clean | clean | clean | sg13g2_tiehi | 1.92 | 7.26 |
 | zapla_tielo | 1.44 | 7.26 | clean | clean | clean | sg13g2_tielo | 1.92 | 7.26 |
 | zapla_tap | 0.96 | 4.84 | clean | clean | clean | none | - | - |
@@ -51,7 +55,7 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_buf_2 | fall delay ns | 0.2435 | 0.2447 | 1.00 | 0.257 | 0.95 |
 | zapla_buf_2 | rise transition ns | 0.1415 | 0.1431 | 0.99 | 0.1436 | 0.99 |
 | zapla_buf_2 | fall transition ns | 0.1118 | 0.1132 | 0.99 | 0.1139 | 0.98 |
-| zapla_buf_2 | input cap fF | 4.272 | 2.619 | 1.63 | 3.856 | 1.11 |
+| zapla_buf_2 | input cap fF | 4.273 | 2.619 | 1.63 | 3.856 | 1.11 |
 | zapla_buf_2 | leakage pW | 167.6 | 181.5 | 0.92 | 162.3 | 1.03 |
 | zapla_buf_2 | energy fJ | 11.42 | 10.19 | 1.12 | 11.75 | 0.97 |
 
@@ -81,4 +85,4 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_fill_4 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 | zapla_fill_8 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 
-Characterisation of the library at three corners: 204 simulations, 74.0 s on 4 workers.
+Characterisation of the library at three corners: 277 simulations, 155.0 s on 4 workers.
