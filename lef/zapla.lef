@@ -446,6 +446,71 @@ MACRO zapla_pdrv_blair
   END
 END zapla_pdrv_blair
 
+MACRO zapla_outbuf
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN zapla_outbuf 0 0 ;
+  SIZE 4.8 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE zapla_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 1.55 0.685 1.81 ;
+    END
+  END CLK
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.285 1.045 4.445 3.45 ;
+    END
+  END OUT
+  PIN B
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.885 2.39 2.045 3.155 ;
+    END
+  END B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 4.8 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.355 0.22 0.515 1.355 ;
+      RECT 0.355 2.945 0.515 4.82 ;
+      RECT 0.865 1.095 1.025 3.205 ;
+      RECT 1.025 1.55 1.79 1.81 ;
+      RECT 1.375 2.895 1.535 4.82 ;
+      RECT 2.045 2.44 3.945 2.6 ;
+      RECT 2.575 1.55 4.285 1.81 ;
+      RECT 3.265 2.895 3.425 4.82 ;
+      RECT 3.775 0.22 3.935 1.305 ;
+      RECT 3.775 2.85 3.935 4.82 ;
+      RECT 3.945 2.39 4.105 2.65 ;
+  END
+END zapla_outbuf
+
 MACRO zapla_condeval
   CLASS CORE ;
   ORIGIN 0 0 ;

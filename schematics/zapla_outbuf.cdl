@@ -1,10 +1,11 @@
-* zapla_outbuf: OR-plane output: MPB precharges b while CLK is high (clkb low), a weak keeper
-* holds b high through evaluation unless a crosspoint pulls it down, and out = !b.
-.SUBCKT zapla_outbuf b CLK out VDD VSS
-MNC clkb CLK VSS VSS sg13_lv_nmos W=0.30u L=0.13u
-MPC clkb CLK VDD VDD sg13_lv_pmos W=0.45u L=0.13u
-MPB b clkb VDD VDD sg13_lv_pmos W=0.50u L=0.13u
-MPK b out VDD VDD sg13_lv_pmos W=0.15u L=0.50u
-MN0 out b VSS VSS sg13_lv_nmos W=0.50u L=0.13u
-MP0 out b VDD VDD sg13_lv_pmos W=0.75u L=0.13u
+* zapla_outbuf: OR-plane output: MPB precharges B while CLK is high (clkb low), the weak keeper MPK
+* (L 1.0) holds B high through evaluation unless a crosspoint pulls it down, and OUT = !B.
+* Written by hand.
+.SUBCKT zapla_outbuf B CLK OUT VDD VSS
+MNC clkb CLK VSS VSS sg13_lv_nmos W=0.40u L=0.13u
+MPC clkb CLK VDD VDD sg13_lv_pmos W=0.60u L=0.13u
+MPB B clkb VDD VDD sg13_lv_pmos W=0.50u L=0.13u
+MPK B OUT VDD VDD sg13_lv_pmos W=0.50u L=1.00u
+MN0 OUT B VSS VSS sg13_lv_nmos W=0.50u L=0.13u
+MP0 OUT B VDD VDD sg13_lv_pmos W=0.75u L=0.13u
 .ENDS

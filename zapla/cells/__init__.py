@@ -25,6 +25,7 @@ CELLS = {
     "zapla_condeval": partial(driver.condeval, "zapla_condeval", 2.88),
     "zapla_ifc": partial(logic.buf, "zapla_ifc", wn1=0.40, wp1=0.60, wn2=0.50, wp2=0.75,
                          fingers2=1, width=1.92, out_pin="C"),
+    "zapla_outbuf": partial(driver.outbuf, "zapla_outbuf", 4.80),
     "zapla_tiehi": partial(template.tie, "zapla_tiehi", high=True),
     "zapla_tielo": partial(template.tie, "zapla_tielo", high=False),
     "zapla_tap": partial(template.tap, "zapla_tap"),
@@ -64,6 +65,7 @@ INFO = {
     # inputs; they are proved by the critical-path bench (zapla.char.array_bench), not by Liberty
     "zapla_pdrv": CellInfo("dynamic", "pdrv", "CORE", ("CLK", "CUT"), {"A": ""}),
     "zapla_pdrv_blair": CellInfo("dynamic", "pdrv", "CORE", ("CLK",), {"A": ""}),
+    "zapla_outbuf": CellInfo("dynamic", "outbuf", "CORE", ("CLK",), {"OUT": "", "B": ""}),
     "zapla_condeval": CellInfo("comb", "condeval", "CORE", ("A", "CLKD_B"), {"CUT": "CLKD_B&!A"}),
     "zapla_ifc": CellInfo("comb", "buf", "CORE", ("A",), {"C": "A"}),
     "zapla_tiehi": CellInfo("tiehi", "tiehi", "CORE TIEHIGH", (), {"HI": "1"}),

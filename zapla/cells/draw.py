@@ -127,7 +127,8 @@ class CellDraw:
         Cnt.f; ('c', extra, 'n') / ('c', extra, 'p') one contacted in that zone only (the other
         zone's diffusion there is an uncontacted series node); ('c', extra, 'out') one on a switching node, whose Cont (at most OUT_ROWS rows) keep
         next to the gap so its strap, switched capacitance, stays short; ('g', wn, wp) a gate of NMOS width wn and PMOS width wp (0: no device in that
-        zone); two gates in a row share uncontacted diffusion at Gat.b. NMOS Activ is aligned to
+        zone), optionally ('g', wn, wp, L) for a longer channel; two gates in a row share
+        uncontacted diffusion at Gat.b. NMOS Activ is aligned to
         the template's lower limit, PMOS Activ to its upper limit, so the gap between them (where
         poly contacts lie on the lanes) is as tall as the cell allows.
         """
@@ -145,7 +146,10 @@ class CellDraw:
                 spans.append(("c", cur, None))
                 cur = cur + gap + CNT
             else:
-                _, wn, wp = it
+                _, wn, wp = it[:3]
+                length = it[3] if len(it) > 3 else rule("Gat.a")
+                if length < rule("Gat.a") - 1e-9:
+                    raise DesignError(f"{self.name}: L {length} um is below Gat.a {rule('Gat.a')} um")
                 for wdt in (wn, wp):
                     if 0 < wdt < rule("Act.a"):
                         raise DesignError(f"{self.name}: W {wdt} um is below Act.a {rule('Act.a')} um")
@@ -154,7 +158,7 @@ class CellDraw:
                     raise DesignError(f"{self.name}: a stack must start with a contact column")
                 if prev == "c":
                     spans[-1] = ("c", spans[-1][1], cur + gap)
-                g = Gate(cur + gap, cur + gap + rule("Gat.a"), wn, wp)
+                g = Gate(cur + gap, round(cur + gap + length, 3), wn, wp)
                 gates.append(g)
                 spans.append(("g", g.x1, g.x2, g))
                 cur = g.x2

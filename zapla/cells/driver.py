@@ -96,3 +96,44 @@ def condeval(name: str, width: float, wn: float = 0.40, wp_inv: float = 0.60,
     # A: the second NOR gate's contact right of CUT's strap, bar to the cell side
     _gate_bar(c, n1.x2 + M1B + CH, n1.x2 + M1B, width - T.EDGE_M1 - 0.01, "A")
     return c
+
+
+def outbuf(name: str, width: float) -> CellDraw:
+    """OR-plane output: [inverter CLK -> clkb] [PMOS only: VDD, MPB (clkb), B, MPK (OUT, L 1.0),
+    VDD] [inverter B -> OUT]. clkb and OUT reach their PMOS gates along the low lane from
+    opposite sides; B reaches the output inverter's gate along the high lane."""
+    unit = [("c", 0), ("g", 0.40, 0.60), ("c", 0, "out")]
+    pstack = [("c", 0), ("g", 0, 0.50), ("c", 0), ("g", 0, 0.50, 1.00), ("c", 0)]
+    out_unit = [("c", 0), ("g", 0.50, 0.75), ("c", 0, "out")]
+    gap = rule("Act.b")
+    length = _stack_len(unit) + _stack_len(pstack) + _stack_len(out_unit) + 2 * gap
+    c = CellDraw(name, width)
+    x = _centred_x0(width, length)
+    (s1, d1), _ = c.stack(x, unit)
+    x = round(x + _stack_len(unit) + gap, 3)
+    (v0, b, v1), (g_pre, g_keep) = c.stack(x, pstack)
+    x = round(x + _stack_len(pstack) + gap, 3)
+    (s2, d2), _ = c.stack(x, out_unit)
+    for col in (s1, s2):
+        c.to_rail(col, "n")
+        c.to_rail(col, "p")
+    for col in (v0, v1):
+        c.to_rail(col, "p")
+    _drain_join(c, d1, None)
+    _drain_join(c, d2, "OUT")
+    # CLK: input bar from the cell side to M1.b before clkb's strap
+    _gate_bar(c, d1.x1 - M1B - CH, T.EDGE_M1 + 0.01, d1.x1 - M1B, "CLK")
+    # PMOS-only gates reach down to the low lane for their contacts
+    for g in (g_pre, g_keep):
+        c.rect("GatPoly", g.x1, T.LANE_LO, g.x2, T.PMOS_Y0)
+    c.poly_contact(g_pre.xc, T.LANE_LO)
+    c.rect("Metal1", d1.x1, T.LANE_LO - HH, g_pre.xc + CH, T.LANE_LO + HH)        # clkb
+    c.poly_contact(g_keep.xc, T.LANE_LO)
+    c.rect("Metal1", g_keep.xc - CH, T.LANE_LO - HH, d2.x2, T.LANE_LO + HH)       # OUT
+    # B: from the shared PMOS drain down to the high lane, along it to the output inverter's gate
+    xg = d2.x1 - M1B - CH
+    c.poly_contact(xg, T.LANE_HI)
+    c.pin("B", b.x1, T.LANE_HI - HH, b.x2, b.strap["p"][1])
+    c.rect("Metal1", b.x1, T.LANE_HI - CH, xg + CH, T.LANE_HI + CH)
+    c.rect("Metal1", xg - CH, T.LANE_HI - HH, xg + CH, T.LANE_HI + HH)
+    return c

@@ -23,7 +23,7 @@ def _stack_len(items) -> float:
         if it[0] == "c":
             n += (rule("Cnt.c") if prev is None else rule("Cnt.f") + it[1]) + rule("Cnt.a")
         else:
-            n += (rule("Cnt.f") if prev == "c" else rule("Gat.b")) + rule("Gat.a")
+            n += (rule("Cnt.f") if prev == "c" else rule("Gat.b")) + (it[3] if len(it) > 3 else rule("Gat.a"))
         prev = it[0]
     return n + rule("Cnt.c")
 

@@ -72,9 +72,9 @@ Blair-style comparison) on the leaf cells' hand-written schematics at tt and ss 
 `reports/array.md` and waveforms under `build/array/`. The AND- and OR-plane crosspoint tiles,
 their tap rows/columns and plane generators are drawn and signed off (DRC clean, LVS against
 netlists generated from the personality); `docs/array.md` gives pitch, orientation and crosspoint
-areas. The periphery (inbuf, dlychain, pdrv, pdrv_blair, condeval, ifc) is drawn as template row
-cells and signed off with the library; outbuf, the full array with drivers and pitch-matched driver
-slices come next.
+areas. The periphery (inbuf, dlychain, pdrv, pdrv_blair, condeval, ifc, outbuf) is drawn as template
+row cells and signed off with the library; the full array with drivers, the extracted bench and
+pitch-matched driver slices come next.
 
 ## Layout
 | path | what |

@@ -73,8 +73,8 @@ lower edge, so rows 2i and 2i+1 share one strip; strips are contacted in the tap
   labels on Metal1, not GatPoly); product lines and output lines are labelled on Metal1.
 
 ## Periphery (row cells, for now)
-`zapla_inbuf`, `zapla_dlychain`, `zapla_pdrv`, `zapla_pdrv_blair`, `zapla_condeval` and
-`zapla_ifc` are drawn as 5.04 um template row cells and signed off like the library's cells (DRC
+`zapla_inbuf`, `zapla_dlychain`, `zapla_pdrv`, `zapla_pdrv_blair`, `zapla_condeval`,
+`zapla_ifc` and `zapla_outbuf` (its keeper W 0.50 / L 1.00) are drawn as 5.04 um template row cells and signed off like the library's cells (DRC
 between taps and in the abutment array, LVS, XOR, extraction, LEF; Liberty and Verilog for the
 static ones: inbuf, dlychain, condeval, ifc). They are not yet pitch-matched to the 0.84 um
 product rows: six product rows span one template row, so a first macro can place six drivers side
@@ -83,5 +83,5 @@ by side per row band, at an area cost that pitch-matched slices would remove.
 ## Status
 AND and OR planes with their taps are DRC-clean with the kit deck and LVS-clean against netlists
 generated from the personality (tests/test_and_plane.py). The critical-path bench runs on the
-hand-written schematics. Still to do: `zapla_outbuf`'s layout, the full test array with drivers
+hand-written schematics. Still to do: the full test array with drivers
 (and its generated schematic), the bench on extracted netlists, pitch-matched driver slices.

@@ -4,18 +4,18 @@ The critical path of ../shared/reference/000_65bfe0c69848eef6.txt Fig. 2 built f
 
 | driver | corner | 200 MHz output per cycle (V) | correct | CLK to out ns | energy fJ/cycle |
 |---|---|---|---|---|---|
-| condeval | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.336 | 84.2 |
-| blair | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.308 | 158.9 |
-| condeval | slow_1p08V_125C | 1.08, 0.00, 1.08, 0.00 | yes | 0.540 | 68.1 |
-| blair | slow_1p08V_125C | 1.08, 0.00, 1.08, 0.00 | yes | 0.499 | 91.8 |
+| condeval | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.369 | 89.3 |
+| blair | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.342 | 164.0 |
+| condeval | slow_1p08V_125C | 1.08, 0.00, 1.08, 0.00 | yes | 0.592 | 72.1 |
+| blair | slow_1p08V_125C | 1.08, 0.00, 1.08, 0.00 | yes | 0.552 | 95.8 |
 
-Conditional evaluation costs +8.9 % delay over Blair-style at tt (target: at most +10 %).
+Conditional evaluation costs +8.0 % delay over Blair-style at tt (target: at most +10 %).
 
 | MHz | condeval uW | blair uW | change | paper |
 |---|---|---|---|---|
-| 50 | 4.22 | 26.67 | -84.2 % | -76.8 % |
-| 100 | 8.43 | 28.37 | -70.3 % | - |
-| 150 | 12.64 | 30.08 | -58.0 % | - |
-| 200 | 16.84 | 31.78 | -47.0 % | -30.5 % |
+| 50 | 4.47 | 26.92 | -83.4 % | -76.8 % |
+| 100 | 8.94 | 28.88 | -69.1 % | - |
+| 150 | 13.40 | 30.84 | -56.6 % | - |
+| 200 | 17.86 | 32.80 | -45.5 % | -30.5 % |
 
-Delay chain: the slow corner needs 1 stage(s) (MIN_STAGES = 1); the shipped chain has 2. With 0 stages the pull-up is cut before a rises: output per cycle typ_1p20V_25C 1.20, 0.00, 0.00, 0.00 (WRONG); slow_1p08V_125C 0.00, 0.00, 0.00, 0.00 (WRONG).
+Delay chain: the slow corner needs 1 stage(s) (MIN_STAGES = 1); the shipped chain has 2. With 0 stages the pull-up is cut before a rises: output per cycle typ_1p20V_25C 1.20, 0.00, 0.00, 0.00 (WRONG); slow_1p08V_125C -0.00, 0.00, 0.00, 0.00 (WRONG).

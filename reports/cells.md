@@ -14,6 +14,7 @@ Row 5.04 um (12 tracks of 0.42 um), site 0.48 um. DRC: the cell between two zapl
 | zapla_pdrv_blair | 1.44 | 7.26 | clean | clean | clean | none | - | - |
 | zapla_condeval | 2.88 | 14.52 | clean | clean | clean | none | - | - |
 | zapla_ifc | 1.92 | 9.68 | clean | clean | clean | none | - | - |
+| zapla_outbuf | 4.80 | 24.19 | clean | clean | clean | none | - | - |
 | zapla_tiehi | 1.44 | 7.26 | clean | clean | clean | sg13g2_tiehi | 1.92 | 7.26 |
 | zapla_tielo | 1.44 | 7.26 | clean | clean | clean | sg13g2_tielo | 1.92 | 7.26 |
 | zapla_tap | 0.96 | 4.84 | clean | clean | clean | none | - | - |
