@@ -61,13 +61,18 @@ def _um(v):
     return int(round(v / T.DBU))
 
 
+def _drawer(ly: db.Layout, cell: db.Cell):
+    """box(layer, x1, y1, x2, y2) in um into `cell`, and the kit layer indices by name."""
+    li = {k: ly.layer(*v) for k, v in T.LAYERS.items()}
+    return (lambda k, x1, y1, x2, y2: cell.shapes(li[k]).insert(
+        db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))), li
+
+
 def tap_row(ly: db.Layout, n_in: int, name: str) -> db.Cell:
     """A row across the plane that ends the ground strips with Cont, puts a ptap between the
     ends, and joins them all on a Metal1 VSS band. The input lines pass through."""
     c = ly.create_cell(name)
-    li = {k: ly.layer(*T.LAYERS[k]) for k in ("Activ", "GatPoly", "Cont", "Metal1", "pSD",
-                                               "prBoundary", "Metal1.pin", "Metal1.text")}
-    box = lambda k, x1, y1, x2, y2: c.shapes(li[k]).insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+    box, li = _drawer(ly, c)
     w = n_in * AND_W
     box("prBoundary", 0, 0, w, TAP_H)
     for i in range(n_in):
@@ -106,9 +111,7 @@ def pin_row(ly: db.Layout, n_in: int, name: str) -> db.Cell:
     """Where the input buffers will connect: each input line ends in a poly contact with a Metal1
     pad and its label (the kit's LVS takes labels on Metal1, not on GatPoly)."""
     c = ly.create_cell(name)
-    li = {k: ly.layer(*T.LAYERS[k]) for k in ("GatPoly", "Cont", "Metal1", "prBoundary",
-                                               "Metal1.pin", "Metal1.text")}
-    box = lambda k, x1, y1, x2, y2: c.shapes(li[k]).insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+    box, li = _drawer(ly, c)
     box("prBoundary", 0, 0, n_in * AND_W, ROW_H)
     yc = ROW_H / 2
     for i in range(n_in):
@@ -228,9 +231,7 @@ def or_plane(cols: list[str], name: str = "zapla_or_plane") -> db.Layout:
     ly.dbu = T.DBU
     top = ly.create_cell(name)
     tiles = {k: _copy(ly, or_tile(k)) for k in OR_KINDS}
-    li = {k: ly.layer(*T.LAYERS[k]) for k in ("Activ", "GatPoly", "Cont", "Metal1", "pSD",
-                                               "Metal1.pin", "Metal1.text")}
-    box = lambda k, x1, y1, x2, y2: top.shapes(li[k]).insert(db.Box(_um(x1), _um(y1), _um(x2), _um(y2)))
+    box, li = _drawer(ly, top)
     x0 = 0.84 + OR_TAP_W          # pin column (0.84) then tap column, then the tiles
     h = n_rows * ROW_H
     for k, (y, mirror) in enumerate(_or_rows(n_rows)):
