@@ -107,9 +107,10 @@ def _lines(i: int) -> list[tuple[str, float, float]]:
             (f"xt{i}", x0 + AND_W - XT[1], x0 + AND_W - XT[0])]
 
 
-def pin_row(ly: db.Layout, n_in: int, name: str) -> db.Cell:
+def pin_row(ly: db.Layout, n_in: int, name: str, below: bool = False) -> db.Cell:
     """Where the input buffers will connect: each input line ends in a poly contact with a Metal1
-    pad and its label (the kit's LVS takes labels on Metal1, not on GatPoly)."""
+    pad and its label (the kit's LVS takes labels on Metal1, not on GatPoly). `below`: the row
+    sits under the plane, so the lines arrive from its top edge."""
     c = ly.create_cell(name)
     box, li = _drawer(ly, c)
     box("prBoundary", 0, 0, n_in * AND_W, ROW_H)
@@ -117,7 +118,7 @@ def pin_row(ly: db.Layout, n_in: int, name: str) -> db.Cell:
     for i in range(n_in):
         for nm, x1, x2 in _lines(i):
             xm = (x1 + x2) / 2
-            box("GatPoly", x1, 0, x2, yc)
+            box("GatPoly", x1, yc if below else 0, x2, ROW_H if below else yc)
             box("GatPoly", xm - 0.15, yc - 0.15, xm + 0.15, yc + 0.15)
             box("Cont", xm - 0.08, yc - 0.08, xm + 0.08, yc + 0.08)
             for k in ("Metal1", "Metal1.pin"):
@@ -126,10 +127,12 @@ def pin_row(ly: db.Layout, n_in: int, name: str) -> db.Cell:
     return c
 
 
-def and_plane(rows: list[str], name: str = "zapla_and_plane", tap_every: int = 16) -> db.Layout:
-    """Tile a personality's AND plane (one string of 1/0/- per product term): pin row on top, tap
-    rows above the first product row, every `tap_every` rows and below the last; odd input
-    columns mirrored about their vertical axis (shared ground strips)."""
+def and_plane(rows: list[str], name: str = "zapla_and_plane", tap_every: int = 16,
+              pins_below: bool = False) -> db.Layout:
+    """Tile a personality's AND plane (one string of 1/0/- per product term): pin row on top (or
+    below the plane with `pins_below`, where a macro's input buffers sit), tap rows before the
+    first product row, every `tap_every` rows and after the last; odd input columns mirrored about
+    their vertical axis (shared ground strips). Product row k's bottom is at and_row_y(k)."""
     if not rows or len({len(r) for r in rows}) != 1:
         raise DesignError("AND plane: rows must be non-empty and all of one width")
     bad = sorted({ch for r in rows for ch in r} - set(AND_KINDS))
@@ -143,7 +146,9 @@ def and_plane(rows: list[str], name: str = "zapla_and_plane", tap_every: int = 1
     tap = tap_row(ly, n_in, f"{name}_tap")
     place = lambda cell, x, y, mirror=False: top.insert(db.CellInstArray(
         cell.cell_index(), db.Trans(2, True, _um(x + AND_W), _um(y)) if mirror else db.Trans(_um(x), _um(y))))
-    y = 0.0
+    y = ROW_H if pins_below else 0.0
+    if pins_below:
+        place(pin_row(ly, n_in, f"{name}_pins", below=True), 0, 0)
     li_t = ly.layer(*T.LAYERS["Metal1.text"])
     for k, r in enumerate(rows):
         if k % tap_every == 0:
@@ -158,13 +163,27 @@ def and_plane(rows: list[str], name: str = "zapla_and_plane", tap_every: int = 1
         y += ROW_H
     place(tap, 0, y)
     y += TAP_H
-    place(pin_row(ly, n_in, f"{name}_pins"), 0, y)
+    if not pins_below:
+        place(pin_row(ly, n_in, f"{name}_pins"), 0, y)
     # outer halves of the side strips, so the last columns' sources keep Act.c (0.23) past the gate
     li_a = ly.layer(*T.LAYERS["Activ"])
     w = n_in * AND_W
+    y0 = ROW_H if pins_below else 0.0
     for x1, x2 in ((-STRIP_HW, 0), (w, w + STRIP_HW)):
-        top.shapes(li_a).insert(db.Box(_um(x1), 0, _um(x2), _um(y - ROW_H)))
+        top.shapes(li_a).insert(db.Box(_um(x1), _um(y0), _um(x2), _um(y)))
     return ly
+
+
+def and_row_y(k: int, tap_every: int = 16, pins_below: bool = False) -> float:
+    """Bottom of product row k in and_plane's coordinates."""
+    return round((ROW_H if pins_below else 0.0) + TAP_H * (1 + k // tap_every) + ROW_H * k, 3)
+
+
+def and_tap_rows_y(n_rows: int, tap_every: int = 16, pins_below: bool = False) -> list[float]:
+    """Bottoms of and_plane's tap rows (their Metal1 is the plane's VSS)."""
+    y0 = ROW_H if pins_below else 0.0
+    ys = [round(y0 + (k // tap_every) * TAP_H + k * ROW_H, 3) for k in range(0, n_rows, tap_every)]
+    return ys + [round(and_row_y(n_rows - 1, tap_every, pins_below) + ROW_H, 3)]
 
 
 def and_plane_cdl(rows: list[str], name: str = "zapla_and_plane") -> str:
@@ -212,15 +231,20 @@ def or_tile(kind: str) -> CellDraw:
     return c
 
 
-def _or_rows(n_rows: int):
+def _or_rows(n_rows: int, gap_every: int | None = None):
     """(y of row k, mirrored?) : even rows as drawn (strip on top), odd rows mirrored about their
-    bottom edge so that they share the strip with the row below."""
-    return [(k * ROW_H, k % 2 == 1) for k in range(n_rows)]
+    bottom edge so that they share the strip with the row below. With gap_every, a TAP_H gap
+    after every gap_every rows keeps row k level with AND-plane row k (its tap rows)."""
+    gap = lambda k: TAP_H * (k // gap_every) if gap_every else 0.0
+    return [(round(k * ROW_H + gap(k), 3), k % 2 == 1) for k in range(n_rows)]
 
 
-def or_plane(cols: list[str], name: str = "zapla_or_plane") -> db.Layout:
+def or_plane(cols: list[str], name: str = "zapla_or_plane", gap_every: int | None = None) -> db.Layout:
     """Tile an OR plane: cols[k] is product k's row of 1/0 over the outputs. A tap column on the
-    left (strip ends, ptaps, VSS) with the c pins beyond it, and b pins below the plane."""
+    left (strip ends, ptaps, VSS) with the c pins beyond it, and b pins below the plane.
+    gap_every (even): a gap as tall as an AND tap row after every gap_every product rows."""
+    if gap_every is not None and (gap_every < 2 or gap_every % 2):
+        raise DesignError(f"OR plane: gap_every {gap_every} must be even (rows pair on a strip)")
     if not cols or len({len(r) for r in cols}) != 1:
         raise DesignError("OR plane: rows must be non-empty and all of one width")
     bad = sorted({ch for r in cols for ch in r} - set(OR_KINDS))
@@ -233,8 +257,9 @@ def or_plane(cols: list[str], name: str = "zapla_or_plane") -> db.Layout:
     tiles = {k: _copy(ly, or_tile(k)) for k in OR_KINDS}
     box, li = _drawer(ly, top)
     x0 = 0.84 + OR_TAP_W          # pin column (0.84) then tap column, then the tiles
-    h = n_rows * ROW_H
-    for k, (y, mirror) in enumerate(_or_rows(n_rows)):
+    rows_y = _or_rows(n_rows, gap_every)
+    h = rows_y[-1][0] + ROW_H
+    for k, (y, mirror) in enumerate(rows_y):
         for j, ch in enumerate(cols[k]):
             x = x0 + j * OR_W
             t = db.Trans(0, True, _um(x), _um(y + ROW_H)) if mirror else db.Trans(_um(x), _um(y))
@@ -249,7 +274,7 @@ def or_plane(cols: list[str], name: str = "zapla_or_plane") -> db.Layout:
             box(kk, 0.22, cy - 0.13, 0.62, cy + 0.13)
         top.shapes(li["Metal1.text"]).insert(db.Text(f"c{k}", db.Trans(_um(0.42), _um(cy))))
     # strips: every row boundary with a strip (top of even rows), ends contacted in the tap column
-    strips = [k * ROW_H + ROW_H for k in range(0, n_rows, 2)]   # shared by rows 2i and 2i+1
+    strips = [rows_y[k][0] + ROW_H for k in range(0, n_rows, 2)]   # shared by rows 2i and 2i+1
     tx = 0.84
     for ys in strips:
         lo, hi = ys - STRIP_HW, ys + STRIP_HW

@@ -77,12 +77,15 @@ def read_lvsdb(path: Path) -> list[str]:
     return problems
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, deep: bool = False) -> LvsResult:
+    """deep: the kit's hierarchical mode, for blocks of cells. Flat mode lifts every label of
+    every subcell to the top, where each becomes a port the schematic does not have."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     run_kit(RUN_LVS, [f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
-                      f"--run_dir={run_dir}"], run_dir / "run.log")
+                      f"--run_dir={run_dir}", *(["--run_mode=deep"] if deep else [])],
+            run_dir / "run.log")
     dbs = sorted(run_dir.glob("*.lvsdb"))
     res = LvsResult(top)
     if dbs:

@@ -1,0 +1,561 @@
+"""Tile a personality into a PLA array with its periphery: input buffers, AND plane, product-line
+drivers, OR plane, output buffers, delay chain, taps and supplies.
+
+Floorplan (y up; docs/array.md says why):
+
+    bands:  [AND plane ] G1 [ driver bands: template rows, 6 product rows per row ] G2 [ OR plane ]
+    channel: Metal3 tracks, one per net, joining the bottom row to the planes and the drivers
+    row 0:  [tap][inbuf x n_in][fill][dlychain][fill][outbuf x n_out][tap]   (mirrored: VSS on top)
+
+- The AND plane's pins are below it (pins_below); the OR plane's rows are level with the AND
+  plane's (gap_every), so product k's line a_k and the OR plane's c_k are at the same height.
+- Product k's driver slot (pdrv, condeval, ifc, or pdrv_blair, ifc) sits in the band row whose
+  height holds y_k; a_k and c_k run on Metal3 at y_k, cut_k at y_k + one track; Metal2 drops reach
+  the Metal1 pins through Via1 (route.landings). Alternate band rows are mirrored (shared rails).
+- CLK and clkd_b are Metal2 columns through every band row (one per slot), brought down to their
+  channel tracks on Metal4 so they cross no Metal2 drop of the bottom row.
+- Supplies: Metal2 spines in G1 join every band rail, row 0's rails and the AND plane's tap rows
+  (VSS); the OR plane's VSS tap column reaches row 0's VSS rail straight down on Metal1, which the
+  channel leaves free.
+
+The LVS netlist comes from the personality and the cells' hand-written schematics, never from
+this layout.
+"""
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from zapla import tech as T
+from zapla.cells import build
+from zapla.cells import array as A
+from zapla.cells.draw import DesignError
+from zapla.cells.route import (END, PAD_L, PITCH, SPACE, VH, Landing, Wiring, landings,
+                               pick_columns, pin_box, snap)
+
+ROOT = Path(__file__).resolve().parents[2]
+SCHEMATICS = ROOT / "schematics"
+H = T.ROW_H
+TRACK = T.TRACK
+VARIANTS = {"condeval": ("zapla_pdrv", "zapla_condeval", "zapla_ifc"),
+            "blair": ("zapla_pdrv_blair", "zapla_ifc")}
+FILLS = (("zapla_fill_8", 3.84), ("zapla_fill_4", 1.92), ("zapla_fill_2", 0.96), ("zapla_fill_1", 0.48))
+TAP, TAP_W = "zapla_tap", 0.96
+MAX_IN, MAX_ROWS = 16, 256
+
+
+@dataclass
+class Array:
+    name: str
+    layout: db.Layout
+    cdl: str
+    size: tuple            # (width, height) um of the boundary
+    info: dict = field(default_factory=dict)
+
+    def write(self, gds: Path, cdl: Path | None = None) -> None:
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(gds))
+        if cdl:
+            cdl.write_text(self.cdl)
+
+
+def check_personality(and_rows: list[str], or_rows: list[str]) -> None:
+    if not and_rows or len(and_rows) != len(or_rows):
+        raise DesignError("personality: one AND row and one OR row per product term, at least one")
+    if len({len(r) for r in and_rows}) != 1 or len({len(r) for r in or_rows}) != 1:
+        raise DesignError("personality: rows of one plane must all have the same width")
+    bad = sorted({c for r in and_rows for c in r} - set(A.AND_KINDS))
+    if bad:
+        raise DesignError(f"unknown AND-plane personality character(s) {bad}: use 1, 0 or -")
+    bad = sorted({c for r in or_rows for c in r} - set(A.OR_KINDS))
+    if bad:
+        raise DesignError(f"unknown OR-plane personality character(s) {bad}: use 1 or 0")
+    if len(and_rows[0]) > MAX_IN:
+        raise DesignError(f"{len(and_rows[0])} inputs: at most {MAX_IN} (the critical path is "
+                          f"benched with {MAX_IN} pull-downs on a product line)")
+    if len(and_rows) > MAX_ROWS:
+        raise DesignError(f"{len(and_rows)} product terms: at most {MAX_ROWS}")
+
+
+# --- cells and their pins ----------------------------------------------------------------------
+class Lib:
+    """Row cells copied into the macro's layout once, with their widths and pin landings."""
+
+    def __init__(self, ly: db.Layout):
+        self.ly, self.cells, self.draws, self.lands = ly, {}, {}, {}
+
+    def cell(self, name: str) -> db.Cell:
+        if name not in self.cells:
+            d = build(name)
+            c = self.ly.create_cell(name)
+            c.copy_tree(d.top)
+            self.cells[name], self.draws[name] = c, d
+        return self.cells[name]
+
+    def width(self, name: str) -> float:
+        self.cell(name)
+        return self.draws[name].w
+
+    def landings(self, name: str, pin: str) -> list[Landing]:
+        if (name, pin) not in self.lands:
+            self.cell(name)
+            self.lands[(name, pin)] = landings(self.draws[name].top, pin)
+        return self.lands[(name, pin)]
+
+    def pin_centre(self, name: str, pin: str) -> tuple[float, float]:
+        self.cell(name)
+        b = pin_box(self.draws[name].top, pin)
+        return b.center().x * T.DBU, b.center().y * T.DBU
+
+
+def _place(top: db.Cell, cell: db.Cell, x: float, y: float, mirror: bool) -> None:
+    """Lower-left boundary corner at (x, y); mirror: about the row's horizontal axis."""
+    t = db.Trans(0, True, round(x / T.DBU), round((y + H) / T.DBU)) if mirror else \
+        db.Trans(round(x / T.DBU), round(y / T.DBU))
+    top.insert(db.CellInstArray(cell.cell_index(), t))
+
+
+def _row_y(y_cell: float, y_row: float, mirror: bool) -> float:
+    return round(y_row + (H - y_cell if mirror else y_cell), 3)
+
+
+def _fill(lib: Lib, top: db.Cell, x: float, x_end: float, y: float, mirror: bool) -> None:
+    gap = round(x_end - x, 3)
+    n = round(gap / T.SITE_W)
+    if gap < -1e-9 or abs(n * T.SITE_W - gap) > 1e-6:
+        raise DesignError(f"row gap {gap} um at x {x} is not whole sites")
+    for name, w in FILLS:
+        while x_end - x > w - 1e-6:
+            _place(top, lib.cell(name), x, y, mirror)
+            x = round(x + w, 3)
+
+
+def _up(x: float, x0: float) -> float:
+    """x rounded up to the site grid of a row that starts at x0."""
+    return round(x0 + math.ceil(round((x - x0) / T.SITE_W, 6)) * T.SITE_W, 3)
+
+
+# --- the array ------------------------------------------------------------------------------------
+def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
+         name: str = "zapla_pla") -> Array:
+    check_personality(and_rows, or_rows)
+    if variant not in VARIANTS:
+        raise DesignError(f"unknown driver variant {variant!r}: condeval or blair")
+    n_in, n_out, n_p = len(and_rows[0]), len(or_rows[0]), len(and_rows)
+    slot_cells = VARIANTS[variant]
+    ly = db.Layout()
+    ly.dbu = T.DBU
+    top = ly.create_cell(name)
+    lib = Lib(ly)
+    wr = Wiring(ly, top)
+
+    # -- x plan -----------------------------------------------------------------------------------
+    w_and = n_in * A.AND_W
+    x_r0 = -(TAP_W + 0.48)                                   # row 0 starts left of the AND plane
+    x_inbuf = [round(x_r0 + TAP_W + i * lib.width("zapla_inbuf"), 3) for i in range(n_in)]
+    inbuf_end = x_r0 + TAP_W + n_in * lib.width("zapla_inbuf")
+    x_ap = snap(max(w_and + 0.65, inbuf_end + 0.3))          # a_k via stacks, then the spines
+    x_vss = round(x_ap + 0.75, 3)
+    x_vdd = round(x_vss + 0.80, 3)
+    xb = _up(x_vdd + 0.80, x_r0)                             # band rows' left edge (a tap)
+    slot_w = round(sum(lib.width(c) for c in slot_cells), 3)
+
+    # -- y plan: row 0, channel tracks, planes --------------------------------------------------
+    chan_nets = [f"xt{i}" for i in range(n_in)] + [f"xc{i}" for i in range(n_in)] + \
+        [f"b{j}" for j in range(n_out)] + ["CLK"] + (["clkd_b"] if variant == "condeval" else [])
+    track_y = {n: round(H + 0.60 + t * TRACK, 3) for t, n in enumerate(chan_nets)}
+    y_and = round(max(track_y.values()) + TRACK, 3)
+    y_k = [round(y_and + A.and_row_y(k, pins_below=True) + A.A_Y, 3) for k in range(n_p)]
+    y_or = round(y_and + A.and_row_y(0, pins_below=True), 3)
+
+    # -- band rows: the lowest start whose routing has no conflict -------------------------------
+    why = []
+    for step in range(16):
+        yb = round(y_and + 2 * A.ROW_H + step * TRACK / 2, 3)
+        try:
+            plan = _bands(lib, slot_cells, variant, y_k, yb, xb, slot_w)
+        except DesignError as e:
+            why.append(str(e))
+            continue
+        g = _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_and,
+                   x_r0, x_inbuf, x_ap, x_vss, x_vdd, xb, slot_w)
+        bad = g["nets"].conflicts()
+        if not bad:
+            break
+        why.append("; ".join(bad[:3]))
+    else:
+        raise DesignError("no band row offset routes every net without a conflict: " + why[-1])
+    yb, n_bands, n_slots = plan[0], plan[1], plan[2]
+    used = {(s["band"], s["slot"]) for s in plan[3].values()}
+
+    # -- place: AND plane, OR plane -------------------------------------------------------------
+    and_ly = A.and_plane(and_rows, f"{name}_and", pins_below=True)
+    or_ly = A.or_plane(or_rows, f"{name}_or", gap_every=16)
+    for sub, x, y in ((and_ly, 0.0, y_and), (or_ly, g["x_or"], y_or)):
+        c = ly.create_cell(sub.top_cell().name)
+        c.copy_tree(sub.top_cell())
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(round(x / T.DBU), round(y / T.DBU))))
+    # -- place: band rows (alternate rows mirrored: shared rails) ------------------------------------
+    for i in range(n_bands):
+        y, mirror = round(yb + i * H, 3), i % 2 == 1
+        x = xb
+        _place(top, lib.cell(TAP), x, y, mirror)
+        x += TAP_W
+        for s in range(n_slots):
+            if (i, s) in used:
+                for c in slot_cells:
+                    _place(top, lib.cell(c), x, y, mirror)
+                    x = round(x + lib.width(c), 3)
+            else:                                 # a slot no product needs: filler
+                _fill(lib, top, x, round(x + slot_w, 3), y, mirror)
+                x = round(x + slot_w, 3)
+        _place(top, lib.cell(TAP), x, y, mirror)
+    # -- place: row 0, mirrored: VDD rail at y 0, VSS rail at y H beside the channel --------------
+    x = x_r0
+    for c, xc in g["row0"]:
+        _fill(lib, top, x, xc, 0.0, True)
+        _place(top, lib.cell(c), xc, 0.0, True)
+        x = round(xc + lib.width(c), 3)
+    x_right = x
+    g["nets"].flush(wr)
+    # -- pins (labels on Metal1) ----------------------------------------------------------------
+    for i, xc in enumerate(x_inbuf):
+        px, py = lib.pin_centre("zapla_inbuf", "A")
+        wr.label(f"IN{i}", xc + px, _row_y(py, 0, True))
+    w_ob, x_ob0 = lib.width("zapla_outbuf"), g["x_ob0"]
+    for j in range(n_out):
+        px, py = lib.pin_centre("zapla_outbuf", "OUT")
+        wr.label(f"OUT{j}", x_ob0 + j * w_ob + px, _row_y(py, 0, True))
+    px, py = lib.pin_centre("zapla_outbuf", "CLK")
+    wr.label("CLK", x_ob0 + px, _row_y(py, 0, True))
+    wr.label("VDD", x_vdd, 0.0)
+    wr.label("VSS", x_vss, H)
+    x_left = min(x_r0, -A.STRIP_HW)
+    y_hi = max(g["y_top"], y_or + _or_height(n_p), y_and + A.and_tap_rows_y(n_p, pins_below=True)[-1] + A.TAP_H)
+    size = (round(x_right - x_left, 3), round(y_hi + 2 * T.RAIL_HW, 3))
+    wr.box("prBoundary", x_left, -T.RAIL_HW, x_right, y_hi + T.RAIL_HW)
+    info = dict(n_in=n_in, n_out=n_out, n_p=n_p, variant=variant, bands=n_bands, slots=n_slots,
+                width=size[0], height=size[1], area=round(size[0] * size[1], 2))
+    return Array(name, ly, netlist(and_rows, or_rows, variant, name), size, info)
+
+
+def _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_and, x_r0, x_inbuf,
+           x_ap, x_vss, x_vdd, xb, slot_w) -> dict:
+    """Every wire of the macro for one band-row plan, recorded by net (nothing drawn yet)."""
+    yb, n_bands, n_slots, slot_of, cols, shapes = plan
+    nets = Nets()
+    band_w = round(2 * TAP_W + n_slots * slot_w, 3)
+    x_or = round(xb + band_w + 0.80, 3)
+    # row 0: inbufs, the delay chain under the bands, outbufs under the OR plane
+    row0 = [(TAP, x_r0)] + [("zapla_inbuf", x) for x in x_inbuf]
+    x_dly = _up(xb + TAP_W, x_r0)
+    if variant == "condeval":
+        row0.append(("zapla_dlychain", x_dly))
+    w_ob = lib.width("zapla_outbuf")
+    x_ob0 = _up(max(x_or, x_dly + lib.width("zapla_dlychain") + 0.48), x_r0)
+    row0 += [("zapla_outbuf", round(x_ob0 + j * w_ob, 3)) for j in range(n_out)]
+    or_w = 0.84 + A.OR_TAP_W + n_out * A.OR_W
+    row0.append((TAP, _up(max(x_ob0 + n_out * w_ob, x_or + or_w + 0.3), x_r0)))
+
+    # row 0 drops: one landing per pin, Metal2 columns PITCH apart and clear of the spines
+    want = []
+    for i, xc in enumerate(x_inbuf):
+        want += [(f"xt{i}", xc, lib.landings("zapla_inbuf", "XT")),
+                 (f"xc{i}", xc, lib.landings("zapla_inbuf", "XC"))]
+    for j in range(n_out):
+        xc = round(x_ob0 + j * w_ob, 3)
+        want += [(f"b{j}", xc, lib.landings("zapla_outbuf", "B")),
+                 (f"CLK@ob{j}", xc, lib.landings("zapla_outbuf", "CLK"))]
+    if variant == "condeval":
+        want += [("CLK@dly", x_dly, lib.landings("zapla_dlychain", "CLK")),
+                 ("clkd_b", x_dly, lib.landings("zapla_dlychain", "CLKD_B"))]
+    low = pick_columns(want, taken=[x_vss, x_vdd])
+    for key, l in low.items():
+        net = key.split("@")[0]
+        pad = l.pad and (l.pad[0], _row_y(l.pad[1], 0, True), l.pad[2], _row_y(l.pad[3], 0, True))
+        nets.wr(net).pin_drop(l.x, _row_y(l.y, 0, True), pad, track_y[net])
+
+    # upper ends of the channel nets, on Metal4: AND plane pins, OR plane b pins, band columns
+    for i in range(n_in):
+        for nm, x1, x2 in A._lines(i):
+            x, y = round((x1 + x2) / 2, 3), round(y_and + A.ROW_H / 2, 3)
+            w = nets.wr(nm)
+            w.stack(x, y, 1, 4)
+            w.wire("Metal4", x, y, x, track_y[nm])
+            w.via(3, x, track_y[nm])
+    for j in range(n_out):
+        x = round(x_or + 0.84 + A.OR_TAP_W + j * A.OR_W + (A.OR_TAB[0] + A.OR_TAB[1]) / 2, 3)
+        y = round(y_or - 0.40, 3)
+        w = nets.wr(f"b{j}")
+        w.box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        w.stack(x, y, 1, 4)
+        w.wire("Metal4", x, y, x, track_y[f"b{j}"])
+        w.via(3, x, track_y[f"b{j}"])
+    y_tr = round(yb - 0.35, 3)
+    for net, xs in cols.items():
+        w = nets.wr(net)
+        for x in xs:
+            w.stack(x, y_tr, 2, 4)
+            w.wire("Metal4", x, y_tr, x, track_y[net])
+            w.via(3, x, track_y[net])
+
+    # the band rows' drops and columns, planned in _bands
+    for net, kind, args in shapes:
+        getattr(nets.wr(net), kind)(*args)
+    # a_k: Metal1 from the AND plane's edge to its via stack at x_ap, Metal3 on to its slot;
+    # c_k: Metal3 from the slot to the OR plane's c pad, a Metal2 jog to the pad's height
+    xc_pad = round(x_or + 0.42, 3)
+    or_rows_y = A._or_rows(n_p, 16)
+    for k, y in enumerate(y_k):
+        w = nets.wr(f"a{k}")
+        w.box("Metal1", w_and - 0.01, y - 0.08, x_ap + 0.145, y + 0.08)
+        w.box("Metal1", x_ap - 0.145, y - 0.105, x_ap + 0.145, y + 0.105)
+        w.stack(x_ap, y, 1, 3, vertical=True)
+        w.wire("Metal3", x_ap, y, slot_of[k]["a_end"], y)
+        ry, mirror = or_rows_y[k]
+        cy = round(y_or + ry + (A.ROW_H - sum(A.C_Y) / 2 if mirror else sum(A.C_Y) / 2), 3)
+        w = nets.wr(f"c{k}")
+        w.wire("Metal3", slot_of[k]["c_x"], y, xc_pad, y)
+        w.via(2, xc_pad, y)
+        w.via(1, xc_pad, cy)
+        lo, hi = sorted((y, cy))
+        w.box("Metal2", xc_pad - 0.17, lo - END, xc_pad + 0.17, hi + END)
+
+    # the channel's tracks: from the leftmost to the rightmost via on each
+    for net, y in track_y.items():
+        xs = [x for (v, x, yy) in nets.vias.get(net, []) if v in ("Via2", "Via3") and abs(yy - y) < 1e-6]
+        if xs:
+            nets.wr(net).wire("Metal3", min(xs), y, max(xs), y)
+
+    # supplies
+    y_top = round(yb + n_bands * H, 3)
+    taps = [round(y_and + ty + A.TAP_H / 2, 3) for ty in A.and_tap_rows_y(n_p, pins_below=True)]
+    vss, vdd = nets.wr("VSS"), nets.wr("VDD")
+    vss.box("Metal2", x_vss - 0.15, H - END, x_vss + 0.15, max(y_top, *taps) + END)
+    vdd.box("Metal2", x_vdd - 0.15, -END, x_vdd + 0.15, y_top + END)
+    vss.via(1, x_vss, H)
+    vdd.via(1, x_vdd, 0.0)
+    for i in range(n_bands + 1):                      # band rails: VSS on even boundaries
+        y = round(yb + i * H, 3)
+        w, xs = (vss, x_vss) if i % 2 == 0 else (vdd, x_vdd)
+        w.box("Metal1", xs - 0.15, y - T.RAIL_HW, xb + 0.01, y + T.RAIL_HW)
+        w.via(1, xs, y)
+    rails = [round(yb + i * H, 3) for i in range(0, n_bands + 1, 2)]
+    for yc in taps:                                   # the AND plane's tap rows
+        near = [y for y in rails if abs(y - yc) < 1.0]
+        lo, hi = min([yc, *near]), max([yc, *near])   # a rail close by: one piece of Metal1
+        vss.box("Metal1", w_and, lo - T.RAIL_HW, x_vss + 0.15, hi + T.RAIL_HW)
+        if not near:
+            vss.via(1, x_vss, yc)
+    tx = x_or + 0.84                                  # the OR plane's tap column, down to row 0
+    vss.box("Metal1", tx + 0.02, H, tx + A.OR_TAP_W - 0.02, y_or + 0.01)
+    return dict(nets=nets, x_or=x_or, x_ob0=x_ob0, row0=row0, y_top=y_top)
+
+
+def _or_height(n_p: int) -> float:
+    y, _ = A._or_rows(n_p, 16)[-1]
+    return y + A.ROW_H
+
+
+def _bands(lib: Lib, slot_cells, variant, y_k, yb, xb, slot_w):
+    """Assign products to band rows and slots and plan their drops and columns for band rows
+    starting at yb. Returns (yb, n_bands, n_slots, slot_of, columns, shapes) or raises
+    DesignError when a drop would meet another net's."""
+    top_y = max(y_k) + 2 * TRACK
+    n_bands = max(1, math.ceil((top_y - yb) / H))
+    if min(y_k) - TRACK < yb:
+        raise DesignError("products below the band rows")
+    band = [int((y - yb) // H) for y in y_k]
+    per = {}
+    for k, b in enumerate(band):
+        per.setdefault(b, []).append(k)
+    n_slots = max(len(v) for v in per.values())
+    # one slot's pins, planned once for a whole band row (every row alike)
+    want = []
+    x = xb + TAP_W
+    for s in range(n_slots):
+        for c in slot_cells:
+            pins = {"zapla_pdrv": ("A", "CLK", "CUT"), "zapla_pdrv_blair": ("A", "CLK"),
+                    "zapla_condeval": ("A", "CLKD_B", "CUT"), "zapla_ifc": ("A", "C")}[c]
+            for p in pins:
+                want.append((f"{s}:{c}:{p}", round(x, 3), lib.landings(c, p)))
+            x += lib.width(c)
+    got = pick_columns(want)
+    shapes = []           # (net, Wiring method, args)
+    slot_of = {}
+    y_top_pin = {}
+    for b, ks in per.items():
+        y_row, mirror = round(yb + b * H, 3), b % 2 == 1
+        for s, k in enumerate(sorted(ks, key=lambda k: y_k[k])):
+            yk, ycut = y_k[k], round(y_k[k] + TRACK, 3)
+            a_x, c_x = [], None
+            for key, l in got.items():
+                ss, c, p = key.split(":")
+                if int(ss) != s:
+                    continue
+                ly_ = _row_y(l.y, y_row, mirror)
+                pad = l.pad and (l.pad[0], _row_y(l.pad[1], y_row, mirror), l.pad[2],
+                                 _row_y(l.pad[3], y_row, mirror))
+                if p == "A":
+                    shapes.append((f"a{k}", "pin_drop", (l.x, ly_, pad, yk)))
+                    a_x.append(l.x)
+                elif p == "CUT":
+                    shapes.append((f"cut{k}", "pin_drop", (l.x, ly_, pad, ycut)))
+                elif p == "C":
+                    shapes.append((f"c{k}", "pin_drop", (l.x, ly_, pad, yk)))
+                    c_x = l.x
+            cut_x = [l.x for key, l in got.items() if key.startswith(f"{s}:") and key.endswith(":CUT")]
+            if cut_x:
+                shapes.append((f"cut{k}", "wire", ("Metal3", min(cut_x), ycut, max(cut_x), ycut)))
+            slot_of[k] = {"a_end": max(a_x), "c_x": c_x, "band": b, "slot": s}
+    # the columns: a Via1 on every band row's pin, Metal2 from below the lowest row to the top one
+    cols_used = {}
+    for net, pin in (("CLK", "CLK"), ("clkd_b", "CLKD_B")):
+        for key, l in got.items():
+            if not key.endswith(f":{pin}"):
+                continue
+            ys = []
+            s = int(key.split(":")[0])
+            for b in range(n_bands):
+                if not any(v["band"] == b and v["slot"] == s for v in slot_of.values()):
+                    continue
+                y_row, mirror = round(yb + b * H, 3), b % 2 == 1
+                y = _row_y(l.y, y_row, mirror)
+                pad = l.pad and (l.pad[0], _row_y(l.pad[1], y_row, mirror), l.pad[2],
+                                 _row_y(l.pad[3], y_row, mirror))
+                shapes.append((net, "via", (1, l.x, y)))
+                if pad:
+                    shapes.append((net, "box", ("Metal1", *pad)))
+                ys.append(y)
+            if ys:
+                shapes.append((net, "wire", ("Metal2", l.x, round(yb - 0.35, 3), l.x, max(ys))))
+                cols_used.setdefault(net, []).append(l.x)
+    cols = {n: sorted(xs) for n, xs in cols_used.items()}
+    # would any two nets' Metal2 or Metal3 meet?  (checked on the shapes alone, before drawing)
+    probe = Nets()
+    for net, kind, args in shapes:
+        getattr(probe.wr(net), kind)(*args)
+    bad = probe.conflicts()
+    if bad:
+        raise DesignError("; ".join(bad[:4]))
+    return yb, n_bands, n_slots, slot_of, cols, shapes
+
+
+# --- shapes by net, so conflicts between nets are found before the kit's DRC -----------------
+class NetWiring(Wiring):
+    """A Wiring that records its shapes under one net instead of drawing them."""
+
+    def __init__(self, owner: "Nets", net: str):
+        self.owner, self.net = owner, net
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.owner.shapes.append((layer, self.net, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+    def via(self, n, x, y):
+        self.owner.vias.setdefault(self.net, []).append((f"Via{n}", x, y))
+        super().via(n, x, y)
+
+    def pin_drop(self, x, y, pad, y_track):
+        """Via1 onto a Metal1 pin at (x, y) (with its Metal1 pad), Metal2 to the Metal3 track at
+        y_track, Via2 there."""
+        if pad:
+            self.box("Metal1", *pad)
+        self.via(1, x, y)
+        self.wire("Metal2", x, y, x, y_track)
+        self.via(2, x, y_track)
+
+
+class Nets:
+    def __init__(self):
+        self.shapes, self.vias, self._w = [], {}, {}
+
+    def wr(self, net: str) -> NetWiring:
+        if net not in self._w:
+            self._w[net] = NetWiring(self, net)
+        return self._w[net]
+
+    def flush(self, wr: Wiring) -> None:
+        for layer, _, b in self.shapes:
+            wr.box(layer, *b)
+
+    def conflicts(self) -> list[str]:
+        """Pairs of nets whose shapes on one routing layer come closer than the layer's space."""
+        out = []
+        space = {"Metal2": SPACE, "Metal3": SPACE, "Metal4": SPACE, "Via1": 0.22, "Via2": 0.22,
+                 "Via3": 0.22}
+        for layer, s in space.items():
+            regs = {}
+            for ly_, net, b in self.shapes:
+                if ly_ == layer:
+                    regs.setdefault(net, db.Region()).insert(
+                        db.Box(*(round(v / T.DBU) for v in b)))
+            allr = list(regs.items())
+            for i, (n1, r1) in enumerate(allr):
+                grown = r1.sized(round(s / T.DBU) - 1)
+                for n2, r2 in allr[i + 1:]:
+                    if not (grown & r2).is_empty():
+                        out.append(f"{layer} {n1}/{n2}")
+        # a via of one net under or over another net's metal is a short
+        for n, via in enumerate(("Via1", "Via2", "Via3"), start=1):
+            for metal in (f"Metal{n}", f"Metal{n + 1}"):
+                vr, mr = {}, {}
+                for ly_, net, b in self.shapes:
+                    r = vr if ly_ == via else mr if ly_ == metal else None
+                    if r is not None:
+                        r.setdefault(net, db.Region()).insert(db.Box(*(round(v / T.DBU) for v in b)))
+                for n1, r1 in vr.items():
+                    for n2, r2 in mr.items():
+                        if n1 != n2 and not (r1 & r2).is_empty():
+                            out.append(f"{via} of {n1} on {metal} of {n2}")
+        return out
+
+
+# --- the netlist, from the personality and the hand-written cell schematics -----------------------
+def _subckt(name: str) -> tuple[list[str], str]:
+    text = (SCHEMATICS / f"{name}.cdl").read_text()
+    for line in text.splitlines():
+        if line.upper().startswith(".SUBCKT"):
+            return line.split()[2:], text
+    raise DesignError(f"schematics/{name}.cdl has no .SUBCKT line")
+
+
+def netlist(and_rows: list[str], or_rows: list[str], variant: str, name: str) -> str:
+    n_in, n_out = len(and_rows[0]), len(or_rows[0])
+    used = ["zapla_inbuf", "zapla_outbuf", *VARIANTS[variant]]
+    if variant == "condeval":
+        used.append("zapla_dlychain")
+    ports = {n: _subckt(n)[0] for n in used}
+
+    def inst(iname, cell, **conn):
+        missing = set(ports[cell]) - set(conn)
+        if missing:
+            raise DesignError(f"{cell}: no connection for {sorted(missing)}")
+        return f"X{iname} {' '.join(conn[p] for p in ports[cell])} {cell}"
+
+    top_ports = [f"IN{i}" for i in range(n_in)] + ["CLK"] + [f"OUT{j}" for j in range(n_out)] + ["VDD", "VSS"]
+    pw = dict(VDD="VDD", VSS="VSS")
+    lines = [f"* {name}: PLA array ({variant}) generated from its personality", ""]
+    lines += [_subckt(n)[1] for n in used]
+    lines += [f".SUBCKT {name} {' '.join(top_ports)}"]
+    for i in range(n_in):
+        lines.append(inst(f"IB{i}", "zapla_inbuf", A=f"IN{i}", XC=f"xc{i}", XT=f"xt{i}", **pw))
+    if variant == "condeval":
+        lines.append(inst("DLY", "zapla_dlychain", CLK="CLK", CLKD_B="clkd_b", **pw))
+    for k, r in enumerate(and_rows):
+        if variant == "condeval":
+            lines.append(inst(f"PD{k}", "zapla_pdrv", A=f"a{k}", CLK="CLK", CUT=f"cut{k}", **pw))
+            lines.append(inst(f"CE{k}", "zapla_condeval", A=f"a{k}", CLKD_B="clkd_b", CUT=f"cut{k}", **pw))
+        else:
+            lines.append(inst(f"PD{k}", "zapla_pdrv_blair", A=f"a{k}", CLK="CLK", **pw))
+        lines.append(inst(f"IF{k}", "zapla_ifc", A=f"a{k}", C=f"c{k}", **pw))
+        for i, ch in enumerate(r):
+            if ch != "-":
+                g = f"xc{i}" if ch == "1" else f"xt{i}"
+                lines.append(f"MA{k}_{i} a{k} {g} VSS VSS sg13_lv_nmos W=0.60u L=0.13u")
+        for j, ch in enumerate(or_rows[k]):
+            if ch == "1":
+                lines.append(f"MO{k}_{j} b{j} c{k} VSS VSS sg13_lv_nmos W=0.50u L=0.13u")
+    for j in range(n_out):
+        lines.append(inst(f"OB{j}", "zapla_outbuf", B=f"b{j}", CLK="CLK", OUT=f"OUT{j}", **pw))
+    return "\n".join(lines + [".ENDS", ""])
