@@ -65,8 +65,10 @@ views: char
 report: setup
 	$(LIB) report
 
-# the PLA critical path (conditional evaluation and Blair-style) at tt and ss: reports/array.md
-array: setup
+# the PLA critical path (conditional evaluation and Blair-style) at tt and ss on extracted
+# netlists: the row cells' (pex), then the product/output lines and delay chains that
+# zapla.char.array_pex draws, signs off and extracts; reports/array.md, build/array/*.png
+array: pex
 	@$(call timed,array,$(PY) -m zapla.char.array_bench)
 
 # minimiser benchmark (not a timed test): reports/minimise.md

@@ -1,34 +1,58 @@
-"""The PLA critical path: both drivers correct at tt and ss at 200 MHz; the zero-stage delay chain
-shows the race (planted fault); bad requests are refused."""
+"""The PLA critical path on extracted netlists (row cells from `make pex`, the generated product and
+output lines and the other stage counts' chains from zapla.char.array_pex): both drivers correct at
+tt and ss at 200 MHz; the zero-stage delay chain shows the race (planted fault) and the shipped one
+does not; conditional evaluation within 10 % of Blair's delay at tt; bad requests are refused."""
 import pytest
 
-from zapla.char.array_bench import (MIN_STAGES, ArrayError, check_stages, required_stages, run)
+from zapla.char.array_bench import (DEFAULT_STAGES, MIN_STAGES, ArrayError, check_stages, deck,
+                                    required_stages, run)
+
+TT, SS = "typ_1p20V_25C", "slow_1p08V_125C"
 
 
 @pytest.mark.parametrize("driver", ["condeval", "blair"])
-@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+@pytest.mark.parametrize("corner", [TT, SS])
 def test_critical_path_correct(driver, corner):
     r = run(driver, corner)
+    assert r.netlists == "extracted" and r.stages == DEFAULT_STAGES
     assert r.ok, (r.outs, r.want)
 
 
-@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+@pytest.mark.parametrize("corner", [TT, SS])
 def test_zero_stage_chain_shows_the_race(corner):
     r = run("condeval", corner, stages=0)
-    assert not r.ok, "a zero-stage delay chain must cut the pull-up before a rises"
+    assert not r.ok, f"a zero-stage delay chain must cut the pull-up before a rises: {r.outs}"
+
+
+def test_extracted_deck_uses_extracted_parts():
+    """No hand-written subckt in the extracted deck: every part comes from an .include."""
+    text, _, _ = deck("condeval", TT, 200.0, 0)
+    assert ".SUBCKT" not in text.upper()
+    for part in ("zapla_pdrv", "zapla_condeval", "zapla_dlychain_0st", "zapla_ifc", "zapla_outbuf",
+                 "zapla_and_line", "zapla_or_line"):
+        assert f"{part}.pex.spice" in text, part
 
 
 def test_min_stages_is_what_the_slow_corner_needs():
-    assert required_stages("slow_1p08V_125C") == MIN_STAGES
+    assert required_stages(SS) == MIN_STAGES
 
 
 def test_condeval_delay_within_10_percent_of_blair():
-    a, b = run("condeval", "typ_1p20V_25C"), run("blair", "typ_1p20V_25C")
+    a, b = run("condeval", TT), run("blair", TT)
     assert a.delay_ns <= 1.10 * b.delay_ns, (a.delay_ns, b.delay_ns)
 
 
 def test_bad_requests_refused():
     with pytest.raises(ArrayError, match="race"):
         check_stages(MIN_STAGES - 1)
+    with pytest.raises(ArrayError, match="race"):
+        check_stages(-1)
+    check_stages(MIN_STAGES)
     with pytest.raises(ArrayError, match="unknown driver"):
-        run("wang", "typ_1p20V_25C")
+        run("wang", TT)
+    with pytest.raises(ArrayError, match="unknown netlists"):
+        run("condeval", TT, netlists="layout")
+    with pytest.raises(ArrayError, match="whole number"):
+        run("condeval", TT, stages=-1)
+    with pytest.raises(ArrayError, match="unknown corner"):
+        run("condeval", "ff_hot")

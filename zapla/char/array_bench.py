@@ -4,8 +4,13 @@ the product line's driver (conditional evaluation or Blair-style), the plane int
 OR-plane pull-down driven by it with the others grounded, and the output buffer.
 
 CLK high pre-discharges a and pre-charges b; CLK low evaluates. The input alternates high and low
-from cycle to cycle (the paper's 50 % input probability) and changes while CLK is high. Netlists
-are the cells' hand-written schematics until their layouts exist; then the extracted ones.
+from cycle to cycle (the paper's 50 % input probability) and changes while CLK is high.
+
+netlists="extracted" (the default, used by the report and the tests): the row cells' klayout-pex
+extractions (build/pex, `make pex`), instanced in their .SUBCKT port order, and a generated
+product line, output line and the other stage counts' delay chains, drawn, signed off and
+extracted by zapla.char.array_pex. netlists="schematic": the hand-written schematics, one tile
+schematic per pull-down.
 """
 import re
 from dataclasses import dataclass
@@ -13,6 +18,7 @@ from pathlib import Path
 
 from zapla.char import spice
 from zapla.char.spice import CORNERS, CharError
+from zapla.checks.pex import subckt_ports
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATICS = ROOT / "schematics"
@@ -42,11 +48,14 @@ def cdl_to_spice(text: str) -> str:
 
 
 def dlychain_cdl(stages: int) -> str:
-    """The delay chain for a stage count: CLK through 2*stages + 1 inverters to clkd_b.
+    """The delay chain for a stage count: CLK through 2*stages + 1 inverters to CLKD_B, as
+    zapla_dlychain (2 stages) and the chains zapla.char.array_pex draws for other counts.
     Written from the circuit (inverter count), not from any layout."""
-    lines = [f"* zapla_dlychain, {stages} stages: clkd_b = !CLK after {2 * stages + 1} inverters",
-             f".SUBCKT zapla_dlychain_{stages} CLK clkd_b VDD VSS"]
-    nodes = ["CLK"] + [f"d{i}" for i in range(1, 2 * stages + 1)] + ["clkd_b"]
+    from zapla.char.array_pex import chain_name
+    lines = [f"* {chain_name(stages)}: clock delay chain of {stages} stages: CLK through "
+             f"{2 * stages + 1} inverters to CLKD_B. Written from the circuit.",
+             f".SUBCKT {chain_name(stages)} CLK CLKD_B VDD VSS"]
+    nodes = ["CLK"] + [f"d{i}" for i in range(1, 2 * stages + 1)] + ["CLKD_B"]
     for i, (a, y) in enumerate(zip(nodes, nodes[1:])):
         lines += [f"MN{i} {y} {a} VSS VSS sg13_lv_nmos W=0.40u L=0.13u",
                   f"MP{i} {y} {a} VDD VDD sg13_lv_pmos W=0.60u L=0.13u"]
@@ -65,20 +74,93 @@ class Result:
     energy_pj: float    # per cycle, from VDD
     ok: bool
     csv: Path
+    netlists: str = "extracted"
 
     @property
     def power_uw(self) -> float:
         return self.energy_pj * self.freq_mhz
 
 
-def deck(driver: str, corner: str, freq_mhz: float, stages: int, netlists: dict | None = None) -> tuple[str, float, list]:
+NETLISTS = ("extracted", "schematic")
+ROW_CELLS = ("zapla_pdrv", "zapla_pdrv_blair", "zapla_condeval", "zapla_ifc", "zapla_outbuf")
+
+
+def _inst(name: str, cell: str, ports: list[str], nodes: dict[str, str]) -> str:
+    """An instance in the subckt's own port order (names matched without case)."""
+    low = {k.lower(): v for k, v in nodes.items()}
+    missing = [p for p in ports if p.lower() not in low]
+    if missing:
+        raise CharError(f"{cell}: ports {missing} have no node in the array bench")
+    return f"{name} {' '.join(low[p.lower()] for p in ports)} {cell}"
+
+
+def _chain(stages: int) -> str:
+    from zapla.char.array_pex import chain_name
+    return chain_name(stages)
+
+
+def _parts(driver: str, stages: int, netlists: str) -> tuple[list[str], list[str]]:
+    """(subckt definitions or .include lines, instance lines) of the critical path."""
+    from zapla.char import array_pex as ap
+    from zapla.library import subckt_ports as cdl_ports
+    chain = _chain(stages)
+    cells = {"condeval": ["zapla_pdrv", "zapla_condeval", chain], "blair": ["zapla_pdrv_blair"]}[driver]
+    cells += ["zapla_ifc", "zapla_outbuf"]
+    nodes = {"zapla_pdrv": {"A": "a", "CLK": "clk", "CUT": "cut", "VDD": "vdd", "VSS": "vss"},
+             "zapla_pdrv_blair": {"A": "a", "CLK": "clk", "VDD": "vdd", "VSS": "vss"},
+             "zapla_condeval": {"A": "a", "CLKD_B": "clkd_b", "CUT": "cut", "VDD": "vdd", "VSS": "vss"},
+             chain: {"CLK": "clk", "CLKD_B": "clkd_b", "VDD": "vdd", "VSS": "vss"},
+             "zapla_ifc": {"A": "a", "C": "c", "VDD": "vdd", "VSS": "vss"},
+             "zapla_outbuf": {"B": "b", "CLK": "clk", "OUT": "out", "VDD": "vdd", "VSS": "vss"}}
+    inst_name = {"zapla_pdrv": "XDR", "zapla_pdrv_blair": "XDR", "zapla_condeval": "XCE",
+                 chain: "XCH", "zapla_ifc": "XIF", "zapla_outbuf": "XOB"}
+    subs, insts = [], []
+    if netlists == "extracted":
+        ap.ensure([stages] if stages != ap.SHIPPED_STAGES else [])
+        for n in cells + [ap.AND_LINE, ap.OR_LINE]:
+            net = ap.netlist(n)
+            subs.append(f".include {net}")
+            if n == ap.AND_LINE:       # xt0 driven, the other 15 gates and every xc grounded
+                nd = {"a0": "a", "xt0": "x", "VSS": "vss"}
+                nd |= {f"xt{i}": "vss" for i in range(1, N_AND)} | {f"xc{i}": "vss" for i in range(N_AND)}
+                insts.append(_inst("XAND", n, subckt_ports(net, n), nd))
+            elif n == ap.OR_LINE:      # c0 from zapla_ifc, the other 7 grounded
+                nd = {"b0": "b", "c0": "c", "VSS": "vss"} | {f"c{k}": "vss" for k in range(1, N_OR)}
+                insts.append(_inst("XORL", n, subckt_ports(net, n), nd))
+            else:
+                insts.append(_inst(inst_name[n], n, subckt_ports(net, n), nodes[n]))
+        return subs, insts
+    # the hand-written schematics: one tile schematic per pull-down
+    for n in cells:
+        text = dlychain_cdl(stages) if n == chain else (SCHEMATICS / f"{n}.cdl").read_text()
+        subs.append(cdl_to_spice(text))
+        insts.append(_inst(inst_name[n], n, cdl_ports(text, n), nodes[n]))
+    subs += [cdl_to_spice((SCHEMATICS / f"{n}.cdl").read_text()) for n in ("zapla_and_0", "zapla_or_1")]
+    insts += ["XA0 a x xnc vss zapla_and_0"] + [f"XA{i} a vss xnc vss zapla_and_0" for i in range(1, N_AND)]
+    insts += ["XO0 b c vss zapla_or_1"] + [f"XO{i} b vss vss zapla_or_1" for i in range(1, N_OR)]
+    return subs, insts
+
+
+def _check_request(driver: str, stages, netlists: str) -> None:
+    if driver not in ("condeval", "blair"):
+        raise ArrayError(f"unknown driver {driver!r}: condeval or blair")
+    if netlists not in NETLISTS:
+        raise ArrayError(f"unknown netlists {netlists!r}: {' or '.join(NETLISTS)}")
+    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 0:
+        raise ArrayError(f"delay chain of {stages!r} stages: a stage count is a whole number >= 0")
+
+
+def deck(driver: str, corner: str, freq_mhz: float, stages: int,
+         netlists: str = "extracted") -> tuple[str, float, list]:
+    _check_request(driver, stages, netlists)
+    if corner not in CORNERS:
+        raise ArrayError(f"unknown corner {corner!r}: {', '.join(CORNERS)}")
+    if not freq_mhz > 0:
+        raise ArrayError(f"clock of {freq_mhz} MHz: must be positive")
     c = CORNERS[corner]
     v, per = c.vdd, 1e3 / freq_mhz       # ns
     edge = 0.05
-    subs = "".join(cdl_to_spice((SCHEMATICS / f"{n}.cdl").read_text()) for n in
-                   ("zapla_and_0", "zapla_or_1", "zapla_pdrv", "zapla_pdrv_blair", "zapla_condeval",
-                    "zapla_ifc", "zapla_outbuf"))
-    subs += cdl_to_spice(dlychain_cdl(stages))
+    subs, insts = _parts(driver, stages, netlists)
     # input: 1, 0, 1, 0 ... changing mid pre-discharge (CLK high = first half of each period)
     t0 = per / 2
     xs = [(k % 2) for k in range(CYCLES)]          # cycle 0 input low
@@ -86,23 +168,14 @@ def deck(driver: str, corner: str, freq_mhz: float, stages: int, netlists: dict 
     for k in range(1, CYCLES):
         t = k * per + per / 4
         pwl += [f"{t}n", f"{v * xs[k - 1]}", f"{t + edge}n", f"{v * xs[k]}"]
-    lines = [f"* PLA critical path, {driver}, {corner}, {freq_mhz} MHz, {stages} stages",
-             f".lib {spice.MODELS} {c.models}", f".temp {c.temp}", ".option reltol=1e-4", subs,
+    lines = [f"* PLA critical path, {driver}, {corner}, {freq_mhz} MHz, {stages} stages, {netlists}",
+             f".lib {spice.MODELS} {c.models}", f".temp {c.temp}", ".option reltol=1e-4", *subs,
              f"VDD vdd 0 {v}", "VSS vss 0 0",
              f"VCLK clk 0 PULSE({v} 0 {t0}n {edge}n {edge}n {per / 2 - edge}n {per}n)",
-             f"VX x 0 PWL({' '.join(pwl)})",
-             "XA0 a x xnc vss zapla_and_0"]
-    lines += [f"XA{i} a vss xnc vss zapla_and_0" for i in range(1, N_AND)]
-    if driver == "condeval":
-        lines += [f"XCH clk clkd_b vdd vss zapla_dlychain_{stages}",
-                  "XCE a clkd_b cut vdd vss zapla_condeval", "XDR a clk cut vdd vss zapla_pdrv"]
-    elif driver == "blair":
-        lines += ["XDR a clk vdd vss zapla_pdrv_blair", "Vcut cut 0 0"]
-    else:
-        raise ArrayError(f"unknown driver {driver!r}: condeval or blair")
-    lines += ["XIF a c vdd vss zapla_ifc", "XO0 b c vss zapla_or_1"]
-    lines += [f"XO{i} b vss vss zapla_or_1" for i in range(1, N_OR)]
-    lines += ["XOB b clk out vdd vss zapla_outbuf", "CL out 0 10f"]
+             f"VX x 0 PWL({' '.join(pwl)})", *insts]
+    if driver == "blair":
+        lines.append("Vcut cut 0 0")           # no cut-off signal: plotted as 0
+    lines += ["CL out 0 10f"]
     # the output is sampled at the end of each evaluation (just before CLK rises)
     samples = [k * per + per - 0.1 for k in range(CYCLES)]
     tstop = CYCLES * per + t0
@@ -110,10 +183,10 @@ def deck(driver: str, corner: str, freq_mhz: float, stages: int, netlists: dict 
 
 
 def run(driver: str, corner: str, freq_mhz: float = 200.0, stages: int = DEFAULT_STAGES,
-        workdir: Path = ROOT / "build" / "array") -> Result:
-    body, tstop, samples = deck(driver, corner, freq_mhz, stages)
+        workdir: Path = ROOT / "build" / "array", netlists: str = "extracted") -> Result:
+    body, tstop, samples = deck(driver, corner, freq_mhz, stages, netlists)
     per = 1e3 / freq_mhz
-    tag = f"{driver}_{corner}_{freq_mhz:g}MHz_{stages}st"
+    tag = f"{driver}_{corner}_{freq_mhz:g}MHz_{stages}st_{netlists}"
     csv = workdir / f"{tag}.csv"
     ctl = [".control", "set noaskquit", f"tran 2p {tstop}n", "echo POINT 0"]
     ctl += [f"meas tran o{k} find v(out) at={t}n" for k, t in enumerate(samples)]
@@ -121,7 +194,7 @@ def run(driver: str, corner: str, freq_mhz: float = 200.0, stages: int = DEFAULT
             f"targ v(out) val={CORNERS[corner].vdd / 2} rise=1",
             f"meas tran q integ i(VDD) from={per / 2}n to={per / 2 + CYCLES * per}n",
             f"wrdata {csv.name} v(clk) v(a) v(cut) v(out) v(x)", "quit", ".endc", ".end"]
-    what = f"array bench {driver} {corner} {freq_mhz} MHz {stages} stages"
+    what = f"array bench {driver} {corner} {freq_mhz} MHz {stages} stages {netlists}"
     text = spice.run(body + "\n".join(ctl) + "\n", workdir, tag, what)
     m = spice.blocks(text)[0]
     spice.require(m, [f"o{k}" for k in range(CYCLES)] + ["q"], what)
@@ -130,7 +203,7 @@ def run(driver: str, corner: str, freq_mhz: float = 200.0, stages: int = DEFAULT
     want = [1 - (k % 2) for k in range(CYCLES)]      # product true when its input is low
     level = [1 if o > 0.8 * v else 0 if o < 0.2 * v else None for o in outs]
     return Result(driver, corner, freq_mhz, stages, outs, want, m.get("tcq", float("nan")) * 1e9,
-                  -m["q"] * v / CYCLES * 1e12, level == want, csv)
+                  -m["q"] * v / CYCLES * 1e12, level == want, csv, netlists)
 
 
 def plot(res: list[Result], png: Path) -> Path:
@@ -143,7 +216,7 @@ def plot(res: list[Result], png: Path) -> Path:
         t = [x[0] * 1e9 for x in rows]
         for col, name in ((1, "CLK"), (3, "a"), (5, "cut"), (7, "out")):
             ax.plot(t, [x[col] for x in rows], label=name)
-        ax.set_title(f"{r.driver}, {r.corner}, {r.freq_mhz:g} MHz: delay {r.delay_ns:.3f} ns, "
+        ax.set_title(f"{r.driver}, {r.corner}, {r.freq_mhz:g} MHz, {r.stages} stages, {r.netlists}: delay {r.delay_ns:.3f} ns, "
                      f"{r.energy_pj * 1000:.1f} fJ/cycle, {'correct' if r.ok else 'WRONG'}", fontsize=9)
         ax.set_ylabel("V")
         ax.legend(loc="upper right", fontsize=7)
@@ -155,60 +228,97 @@ def plot(res: list[Result], png: Path) -> Path:
     return png
 
 
-def required_stages(corner: str = "slow_1p08V_125C", most: int = 4) -> int:
+def required_stages(corner: str = "slow_1p08V_125C", most: int = 4,
+                    netlists: str = "extracted") -> int:
     """Fewest delay-chain stages with which the critical path is correct at `corner`."""
     for n in range(most + 1):
-        if run("condeval", corner, stages=n).ok:
+        if run("condeval", corner, stages=n, netlists=netlists).ok:
             return n
     raise ArrayError(f"no delay chain up to {most} stages works at {corner}")
 
 
+def _outs(x: Result) -> str:
+    return ", ".join(f"{abs(o) if abs(o) < 5e-3 else o:.2f}" for o in x.outs)
+
+
 def report(out: Path = ROOT / "reports" / "array.md") -> bool:
-    """Both drivers at tt and ss, 200 MHz, power against frequency at tt, the zero-stage fault and
-    the stage requirement; PNGs in build/array. Runs the benches on `workers()` threads."""
+    """Extracted netlists: both drivers at tt and ss, 200 MHz, power against frequency at tt, the
+    zero-stage fault and the stage requirement; the schematic bench beside it at 200 MHz. PNGs in
+    build/array. Builds the extracted planes' lines and chains afresh, then runs the benches on
+    `workers()` threads."""
+    import time
     from concurrent.futures import ThreadPoolExecutor
+    from zapla.char import array_pex
     from zapla.checks.kit import workers
+    t_start = time.time()
+    array_pex.build(range(0, DEFAULT_STAGES + 1))
     tt, ss = "typ_1p20V_25C", "slow_1p08V_125C"
-    jobs = {(d, c, 200.0, DEFAULT_STAGES) for d in ("condeval", "blair") for c in (tt, ss)}
-    jobs |= {(d, tt, f, DEFAULT_STAGES) for d in ("condeval", "blair") for f in FREQS}
-    jobs |= {("condeval", c, 200.0, n) for c in (tt, ss) for n in range(0, DEFAULT_STAGES + 1)}
+    X, S = "extracted", "schematic"
+    jobs = {(d, c, 200.0, DEFAULT_STAGES, nl) for d in ("condeval", "blair") for c in (tt, ss)
+            for nl in (X, S)}
+    jobs |= {(d, tt, f, DEFAULT_STAGES, X) for d in ("condeval", "blair") for f in FREQS}
+    jobs |= {("condeval", c, 200.0, n, X) for c in (tt, ss) for n in range(0, DEFAULT_STAGES + 1)}
     jobs = sorted(jobs)
     with ThreadPoolExecutor(workers()) as ex:
-        got = dict(zip(jobs, ex.map(lambda j: run(j[0], j[1], j[2], j[3]), jobs)))
-    r = lambda d, c, f=200.0, n=DEFAULT_STAGES: got[(d, c, f, n)]
+        got = dict(zip(jobs, ex.map(lambda j: run(j[0], j[1], j[2], j[3], netlists=j[4]), jobs)))
+    r = lambda d, c, f=200.0, n=DEFAULT_STAGES, nl=X: got[(d, c, f, n, nl)]
     rows = [r(d, c) for c in (tt, ss) for d in ("condeval", "blair")]
     for c in (tt, ss):
         plot([r("condeval", c), r("blair", c)], ROOT / "build" / "array" / f"critical_path_{c}.png")
+        plot([r("condeval", c, n=0)], ROOT / "build" / "array" / f"critical_path_{c}_0st.png")
     need = next((n for n in range(DEFAULT_STAGES + 1) if r("condeval", ss, n=n).ok), None)
     zero = [r("condeval", c, n=0) for c in (tt, ss)]
-    d = r("condeval", tt).delay_ns / r("blair", tt).delay_ns - 1
-    lines = ["# PLA critical path (schematic netlists)", "",
-             "The critical path of ../shared/reference/000_65bfe0c69848eef6.txt Fig. 2 built from "
-             f"zapla's hand-written leaf-cell schematics: {N_AND} AND-plane pull-downs on the product "
-             f"line (one driven, the rest grounded), {N_OR} on the output line, delay chain of "
-             f"{DEFAULT_STAGES} stages, 10 fF on the output. The input alternates high/low each "
-             "cycle. Extracted netlists replace the schematics once the leaf cells are drawn. "
-             "Written by `make array`; waveforms in build/array/critical_path_<corner>.png.", "",
-             "| driver | corner | 200 MHz output per cycle (V) | correct | CLK to out ns | energy fJ/cycle |",
+    cost = {nl: r("condeval", tt, nl=nl).delay_ns / r("blair", tt, nl=nl).delay_ns - 1 for nl in (X, S)}
+    d = cost[X]
+    lines = ["# PLA critical path (extracted netlists)", "",
+             "The critical path of ../shared/reference/000_65bfe0c69848eef6.txt Fig. 2 on extracted "
+             "netlists (klayout-pex 2.5D RC): the row cells zapla_pdrv or zapla_pdrv_blair, "
+             "zapla_condeval, zapla_dlychain, zapla_ifc and zapla_outbuf from `make pex`; a product "
+             f"line of {N_AND} AND tiles (one gate driven, the others grounded) and an output line "
+             f"of {N_OR} OR tiles (one driven by zapla_ifc, the others grounded), generated by "
+             "zapla.cells.array, signed off (kit DRC and LVS) and extracted by zapla.char.array_pex. "
+             f"Delay chain of {DEFAULT_STAGES} stages, 10 fF on the output, 200 MHz. The input "
+             "alternates low/high each cycle (product true when it is low). Written by `make array`; "
+             "waveforms (CLK, a, cut, out) in build/array/critical_path_<corner>.png and, for the "
+             "zero-stage chain, critical_path_<corner>_0st.png.", "",
+             "| driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |",
              "|---|---|---|---|---|---|"]
     for x in rows:
-        lines.append(f"| {x.driver} | {x.corner} | {', '.join(f'{o:.2f}' for o in x.outs)} | "
-                     f"{'yes' if x.ok else 'NO'} | {x.delay_ns:.3f} | {x.energy_pj * 1000:.1f} |")
+        lines.append(f"| {x.driver} | {x.corner} | {_outs(x)} | {'yes' if x.ok else 'NO'} | "
+                     f"{x.delay_ns:.3f} | {x.energy_pj * 1000:.1f} |")
     lines += ["", f"Conditional evaluation costs {d * 100:+.1f} % delay over Blair-style at tt "
-              "(target: at most +10 %).", "",
+              f"(target: at most +10 %; {cost[S] * 100:+.1f} % on the schematics).", "",
+              "Power against clock frequency at tt (extracted):", "",
               "| MHz | condeval uW | blair uW | change | paper |", "|---|---|---|---|---|"]
     paper = {200.0: "-30.5 %", 50.0: "-76.8 %"}
     for f in FREQS:
         a, b = r("condeval", tt, f), r("blair", tt, f)
         lines.append(f"| {f:g} | {a.power_uw:.2f} | {b.power_uw:.2f} | "
                      f"{(a.power_uw / b.power_uw - 1) * 100:+.1f} % | {paper.get(f, '-')} |")
-    lines += ["", f"Delay chain: the slow corner needs {need} stage(s) (MIN_STAGES = {MIN_STAGES}); "
-              f"the shipped chain has {DEFAULT_STAGES}. With 0 stages the pull-up is cut before a "
-              "rises: output per cycle " + "; ".join(
-                  f"{z.corner} {', '.join(f'{o:.2f}' for o in z.outs)} ({'correct' if z.ok else 'WRONG'})"
-                  for z in zero) + ".", ""]
+    lines += ["", f"Delay chain (extracted, each chain drawn and extracted): the slow corner needs "
+              f"{need} stage(s) (MIN_STAGES = {MIN_STAGES}); the shipped chain has "
+              f"{DEFAULT_STAGES}. Output per cycle by stage count:", "",
+              "| stages | corner | output per cycle (V) | correct | CLK fall to out ns |", "|---|---|---|---|---|"]
+    for n in range(DEFAULT_STAGES + 1):
+        for c in (tt, ss):
+            x = r("condeval", c, n=n)
+            lines.append(f"| {n} | {c} | {_outs(x)} | {'yes' if x.ok else 'WRONG'} | "
+                         + (f"{x.delay_ns:.3f} |" if x.delay_ns == x.delay_ns else "no rise |"))
+    lines += ["", "With 0 stages the pull-up is cut before a rises, so a true product reads false "
+              "(the OR-plane race).", "",
+              "The same bench on the hand-written schematics (`netlists=\"schematic\"`, one tile "
+              "schematic per pull-down), for comparison:", "",
+              "| driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |",
+              "|---|---|---|---|---|---|"]
+    for c in (tt, ss):
+        for dr in ("condeval", "blair"):
+            x = r(dr, c, nl=S)
+            lines.append(f"| {x.driver} | {x.corner} | {_outs(x)} | {'yes' if x.ok else 'NO'} | "
+                         f"{x.delay_ns:.3f} | {x.energy_pj * 1000:.1f} |")
+    lines += [""]
     out.write_text("\n".join(lines))
-    print(f"wrote {out.relative_to(ROOT)}")
+    print(f"wrote {out.relative_to(ROOT)}: {len(jobs)} simulations on {workers()} workers, "
+          f"{time.time() - t_start:.0f} s with the extractions")
     return all(x.ok for x in rows) and need == MIN_STAGES and not any(z.ok for z in zero) and d <= 0.10
 
 

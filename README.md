@@ -68,12 +68,14 @@ proved minimal.
 
 ## PLA array (in progress)
 `make array` runs the critical path of the dynamic NOR-NOR PLA (conditional evaluation and the
-Blair-style comparison) on the leaf cells' hand-written schematics at tt and ss and writes
-`reports/array.md` and waveforms under `build/array/`. The AND- and OR-plane crosspoint tiles,
+Blair-style comparison) on extracted netlists at tt and ss (the row cells from `make pex`; a
+product line, an output line and delay chains of 0 and 1 stages generated, signed off and extracted
+by `zapla.char.array_pex` into `build/array_pex/`) and writes `reports/array.md` and waveforms
+under `build/array/` (about 2 min 40 s with cells and pex on 4 workers). The AND- and OR-plane crosspoint tiles,
 their tap rows/columns and plane generators are drawn and signed off (DRC clean, LVS against
 netlists generated from the personality); `docs/array.md` gives pitch, orientation and crosspoint
 areas. The periphery (inbuf, dlychain, pdrv, pdrv_blair, condeval, ifc, outbuf) is drawn as template
-row cells and signed off with the library; the full array with drivers, the extracted bench and
+row cells and signed off with the library; the full array with drivers and
 pitch-matched driver slices come next.
 
 ## Layout

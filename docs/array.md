@@ -14,7 +14,9 @@ inverts to the output. Schematics: `schematics/zapla_*.cdl`, written by hand.
 `zapla_dlychain` with n stages is 2n+1 inverters from CLK to `clkd_b`. Its delay must outlast the
 rise of `a` at the slow corner, or the pull-up is cut first and a true product reads false (the
 race). On a 16-input product line the slow corner needs 1 stage; the shipped chain has 2; 0 stages
-fails at tt and ss (reports/array.md, tests/test_array_bench.py). Requests below 1 are refused.
+fails at tt and ss (reports/array.md, tests/test_array_bench.py), on the extracted netlists as on
+the schematics. Chains of other stage counts (`zapla_dlychain_<n>st`) are drawn with the same
+`logic.inv_chain` only for that bench, by zapla.char.array_pex. Requests below 1 are refused.
 
 Sizes: AND pull-down W 0.60, OR pull-down W 0.50 (crosspoint tiles); pdrv PMOS 0.85 + 0.85 in
 series against Blair's single 0.40 (the row template's smallest contacted PMOS), pre-discharge
@@ -82,6 +84,8 @@ by side per row band, at an area cost that pitch-matched slices would remove.
 
 ## Status
 AND and OR planes with their taps are DRC-clean with the kit deck and LVS-clean against netlists
-generated from the personality (tests/test_and_plane.py). The critical-path bench runs on the
-hand-written schematics. Still to do: the full test array with drivers
-(and its generated schematic), the bench on extracted netlists, pitch-matched driver slices.
+generated from the personality (tests/test_and_plane.py). The critical-path bench runs on
+extracted netlists: the row cells' own, a generated 16-tile product line and 8-tile output line, and
+the other stage counts' chains, each signed off (DRC, LVS; XOR for the chains) and extracted by
+zapla.char.array_pex (the schematic bench stays selectable). Still to do: the full test array with
+drivers (and its generated schematic), pitch-matched driver slices.
