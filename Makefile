@@ -12,9 +12,9 @@ timed = (s=$$(date +%s); $(2); rc=$$?; printf '%-8s %5d s\n' $(1) $$(( $$(date +
 
 CHAR := $(PY) -m zapla.char.run
 
-.PHONY: all setup cells drc lvs xor check pex char kitref views report array bench-minimise test timing clean
+.PHONY: all setup cells drc lvs xor check pex char kitref views report array testarray bench-minimise test timing clean
 
-all: check char kitref array report timing
+all: check char kitref array testarray report timing
 
 setup: $(VENV)/.done
 
@@ -71,11 +71,16 @@ report: setup
 array: pex
 	@$(call timed,array,$(PY) -m zapla.char.array_bench)
 
+# the PLA test array (tests/cases/test_array_4x6x3.pla) with its periphery, both drivers, kit DRC
+# and LVS: reports/test_array.md
+testarray: setup
+	@$(call timed,testarray,$(PY) -m zapla.pla.tiler)
+
 # minimiser benchmark (not a timed test): reports/minimise.md
 bench-minimise: setup
 	$(PY) -m zapla.pla.bench
 
-test: check char kitref array
+test: check char kitref array testarray
 	@$(call timed,pytest,$(PY) -m pytest -q tests)
 	@$(LIB) report
 	@$(MAKE) --no-print-directory timing

@@ -69,3 +69,22 @@ def test_or_plane_bad_character_refused():
     from zapla.cells.array import or_plane
     with pytest.raises(DesignError, match="OR-plane"):
         or_plane(["1-1"])
+
+
+def test_or_plane_with_gaps_level_with_and_tap_rows():
+    """20 product rows with a gap after 16 (as the AND plane's tap row): b lines cross the gap."""
+    from zapla.cells.array import or_plane, or_plane_cdl
+    cols = [OR_COLS[k % len(OR_COLS)] for k in range(20)]
+    gds, cdl = WORK / "or_gap" / "plane.gds", WORK / "or_gap" / "plane.cdl"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    or_plane(cols, gap_every=16).write(str(gds))
+    cdl.write_text(or_plane_cdl(cols))
+    assert run_drc(gds, "zapla_or_plane", WORK / "or_gap" / "drc").clean
+    l = run_lvs(gds, cdl, "zapla_or_plane", WORK / "or_gap" / "lvs")
+    assert l.clean, l.summary()
+
+
+def test_or_plane_odd_gap_refused():
+    from zapla.cells.array import or_plane
+    with pytest.raises(DesignError, match="even"):
+        or_plane(OR_COLS, gap_every=3)

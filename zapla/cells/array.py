@@ -292,7 +292,7 @@ def or_plane(cols: list[str], name: str = "zapla_or_plane", gap_every: int | Non
     top.shapes(li["Metal1.text"]).insert(db.Text("VSS", db.Trans(_um(tx + OR_TAP_W / 2), _um(h / 2))))
     for j in range(n_out):
         xm = x0 + j * OR_W + (OR_TAB[0] + OR_TAB[1]) / 2
-        box("Metal1", xm - 0.08, -0.6, xm + 0.08, 0)
+        box("Metal1", xm - 0.08, -0.6, xm + 0.08, h)     # through the gaps too
         box("Metal1.pin", xm - 0.08, -0.6, xm + 0.08, -0.2)
         top.shapes(li["Metal1.text"]).insert(db.Text(f"b{j}", db.Trans(_um(xm), _um(-0.4))))
     return ly

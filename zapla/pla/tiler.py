@@ -136,12 +136,32 @@ def _up(x: float, x0: float) -> float:
     return round(x0 + math.ceil(round((x - x0) / T.SITE_W, 6)) * T.SITE_W, 3)
 
 
+def planes_of(p) -> tuple[list[str], list[str]]:
+    """AND rows and OR rows of a Personality (zapla.pla.personality): an output '1' puts the
+    term in that output's OR line; any other output character leaves it out, and a row with no
+    '1' (an off-set or don't-care row of an fr/fd type) is no product term."""
+    bad = sorted({c for _, o in p.cubes for c in o} - set("01-~"))
+    if bad:
+        raise DesignError(f"{p.file}: output character(s) {bad} in a personality to tile")
+    terms = [(i, "".join("1" if c == "1" else "0" for c in o)) for i, o in p.cubes if "1" in o]
+    return [i for i, _ in terms], [o for _, o in terms]
+
+
 # --- the array ------------------------------------------------------------------------------------
+DLY_STAGES = 2       # zapla_dlychain as drawn: 2 stages (5 inverters)
+
+
 def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
-         name: str = "zapla_pla") -> Array:
+         name: str = "zapla_pla", stages: int = DLY_STAGES) -> Array:
     check_personality(and_rows, or_rows)
     if variant not in VARIANTS:
         raise DesignError(f"unknown driver variant {variant!r}: condeval or blair")
+    if variant == "condeval":
+        from zapla.char.array_bench import check_stages
+        check_stages(stages)             # fewer than the slow corner needs: refused (the race)
+        if stages != DLY_STAGES:
+            raise DesignError(f"delay chain of {stages} stages: only the drawn zapla_dlychain "
+                              f"({DLY_STAGES} stages) can be tiled")
     n_in, n_out, n_p = len(and_rows[0]), len(or_rows[0]), len(and_rows)
     slot_cells = VARIANTS[variant]
     ly = db.Layout()
@@ -161,10 +181,41 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
     xb = _up(x_vdd + 0.80, x_r0)                             # band rows' left edge (a tap)
     slot_w = round(sum(lib.width(c) for c in slot_cells), 3)
 
-    # -- y plan: row 0, channel tracks, planes --------------------------------------------------
-    chan_nets = [f"xt{i}" for i in range(n_in)] + [f"xc{i}" for i in range(n_in)] + \
-        [f"b{j}" for j in range(n_out)] + ["CLK"] + (["clkd_b"] if variant == "condeval" else [])
-    track_y = {n: round(H + 0.60 + t * TRACK, 3) for t, n in enumerate(chan_nets)}
+    # -- row 0 (under everything): inbufs, then the delay chain and outbufs under the bands ----
+    x_dly = _up(xb + TAP_W, x_r0)
+    w_dly = lib.width("zapla_dlychain") if variant == "condeval" else 0.0
+    w_ob = lib.width("zapla_outbuf")
+    x_ob0 = round(x_dly + w_dly, 3)
+    row0 = [(TAP, x_r0)] + [("zapla_inbuf", x) for x in x_inbuf]
+    if variant == "condeval":
+        row0.append(("zapla_dlychain", x_dly))
+    row0 += [("zapla_outbuf", round(x_ob0 + j * w_ob, 3)) for j in range(n_out)]
+    # its drops: one landing per pin, Metal2 columns PITCH apart and clear of the spines
+    want = []
+    for i, xc in enumerate(x_inbuf):
+        want += [(f"xt{i}", xc, lib.landings("zapla_inbuf", "XT")),
+                 (f"xc{i}", xc, lib.landings("zapla_inbuf", "XC"))]
+    for j in range(n_out):
+        xc = round(x_ob0 + j * w_ob, 3)
+        want += [(f"b{j}", xc, lib.landings("zapla_outbuf", "B")),
+                 (f"CLK@ob{j}", xc, lib.landings("zapla_outbuf", "CLK"))]
+    if variant == "condeval":
+        want += [("CLK@dly", x_dly, lib.landings("zapla_dlychain", "CLK")),
+                 ("clkd_b", x_dly, lib.landings("zapla_dlychain", "CLKD_B"))]
+    low = pick_columns(want, taken=[x_vss, x_vdd])
+
+    # -- channel tracks: the input lines share tracks where their spans do not meet (left-edge
+    # packing); outputs and clocks, which span the bands, take one each above them
+    line_x = {nm: round((x1 + x2) / 2, 3) for i in range(n_in) for nm, x1, x2 in A._lines(i)}
+    spans = sorted((min(low[n].x, line_x[n]), max(low[n].x, line_x[n]), n) for n in line_x)
+    ends, track_of = [], {}
+    for lo, hi, n in spans:
+        t = next((t for t, e in enumerate(ends) if e + 2 * END + SPACE <= lo), len(ends))
+        ends[t:t + 1] = [hi]
+        track_of[n] = t
+    rest = [f"b{j}" for j in range(n_out)] + ["CLK"] + (["clkd_b"] if variant == "condeval" else [])
+    track_of.update({n: len(ends) + t for t, n in enumerate(rest)})
+    track_y = {n: round(H + 0.60 + t * TRACK, 3) for n, t in track_of.items()}
     y_and = round(max(track_y.values()) + TRACK, 3)
     y_k = [round(y_and + A.and_row_y(k, pins_below=True) + A.A_Y, 3) for k in range(n_p)]
     y_or = round(y_and + A.and_row_y(0, pins_below=True), 3)
@@ -179,7 +230,7 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
             why.append(str(e))
             continue
         g = _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_and,
-                   x_r0, x_inbuf, x_ap, x_vss, x_vdd, xb, slot_w)
+                   x_r0, row0, low, x_ap, x_vss, x_vdd, xb, slot_w)
         bad = g["nets"].conflicts()
         if not bad:
             break
@@ -223,7 +274,6 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
     for i, xc in enumerate(x_inbuf):
         px, py = lib.pin_centre("zapla_inbuf", "A")
         wr.label(f"IN{i}", xc + px, _row_y(py, 0, True))
-    w_ob, x_ob0 = lib.width("zapla_outbuf"), g["x_ob0"]
     for j in range(n_out):
         px, py = lib.pin_centre("zapla_outbuf", "OUT")
         wr.label(f"OUT{j}", x_ob0 + j * w_ob + px, _row_y(py, 0, True))
@@ -240,37 +290,15 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
     return Array(name, ly, netlist(and_rows, or_rows, variant, name), size, info)
 
 
-def _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_and, x_r0, x_inbuf,
-           x_ap, x_vss, x_vdd, xb, slot_w) -> dict:
+def _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_and, x_r0, row0,
+           low, x_ap, x_vss, x_vdd, xb, slot_w) -> dict:
     """Every wire of the macro for one band-row plan, recorded by net (nothing drawn yet)."""
     yb, n_bands, n_slots, slot_of, cols, shapes = plan
     nets = Nets()
     band_w = round(2 * TAP_W + n_slots * slot_w, 3)
     x_or = round(xb + band_w + 0.80, 3)
-    # row 0: inbufs, the delay chain under the bands, outbufs under the OR plane
-    row0 = [(TAP, x_r0)] + [("zapla_inbuf", x) for x in x_inbuf]
-    x_dly = _up(xb + TAP_W, x_r0)
-    if variant == "condeval":
-        row0.append(("zapla_dlychain", x_dly))
-    w_ob = lib.width("zapla_outbuf")
-    x_ob0 = _up(max(x_or, x_dly + lib.width("zapla_dlychain") + 0.48), x_r0)
-    row0 += [("zapla_outbuf", round(x_ob0 + j * w_ob, 3)) for j in range(n_out)]
     or_w = 0.84 + A.OR_TAP_W + n_out * A.OR_W
-    row0.append((TAP, _up(max(x_ob0 + n_out * w_ob, x_or + or_w + 0.3), x_r0)))
-
-    # row 0 drops: one landing per pin, Metal2 columns PITCH apart and clear of the spines
-    want = []
-    for i, xc in enumerate(x_inbuf):
-        want += [(f"xt{i}", xc, lib.landings("zapla_inbuf", "XT")),
-                 (f"xc{i}", xc, lib.landings("zapla_inbuf", "XC"))]
-    for j in range(n_out):
-        xc = round(x_ob0 + j * w_ob, 3)
-        want += [(f"b{j}", xc, lib.landings("zapla_outbuf", "B")),
-                 (f"CLK@ob{j}", xc, lib.landings("zapla_outbuf", "CLK"))]
-    if variant == "condeval":
-        want += [("CLK@dly", x_dly, lib.landings("zapla_dlychain", "CLK")),
-                 ("clkd_b", x_dly, lib.landings("zapla_dlychain", "CLKD_B"))]
-    low = pick_columns(want, taken=[x_vss, x_vdd])
+    row0 = row0 + [(TAP, _up(max(row0[-1][1] + lib.width(row0[-1][0]), x_or + or_w + 0.3), x_r0))]
     for key, l in low.items():
         net = key.split("@")[0]
         pad = l.pad and (l.pad[0], _row_y(l.pad[1], 0, True), l.pad[2], _row_y(l.pad[3], 0, True))
@@ -350,7 +378,7 @@ def _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_an
             vss.via(1, x_vss, yc)
     tx = x_or + 0.84                                  # the OR plane's tap column, down to row 0
     vss.box("Metal1", tx + 0.02, H, tx + A.OR_TAP_W - 0.02, y_or + 0.01)
-    return dict(nets=nets, x_or=x_or, x_ob0=x_ob0, row0=row0, y_top=y_top)
+    return dict(nets=nets, x_or=x_or, row0=row0, y_top=y_top)
 
 
 def _or_height(n_p: int) -> float:
@@ -559,3 +587,63 @@ def netlist(and_rows: list[str], or_rows: list[str], variant: str, name: str) ->
     for j in range(n_out):
         lines.append(inst(f"OB{j}", "zapla_outbuf", B=f"b{j}", CLK="CLK", OUT=f"OUT{j}", **pw))
     return "\n".join(lines + [".ENDS", ""])
+
+
+# --- flow: the issue-5 test array, both drivers, kit DRC and LVS --------------------------------
+TEST_CASE = ROOT / "tests" / "cases" / "test_array_4x6x3.pla"
+BUILD = ROOT / "build" / "pla"
+
+
+def build_test_array(variant: str, case: Path = TEST_CASE, out: Path = BUILD) -> tuple[Array, Path, Path]:
+    from zapla.pla.personality import read_pla
+    and_rows, or_rows = planes_of(read_pla(case))
+    name = f"zapla_test_{variant}"
+    arr = tile(and_rows, or_rows, variant, name)
+    gds, cdl = out / f"{name}.gds", out / f"{name}.cdl"
+    arr.write(gds, cdl)
+    return arr, gds, cdl
+
+
+def check_array(arr: Array, gds: Path, cdl: Path, run: Path) -> dict:
+    from zapla.checks.drc import run_drc
+    from zapla.checks.lvs import run_lvs
+    d = run_drc(gds, arr.name, run / f"{arr.name}_drc")
+    l = run_lvs(gds, cdl, arr.name, run / f"{arr.name}_lvs", deep=True)
+    return {"clean": d.clean and l.clean, "drc": d.summary(), "lvs": l.summary(), **arr.info}
+
+
+def main() -> int:
+    import json
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from zapla.checks.kit import workers
+    rows = {}
+    t = time.time()
+    built = {v: build_test_array(v) for v in VARIANTS}
+    gen = time.time() - t
+    with ThreadPoolExecutor(workers()) as ex:
+        got = ex.map(lambda v: (v, check_array(*built[v], BUILD)), VARIANTS)
+        rows = dict(got)
+    res = ROOT / "build" / "results"
+    res.mkdir(parents=True, exist_ok=True)
+    (res / "test_array.json").write_text(json.dumps(rows, indent=1, sort_keys=True))
+    for v, r in rows.items():
+        print(f"  test array {v}: {r['width']} x {r['height']} um, DRC {r['drc']}, LVS {r['lvs']}")
+    lines = ["# PLA test array (issue 5, item 4)", "",
+             f"`{TEST_CASE.relative_to(ROOT)}` (4 inputs, 6 product terms, 3 outputs; '1', '0' and "
+             "'-' mixed) tiled by `zapla.pla.tiler` with its input buffers, drivers, delay chain, "
+             "OR plane, output buffers, taps and supplies (docs/array.md, Floorplan). Kit DRC "
+             "(`--no_density`) on the whole array; kit LVS (deep mode) against a netlist written "
+             "from the personality and the cells' hand-written schematics. Written by "
+             "`make testarray`.", "",
+             "| driver | size um | area um2 | band rows x slots | DRC | LVS |", "|---|---|---|---|---|---|"]
+    for v, r in rows.items():
+        lines.append(f"| {v} | {r['width']} x {r['height']} | {r['area']} | {r['bands']} x {r['slots']} "
+                     f"| {r['drc']} | {r['lvs']} |")
+    lines += ["", f"Generation of both layouts and netlists: {gen:.1f} s.", ""]
+    (ROOT / "reports" / "test_array.md").write_text("\n".join(lines))
+    return 0 if all(r["clean"] for r in rows.values()) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,56 @@
+"""The issue-5 test array: tests/cases/test_array_4x6x3.pla tiled with its periphery is clean in
+the kit's DRC and LVS for both drivers; a schematic with one wrong crosspoint fails LVS; bad
+requests are refused with a clear error."""
+import pytest
+
+from zapla.cells.draw import DesignError
+from zapla.char.array_bench import ArrayError
+from zapla.pla.personality import read_pla
+from zapla.pla.tiler import (BUILD, TEST_CASE, build_test_array, check_array, netlist, planes_of,
+                             tile)
+
+
+@pytest.mark.parametrize("variant", ["condeval", "blair"])
+def test_test_array_drc_and_lvs_clean(variant):
+    arr, gds, cdl = build_test_array(variant, out=BUILD / "test")
+    r = check_array(arr, gds, cdl, BUILD / "test")
+    assert r["clean"], r
+    assert (r["n_in"], r["n_p"], r["n_out"]) == (4, 6, 3)
+
+
+def test_lvs_catches_a_wrong_crosspoint():
+    """The layout from the personality, the schematic from one where an AND '1' became '-'."""
+    from zapla.checks.lvs import run_lvs
+    arr, gds, _ = build_test_array("condeval", out=BUILD / "fault")
+    and_rows, or_rows = planes_of(read_pla(TEST_CASE))
+    assert and_rows[0][0] == "1"
+    wrong = ["-" + and_rows[0][1:]] + and_rows[1:]
+    cdl = BUILD / "fault" / "wrong.cdl"
+    cdl.write_text(netlist(wrong, or_rows, "condeval", arr.name))
+    assert not run_lvs(gds, cdl, arr.name, BUILD / "fault" / "lvs", deep=True).clean
+
+
+def test_every_character_and_mirroring_is_exercised():
+    and_rows, or_rows = planes_of(read_pla(TEST_CASE))
+    assert {c for r in and_rows for c in r} == {"1", "0", "-"}
+    assert all(sum(r[j] == "1" for r in or_rows) >= 2 for j in range(3))
+    assert tile(and_rows, or_rows).info["bands"] >= 2        # mirrored band rows
+
+
+@pytest.mark.parametrize("and_rows,or_rows,msg", [
+    (["10x1"], ["1"], "unknown AND-plane"),
+    (["1001"], ["2"], "unknown OR-plane"),
+    (["10", "101"], ["1", "1"], "same width"),
+    (["10"], ["1", "0"], "one AND row and one OR row"),
+    (["1" * 17], ["1"], "at most 16"),
+])
+def test_bad_personality_refused(and_rows, or_rows, msg):
+    with pytest.raises(DesignError, match=msg):
+        tile(and_rows, or_rows)
+
+
+def test_bad_variant_and_short_delay_chain_refused():
+    with pytest.raises(DesignError, match="unknown driver variant"):
+        tile(["10"], ["1"], variant="wang")
+    with pytest.raises(ArrayError, match="race"):
+        tile(["10"], ["1"], stages=0)

@@ -66,7 +66,7 @@ expand/irredundant/reduce/last-gasp loop beyond; inputs up to 16. `make bench-mi
 cases in `tests/cases/` (4/4/12 and 6/6/38) are built from essential primes, so their counts are
 proved minimal.
 
-## PLA array (in progress)
+## PLA array
 `make array` runs the critical path of the dynamic NOR-NOR PLA (conditional evaluation and the
 Blair-style comparison) on extracted netlists at tt and ss (the row cells from `make pex`; a
 product line, an output line and delay chains of 0 and 1 stages generated, signed off and extracted
@@ -75,18 +75,22 @@ under `build/array/` (about 2 min 40 s with cells and pex on 4 workers). The AND
 their tap rows/columns and plane generators are drawn and signed off (DRC clean, LVS against
 netlists generated from the personality); `docs/array.md` gives pitch, orientation and crosspoint
 areas. The periphery (inbuf, dlychain, pdrv, pdrv_blair, condeval, ifc, outbuf) is drawn as template
-row cells and signed off with the library; the full array with drivers and
-pitch-matched driver slices come next.
+row cells and signed off with the library.
+
+`make testarray` tiles `tests/cases/test_array_4x6x3.pla` with `zapla.pla.tiler` (planes, driver
+band rows, input/output buffers, delay chain, taps, supplies, Metal2-Metal4 routing; floorplan in
+`docs/array.md`) for both drivers, and signs each off with the kit's DRC and (deep-mode) LVS
+against a netlist written from the personality: `reports/test_array.md`.
 
 ## Layout
 | path | what |
 |---|---|
 | `zapla/tech.py` | kit layer numbers, the rules we draw to (value and name), the 5.04 um template |
-| `zapla/cells/` | one module per family: `draw.py` (frame, stacks, contacts, pins), `logic.py` (inv, buf), `template.py` (tap, fill, ties) |
+| `zapla/cells/` | one module per family: `draw.py` (frame, stacks, contacts, pins), `logic.py` (inv, buf), `template.py` (tap, fill, ties), `driver.py` (PLA drivers), `array.py` (plane tiles), `route.py` (vias, pads, landings on pins) |
 | `zapla/checks/` | kit DRC, kit LVS and KLayout XOR wrappers that read the result databases; kpex |
 | `zapla/char/` | ngspice benches (`bench.py`), corners (`spice.py`), the parallel run, kit reference, table check |
 | `zapla/views/` | LEF, Liberty and Verilog writers and readers |
-| `zapla/pla/` | personality reader/writer, equations, minimiser, verifier, Verilog planes, CLI, bench |
+| `zapla/pla/` | personality reader/writer, equations, minimiser, verifier, Verilog planes, CLI, bench, tiler |
 | `zapla/library.py` | the flow: cells, wrappers for the checks, report |
 | `schematics/` | hand-written LVS netlists, one per cell |
 | `docs/template.md` | the template policy, each number with the rule that sets it |

@@ -74,18 +74,55 @@ lower edge, so rows 2i and 2i+1 share one strip; strips are contacted in the tap
 - Pins for the plane tests: input lines end in poly contacts with Metal1 pads (the kit's LVS reads
   labels on Metal1, not GatPoly); product lines and output lines are labelled on Metal1.
 
-## Periphery (row cells, for now)
+## Periphery
 `zapla_inbuf`, `zapla_dlychain`, `zapla_pdrv`, `zapla_pdrv_blair`, `zapla_condeval`,
-`zapla_ifc` and `zapla_outbuf` (its keeper W 0.50 / L 1.00) are drawn as 5.04 um template row cells and signed off like the library's cells (DRC
-between taps and in the abutment array, LVS, XOR, extraction, LEF; Liberty and Verilog for the
-static ones: inbuf, dlychain, condeval, ifc). They are not yet pitch-matched to the 0.84 um
-product rows: six product rows span one template row, so a first macro can place six drivers side
-by side per row band, at an area cost that pitch-matched slices would remove.
+`zapla_ifc` and `zapla_outbuf` (its keeper W 0.50 / L 1.00) are 5.04 um template row cells, signed
+off like the library's cells (DRC between taps and in the abutment array, LVS, XOR, extraction,
+LEF; Liberty and Verilog for the static ones: inbuf, dlychain, condeval, ifc). They are not
+pitch-matched to the 0.84 um product rows; the tiler routes to them instead (below).
+
+## Floorplan of a tiled array (`zapla.pla.tiler`)
+```
+ [AND plane] G1 [driver band rows: 6 product rows per template row] G2 [OR plane]
+ [channel: Metal3 tracks]
+ [row 0: tap, inbuf x n_in, dlychain, outbuf x n_out, fill, tap]      (mirrored: VSS on top)
+```
+- **AND plane** with its pin row below it (`and_plane(pins_below=True)`); the **OR plane** with a
+  TAP_H gap after every 16 rows (`or_plane(gap_every=16)`), so OR row k is level with AND row k
+  (product line `a_k` and gate line `c_k` at the same height `y_k`). The output lines `b` are
+  drawn through the gaps.
+- **Driver band rows**: product k's slot (`zapla_pdrv` + `zapla_condeval` + `zapla_ifc`, 6.72 um;
+  Blair: `zapla_pdrv_blair` + `zapla_ifc`, 3.36 um) sits in the band row whose height holds `y_k`;
+  taps at both row ends (the rails' tie strips close every cell's long sides); unused slots are
+  filler. Alternate band rows are mirrored about their shared rail.
+- **Routing** (`zapla.cells.route`): Via1 onto a Metal1 pin, with a 0.21 x 0.29 Metal1 pad where
+  the pin is a 0.16 um strap (`landings` keeps M1.b to the cell's other nets and EDGE_M1 to its
+  sides), a vertical Metal2 drop, Metal3 along the rows. `a_k` and `c_k` run on Metal3 at `y_k`
+  (a_k from a Metal1-Metal3 stack at the AND plane's edge to the slot, c_k from the slot to the OR
+  plane's c pad), `cut_k` on Metal3 one track above. Drops of one band row are at least 0.41 um
+  (Mn.a + Mn.b) apart, the same in every row. CLK and clkd_b are Metal2 columns through every
+  band row (one per slot), brought down to their channel tracks on Metal4.
+- **Channel**: one Metal3 track per net; input lines share tracks where their spans do not meet;
+  drops from row 0 are Metal2, drops from above (plane pins, band columns) Metal4, so they never
+  meet. Metal1 is free there, which lets the OR plane's VSS tap column reach row 0's VSS rail.
+- **Supplies**: Metal2 spines in G1 join every band rail, row 0's rails (VSS on top, VDD at the
+  bottom) and the AND plane's tap rows.
+- The generator records every wire by net and refuses a layout in which two nets' shapes on one
+  layer come closer than its space, or a via of one net lands on another's metal; it tries band
+  row offsets (0.21 um steps) until one is clean.
+- **LVS** runs in the kit's deep mode: flat mode lifts every label of every subcell to the top,
+  where each becomes a port the schematic does not have. The netlist is written from the
+  personality and the cells' hand-written schematics (`tiler.netlist`), never from the layout.
+
+Measured (reports/test_array.md): the 4 x 6 x 3 test array is 47.52 x 21.62 um (condeval) and
+34.08 x 21.20 um (Blair), 0 DRC items, LVS match; the 6/6/38 case tiles to 67.2 x 53.5 um
+before TMR. The driver slots dominate (8 band rows x 6 slots x 6.72 um for 38 products):
+pitch-matched driver slices are the next area step.
 
 ## Status
 AND and OR planes with their taps are DRC-clean with the kit deck and LVS-clean against netlists
-generated from the personality (tests/test_and_plane.py). The critical-path bench runs on
-extracted netlists: the row cells' own, a generated 16-tile product line and 8-tile output line, and
-the other stage counts' chains, each signed off (DRC, LVS; XOR for the chains) and extracted by
-zapla.char.array_pex (the schematic bench stays selectable). Still to do: the full test array with
-drivers (and its generated schematic), pitch-matched driver slices.
+generated from the personality (tests/test_and_plane.py). The test array with drivers is DRC- and
+LVS-clean for both drivers (tests/test_test_array.py, `make testarray`). The critical-path bench
+runs on extracted netlists: the row cells' own, a generated 16-tile product line and 8-tile output
+line, and the other stage counts' chains, each signed off (DRC, LVS; XOR for the chains) and
+extracted by zapla.char.array_pex (the schematic bench stays selectable).
