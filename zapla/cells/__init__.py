@@ -5,7 +5,7 @@ Sizes (W in um, L = 0.13 um) are ours; the hand-written schematics in schematics
 from dataclasses import dataclass, field
 from functools import partial
 
-from zapla.cells import driver, logic, template
+from zapla.cells import driver, logic, seq, template
 
 CELLS = {
     "zapla_inv_1": partial(logic.inv, "zapla_inv_1", wn=0.74, wp=1.12, fingers=1, width=1.44),
@@ -33,6 +33,8 @@ CELLS = {
     "zapla_fill_2": partial(template.fill, "zapla_fill_2", 0.96),
     "zapla_fill_4": partial(template.fill, "zapla_fill_4", 1.92),
     "zapla_fill_8": partial(template.fill, "zapla_fill_8", 3.84),
+    # positive-edge static D flip-flop of clocked inverters (issue 6), 15 sites
+    "zapla_dff": partial(seq.dff, "zapla_dff", 7.20),
 }
 
 
@@ -72,6 +74,8 @@ INFO = {
     "zapla_tielo": CellInfo("tielo", "tielo", "CORE TIELOW", (), {"LO": "0"}),
     "zapla_tap": CellInfo("tap", "tap", "CORE WELLTAP"),
     **{f"zapla_fill_{n}": CellInfo("fill", f"fill_{n}", "CORE SPACER") for n in (1, 2, 4, 8)},
+    # seq: edge-triggered, Q takes D (IQ) when CLK rises
+    "zapla_dff": CellInfo("seq", "dff", "CORE", ("CLK", "D"), {"Q": "IQ"}),
 }
 POWER_PINS = ("VDD", "VSS")
 # cells with Liberty, Verilog and characterisation (the dynamic drivers have none)

@@ -64,6 +64,8 @@ class Gate:
     x2: float
     wn: float
     wp: float
+    split: bool = False      # NMOS and PMOS parts are separate poly (different nets), each
+                             # contacted on its own lane: N part on LANE_LO, P part on LANE_HI
 
     @property
     def xc(self) -> float:
@@ -127,7 +129,9 @@ class CellDraw:
         Cnt.f; ('c', extra, 'n') / ('c', extra, 'p') one contacted in that zone only (the other
         zone's diffusion there is an uncontacted series node); ('c', extra, 'out') one on a switching node, whose Cont (at most OUT_ROWS rows) keep
         next to the gap so its strap, switched capacitance, stays short; ('g', wn, wp) a gate of NMOS width wn and PMOS width wp (0: no device in that
-        zone), optionally ('g', wn, wp, L) for a longer channel; two gates in a row share
+        zone), optionally ('g', wn, wp, L) for a longer channel and ('g', wn, wp, L, opts) with
+        opts {'gap': extra um beyond Gat.b from the previous gate (room for poly pads side by
+        side), 'split': True (separate N and P poly, see Gate.split)}; two gates in a row share
         uncontacted diffusion at Gat.b. NMOS Activ is aligned to
         the template's lower limit, PMOS Activ to its upper limit, so the gap between them (where
         poly contacts lie on the lanes) is as tall as the cell allows.
@@ -148,17 +152,26 @@ class CellDraw:
             else:
                 _, wn, wp = it[:3]
                 length = it[3] if len(it) > 3 else rule("Gat.a")
+                opts = it[4] if len(it) > 4 else {}
                 if length < rule("Gat.a") - 1e-9:
                     raise DesignError(f"{self.name}: L {length} um is below Gat.a {rule('Gat.a')} um")
                 for wdt in (wn, wp):
                     if 0 < wdt < rule("Act.a"):
                         raise DesignError(f"{self.name}: W {wdt} um is below Act.a {rule('Act.a')} um")
-                gap = 0 if prev is None else (rule("Cnt.f") if prev == "c" else rule("Gat.b"))
+                gap = 0 if prev is None else (rule("Cnt.f") if prev == "c" else rule("Gat.b") + opts.get("gap", 0))
                 if prev is None:
                     raise DesignError(f"{self.name}: a stack must start with a contact column")
                 if prev == "c":
                     spans[-1] = ("c", spans[-1][1], cur + gap)
-                g = Gate(cur + gap, round(cur + gap + length, 3), wn, wp)
+                if opts.get("split") and not (wn and wp):
+                    raise DesignError(f"{self.name}: a split gate needs an NMOS and a PMOS")
+                g = Gate(round(cur + gap, 3), round(cur + gap + length, 3), wn, wp, bool(opts.get("split")))
+                if prev == "g":     # series gates share the uncontacted diffusion between them
+                    pg = gates[-1]
+                    if (pg.wn, pg.wp) != (wn, wp):
+                        raise DesignError(f"{self.name}: series gates at x={pg.x1} and {g.x1} need the "
+                                          f"same W in both zones to share their diffusion")
+                    spans.append(("d", pg.x2, g.x1, g))
                 gates.append(g)
                 spans.append(("g", g.x1, g.x2, g))
                 cur = g.x2
@@ -191,7 +204,7 @@ class CellDraw:
         for zone, widx in (("n", 2), ("p", 3)):
             ci = 0
             for k, sp in enumerate(spans):
-                if sp[0] == "g":
+                if sp[0] in ("g", "d"):   # a gate, or the diffusion between two series gates
                     g = sp[3]
                     wdt = g.wn if zone == "n" else g.wp
                     if wdt:
@@ -244,7 +257,11 @@ class CellDraw:
         for g in gates:
             ylo = (self._zone_y("n", g.wn)[0] if g.wn else T.PMOS_Y0) - rule("Gat.c")
             yhi = (self._zone_y("p", g.wp)[1] if g.wp else T.NMOS_Y1) + rule("Gat.c")
-            self.rect("GatPoly", g.x1, ylo, g.x2, yhi)
+            if g.split:     # each part reaches its lane, where the caller puts its poly contact
+                self.rect("GatPoly", g.x1, ylo, g.x2, T.LANE_LO)
+                self.rect("GatPoly", g.x1, T.LANE_HI, g.x2, yhi)
+            else:
+                self.rect("GatPoly", g.x1, ylo, g.x2, yhi)
 
     # --- wiring helpers -----------------------------------------------------------------------
     def to_rail(self, col: Column, zone: str) -> None:

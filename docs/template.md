@@ -70,6 +70,20 @@ below; area >= M1.d 0.09); outputs are the vertical drain strap joining NMOS and
 pins are Metal1 (`Metal1.pin` 8/2 with a `Metal1.text` 8/25 label); Metal1 inside cells keeps
 M1.b 0.18 (M1.e 0.22 next to the rails).
 
+## Exceptions: a third gap track and internal Metal2 (zapla_dff)
+`zapla_dff` (zapla/cells/seq.py) needs more gap wiring than two lanes give:
+| item | value | set by |
+|---|---|---|
+| MID track, Metal1 0.16 wide, no pads | y 2.10 (2.02..2.18) | 0.21 from a low-lane bar (top 1.81) and a high-lane bar (bottom 2.39), >= M1.b 0.18 |
+| clkb line, Metal2 0.20 wide | y 0.84 (track 2), stubs up to Via1 on the lanes | Mn.a 0.20; stubs of different nets 0.41 apart centre to centre (Mn.b 0.21) |
+| CLK line, Metal2 0.20 wide | y 3.36 (track 8), stubs down to Via1 on the lanes | same |
+| Via1 on a lane | Metal1 pad 0.29 along the lane x 0.26 | V1.a 0.19, V1.c1 0.05 on the two lane-wise sides, V1.c 0.01 across |
+| Metal2 past a stub's Via1 | 0.05 at the stub's end, 0.005 at its sides | Vn.c1 / Mn.c |
+
+Internal Metal2 is allowed in this cell only (its pins stay Metal1: CLK, D on lanes, Q the drain
+strap). Its Metal2 stays 0.28 um inside the cell sides. The LEF writer (zapla/views/lef.py) writes
+Metal1 OBS only, so until it also writes Metal2 OBS a router may route Metal2 over these clocks.
+
 ## Tie rings and tap policy
 Each row has a ptap ring round its NMOS and an ntap ring round its PMOS, closed like this:
 - the long side on the rail: the rail tie strip, continuous across every abutted cell;
