@@ -82,7 +82,7 @@ def test_every_cell_works_after_extraction(corner):
         if kind == "dynamic":      # proved by tests/test_array_bench.py
             continue
         rec = json.loads((CHAR / corner / f"{n}.json").read_text())
-        if kind == "comb":
+        if kind in ("comb", "seq"):
             assert rec["functional"] == [], rec["functional"]
         elif kind in ("tiehi", "tielo"):
             assert rec["tie_dc"]["pass"], rec["tie_dc"]

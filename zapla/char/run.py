@@ -72,6 +72,8 @@ def char_jobs(names, corners):
                 if cname in CHECK_CORNERS:
                     jobs.append(((cname, n, "functional"), f"{n} {cname} functional",
                                  lambda c=corner, n=n, i=info, net=net, wd=wd: bench.functional(n, i, c, net, wd)))
+            if info.kind == "seq":
+                jobs += seq_jobs(cname, corner, n, info, net, wd)
             if info.kind in ("comb", "tiehi", "tielo"):
                 jobs.append(((cname, n, "leakage"), f"{n} {cname} leakage",
                              lambda c=corner, n=n, i=info, net=net, wd=wd: bench.leakage(n, i, c, net, wd)))
@@ -81,6 +83,28 @@ def char_jobs(names, corners):
             if info.kind in ("tap", "fill"):
                 jobs.append(((cname, n, "rail_leak"), f"{n} {cname} rail leakage",
                              lambda c=corner, n=n, i=info, net=net, wd=wd: bench.rail_leak(n, i, c, net, wd)))
+    return jobs
+
+
+def seq_jobs(cname, corner, n, info, net, wd) -> list:
+    """Edge-triggered cells: CLK->Q at every CLK slew, setup and hold at 3 x 3 slews, leakage,
+    and the clocked functional check at the check corners."""
+    from zapla.char import seqbench as sb
+    jobs = [((cname, n, "clkq", s), f"{n} {cname} CLK->Q {s}",
+             lambda c=corner, s=s: sb.clk_to_q(n, info, c, s, net, wd)) for s in bench.SLEWS]
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            for cs in sb.CONSTRAINT_SLEWS:
+                for ds in sb.CONSTRAINT_SLEWS:
+                    jobs.append(((cname, n, "constraint", kind, edge, cs, ds),
+                                 f"{n} {cname} {kind} {edge} {cs}/{ds}",
+                                 lambda c=corner, k=kind, e=edge, cs=cs, ds=ds:
+                                 sb.constraint(n, info, c, k, e, cs, ds, net, wd)))
+    jobs.append(((cname, n, "leakage"), f"{n} {cname} leakage",
+                 lambda c=corner: sb.leakage(n, info, c, net, wd)))
+    if cname in CHECK_CORNERS:
+        jobs.append(((cname, n, "functional"), f"{n} {cname} functional",
+                     lambda c=corner: sb.functional(n, info, c, net, wd)))
     return jobs
 
 
@@ -96,12 +120,22 @@ def assemble(jobs, results) -> dict:
                 "inp": arc.inp, "out": arc.out, "positive": arc.positive,
                 "side": dict(arc.side), "rows": {}})
             a["rows"][bench.SLEWS.index(slew)] = res
+        elif kind == "clkq":
+            rec.setdefault("clkq", {})[bench.SLEWS.index(key[3])] = res
+        elif kind == "constraint":
+            from zapla.char.seqbench import CONSTRAINT_SLEWS as CS
+            k, edge, cs, ds = key[3:]
+            t = rec.setdefault("constraints", {}).setdefault(k, {}).setdefault(
+                edge, [[None] * len(CS) for _ in CS])
+            t[CS.index(cs)][CS.index(ds)] = res
         else:
             rec[kind] = res
     for cname, cells in out.items():
         for rec in cells.values():
             for a in rec.get("arcs", {}).values():
                 a["rows"] = [a["rows"][i] for i in range(len(bench.SLEWS))]
+            if "clkq" in rec:     # rows per CLK slew, in grid order
+                rec["clkq"] = [rec["clkq"][i] for i in range(len(bench.SLEWS))]
     return out
 
 

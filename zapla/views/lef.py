@@ -70,7 +70,9 @@ def read_cell(name: str, gds: Path | None = None) -> dict:
         raise ValueError(f"{name}: Metal1.pin shape without a label: {(pinreg - named).bbox()}")
     bnd = region("prBoundary").bbox()
     return {"size": bnd, "pins": {k: v.merged() for k, v in pins.items()},
-            "m1": region("Metal1").merged(), "pinreg": pinreg}
+            "m1": region("Metal1").merged(), "pinreg": pinreg,
+            # cells that wire inside on Metal2 (zapla_dff's clocks) block it for the router
+            "m2": region("Metal2").merged()}
 
 
 def _macro(name: str) -> list[str]:
@@ -95,11 +97,14 @@ def _macro(name: str) -> list[str]:
         out += [f"        RECT {_um(r.left)} {_um(r.bottom)} {_um(r.right)} {_um(r.top)} ;"
                 for r in _rects(c["pins"][pin])]
         out += ["    END", f"  END {pin}"]
-    obs = _rects(c["m1"] - c["pinreg"])
-    if obs:
-        out += ["  OBS", "    LAYER Metal1 ;"]
-        out += [f"      RECT {_um(r.left)} {_um(r.bottom)} {_um(r.right)} {_um(r.top)} ;"
-                for r in obs]
+    obs = {"Metal1": _rects(c["m1"] - c["pinreg"]), "Metal2": _rects(c["m2"])}
+    if any(obs.values()):
+        out.append("  OBS")
+        for layer, rects in obs.items():
+            if rects:
+                out.append(f"    LAYER {layer} ;")
+                out += [f"      RECT {_um(r.left)} {_um(r.bottom)} {_um(r.right)} {_um(r.top)} ;"
+                        for r in rects]
         out += ["  END"]
     return out + [f"END {name}", ""]
 

@@ -35,8 +35,54 @@ def _when(inputs: dict) -> str:
     return "&".join(p if b else f"!{p}" for p, b in inputs.items())
 
 
+def _seq_cell(name: str, rec: dict, area: float) -> list[str]:
+    """An edge-triggered cell: ff group, CLK->Q rising_edge arcs, setup/hold on D."""
+    info = INFO[name]
+    (q, fn), = info.outputs.items()
+    out = [f"  cell ({name}) {{", f"    area : {_n(area)};", f'    cell_footprint : "{info.footprint}";']
+    leak = rec["leakage"]
+    out.append(f"    cell_leakage_power : {_n(sum(x['power'] for x in leak) / len(leak))};")
+    for x in leak:
+        out += ["    leakage_power () {", f"      value : {_n(x['power'])};",
+                f'      when : "{_when(x["inputs"])}";', "    }"]
+    out += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+            "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }",
+            '    ff ("IQ", "IQN") {', '      next_state : "D";', '      clocked_on : "CLK";', "    }"]
+    rows = rec["clkq"]
+    cap = lambda k: sum(r[k] for row in rows for r in row) / sum(len(row) for row in rows)
+    out += ["    pin (CLK) {", "      direction : input;", "      clock : true;",
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+            f"      capacitance : {_n(cap('cin_clk'))};", f"      max_transition : {_n(SLEWS[-1])};", "    }"]
+    out += ["    pin (D) {", "      direction : input;", "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;", f"      capacitance : {_n(cap('cin_d'))};",
+            f"      max_transition : {_n(SLEWS[-1])};"]
+    for kind in ("setup", "hold"):
+        c = rec["constraints"][kind]
+        out += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind}_rising;"]
+        out += _table("rise_constraint", "constraint_3x3", c["rise"])
+        out += _table("fall_constraint", "constraint_3x3", c["fall"])
+        out.append("      }")
+    out.append("    }")
+    t = lambda edge, k: [[r[edge][k] for r in row] for row in rows]
+    out += [f"    pin ({q}) {{", "      direction : output;", f'      function : "{fn}";',
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+            f"      max_capacitance : {_n(LOADS[-1])};", "      timing () {", '        related_pin : "CLK";',
+            "        timing_type : rising_edge;", "        timing_sense : non_unate;"]
+    out += _table("cell_rise", "delay_7x7", t("rise", "delay"))
+    out += _table("rise_transition", "delay_7x7", t("rise", "transition"))
+    out += _table("cell_fall", "delay_7x7", t("fall", "delay"))
+    out += _table("fall_transition", "delay_7x7", t("fall", "transition"))
+    out += ["      }", "      internal_power () {", '        related_pin : "CLK";']
+    out += _table("rise_power", "energy_7x7", t("rise", "energy"))
+    out += _table("fall_power", "energy_7x7", t("fall", "energy"))
+    out += ["      }", "    }", "  }"]
+    return out
+
+
 def _cell(name: str, rec: dict, area: float) -> list[str]:
     info = INFO[name]
+    if info.kind == "seq":
+        return _seq_cell(name, rec, area)
     out = [f"  cell ({name}) {{", f"    area : {_n(area)};", f'    cell_footprint : "{info.footprint}";']
     if info.kind in ("tap", "fill"):
         # physical only: the rails and wells must not be optimised away or chosen for logic
@@ -119,6 +165,12 @@ def liberty_text(corner: str, records: dict, areas: dict) -> str:
         "  power_lut_template (energy_7x7) {", "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{idx1}");',
         f'    index_2 ("{idx2}");', "  }"]
+    if any(INFO[n].kind == "seq" for n in records):
+        from zapla.char.seqbench import CONSTRAINT_SLEWS
+        idx3 = ", ".join(_n(s) for s in CONSTRAINT_SLEWS)
+        lines += ["  lu_table_template (constraint_3x3) {", "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;", f'    index_1 ("{idx3}");',
+                  f'    index_2 ("{idx3}");', "  }"]
     for n in records:
         lines += _cell(n, records[n], areas[n])
     lines.append("}")

@@ -26,6 +26,14 @@ def _module(name, info, delays):
     if info.kind in ("comb", "tiehi", "tielo"):
         for out, fn in info.outputs.items():
             lines.append(f"    assign {out} = {to_verilog(fn)};")
+    if info.kind == "seq":      # positive-edge flop: Q takes D at CLK's rise
+        (q, _), = info.outputs.items()
+        lines.append(f"    reg {q}_r;")
+        lines.append(f"    always @(posedge CLK) {q}_r <= D;")
+        lines.append(f"    assign {q} = {q}_r;")
+        rise, fall = delays.get((name, "CLK", q), (0.0, 0.0))
+        lines += ["    specify", f"        (posedge CLK => ({q} +: D)) = ({_delay(rise)}, {_delay(fall)});",
+                  "    endspecify"]
     if info.kind == "comb":
         lines.append("    specify")
         for out in info.outputs:
