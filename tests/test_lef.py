@@ -2,6 +2,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -74,3 +75,22 @@ def test_openroad_reads_lef(lef, tmp_path):
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not [l for l in out.splitlines() if "ERROR" in l], out
+
+
+def test_tile_lef_committed_and_read_by_openroad(tmp_path):
+    """lef/zapla_array.lef (the PLA crosspoint tiles) equals a fresh one and OpenROAD reads it."""
+    from zapla.views.tile_lef import tile_shapes, tiles, write_tile_lef
+    root = Path(__file__).resolve().parent.parent
+    fresh = tmp_path / "zapla_array.lef"
+    text = write_tile_lef(fresh)
+    assert (root / "lef" / "zapla_array.lef").read_text() == text, "run make views"
+    for name, d in tiles().items():
+        pins = set(tile_shapes(name, d.top)["pins"])
+        assert pins == ({"a", "xt", "xc"} if name.startswith("zapla_and") else {"b", "c"}), (name, pins)
+    if shutil.which("openroad") is None:
+        pytest.skip("openroad is not on PATH")
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_lef {TECH_LEF}\nread_lef {fresh}\nexit\n")
+    r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(tcl)],
+                       capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0 and "created 5 library cells" in r.stdout + r.stderr, r.stdout + r.stderr

@@ -116,6 +116,28 @@ def _read_cdl(name: str) -> str:
     return (SCHEMATICS / f"{name}.cdl").read_text()
 
 
+def schematic(name: str) -> Path:
+    """The hand-written netlist of `name`, self-contained: a cell assembled from other zapla
+    cells (zapla_tmrdff) instances their subckts by name, so theirs are written ahead of it into
+    build/schematics/<name>.cdl; a leaf cell's file is returned as it is."""
+    own = SCHEMATICS / f"{name}.cdl"
+    text = own.read_text()
+    used = []
+
+    def walk(t):
+        for sub in re.findall(r"^X\S+\s.*?\s(zapla_\w+)\s*$", t, re.M | re.I):
+            if sub not in used and sub != name:
+                walk(_read_cdl(sub))
+                used.append(sub)
+    walk(text)
+    if not used:
+        return own
+    out = BUILD / "schematics" / f"{name}.cdl"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("".join(_read_cdl(u) + "\n" for u in used) + text)
+    return out
+
+
 def subckt_ports(cdl_text: str, name: str) -> list[str]:
     m = re.search(rf"^\.SUBCKT\s+{name}\s+(.*)$", cdl_text, re.M | re.I)
     if not m:
@@ -183,7 +205,7 @@ def check_lvs(names=None) -> bool:
             gds, cdl = BUILD / "lvs" / f"{n}_ctx.gds", BUILD / "lvs" / f"{n}_ctx.cdl"
             top = lvs_context(n, gds, cdl)
         else:
-            gds, cdl, top = gds_path(n), SCHEMATICS / f"{n}.cdl", n
+            gds, cdl, top = gds_path(n), schematic(n), n
         r = run_lvs(gds, cdl, top, BUILD / "lvs" / top)
         print(f"  lvs {top}: {r.summary()} ({time.time() - t:.0f} s)", flush=True)
         return n, {"clean": r.clean, "summary": r.summary(), "db": r.db, "top": top}

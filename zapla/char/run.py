@@ -18,7 +18,7 @@ from zapla.char import bench
 from zapla.char.spice import CHECK_CORNERS, CORNERS, CharError
 from zapla.checks.kit import workers
 from zapla.checks.pex import extract
-from zapla.library import BUILD, SCHEMATICS, gds_path
+from zapla.library import BUILD, SCHEMATICS, gds_path, schematic
 
 PEX = BUILD / "pex"
 CHAR = BUILD / "char"
@@ -52,7 +52,7 @@ def _run_all(jobs: list, label: str) -> list:
 def run_pex(names=None) -> None:
     names = list(names or CELLS)
     PEX.mkdir(parents=True, exist_ok=True)
-    _run_all([(n, lambda n=n: extract(gds_path(n), SCHEMATICS / f"{n}.cdl", n, pex_path(n)))
+    _run_all([(n, lambda n=n: extract(gds_path(n), schematic(n), n, pex_path(n)))
               for n in names], "pex")
 
 

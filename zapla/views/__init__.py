@@ -30,8 +30,10 @@ def write_all(out: Path | None = None) -> list[Path]:
     from zapla.views.liberty import LIB_NAME, write_liberty
     from zapla.views.verilog import write_verilog
     out = Path(out) if out else ROOT
-    paths = [out / "lef" / "zapla.lef"]
+    from zapla.views.tile_lef import write_tile_lef
+    paths = [out / "lef" / "zapla.lef", out / "lef" / "zapla_array.lef"]
     write_lef(paths[0])
+    write_tile_lef(paths[1])
     for corner in CORNERS:
         p = out / "lib" / f"{LIB_NAME}_{corner}.lib"
         write_liberty(corner, p)

@@ -71,8 +71,9 @@ def read_cell(name: str, gds: Path | None = None) -> dict:
     bnd = region("prBoundary").bbox()
     return {"size": bnd, "pins": {k: v.merged() for k, v in pins.items()},
             "m1": region("Metal1").merged(), "pinreg": pinreg,
-            # cells that wire inside on Metal2 (zapla_dff's clocks) block it for the router
-            "m2": region("Metal2").merged()}
+            # cells that wire inside on Metal2/Metal3 (zapla_dff's clocks, zapla_tmrdff's nets)
+            # block those layers for the router
+            "m2": region("Metal2").merged(), "m3": region("Metal3").merged()}
 
 
 def _macro(name: str) -> list[str]:
@@ -97,7 +98,8 @@ def _macro(name: str) -> list[str]:
         out += [f"        RECT {_um(r.left)} {_um(r.bottom)} {_um(r.right)} {_um(r.top)} ;"
                 for r in _rects(c["pins"][pin])]
         out += ["    END", f"  END {pin}"]
-    obs = {"Metal1": _rects(c["m1"] - c["pinreg"]), "Metal2": _rects(c["m2"])}
+    obs = {"Metal1": _rects(c["m1"] - c["pinreg"]), "Metal2": _rects(c["m2"]),
+           "Metal3": _rects(c["m3"])}
     if any(obs.values()):
         out.append("  OBS")
         for layer, rects in obs.items():
