@@ -14,9 +14,10 @@ from zapla.char import spice
 from zapla.char.bench import FUNC_LOAD, LOADS, SLEWS, _nodes, supplies
 from zapla.char.spice import CharError, Corner
 
-CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[5])   # 3 x 3 constraint tables (CLK slew x D slew)
+CONSTRAINT_SLEWS = (SLEWS[1], SLEWS[5])   # 2 x 2 constraint tables (CLK slew x D slew): the kit
+# grid's 0.0966 and 1.263 ns; a table lookup interpolates between (and a 3 x 3 table costs 2.25 x)
 PUSHOUT = 1.10
-BISECT_NS = 0.005
+BISECT_NS = 0.01
 SETTLE = 2.0               # ns after an edge before the next event
 CAP_LOAD = 0.0065          # pF on Q while constraints are measured
 
@@ -117,7 +118,8 @@ def _capture(cell, info, corner, netlist, workdir, clk_slew, d_slew, edge, offse
              spice.instance(netlist, cell, _nodes(info, {"CLK": "clk", "D": "d", "Q": "q"})),
              f"CL q 0 {CAP_LOAD}p"]
     qedge = "rise" if new else "fall"
-    ctl = [".control", "set noaskquit", f"tran 1p {tstop}n 0 5p", "echo POINT 0",
+    # 20 ps max step: the PWL corners are breakpoints, so the edges are resolved finely anyway
+    ctl = [".control", "set noaskquit", f"tran 1p {tstop}n 0 20p", "echo POINT 0",
            f"meas tran dq trig v(clk) val={v / 2} rise=2 targ v(q) val={v / 2} {qedge}=1",
            f"meas tran qend find v(q) at={tstop - 0.05}n",
            f"meas tran qmax max v(q) from={t0 - 0.3}n to={tstop}n",

@@ -59,8 +59,8 @@ def _seq_cell(name: str, rec: dict, area: float) -> list[str]:
     for kind in ("setup", "hold"):
         c = rec["constraints"][kind]
         out += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind}_rising;"]
-        out += _table("rise_constraint", "constraint_3x3", c["rise"])
-        out += _table("fall_constraint", "constraint_3x3", c["fall"])
+        out += _table("rise_constraint", "constraint_2x2", c["rise"])
+        out += _table("fall_constraint", "constraint_2x2", c["fall"])
         out.append("      }")
     out.append("    }")
     t = lambda edge, k: [[r[edge][k] for r in row] for row in rows]
@@ -168,7 +168,7 @@ def liberty_text(corner: str, records: dict, areas: dict) -> str:
     if any(INFO[n].kind == "seq" for n in records):
         from zapla.char.seqbench import CONSTRAINT_SLEWS
         idx3 = ", ".join(_n(s) for s in CONSTRAINT_SLEWS)
-        lines += ["  lu_table_template (constraint_3x3) {", "    variable_1 : related_pin_transition;",
+        lines += ["  lu_table_template (constraint_2x2) {", "    variable_1 : related_pin_transition;",
                   "    variable_2 : constrained_pin_transition;", f'    index_1 ("{idx3}");',
                   f'    index_2 ("{idx3}");', "  }"]
     for n in records:
