@@ -5,7 +5,7 @@ Sizes (W in um, L = 0.13 um) are ours; the hand-written schematics in schematics
 from dataclasses import dataclass, field
 from functools import partial
 
-from zapla.cells import driver, logic, seq, template
+from zapla.cells import driver, harden, logic, seq, template
 
 CELLS = {
     "zapla_inv_1": partial(logic.inv, "zapla_inv_1", wn=0.74, wp=1.12, fingers=1, width=1.44),
@@ -35,6 +35,9 @@ CELLS = {
     "zapla_fill_8": partial(template.fill, "zapla_fill_8", 3.84),
     # positive-edge static D flip-flop of clocked inverters (issue 6), 15 sites
     "zapla_dff": partial(seq.dff, "zapla_dff", 7.20),
+    # hardening (issue 6): majority voter (mirror gate + inverter) and SET filter
+    "zapla_maj3": partial(harden.maj3, "zapla_maj3"),
+    "zapla_setf": partial(harden.setf, "zapla_setf"),
 }
 
 
@@ -76,6 +79,8 @@ INFO = {
     **{f"zapla_fill_{n}": CellInfo("fill", f"fill_{n}", "CORE SPACER") for n in (1, 2, 4, 8)},
     # seq: edge-triggered, Q takes D (IQ) when CLK rises
     "zapla_dff": CellInfo("seq", "dff", "CORE", ("CLK", "D"), {"Q": "IQ"}),
+    "zapla_maj3": CellInfo("comb", "maj3", "CORE", ("A", "B", "C"), {"Y": "(A&B)|(B&C)|(A&C)"}),
+    "zapla_setf": _comb("setf", "A", "Y", "A"),
 }
 POWER_PINS = ("VDD", "VSS")
 # cells with Liberty, Verilog and characterisation (the dynamic drivers have none)
