@@ -236,6 +236,56 @@ def kit_widths() -> dict[str, float]:
     return {k: v[0] for k, v in kit_sizes().items()}
 
 
+# The kit's TMR bit from its own cells (../shared/KIT.md): 3 x sg13g2_dfrbp_1 (or dfrbpq_1) and
+# its smallest majority, nand2(nand2(a,b), o21ai(a,b,c)) = 23.59 um2.
+KIT_MAJ3 = 23.59
+KIT_TMR = {"3 x sg13g2_dfrbp_1 + MAJ3": 181.44, "3 x sg13g2_dfrbpq_1 + MAJ3": 170.55}
+KIT_DFF = {"sg13g2_dfrbp_1": 52.62, "sg13g2_dfrbpq_1": 48.99}
+KIT_CLKQ = (0.465, 0.415)    # sg13g2_dfrbp_1 CLK->Q rise/fall at the kit's table point, typ
+
+
+def hardening_section() -> list[str]:
+    """Areas of the hardening cells beside the kit's nearest equivalents, the flop copies'
+    spacing and CLK->Q at the kit's table point."""
+    names = [n for n in ("zapla_dff", "zapla_maj3", "zapla_setf", "zapla_tmrdff") if gds_path(n).exists()]
+    if not names:
+        return []
+    area = {n: cell_width(n) * T.ROW_H for n in names}
+    out = ["## Hardening cells against the kit", "",
+           "| cell | area um2 | kit equivalent | kit area um2 | ratio |", "|---|---|---|---|---|"]
+    rows = []
+    if "zapla_dff" in area:
+        rows += [("zapla_dff", k, v) for k, v in KIT_DFF.items()]
+    if "zapla_maj3" in area:
+        rows.append(("zapla_maj3", "nand2(nand2(a,b), o21ai(a,b,c))", KIT_MAJ3))
+    if "zapla_setf" in area:
+        out_setf = ("zapla_setf", "none (the kit has no SET filter)", None)
+        rows.append(out_setf)
+    if "zapla_tmrdff" in area:
+        rows += [("zapla_tmrdff", k, v) for k, v in KIT_TMR.items()]
+    for n, k, v in rows:
+        out.append(f"| {n} | {area[n]:.2f} | {k} | {v if v else '-'} | "
+                   f"{f'{area[n] / v:.2f}' if v else '-'} |")
+    if "zapla_tmrdff" in area:
+        from zapla.cells.tmr import spacing
+        sp = spacing(build("zapla_tmrdff"))
+        out += ["", "zapla_tmrdff includes its voter and its SET filter (and a filler that spaces two "
+                "copies); Activ gap between neighbouring flop copies, measured on the layout: "
+                + ", ".join(f"{k} {v:.2f} um" for k, v in sp.items()) + "."]
+    from zapla.char.run import CHAR
+    from zapla.char.bench import KIT_POINT, LOADS, SLEWS
+    from zapla.views.liberty_read import interpolate
+    for n in ("zapla_dff", "zapla_tmrdff"):
+        f = CHAR / "typ_1p20V_25C" / f"{n}.json"
+        if n in area and f.exists():
+            rec = json.loads(f.read_text())
+            if "clkq" in rec:
+                d = lambda e: interpolate(SLEWS, LOADS, [[r[e]["delay"] for r in row] for row in rec["clkq"]], *KIT_POINT)
+                out.append(f"{n} CLK->Q at the kit's table point, typ: {d('rise'):.3f} / {d('fall'):.3f} ns "
+                           f"(sg13g2_dfrbp_1's Liberty: {KIT_CLKQ[0]} / {KIT_CLKQ[1]} ns).")
+    return out
+
+
 def report(_names=None) -> None:
     res = {c: json.loads((RESULTS / f"{c}.json").read_text()) for c in ("drc", "lvs", "xor")}
     ks = kit_sizes()
@@ -258,6 +308,7 @@ def report(_names=None) -> None:
     arr = res["drc"].get(ARRAY)
     lines += ["", f"Abutment array ({ARRAY}: every cell, 3 rows, row 1 mirrored, row 2 flipped): "
               f"DRC {'clean' if arr and arr['clean'] else 'FAIL ' + (arr or {}).get('summary', 'not run')}.", ""]
+    lines += hardening_section() + [""]
     from zapla.char.run import CHAR
     if (CHAR / "typ_1p20V_25C").exists():
         from zapla.char.summary import section

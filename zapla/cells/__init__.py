@@ -5,7 +5,7 @@ Sizes (W in um, L = 0.13 um) are ours; the hand-written schematics in schematics
 from dataclasses import dataclass, field
 from functools import partial
 
-from zapla.cells import driver, harden, logic, seq, template
+from zapla.cells import driver, harden, logic, seq, template, tmr
 
 CELLS = {
     "zapla_inv_1": partial(logic.inv, "zapla_inv_1", wn=0.74, wp=1.12, fingers=1, width=1.44),
@@ -38,6 +38,8 @@ CELLS = {
     # hardening (issue 6): majority voter (mirror gate + inverter) and SET filter
     "zapla_maj3": partial(harden.maj3, "zapla_maj3"),
     "zapla_setf": partial(harden.setf, "zapla_setf"),
+    # TMR flip-flop: filter, three dff copies apart, voter (zapla.cells.tmr)
+    "zapla_tmrdff": partial(tmr.tmrdff, "zapla_tmrdff"),
 }
 
 
@@ -81,6 +83,7 @@ INFO = {
     "zapla_dff": CellInfo("seq", "dff", "CORE", ("CLK", "D"), {"Q": "IQ"}),
     "zapla_maj3": CellInfo("comb", "maj3", "CORE", ("A", "B", "C"), {"Y": "(A&B)|(B&C)|(A&C)"}),
     "zapla_setf": _comb("setf", "A", "Y", "A"),
+    "zapla_tmrdff": CellInfo("seq", "tmrdff", "CORE", ("CLK", "D"), {"Q": "IQ"}),
 }
 POWER_PINS = ("VDD", "VSS")
 # cells with Liberty, Verilog and characterisation (the dynamic drivers have none)
