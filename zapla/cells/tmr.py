@@ -115,8 +115,13 @@ def tmrdff(name: str = "zapla_tmrdff") -> Assembled:
             wr.via(2, l.x, l.y)
             wr.wire("Metal3", l.x, l.y, l.x, yt)
             wr.via(2, l.x, yt)
+    spans = {}
     for net, (yt, _) in NETS.items():
         px = [l.x for k, l in got.items() if k.startswith(net + "@")]
+        for other, (oy, lo, hi) in spans.items():       # two nets on one track must not meet
+            if oy == yt and min(px) - END - SPACE < hi + END and lo - END - SPACE < max(px) + END:
+                raise DesignError(f"{name}: nets {other} and {net} meet on the Metal2 track at y {yt}")
+        spans[net] = (yt, min(px), max(px))
         wr.wire("Metal2", min(px), yt, max(px), yt)
     # CLK: each zapla_dff carries it on a Metal2 line at y CLK_Y; the lines are joined straight
     # across the filter and the filler, which have no Metal2
