@@ -80,28 +80,7 @@ M1.b 0.18 (M1.e 0.22 next to the rails).
 | Via1 on a lane | Metal1 pad 0.29 along the lane x 0.26 | V1.a 0.19, V1.c1 0.05 on the two lane-wise sides, V1.c 0.01 across |
 | Metal2 past a stub's Via1 | 0.05 at the stub's end, 0.005 at its sides | Vn.c1 / Mn.c |
 
-Internal Metal2 is allowed in this cell only (its pins stay Metal1: CLK, D on lanes, Q the drain
-strap). Its Metal2 stays 0.28 um inside the cell sides. The LEF writer (zapla/views/lef.py) writes
-Metal1 OBS only, so until it also writes Metal2 OBS a router may route Metal2 over these clocks.
-
-## Tie rings and tap policy
-Each row has a ptap ring round its NMOS and an ntap ring round its PMOS, closed like this:
-- the long side on the rail: the rail tie strip, continuous across every abutted cell;
-- the short sides: `zapla_tap` (0.96 wide), whose vertical ptap (x 0.33..0.63, y 0..1.86, pSD
-  0.03 round it and 0.30 = pSD.j from the cell sides) rises from the VSS strip through the NMOS
-  zone, and whose vertical ntap (same x, y 2.74..5.04) falls from the VDD strip through the PMOS zone;
-  the ptap stops NW.f 0.24 short of the NWell (<= 2.07), the ntap starts NW.e 0.24 inside it (>= 2.55);
-- the side facing the well edge stays open: gates cross it from NMOS to PMOS, and a tie there would
-  make transistors of every crossing gate.
-
-Row cells are self-tapped (strips), so a row of them needs no tap cell for LU.a / LU.b. Tapless
-tiles (the PLA array, later) must lie within 20 um of a tie (LU.a for P+ in NWell, LU.b for N+ in
-PWell; the deck grows the ties by 20 um and flags Activ it does not touch), so tap columns or rows
-are placed at most 40 um apart, each tile then no more than 20 um from one, and every row starts and
-ends with a `zapla_tap`. For single-event latch-up margin in space use, the PLA uses closer taps than
-that limit; the array issue states its pitch.
-
-## Checks on the template
-- `make drc`: each cell between two `zapla_tap`, and the abutment array (every cell, 3 rows, the
-  middle row mirrored about its shared rail and reversed, the top row flipped left-right).
-- `make lvs`, `make xor`: see the README.
+Internal Metal2 is allowed in zapla_dff and in zapla_tmrdff, which is built from it (zapla_tmrdff
+also uses Metal3 risers; see docs/hardening.md). Their pins stay Metal1 (CLK, D on lanes, Q a drain
+strap). zapla_dff's Metal2 stays 0.28 um inside the cell sides. The LEF writer
+(zapla/views/lef.py) writes their Metal2 and Metal3 as OBS, so a router keeps off them.

@@ -1,0 +1,38 @@
+# Hardening cells: zapla_dff, zapla_maj3, zapla_setf, zapla_tmrdff
+
+## Circuits (hand-written schematics in schematics/)
+- `zapla_dff`: positive-edge static master-slave flop of clocked inverters (clkb from a local
+  inverter). Both latches hold through clocked feedback inverters, so every storage node is driven
+  in both clock phases: a strike must overpower a driver, never only discharge a floating node.
+- `zapla_maj3`: self-dual mirror gate `yb = !maj(A,B,C)` plus an output inverter (12 devices; the
+  kit's cheapest equivalent is nand2(nand2(a,b), o21ai(a,b,c)), 23.59 um2).
+- `zapla_setf`: delay-and-guard-gate filter. Two long-channel inverters (L 0.30) delay A to Ad; an
+  inverting C-element (guard gate) drives gb only while A and Ad agree; an output inverter and a
+  weak keeper (L 0.50) hold Y meanwhile. A pulse on A narrower than the delay never reaches Y. The
+  drawing function's `ld` sets the delay channel length (filter width).
+- `zapla_tmrdff`: D -> setf -> three dff copies -> maj3 -> Q. The filter in front keeps a transient
+  on D from being captured by all three copies at one edge; the voter masks an upset in one copy.
+
+## zapla_tmrdff floorplan (zapla/cells/tmr.py)
+`[maj3][dff 0][setf][dff 1][fill_4][dff 2]`, one 5.04 um row cell, flattened, with only its own
+pins (CLK, D, Q on Metal1; VDD, VSS rails).
+- The copies are apart by a whole cell (setf) and by a filler: the Activ gap between neighbouring
+  copies is measured on the layout (`tmr.spacing`, reports/cells.md, reports/seu.md).
+- CLK is zapla_dff's own Metal2 line at y 3.36, joined straight across the filter and the filler.
+  The voter sits at the row end because its A and B pins lie above and below the gap (poly bars
+  over and under its stack), where no CLK line may pass.
+- df, q0, q1, q2 run on Metal2 tracks where zapla_dff has none (y 0.42 below its clkb line; 3.78,
+  4.20, 4.62 above its CLK line); a pin reaches its track through Via1, a 0.24 x 0.61 Metal2 pad
+  (Mn.d), Via2 and a Metal3 riser, or through Metal2 straight on when it is too close to the
+  track for two Via2. The generator refuses two nets that would meet on one track, and pads that
+  would come within Mn.b of a cell's own Metal2.
+- Area 32.16 x 5.04 = 162.09 um2 with voter and filter, against 181.44 um2 for the kit's
+  3 x sg13g2_dfrbp_1 + MAJ3 (170.55 with dfrbpq_1).
+
+## Characterisation of the flops (zapla/char/seqbench.py)
+CLK->Q 7 x 7 (CLK slew x load) like the combinational tables; setup and hold 2 x 2 (CLK slew x D
+slew at 0.0966 and 1.263 ns) by bisection to 10 ps: setup is the least D-before-CLK time with which
+Q still takes the new value within 1.10 x the long-settled CLK->Q delay; hold the least D-after-CLK
+time with which Q keeps the old value (never crossing 50 %). Leakage per stored state is read at
+400 ns: the clocked inverters' series nodes settle through leakage alone. The functional check
+clocks a bit pattern through and toggles D once in each clock phase without an edge.
