@@ -20,6 +20,8 @@ PUSHOUT = 1.10
 BISECT_NS = 0.01
 SETTLE = 2.0               # ns after an edge before the next event
 CAP_LOAD = 0.0065          # pF on Q while constraints are measured
+SEARCH = (-1.0, 3.0)       # ns, D before CLK: the bracket of the setup and hold searches (a
+                           # filtered D, as in zapla_tmrdff, needs its filter delay inside it)
 
 
 def _clock(v: float, slew: float, edges: list[float], high: float) -> str:
@@ -50,7 +52,8 @@ def clk_to_q(cell: str, info, corner: Corner, slew: float, netlist: Path, workdi
     CLK's 50 % rise, transitions, internal energies; CLK and D input charge per edge."""
     v = corner.vdd
     t1 = 0.5 + slew
-    t2, t3 = t1 + SETTLE + slew + 25 * max(loads), 0.0
+    # an inv_1-class output swings 0.3 pF in well under 10 ns/pF even at the slow corner
+    t2, t3 = t1 + SETTLE + slew + 10 * max(loads), 0.0
     t3 = t2 + (t2 - t1)
     tstop = t3 + (t2 - t1)
     high = (t2 - t1) / 2
@@ -64,7 +67,7 @@ def clk_to_q(cell: str, info, corner: Corner, slew: float, netlist: Path, workdi
              f"CL q 0 {loads[0]}p"]
     ctl = [".control", "set noaskquit"]
     for k, load in enumerate(loads):
-        ctl += [f"alter CL = {load}p", f"tran 1p {tstop}n 0 5p", f"echo POINT {k}"]
+        ctl += [f"alter CL = {load}p", f"tran 1p {tstop}n 0 20p", f"echo POINT {k}"]
         for n, (edge, te, nth) in enumerate((("rise", t2, 2), ("fall", t3, 3))):
             lo, hi = (0.2 * v, 0.8 * v) if edge == "rise" else (0.8 * v, 0.2 * v)
             # the window ends before CLK falls: that edge's energy is the clock pin's, not Q's
@@ -109,7 +112,8 @@ def _capture(cell, info, corner, netlist, workdir, clk_slew, d_slew, edge, offse
     v = corner.vdd
     new = 1 if edge == "rise" else 0
     t1 = 0.5 + clk_slew
-    t0 = t1 + SETTLE + 2 * clk_slew + 2 * d_slew
+    # room before the edge for D offsets up to the search range (zapla_tmrdff's filter delays D)
+    t0 = t1 + SETTLE + SEARCH[1] + 2 * clk_slew + 2 * d_slew
     high = SETTLE / 2
     tstop = t0 + SETTLE + 1.0
     lines = [f"* {cell} {edge} capture, D {offset} ns before CLK", spice.header(corner, netlist),
@@ -148,12 +152,12 @@ def constraint(cell: str, info, corner: Corner, kind: str, edge: str, clk_slew: 
             raise CharError(f"{cell} {corner.name}: Q does not take D = {new} with D long settled")
         good = lambda r: r["delay"] is not None and r["delay"] <= PUSHOUT * ref and \
             (r["q_end"] > 0.8 * v if new else r["q_end"] < 0.2 * v)
-        lo, hi = -0.6, 1.2                   # D offsets before CLK: lo fails, hi passes
+        lo, hi = SEARCH                      # D offsets before CLK: lo fails, hi passes
     else:
         # hold: D changes `th` after CLK; Q must keep the old value, never crossing 50 %
         good = lambda r: (r["q_max"] < 0.5 * v) if new else (r["q_min"] > 0.5 * v)
         # offset before CLK = -th; passing offsets are large negative (D changes late)
-        lo, hi = 0.6, -1.2
+        lo, hi = SEARCH[1], -SEARCH[1] / 2
     if not good(run(hi)):
         raise CharError(f"{cell} {corner.name} {kind} {edge}: fails even at {hi} ns")
     if good(run(lo)):
