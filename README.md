@@ -82,11 +82,23 @@ band rows, input/output buffers, delay chain, taps, supplies, Metal2-Metal4 rout
 `docs/array.md`) for both drivers, and signs each off with the kit's DRC and (deep-mode) LVS
 against a netlist written from the personality: `reports/test_array.md`.
 
+## Hardening cells
+`zapla_dff` (static clocked-inverter master-slave flop, 7.20 um), `zapla_maj3` (mirror majority
+voter, 3.84 um), `zapla_setf` (delay-and-guard-gate SET filter, 4.80 um) and `zapla_tmrdff`
+(filter, three flop copies apart, voter: 32.16 um, 162.09 um2 against 181.44 um2 for the kit's
+3 x sg13g2_dfrbp_1 + MAJ3) are row cells signed off like the rest (DRC, LVS, XOR, extraction,
+functional checks after extraction, Liberty, LEF, Verilog). Flops are characterised by
+`zapla.char.seqbench`: CLK->Q 7 x 7, setup and hold 2 x 2 by bisection, leakage per stored state;
+their Liberty has an `ff` group with `rising_edge` and `setup_rising`/`hold_rising` arcs.
+`docs/hardening.md` gives circuits, the TMR floorplan and the method; `make seu` writes
+`reports/seu.md` (critical charge per node, single-copy injection, planted fault, filter width,
+copy spacing).
+
 ## Layout
 | path | what |
 |---|---|
 | `zapla/tech.py` | kit layer numbers, the rules we draw to (value and name), the 5.04 um template |
-| `zapla/cells/` | one module per family: `draw.py` (frame, stacks, contacts, pins), `logic.py` (inv, buf), `template.py` (tap, fill, ties), `driver.py` (PLA drivers), `array.py` (plane tiles), `route.py` (vias, pads, landings on pins) |
+| `zapla/cells/` | one module per family: `draw.py` (frame, stacks, contacts, pins), `logic.py` (inv, buf), `template.py` (tap, fill, ties), `driver.py` (PLA drivers), `array.py` (plane tiles), `seq.py` (dff), `harden.py` (maj3, setf), `tmr.py` (tmrdff), `route.py` (vias, pads, landings on pins) |
 | `zapla/checks/` | kit DRC, kit LVS and KLayout XOR wrappers that read the result databases; kpex |
 | `zapla/char/` | ngspice benches (`bench.py`), corners (`spice.py`), the parallel run, kit reference, table check |
 | `zapla/views/` | LEF, Liberty and Verilog writers and readers |
