@@ -169,3 +169,30 @@ def test_read_functions(tmp_path):
                    '  pin (Y) { direction : "output"; function : "!(A)";\n'
                    '   timing () { related_pin : "A"; values ("1, 2", \\\n "3, 4"); } }\n }\n}\n')
     assert read_functions(lib) == {"zapla_inv_1": {"Y": "!(A)"}}
+
+
+@needs_iverilog
+def test_flop_models_take_d_at_the_rising_edge(tmp_path):
+    """Every 'seq' model: Q follows D only at CLK's rising edge (as the Liberty ff group says)."""
+    seq = [n for n, i in INFO.items() if i.kind == "seq"]
+    v = tmp_path / "cells.v"
+    write_verilog(v, names=seq)
+    lines = ["`timescale 1ns/1ps", "module tb;", "    reg CLK = 0, D = 0;"]
+    for n in seq:
+        lines += [f"    wire q_{n};", f"    {n} u_{n} (.Q(q_{n}), .CLK(CLK), .D(D));"]
+    lines += ["    integer k;", "    initial begin"]
+    for k, bit in enumerate((1, 0, 1, 1, 0)):
+        lines += [f"        D = {bit}; #5 CLK = 1; #1;"]
+        lines += [f'        $display("%0d {n} %b", {k}, q_{n});' for n in seq]
+        lines += [f"        D = {1 - bit}; #1;"]                       # D moves, no edge
+        lines += [f'        $display("%0d {n} %b", {k}, q_{n});' for n in seq]
+        lines += ["        #3 CLK = 0;"]
+    lines += ["        $finish;", "    end", "endmodule"]
+    tb = tmp_path / "tb.v"
+    tb.write_text("\n".join(lines) + "\n")
+    out = tmp_path / "sim"
+    subprocess.run(["iverilog", "-o", str(out), str(tb), str(v)], check=True, capture_output=True)
+    got = subprocess.run(["vvp", str(out)], capture_output=True, text=True, check=True).stdout
+    want = "".join(f"{k} {n} {bit}\n{k} {n} {bit}\n" for k, bit in enumerate((1, 0, 1, 1, 0)) for n in seq)
+    rows = sorted(l for l in got.splitlines() if " zapla_" in l)
+    assert rows == sorted(want.splitlines()), got
