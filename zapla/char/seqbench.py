@@ -34,10 +34,11 @@ def _clock(v: float, slew: float, edges: list[float], high: float) -> str:
     return f"VCLK clk 0 PWL({' '.join(pts)})"
 
 
-def _data(v: float, slew: float, changes: list[tuple[float, int]]) -> str:
-    """D as a PWL from 0: at each (t, value) it ramps to value with its 50 % point at t."""
+def _data(v: float, slew: float, changes: list[tuple[float, int]], start: int = 0) -> str:
+    """D as a PWL from `start` (its DC value, so a filter in front of the flop starts settled):
+    at each (t, value) it ramps to value with its 50 % point at t."""
     ramp = slew / 0.6
-    pts, cur = ["0", "0"], 0
+    pts, cur = ["0", f"{v * start}"], start
     for t, val in changes:
         if val == cur:
             continue
@@ -52,11 +53,12 @@ def clk_to_q(cell: str, info, corner: Corner, slew: float, netlist: Path, workdi
     CLK's 50 % rise, transitions, internal energies; CLK and D input charge per edge."""
     v = corner.vdd
     t1 = 0.5 + slew
-    # an inv_1-class output swings 0.3 pF in well under 10 ns/pF even at the slow corner
-    t2, t3 = t1 + SETTLE + slew + 10 * max(loads), 0.0
-    t3 = t2 + (t2 - t1)
-    tstop = t3 + (t2 - t1)
-    high = (t2 - t1) / 2
+    # the edge's window must hold Q's whole swing and its settling, or the energy goes wrong:
+    # at 10 ns/pF the 0.3 pF point came out negative; 25 ns/pF as the combinational bench
+    high = SETTLE + slew / 0.6 + 25 * max(loads)     # CLK high: Q's whole swing, then quiet
+    t2 = t1 + 2 * high
+    t3 = t2 + 2 * high
+    tstop = t3 + 2 * high
     # D: 0 at the first edge (Q starts at 0), 1 at the second, 0 at the third; it changes while
     # CLK is low, half a clock before each edge, with the kit's table-point slew
     ds = SLEWS[3]
@@ -72,12 +74,15 @@ def clk_to_q(cell: str, info, corner: Corner, slew: float, netlist: Path, workdi
             lo, hi = (0.2 * v, 0.8 * v) if edge == "rise" else (0.8 * v, 0.2 * v)
             # the window ends before CLK falls: that edge's energy is the clock pin's, not Q's
             tin, tend = te - slew, te + high - slew
-            ctl += [f"meas tran d{n} trig v(clk) val={v / 2} rise={nth} targ v(q) val={v / 2} {edge}=1",
-                    f"meas tran t{n} trig v(q) val={lo} {edge}=1 targ v(q) val={hi} {edge}=1",
+            td = te - high / 2      # Q's edge is counted from here: never an earlier one
+            ctl += [f"meas tran d{n} trig v(clk) val={v / 2} rise={nth} targ v(q) val={v / 2} td={td}n {edge}=1",
+                    f"meas tran t{n} trig v(q) val={lo} td={td}n {edge}=1 targ v(q) val={hi} td={td}n {edge}=1",
                     f"meas tran q{n} integ i(VDD) from={tin}n to={tend}n",
                     f"meas tran g{n} integ i(VSS) from={tin}n to={tend}n",
-                    f"meas tran sq{n} find i(VDD) at={tend - 0.02}n",
-                    f"meas tran sg{n} find i(VSS) at={tend - 0.02}n"]
+                    # the static part is sampled just before CLK moves: at the window's end a
+                    # large load may still be settling (0.3 pF at the slow corner was)
+                    f"meas tran sq{n} find i(VDD) at={tin}n",
+                    f"meas tran sg{n} find i(VSS) at={tin}n"]
         ctl += [f"meas tran ck integ i(VCLK) from={t2 - slew}n to={t2 + high / 2}n",
                 f"meas tran dc integ i(VD) from={t2 - high}n to={t2 - high / 4}n"]
     ctl += ["quit", ".endc", ".end"]
@@ -92,7 +97,7 @@ def clk_to_q(cell: str, info, corner: Corner, slew: float, netlist: Path, workdi
                       + ["ck", "dc"], f"{what} load {load} pF")
         row = {}
         for n, edge in ((0, "rise"), (1, "fall")):
-            span = high * 1e-9
+            span = high * 1e-9            # the window: tend - tin
             q_vdd = -(m[f"q{n}"] - m[f"sq{n}"] * span)
             q_vss = m[f"g{n}"] - m[f"sg{n}"] * span
             row[edge] = {"delay": m[f"d{n}"] * 1e9, "transition": m[f"t{n}"] * 1e9,
@@ -118,13 +123,13 @@ def _capture(cell, info, corner, netlist, workdir, clk_slew, d_slew, edge, offse
     tstop = t0 + SETTLE + 1.0
     lines = [f"* {cell} {edge} capture, D {offset} ns before CLK", spice.header(corner, netlist),
              supplies(v), _clock(v, clk_slew, [t1, t0], high),
-             _data(v, d_slew, [(0.0 + 1e-3, 1 - new), (t0 - offset, new)]),
+             _data(v, d_slew, [(t0 - offset, new)], start=1 - new),
              spice.instance(netlist, cell, _nodes(info, {"CLK": "clk", "D": "d", "Q": "q"})),
              f"CL q 0 {CAP_LOAD}p"]
     qedge = "rise" if new else "fall"
     # 20 ps max step: the PWL corners are breakpoints, so the edges are resolved finely anyway
     ctl = [".control", "set noaskquit", f"tran 1p {tstop}n 0 20p", "echo POINT 0",
-           f"meas tran dq trig v(clk) val={v / 2} rise=2 targ v(q) val={v / 2} {qedge}=1",
+           f"meas tran dq trig v(clk) val={v / 2} rise=2 targ v(q) val={v / 2} td={(t1 + t0) / 2}n {qedge}=1",
            f"meas tran qend find v(q) at={tstop - 0.05}n",
            f"meas tran qmax max v(q) from={t0 - 0.3}n to={tstop}n",
            f"meas tran qmin min v(q) from={t0 - 0.3}n to={tstop}n",
@@ -147,7 +152,7 @@ def constraint(cell: str, info, corner: Corner, kind: str, edge: str, clk_slew: 
     tag = lambda x: f"{kind}_{edge}_c{clk_slew:g}_d{d_slew:g}_{x:+.4f}"
     run = lambda off: _capture(cell, info, corner, netlist, workdir, clk_slew, d_slew, edge, off, tag(off))
     if kind == "setup":
-        ref = run(SETTLE / 2)["delay"]
+        ref = run(SEARCH[1])["delay"]
         if ref is None:
             raise CharError(f"{cell} {corner.name}: Q does not take D = {new} with D long settled")
         good = lambda r: r["delay"] is not None and r["delay"] <= PUSHOUT * ref and \
