@@ -189,3 +189,55 @@ module zapla_fill_8 (
 `endif
 );
 endmodule
+
+module zapla_dff (
+    output Q,
+    input CLK,
+    input D
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VSS
+`endif
+);
+    reg Q_r;
+    always @(posedge CLK) Q_r <= D;
+    assign Q = Q_r;
+    specify
+        (posedge CLK => (Q +: D)) = (0.394, 0.458);
+    endspecify
+endmodule
+
+module zapla_maj3 (
+    output Y,
+    input A,
+    input B,
+    input C
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VSS
+`endif
+);
+    assign Y = ((A & B) | (B & C)) | (A & C);
+    specify
+        (A => Y) = (0.464, 0.455);
+        (B => Y) = (0.47, 0.442);
+        (C => Y) = (0.465, 0.443);
+    endspecify
+endmodule
+
+module zapla_setf (
+    output Y,
+    input A
+`ifdef USE_POWER_PINS
+    ,
+    inout VDD,
+    inout VSS
+`endif
+);
+    assign Y = A;
+    specify
+        (A => Y) = (0.652, 0.852);
+    endspecify
+endmodule

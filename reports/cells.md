@@ -22,8 +22,26 @@ Row 5.04 um (12 tracks of 0.42 um), site 0.48 um. DRC: the cell between two zapl
 | zapla_fill_2 | 0.96 | 4.84 | clean | clean | clean | sg13g2_fill_2 | 0.96 | 3.63 |
 | zapla_fill_4 | 1.92 | 9.68 | clean | clean | clean | sg13g2_fill_4 | 1.92 | 7.26 |
 | zapla_fill_8 | 3.84 | 19.35 | clean | clean | clean | sg13g2_fill_8 | 3.84 | 14.52 |
+| zapla_dff | 7.20 | 36.29 | clean | clean | clean | none | - | - |
+| zapla_maj3 | 3.84 | 19.35 | clean | clean | clean | none | - | - |
+| zapla_setf | 4.80 | 24.19 | clean | clean | clean | none | - | - |
+| zapla_tmrdff | 32.16 | 162.09 | clean | clean | clean | none | - | - |
 
 Abutment array (zapla_abut_array: every cell, 3 rows, row 1 mirrored, row 2 flipped): DRC clean.
+
+## Hardening cells against the kit
+
+| cell | area um2 | kit equivalent | kit area um2 | ratio |
+|---|---|---|---|---|
+| zapla_dff | 36.29 | sg13g2_dfrbp_1 | 52.62 | 0.69 |
+| zapla_dff | 36.29 | sg13g2_dfrbpq_1 | 48.99 | 0.74 |
+| zapla_maj3 | 19.35 | nand2(nand2(a,b), o21ai(a,b,c)) | 23.59 | 0.82 |
+| zapla_setf | 24.19 | none (the kit has no SET filter) | - | - |
+| zapla_tmrdff | 162.09 | 3 x sg13g2_dfrbp_1 + MAJ3 | 181.44 | 0.89 |
+| zapla_tmrdff | 162.09 | 3 x sg13g2_dfrbpq_1 + MAJ3 | 170.55 | 0.95 |
+
+zapla_tmrdff includes its voter and its SET filter (and a filler that spaces two copies); Activ gap between neighbouring flop copies, measured on the layout: copy0-copy1 5.35 um, copy1-copy2 2.47 um.
+zapla_dff CLK->Q at the kit's table point, typ: 0.394 / 0.458 ns (sg13g2_dfrbp_1's Liberty: 0.465 / 0.415 ns).
 
 ## Performance at typ (1.20 V, 25 C), the kit's table point (input slew 0.3294 ns, load 0.0648 pF)
 
@@ -86,4 +104,4 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_fill_4 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 | zapla_fill_8 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 
-Characterisation of the library at three corners: 277 simulations, 155.0 s on 4 workers.
+Characterisation of the library at three corners: 168 simulations, 558.7 s on 4 workers.
