@@ -12,7 +12,7 @@ timed = (s=$$(date +%s); $(2); rc=$$?; printf '%-8s %5d s\n' $(1) $$(( $$(date +
 
 CHAR := $(PY) -m zapla.char.run
 
-.PHONY: all setup cells drc lvs xor check pex char kitref views report array testarray bench-minimise test timing clean
+.PHONY: all setup cells drc lvs xor check pex char kitref views report array seu testarray bench-minimise test timing clean
 
 all: check char kitref array testarray report timing
 
@@ -70,6 +70,11 @@ report: setup
 # zapla.char.array_pex draws, signs off and extracts; reports/array.md, build/array/*.png
 array: pex
 	@$(call timed,array,$(PY) -m zapla.char.array_bench)
+
+# single-event bench on extracted netlists: critical charge per node (zapla_dff, zapla_tmrdff, the
+# PLA's a and b) at tt and ss, single-copy injection and the planted clock-cut fault: reports/seu.md
+seu: pex
+	@$(call timed,seu,$(PY) -m zapla.char.seu)
 
 # the PLA test array (tests/cases/test_array_4x6x3.pla) with its periphery, both drivers, kit DRC
 # and LVS: reports/test_array.md

@@ -151,7 +151,8 @@ def _check_request(driver: str, stages, netlists: str) -> None:
 
 
 def deck(driver: str, corner: str, freq_mhz: float, stages: int,
-         netlists: str = "extracted") -> tuple[str, float, list]:
+         netlists: str = "extracted", inject: str = "") -> tuple[str, float, list]:
+    """`inject`: extra element lines (zapla.char.seu's current pulse on a or b), added to the deck."""
     _check_request(driver, stages, netlists)
     if corner not in CORNERS:
         raise ArrayError(f"unknown corner {corner!r}: {', '.join(CORNERS)}")
@@ -175,7 +176,7 @@ def deck(driver: str, corner: str, freq_mhz: float, stages: int,
              f"VX x 0 PWL({' '.join(pwl)})", *insts]
     if driver == "blair":
         lines.append("Vcut cut 0 0")           # no cut-off signal: plotted as 0
-    lines += ["CL out 0 10f"]
+    lines += ["CL out 0 10f"] + ([inject] if inject else [])
     # the output is sampled at the end of each evaluation (just before CLK rises)
     samples = [k * per + per - 0.1 for k in range(CYCLES)]
     tstop = CYCLES * per + t0
@@ -183,10 +184,11 @@ def deck(driver: str, corner: str, freq_mhz: float, stages: int,
 
 
 def run(driver: str, corner: str, freq_mhz: float = 200.0, stages: int = DEFAULT_STAGES,
-        workdir: Path = ROOT / "build" / "array", netlists: str = "extracted") -> Result:
-    body, tstop, samples = deck(driver, corner, freq_mhz, stages, netlists)
+        workdir: Path = ROOT / "build" / "array", netlists: str = "extracted",
+        inject: str = "", tag: str | None = None) -> Result:
+    body, tstop, samples = deck(driver, corner, freq_mhz, stages, netlists, inject)
     per = 1e3 / freq_mhz
-    tag = f"{driver}_{corner}_{freq_mhz:g}MHz_{stages}st_{netlists}"
+    tag = tag or f"{driver}_{corner}_{freq_mhz:g}MHz_{stages}st_{netlists}"
     csv = workdir / f"{tag}.csv"
     ctl = [".control", "set noaskquit", f"tran 2p {tstop}n", "echo POINT 0"]
     ctl += [f"meas tran o{k} find v(out) at={t}n" for k, t in enumerate(samples)]

@@ -1,0 +1,83 @@
+# Single-event effects
+
+Written by `make seu` (zapla.char.seu) on the extracted netlists (klayout-pex 2.5D RC, build/pex). A strike is a double-exponential current I(t) = Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)), tau rise 5 ps, tau fall 50 ps, injected into the node (for extracted nets: its drain-diffusion sub-node, nSD for an NMOS strike, pSD for a PMOS one). Polarity n: charge collected by an NMOS drain, pulls the node down (struck while it is 1); p: a PMOS drain, pulls it up (struck while it is 0). Critical charge by bisection to 1 % or 0.5 fC, searched up to 1000 fC.
+
+## Critical charge
+
+Flops: the flop first stores !D, then D (so every copy must change state); after the edge that stores D, one phase high (the master m1, m2 holds), one phase low (the slave s1, Q holds); the strike lands 40 % into the phase in which the node holds; upset when the output sampled at the end of the low phase differs from D. For zapla_tmrdff copy X0 is struck and judged by its own output q0; the voted output Q is a static gate, so its row gives the charge at which Q's transient crosses VDD/2 (a SET, not an upset). PLA: the critical path of zapla.char.array_bench (condeval driver, 200 MHz), strike 1.25 ns into the evaluation; upset when that evaluation's output is wrong.
+
+| cell | node | polarity | stored | phase | corner | critical charge fC | criterion |
+|---|---|---|---|---|---|---|---|
+| zapla_dff | m1 | n | 0 | high | typ_1p20V_25C | 10.0 | Q wrong after the hold |
+| zapla_dff | m1 | n | 0 | high | slow_1p08V_125C | 7.8 | Q wrong after the hold |
+| zapla_dff | m1 | p | 1 | high | typ_1p20V_25C | 11.5 | Q wrong after the hold |
+| zapla_dff | m1 | p | 1 | high | slow_1p08V_125C | 8.5 | Q wrong after the hold |
+| zapla_dff | m2 | p | 0 | high | typ_1p20V_25C | 20.5 | Q wrong after the hold |
+| zapla_dff | m2 | p | 0 | high | slow_1p08V_125C | 14.9 | Q wrong after the hold |
+| zapla_dff | m2 | n | 1 | high | typ_1p20V_25C | 17.9 | Q wrong after the hold |
+| zapla_dff | m2 | n | 1 | high | slow_1p08V_125C | 14.1 | Q wrong after the hold |
+| zapla_dff | s1 | n | 0 | low | typ_1p20V_25C | 11.1 | Q wrong after the hold |
+| zapla_dff | s1 | n | 0 | low | slow_1p08V_125C | 8.5 | Q wrong after the hold |
+| zapla_dff | s1 | p | 1 | low | typ_1p20V_25C | 13.0 | Q wrong after the hold |
+| zapla_dff | s1 | p | 1 | low | slow_1p08V_125C | 9.6 | Q wrong after the hold |
+| zapla_dff | Q | p | 0 | low | typ_1p20V_25C | 40.0 | Q wrong after the hold |
+| zapla_dff | Q | p | 0 | low | slow_1p08V_125C | 29.9 | Q wrong after the hold |
+| zapla_dff | Q | n | 1 | low | typ_1p20V_25C | 34.8 | Q wrong after the hold |
+| zapla_dff | Q | n | 1 | low | slow_1p08V_125C | 28.0 | Q wrong after the hold |
+| zapla_tmrdff | X0/m1 | n | 0 | high | typ_1p20V_25C | 10.0 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/m1 | n | 0 | high | slow_1p08V_125C | 7.8 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/m1 | p | 1 | high | typ_1p20V_25C | 11.5 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/m1 | p | 1 | high | slow_1p08V_125C | 8.5 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/m2 | p | 0 | high | typ_1p20V_25C | 20.5 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/m2 | p | 0 | high | slow_1p08V_125C | 14.9 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/m2 | n | 1 | high | typ_1p20V_25C | 17.9 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/m2 | n | 1 | high | slow_1p08V_125C | 14.1 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/s1 | n | 0 | low | typ_1p20V_25C | 11.5 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/s1 | n | 0 | low | slow_1p08V_125C | 8.9 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/s1 | p | 1 | low | typ_1p20V_25C | 13.4 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/s1 | p | 1 | low | slow_1p08V_125C | 10.0 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/Q | p | 0 | low | typ_1p20V_25C | 45.2 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/Q | p | 0 | low | slow_1p08V_125C | 34.0 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/Q | n | 1 | low | typ_1p20V_25C | 39.2 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | X0/Q | n | 1 | low | slow_1p08V_125C | 31.8 | copy output X0/Q wrong after the hold |
+| zapla_tmrdff | Q | p | 0 | low | typ_1p20V_25C | 18.2 | voted Q transient crosses VDD/2 |
+| zapla_tmrdff | Q | p | 0 | low | slow_1p08V_125C | 12.2 | voted Q transient crosses VDD/2 |
+| zapla_tmrdff | Q | n | 1 | low | typ_1p20V_25C | 15.2 | voted Q transient crosses VDD/2 |
+| zapla_tmrdff | Q | n | 1 | low | slow_1p08V_125C | 10.8 | voted Q transient crosses VDD/2 |
+| pla_condeval | a | p | 0 | evaluation | typ_1p20V_25C | 40.8 | output of cycle 1 evaluation wrong |
+| pla_condeval | a | p | 0 | evaluation | slow_1p08V_125C | 31.4 | output of cycle 1 evaluation wrong |
+| pla_condeval | a | n | 1 | evaluation | typ_1p20V_25C | > 1000 (no upset) | output of cycle 0 evaluation wrong |
+| pla_condeval | a | n | 1 | evaluation | slow_1p08V_125C | > 1000 (no upset) | output of cycle 0 evaluation wrong |
+| pla_condeval | b | n | 0 | evaluation | typ_1p20V_25C | 10.4 | output of cycle 1 evaluation wrong |
+| pla_condeval | b | n | 0 | evaluation | slow_1p08V_125C | 8.9 | output of cycle 1 evaluation wrong |
+| pla_condeval | b | p | 1 | evaluation | typ_1p20V_25C | > 1000 (no upset) | output of cycle 0 evaluation wrong |
+| pla_condeval | b | p | 1 | evaluation | slow_1p08V_125C | > 1000 (no upset) | output of cycle 0 evaluation wrong |
+
+PLA cases: a p (cycle 1): product false: a held low by the AND pull-down; raising it discharges b; a n (cycle 0): product true: a pulled up; lowering it may cut the pull-up (cut rises); b n (cycle 1): output false: b pre-charged, held by the weak keeper; b p (cycle 0): output true: b held low by the OR pull-down.
+
+## Single-copy injection
+
+Every storage node (m1, m2, s1, Q) of each copy X0, X1, X2 of zapla_tmrdff, D = 0 and 1 (so each node is struck with the polarity that can flip it), at 50, 1000 fC; voted Q sampled at the end of the hold (away from the clock edges) must equal D.
+
+| corner | strikes | copy output upset | voted Q wrong |
+|---|---|---|---|
+| typ_1p20V_25C | 48 | 48 | 0 |
+| slow_1p08V_125C | 48 | 48 | 0 |
+
+Result: PASS: no single-copy strike up to 1 pC flips the voted output.
+
+## Planted fault
+
+A copy of zapla_tmrdff with copy X2's CLK tied to VSS (in the schematic: the instance's CLK pin; extracted: the gates of that copy's CLK-driven devices). Plain logic test (D = 0, 1, 1, 0, 1, 0 clocked in, typ_1p20V_25C): good cell passes, faulty cell passes (Q 0.00, 1.20, 1.20, 0.00, 1.20, 0.00 V). Single-copy injection at 1000 fC on the faulty cell: 16 of 24 strikes flip voted Q (X0/Q D=0, X0/Q D=1, X0/m1 D=0, X0/m1 D=1, X0/m2 D=0, X0/m2 D=1, X0/s1 D=0, X0/s1 D=1, X1/Q D=0, X1/Q D=1, X1/m1 D=0, X1/m1 D=1, X1/m2 D=0, X1/m2 D=1, X1/s1 D=0, X1/s1 D=1).
+
+Result: CAUGHT: the lost redundancy is flagged by the single-copy test.
+
+## Node spacing
+
+(measured from the layout of zapla_tmrdff: added separately)
+
+## SET filter width
+
+(zapla_setf at tt and ss: added separately)
+
+511 simulations on 4 workers, 1852 s.
