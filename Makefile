@@ -14,7 +14,7 @@ CHAR := $(PY) -m zapla.char.run
 
 .PHONY: all setup cells drc lvs xor check pex char kitref views report array seu testarray bench-minimise test timing clean
 
-all: check char kitref array testarray report timing
+all: check char kitref array testarray seu report timing
 
 setup: $(VENV)/.done
 

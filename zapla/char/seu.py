@@ -783,8 +783,7 @@ def report(out: Path = REPORT, netlists: str = "extracted", corners=SEU_CORNERS,
                                   if not s.voted_ok})) + ").", "",
           f"Result: {'CAUGHT' if fault_caught else 'NOT CAUGHT'}: the lost redundancy "
           + ("is flagged by the single-copy test." if fault_caught else "is not flagged."), "",
-          "## Node spacing", "", "(measured from the layout of zapla_tmrdff: added separately)", "",
-          "## SET filter width", "", "(zapla_setf at tt and ss: added separately)", "",
+          *_spacing_lines(), *_filter_lines(),
           f"{nsim} simulations on {workers()} workers, {took:.0f} s.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L))
@@ -796,3 +795,22 @@ if __name__ == "__main__":
     import sys
     nl = sys.argv[1] if len(sys.argv) > 1 else "extracted"
     sys.exit(0 if report(netlists=nl) else 1)
+
+
+def _spacing_lines() -> list[str]:
+    """Activ gap between neighbouring flop copies of zapla_tmrdff, measured on its layout."""
+    from zapla.cells import build
+    from zapla.cells.tmr import ORDER, spacing
+    gaps = spacing(build("zapla_tmrdff"))
+    return ["## Node spacing", "",
+            f"zapla_tmrdff is `{' | '.join(ORDER)}`. Gap between the transistor Activ of "
+            "neighbouring flop copies (rail tie strips left out), measured on the layout by "
+            "zapla.cells.tmr.spacing: " + ", ".join(f"{k} {v:.2f} um" for k, v in gaps.items()) + ".", ""]
+
+
+def _filter_lines() -> list[str]:
+    """The SET filter's width, as zapla.char.setf_bench measured it (reports/setf.md)."""
+    f = ROOT / "reports" / "setf.md"
+    if not f.exists():
+        return ["## SET filter width", "", "Not measured: run `python -m zapla.char.setf_bench`.", ""]
+    return f.read_text().strip().splitlines() + [""]
