@@ -21,7 +21,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zapla import tech as T
-from zapla.cells.draw import DesignError
+from zapla.cells.draw import CellDraw, DesignError
 from zapla.tech import rule
 from zapla.cells.route import (END, PAD_L, PAD_W, PITCH, SPACE, VIA, Landing, Wiring, landings,
                                pick_columns, pin_box)
@@ -65,13 +65,7 @@ class Assembled:
     def __init__(self, name: str, width: float, layout: db.Layout, top: db.Cell):
         self.name, self.w, self.layout, self.top = name, width, layout, top
 
-    def write(self, path: Path) -> Path:
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_name(path.stem + ".part.gds")
-        self.layout.write(str(tmp))
-        tmp.replace(path)
-        return path
+    write = CellDraw.write        # whole or not at all, as every drawn cell is written
 
 
 def tmrdff(name: str = "zapla_tmrdff") -> Assembled:

@@ -16,6 +16,8 @@ from zapla.cells import INFO, POWER_PINS
 from zapla.library import gds_path
 
 SITE = "zapla_site"
+LEF_HEAD = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", ""]
 
 
 def _um(v: int) -> str:
@@ -113,9 +115,7 @@ def _macro(name: str) -> list[str]:
 
 def write_lef(path: Path, names=None) -> str:
     # VERSION 5.8 and the kit tech LEF's UNITS (1000) and MANUFACTURINGGRID so both read together
-    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
-             f"SITE {SITE}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+    lines = [*LEF_HEAD, f"SITE {SITE}", "  CLASS CORE ;", "  SYMMETRY Y ;",
              f"  SIZE {T.SITE_W:g} BY {T.ROW_H:g} ;", f"END {SITE}", ""]
     for name in [n for n in INFO if names is None or n in names]:
         lines += _macro(name)

@@ -17,7 +17,7 @@ import klayout.db as db
 
 from zapla import tech as T
 from zapla.cells.array import AND_KINDS, OR_KINDS, and_tile, or_tile
-from zapla.views.lef import _rects, _um
+from zapla.views.lef import LEF_HEAD, _rects, _um
 
 
 def tile_shapes(name: str, cell: db.Cell) -> dict:
@@ -75,8 +75,7 @@ def tiles() -> dict:
 
 
 def write_tile_lef(path: Path) -> str:
-    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", ""]
+    lines = list(LEF_HEAD)
     for name, d in tiles().items():
         lines += _macro(name, d.top)
     text = "\n".join(lines + ["END LIBRARY", ""])
