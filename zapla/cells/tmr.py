@@ -16,7 +16,6 @@ reached by a Metal3 riser (Via2 at both ends) or, when the pin is too close to i
 Via2, by Metal2 straight on. The voter sits at the end because its A and B pins lie above and below the gap: its B
 reaches the 0.42 track and its A the 4.20 track directly, and no CLK line passes over it.
 """
-from pathlib import Path
 
 import klayout.db as db
 
