@@ -12,9 +12,9 @@ timed = (s=$$(date +%s); $(2); rc=$$?; printf '%-8s %5d s\n' $(1) $$(( $$(date +
 
 CHAR := $(PY) -m zapla.char.run
 
-.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array seu testarray macros macro-power block bench-minimise test pytest-a pytest-b timing clean
+.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array seu testarray macros macro-power block bench bench-minimise figures test pytest-a pytest-b timing clean
 
-all: check char-full kitref array testarray macros macro-power block seu report timing
+all: check char-full kitref array testarray macros macro-power block seu report bench figures timing
 
 setup: $(VENV)/.done
 
@@ -22,9 +22,8 @@ $(VENV)/.done: Makefile
 	@test -n "$(PY312)" || { echo "no Python 3.12: set PY312=/path/to/python3.12"; exit 1; }
 	test -x $(PY) || $(PY312) -m venv $(VENV)
 	$(PY) -m pip install -q uv
-	$(VENV)/bin/uv pip install -q --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest
-	$(VENV)/bin/uv pip install -q --python $(PY) --no-deps ihp-gdsfactory==2.0.1
-	$(VENV)/bin/uv pip install -q --python $(PY) klayout-pex
+	@# only what the project imports (klayout, matplotlib, pytest) and the extractor it runs (kpex)
+	$(VENV)/bin/uv pip install -q --python $(PY) klayout==0.30.12 matplotlib==3.11.2 pytest==9.2.0 klayout-pex==0.6.12
 	@# the console script: zapla runs from this checkout (nothing else is installed for it)
 	printf '#!/bin/sh\nPYTHONPATH="%s$${PYTHONPATH:+:$$PYTHONPATH}" exec "%s" -m zapla.pla.cli "$$@"\n' "$(CURDIR)" "$(CURDIR)/$(PY)" > $(VENV)/bin/zapla
 	chmod +x $(VENV)/bin/zapla
@@ -76,9 +75,11 @@ report: setup
 array: pex
 	@$(call timed,array,$(PY) -m zapla.char.array_bench)
 
-# single-event bench on extracted netlists: critical charge per node (zapla_dff, zapla_tmrdff, the
-# PLA's a and b) at tt and ss, single-copy injection and the planted clock-cut fault: reports/seu.md
+# single-event bench on extracted netlists: the SET filter's width (reports/setf.md, .json), then
+# critical charge per node (zapla_dff, zapla_tmrdff, the PLA's a and b) at tt and ss, single-copy
+# injection and the planted clock-cut fault: reports/seu.md, reports/seu.json
 seu: pex
+	@$(call timed,setf,$(PY) -m zapla.char.setf_bench)
 	@$(call timed,seu,$(PY) -m zapla.char.seu)
 
 # the PLA test array (tests/cases/test_array_4x6x3.pla) with its periphery, both drivers, kit DRC
@@ -110,6 +111,15 @@ block: cells
 bench-minimise: setup
 	$(PY) -m zapla.pla.bench
 
+# speed benchmarks, not timed tests: generation, minimiser, characterisation CPU per point and the
+# block on 2 CPUs (about 5 min): reports/bench.md and reports/bench.json, which the figures read
+bench: pex
+	@$(call timed,bench,$(PY) flow/bench.py)
+
+# the figures list (zapla/figures.py) with the latest measured values: reports/figures.md
+figures: setup
+	$(PY) -m zapla.figures
+
 # make test runs its stages two at a time and the tests in two halves side by side: several
 # stages (kpex's extraction, pytest) use one core, and the budget is 60 min on 2 cores. The halves
 # are split by measured time: on 2 cores A took 615 s (the SEU tests 469 s of it) and B 423 s with
@@ -118,10 +128,13 @@ JOBS ?= 2
 TESTS_A := tests/test_seu.py tests/test_damaged.py tests/test_library.py tests/test_lef.py tests/test_verilog.py
 TESTS_B := $(filter-out $(TESTS_A),$(wildcard tests/test_*.py))
 
+# The report comes before the tests: it writes build/results/kit_bench.json, which the figures
+# test reads. make test never rewrites reports/figures.md: the test compares it with what was
+# just measured, and .ci/run prints the not-met table.
 test: cells
 	@$(MAKE) --no-print-directory -j$(JOBS) check char kitref array testarray macros block
-	@$(MAKE) --no-print-directory -j$(JOBS) pytest-a pytest-b
 	@$(LIB) report
+	@$(MAKE) --no-print-directory -j$(JOBS) pytest-a pytest-b
 	@$(MAKE) --no-print-directory timing
 
 pytest-a pytest-b: setup

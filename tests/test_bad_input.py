@@ -23,3 +23,19 @@ def test_bad_cell_raises_and_writes_nothing(call, words):
     for w in words:
         assert w in str(e.value), str(e.value)
     assert not (GDS / "bad_w.gds").exists()
+
+
+def test_wrong_kit_name_refused():
+    """zapla draws for one kit; a made-up name is refused by name, before any tool runs."""
+    from zapla.checks.kit import KIT_NAME, KitError, kit_dir
+    with pytest.raises(KitError) as e:
+        kit_dir("nokit")
+    assert "'nokit' refused" in str(e.value) and KIT_NAME in str(e.value)
+    assert kit_dir().is_dir()
+
+
+def test_missing_kit_refused(tmp_path):
+    from zapla.checks.kit import KIT_NAME, KitError, kit_dir
+    with pytest.raises(KitError) as e:
+        kit_dir(KIT_NAME, tmp_path)
+    assert f"{KIT_NAME} not found under PDK_ROOT={tmp_path}" in str(e.value)

@@ -125,8 +125,7 @@ def _antenna_violations(tmp_path, lef: Path) -> int:
     rpt = tmp_path / "ant.rpt"
     tcl.write_text(f"read_lef {tech}\nread_lef {lef}\nread_lef {macro_lef}\nread_def {b / 'block.def'}\n"
                    f"check_antennas -report_file {rpt}\nexit\n")
-    p = subprocess.run(["openroad", "-exit", "-no_init", str(tcl)], capture_output=True, text=True,
-                       timeout=300)
+    p = subprocess.run(["openroad", "-exit", "-no_init", str(tcl)], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     m = re.search(r"Found (\d+) net violations", p.stdout)
     assert m, p.stdout[-2000:]

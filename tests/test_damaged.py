@@ -1,5 +1,4 @@
 """Each check is believed only after it has been seen to fail on a damaged copy."""
-import shutil
 from pathlib import Path
 
 import klayout.db as db

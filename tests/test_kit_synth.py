@@ -1,6 +1,5 @@
 """The kit-cell alternative to a PLA macro: Yosys onto sg13g2_stdcell with TMR outputs."""
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -10,11 +9,8 @@ from zapla.pla.kit_synth import FLOP, TOP, KitSynthError, check_netlist, kit_are
 from zapla.pla.personality import PlaError, read_pla
 
 CASES = Path(__file__).resolve().parent / "cases"
-need_tools = pytest.mark.skipif(not all(shutil.which(t) for t in ("yosys", "iverilog", "vvp")),
-                                reason="yosys / iverilog not on PATH")
 
 
-@need_tools
 def test_4x4_area():
     r = kit_area(CASES / "ess4x4_12.pla")
     assert r["logic_area_um2"] > 0 and r["logic_cells"] > 0
@@ -26,14 +22,12 @@ def test_4x4_area():
     assert r["yosys"].startswith("Yosys")
 
 
-@need_tools
 def test_6x6_synthesises_and_checks():
     r = kit_area(CASES / "ess6x6_38.pla")     # raises if the netlist misses the truth table
     assert r["total_area_um2"] > r["tmr_area_um2"] > 0
     assert r["tmr_area_um2"] == pytest.approx(6 * r["tmr_bit_area_um2"])
 
 
-@need_tools
 def test_damaged_netlist_is_caught(tmp_path):
     """The check is believed only after it has been seen to fail: invert one output."""
     pla = CASES / "ess4x4_12.pla"

@@ -1,6 +1,5 @@
 """LEF abstracts: written from the GDS, checked against it, seen to fail when damaged, read by OpenROAD."""
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -66,12 +65,10 @@ def test_layers_exist_in_tech_lef(lef):
 
 
 def test_openroad_reads_lef(lef, tmp_path):
-    if shutil.which("openroad") is None:
-        pytest.skip("openroad is not on PATH")
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_lef {TECH_LEF}\nread_lef {lef}\n")
     r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(tcl)],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not [l for l in out.splitlines() if "ERROR" in l], out
@@ -87,12 +84,10 @@ def test_tile_lef_committed_and_read_by_openroad(tmp_path):
     for name, d in tiles().items():
         pins = set(tile_shapes(name, d.top)["pins"])
         assert pins == ({"a", "xt", "xc"} if name.startswith("zapla_and") else {"b", "c"}), (name, pins)
-    if shutil.which("openroad") is None:
-        pytest.skip("openroad is not on PATH")
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_lef {TECH_LEF}\nread_lef {fresh}\nexit\n")
     r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(tcl)],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     assert r.returncode == 0 and "created 5 library cells" in r.stdout + r.stderr, r.stdout + r.stderr
 
 

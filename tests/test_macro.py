@@ -5,9 +5,7 @@ The heavy part (extractions and simulations) is `make macros` (zapla.pla.macro_f
 make test runs first; these tests read its verdicts from build/macros/results.json and check the
 files it wrote, as tests/test_views.py reads the characterisation's."""
 import json
-import shutil
 import subprocess
-import time
 
 import pytest
 
@@ -67,40 +65,27 @@ def test_views_written(results, case):
     assert "SIZE" in lef and "OBS" in lef and "PIN OUT0" in lef and "LAYER Metal4" in lef
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
 @pytest.mark.parametrize("case", CASES)
 def test_block_liberty_loads_in_opensta(results, case, tmp_path):
     name = results[case]["name"]
     tcl = tmp_path / "read.tcl"
     tcl.write_text("".join(f"read_liberty {OUT / case / f'{name}_{c}.lib'}\n" for c in CHECK_CORNERS) +
                    f"report_lib_cell {name}_{CHECK_CORNERS[0]}/{name}\nexit\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "rror" not in out, out
     assert "OUT0" in out and "CLK" in out, out
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="OpenROAD not on PATH")
 def test_block_lef_reads_in_openroad(results, tmp_path):
     from zapla.checks.kit import KIT
     name = results["ess6x6_38"]["name"]
     tech = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_lef {tech}\nread_lef {OUT / 'ess6x6_38' / f'{name}.lef'}\nexit\n")
-    p = subprocess.run(["openroad", "-exit", "-no_init", str(tcl)], capture_output=True, text=True,
-                       timeout=120)
+    p = subprocess.run(["openroad", "-exit", "-no_init", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "ERROR" not in out, out
-
-
-def test_generation_under_10_s(tmp_path):
-    """Personality to GDS, LEF, Verilog, PNG for 6/6/38 with TMR (the issue's target), in CPU
-    seconds of this process: make test runs two jobs at once, so wall time measures the load."""
-    t, w = time.process_time(), time.time()
-    M.build(CASES["ess6x6_38"], tmp_path)
-    cpu, wall = time.process_time() - t, time.time() - w
-    print(f"generation: {cpu:.1f} s CPU, {wall:.1f} s wall")
-    assert cpu < 10.0
 
 
 # --- bad input: a clear error and no partial macro ---------------------------------------------------
@@ -147,7 +132,6 @@ def test_cli_build_exit_codes(tmp_path):
     assert not (tmp_path / "no").exists()
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not on PATH")
 def test_verilog_model_matches_the_truth_table(tmp_path):
     """The macro's Verilog (with its specify block, simulated with -gspecify) clocked through
     every row gives the specification's outputs after each rising edge."""

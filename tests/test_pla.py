@@ -2,7 +2,6 @@
 import itertools
 import os
 import random
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -295,7 +294,6 @@ def test_verilog_planes():
     assert "input  wire a, b, c, d," in v and "output wire x, y, z" in v
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not on PATH")
 def test_verilog_simulates_to_the_truth_table(tmp_path):
     p = read_pla(CASES / "fd_example.pla")
     q, _ = minimise(p)

@@ -1,6 +1,5 @@
 """Verilog models: they compile, and every truth table matches the Liberty function."""
 import itertools
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib" / "zapla_typ_1p20V_25C.lib"
 LOGIC = [n for n, i in INFO.items() if i.kind in ("comb", "tiehi", "tielo")]
 
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 
 
 def _functions():
@@ -86,7 +84,6 @@ def _mismatches(table):
     return bad
 
 
-@needs_iverilog
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_compiles(tmp_path, defines):
     model = tmp_path / "verilog" / "zapla.v"
@@ -96,14 +93,12 @@ def test_compiles(tmp_path, defines):
     assert res.returncode == 0, res.stderr
 
 
-@needs_iverilog
 def test_truth_tables_match_liberty(tmp_path):
     model = tmp_path / "zapla.v"
     write_verilog(model)
     assert _mismatches(_simulate(model, tmp_path)) == []
 
 
-@needs_iverilog
 def test_inverted_model_is_caught(tmp_path):
     model = tmp_path / "zapla.v"
     text = write_verilog(model)
@@ -136,7 +131,6 @@ def test_to_verilog_keeps_liberty_precedence():
     assert to_verilog("!(A B)+0") == "~(A & B) | 1'b0"
 
 
-@needs_iverilog
 def test_to_verilog_simulates_like_evaluate(tmp_path):
     """Multi-input functions (future cells) translate with the same truth table."""
     exprs = ["A^B&C", "A B+C'", "!(A|B)^C", "(A+B)*(B^C)'", "A&!B|C&1", "A^B^C"]
@@ -171,7 +165,6 @@ def test_read_functions(tmp_path):
     assert read_functions(lib) == {"zapla_inv_1": {"Y": "!(A)"}}
 
 
-@needs_iverilog
 def test_flop_models_take_d_at_the_rising_edge(tmp_path):
     """Every 'seq' model: Q follows D only at CLK's rising edge (as the Liberty ff group says)."""
     seq = [n for n, i in INFO.items() if i.kind == "seq"]

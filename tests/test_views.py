@@ -61,12 +61,11 @@ def test_halved_delay_is_caught(tmp_path):
     assert not ok
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
 def test_opensta_reads_every_liberty(tmp_path):
     tcl = tmp_path / "read.tcl"
     tcl.write_text("".join(f"read_liberty {p}\n" for p in LIBS) +
                    "".join(f"report_lib_cell zapla_{c}/{n}\n" for c in CORNERS for n in COMB) + "exit\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert p.returncode == 0, out
     assert "Error" not in out and "error" not in out.lower().replace("no error", ""), out

@@ -53,9 +53,25 @@ def cell_width(name: str) -> float:
 
 # --- step: cells ---------------------------------------------------------------------------------
 def make_cells(names=None) -> None:
+    """Every cell's GDS, and build/results/cells.json: each built cell's width and area read back
+    from its GDS, and zapla_tmrdff's copy gaps measured on its layout (figures read them)."""
+    built = {}
     for name in names or CELLS:
-        build(name).write(gds_path(name))
+        cell = build(name)
+        cell.write(gds_path(name))
+        built[name] = cell
         print(f"  {name}: {gds_path(name).relative_to(ROOT)}")
+    out = RESULTS / "cells.json"
+    rows = json.loads(out.read_text()) if names and out.exists() else {}
+    for name, cell in built.items():
+        w = cell_width(name)
+        rows[name] = {"width_um": w, "area_um2": round(w * T.ROW_H, 4)}
+        if name == "zapla_tmrdff":
+            from zapla.cells.tmr import spacing
+            gaps = spacing(cell)
+            rows[name].update(copy_gaps_um=gaps, copy_gap_min_um=min(gaps.values()))
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(rows, indent=1, sort_keys=True) + "\n")
 
 
 # --- wrappers for the checks -----------------------------------------------------------------
@@ -379,8 +395,9 @@ def report(_names=None) -> None:
     lines += hardening_section() + [""]
     from zapla.char.run import CHAR
     if (CHAR / "typ_1p20V_25C").exists():
-        from zapla.char.summary import section
+        from zapla.char.summary import kit_bench_ratios, section
         lines += section() + [""]
+        (RESULTS / "kit_bench.json").write_text(json.dumps(kit_bench_ratios(), indent=1, sort_keys=True) + "\n")
     out = ROOT / "reports" / "cells.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))

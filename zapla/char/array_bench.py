@@ -12,6 +12,7 @@ product line, output line and the other stage counts' delay chains, drawn, signe
 extracted by zapla.char.array_pex. netlists="schematic": the hand-written schematics, one tile
 schematic per pull-down.
 """
+import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -189,7 +190,7 @@ def run(driver: str, corner: str, freq_mhz: float = 200.0, stages: int = DEFAULT
     body, tstop, samples = deck(driver, corner, freq_mhz, stages, netlists, inject)
     per = 1e3 / freq_mhz
     tag = tag or f"{driver}_{corner}_{freq_mhz:g}MHz_{stages}st_{netlists}"
-    csv = workdir / f"{tag}.csv"
+    csv = spice.run_dir(workdir, tag) / f"{tag}.csv"
     ctl = [".control", "set noaskquit", f"tran 2p {tstop}n", "echo POINT 0"]
     ctl += [f"meas tran o{k} find v(out) at={t}n" for k, t in enumerate(samples)]
     ctl += [f"meas tran tcq trig v(clk) val={CORNERS[corner].vdd / 2} fall=1 "
@@ -319,6 +320,12 @@ def report(out: Path = ROOT / "reports" / "array.md") -> bool:
                          f"{x.delay_ns:.3f} | {x.energy_pj * 1000:.1f} |")
     lines += [""]
     out.write_text("\n".join(lines))
+    (ROOT / "build" / "array" / "results.json").write_text(json.dumps({
+        "delay_cost_pct": {tt: round(d * 100, 3)},
+        "delay_cost_pct_schematic": {tt: round(cost[S] * 100, 3)},
+        "power_change_pct": {f"{f:g}": round((r("condeval", tt, f).power_uw / r("blair", tt, f).power_uw - 1) * 100, 3)
+                             for f in FREQS},
+        "stages_needed_ss": need, "correct": all(x.ok for x in rows)}, indent=1, sort_keys=True) + "\n")
     print(f"wrote {out.relative_to(ROOT)}: {len(jobs)} simulations on {workers()} workers, "
           f"{time.time() - t_start:.0f} s with the extractions")
     return all(x.ok for x in rows) and need == MIN_STAGES and not any(z.ok for z in zero) and d <= 0.10

@@ -10,6 +10,7 @@ bisection finds, to RESOLUTION_PS, the widest pulse that is filtered; a pulse 1.
 must pass. The netlist is build/pex/zapla_setf.pex.spice (`make pex`), instanced in the port order
 of its .SUBCKT line.
 """
+import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +26,7 @@ CELL = "zapla_setf"
 NETLIST = ROOT / "build" / "pex" / f"{CELL}.pex.spice"
 WORK = ROOT / "build" / "setf"
 REPORT = ROOT / "reports" / "setf.md"
+RECORD = ROOT / "reports" / "setf.json"    # committed: the figures list reads the width at ss
 HEADING = "## SET filter width (zapla_setf)"
 
 BENCH_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -228,6 +230,12 @@ def main(argv) -> int:
     tmp = REPORT.with_suffix(".part")
     tmp.write_text("\n".join(lines))
     tmp.replace(REPORT)
+    widths = {}
+    for r in res:
+        widths.setdefault(r.corner, {})[r.polarity] = r.filtered_ps
+    rec = {"widest_filtered_ps": widths, "check_passes": all(r.check_passes for r in res),
+           "filter_width_ps": {c: min(v.values()) for c, v in widths.items()}}
+    RECORD.write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
     print("\n".join(lines))
     bad = [r for r in res if not r.check_passes]
     for r in bad:

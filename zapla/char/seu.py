@@ -33,6 +33,7 @@ hierarchical prefix or a numeric suffix); the pulse goes into the net's drain di
 nSD sub-node for an n strike, pSD for p) where there is one. "schematic": the hand-written CDL
 (M -> XM, as array_bench.cdl_to_spice).
 """
+import json
 import math
 import re
 import time
@@ -787,6 +788,16 @@ def report(out: Path = REPORT, netlists: str = "extracted", corners=SEU_CORNERS,
           f"{nsim} simulations on {workers()} workers, {took:.0f} s.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L))
+    worst = {}
+    for r in rows:
+        if math.isfinite(r.qcrit_fc):
+            w = worst.setdefault(r.cell, {})
+            w[r.corner] = min(w.get(r.corner, math.inf), r.qcrit_fc)
+    rec = {"netlists": netlists, "worst_fc": worst, "single_copy_pass": single_ok,
+           "planted_fault_caught": fault_caught, "simulations": nsim,
+           "qcrit_fc": [{"cell": r.cell, "node": r.node, "pol": r.pol, "corner": r.corner,
+                         "fc": r.qcrit_fc if math.isfinite(r.qcrit_fc) else None} for r in rows]}
+    out.with_suffix(".json").write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
     print(f"wrote {out}: {nsim} simulations, {took:.0f} s")
     return single_ok and fault_caught
 

@@ -1,12 +1,10 @@
 """ngspice with the kit's models: corners, decks around an extracted cell, measurement parsing."""
-import os
 import re
 import subprocess
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from zapla.checks.kit import KIT, PDK_ROOT
+from zapla.checks.kit import KIT, tool_env
 from zapla.checks.pex import subckt_ports
 
 MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
@@ -48,33 +46,36 @@ def instance(netlist: Path, cell: str, nodes: dict[str, str], name: str = "X1") 
     return f"{name} {' '.join(nodes[p] for p in ports)} {cell}\n"
 
 
+def run_dir(workdir: Path, tag: str) -> Path:
+    """The folder of one run: its deck, log, .spiceinit and whatever the deck writes (wrdata).
+    One folder per run, so parallel workers never share a file."""
+    return workdir / tag
+
+
 def run(deck: str, workdir: Path, tag: str, what: str) -> str:
-    """Run one deck in batch mode; return the console text. `what` names cell/corner/point."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    init = workdir / ".spiceinit"
-    if not init.exists():
-        # The kit's .spiceinit (OSDI models, source path), and one thread per ngspice: its OpenMP
-        # default takes every core, and parallel runs on 2 cores then spin against each other
-        # (a 0.7 s deck took 6 minutes).
-        # (written whole, then renamed: parallel runs share the folder)
-        tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-        tmp.write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-        tmp.replace(init)
-    sp = workdir / f"{tag}.sp"
+    """Run one deck in batch mode in run_dir(workdir, tag); return the console text. `what`
+    names cell/corner/point."""
+    rd = run_dir(workdir, tag)
+    rd.mkdir(parents=True, exist_ok=True)
+    # The kit's .spiceinit (OSDI models, source path), and one thread per ngspice: its OpenMP
+    # default takes every core, and parallel runs on 2 cores then spin against each other (a 0.7 s
+    # deck took 6 minutes).
+    (rd / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    sp = rd / f"{tag}.sp"
     sp.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    try:
-        p = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, env=env, timeout=900,
-                           capture_output=True, text=True)
-    except subprocess.TimeoutExpired:
-        raise CharError(f"{what}: ngspice timed out") from None
+    env = tool_env()
+    # No wall-clock limit (a verdict must not depend on the machine's speed): ngspice bounds a run
+    # by counts, ITL1 / ITL4 Newton iterations per operating point / time step (defaults 100 / 10)
+    # and a step cut below its minimum aborts with "timestep too small", which is caught below.
+    p = subprocess.run(["ngspice", "-b", sp.name], cwd=rd, env=env, capture_output=True,
+                       text=True)
     out = p.stdout + p.stderr
-    (workdir / f"{tag}.log").write_text(out)
+    (rd / f"{tag}.log").write_text(out)
     bad = re.search(r"(timestep too small|singular matrix|simulation\(s\) aborted|"
                     r"doAnalyses: .*failed|Error on line)", out, re.I)
     if p.returncode != 0 or bad:
         raise CharError(f"{what}: ngspice failed ({bad.group(1) if bad else f'exit {p.returncode}'}),"
-                        f" see {workdir / (tag + '.log')}")
+                        f" see {rd / (tag + '.log')}")
     return out
 
 

@@ -41,6 +41,23 @@ def _kit_bench(rec: dict) -> dict:
             "energy fJ": (r["rise"]["energy"] + r["fall"]["energy"]) / 2 * 1000}
 
 
+def kit_bench_ratios() -> dict:
+    """Each cell with a kit twin measured on our bench: our delay over the twin's at the kit's
+    table point, rise and fall, and the slower of the two (`delay_ratio`, a figure)."""
+    from zapla.library import KIT_EQUIV
+    recs = load(TYP)
+    kb = json.loads((CHAR / "kitref.json").read_text())
+    out = {}
+    for n in CELLS:
+        if INFO[n].kind != "comb" or n not in KIT_EQUIV:
+            continue
+        ours, kit = _ours(recs[n]), _kit_bench(kb[n])
+        r = {e: ours[f"{e} delay ns"] / kit[f"{e} delay ns"] for e in ("rise", "fall")}
+        out[n] = {"kit_cell": KIT_EQUIV[n], "rise_ratio": r["rise"], "fall_ratio": r["fall"],
+                  "delay_ratio": max(r.values())}
+    return out
+
+
 def section() -> list[str]:
     from zapla.library import KIT_EQUIV
     recs = load(TYP)

@@ -5,13 +5,12 @@ Magic double-counts sidewall capacitance, ../shared/KIT.md), while the 2.5D engi
 LVS first, so extracted nets carry the schematic's names, and it gives R as well as C in ~5 s a cell.
 The extracted subckt's port order is kpex's, not the schematic's: read it from the .SUBCKT line.
 """
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-from zapla.checks.kit import PDK_ROOT
+from zapla.checks.kit import KIT_NAME, tool_env
 
 KPEX = Path(__file__).resolve().parents[2] / ".venv" / "bin" / "kpex"
 
@@ -26,12 +25,12 @@ def extract(gds: Path, cdl: Path, top: str, out: Path) -> Path:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    cmd = [str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--threads", "1",
+    env = tool_env()
+    cmd = [str(KPEX), "extract", "--pdk", KIT_NAME, "--2.5D", "--mode", "RC", "--threads", "1",
            "--gds", str(gds), "--cell", top, "--schematic", str(cdl), "--out-dir", str(run_dir),
            "-o", str(out)]
     with open(run_dir / "kpex.log", "w") as log:
-        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=600).returncode
+        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env).returncode
     if rc != 0 or not out.exists():
         raise ExtractionError(f"{top}: kpex failed (exit {rc}), see {run_dir / 'kpex.log'}")
     subckt_ports(out, top)   # an extraction without the cell's subckt is a failure too

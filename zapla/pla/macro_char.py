@@ -16,7 +16,6 @@ the Liberty and the specify block are these margins, which the run proves; they 
 """
 import json
 import math
-import os
 import subprocess
 from pathlib import Path
 
@@ -25,7 +24,7 @@ import klayout.db as db
 from zapla.char import spice
 from zapla.char.bench import supplies
 from zapla.char.spice import CHECK_CORNERS, CORNERS, CharError
-from zapla.checks.kit import PDK_ROOT, workers
+from zapla.checks.kit import KIT_NAME, tool_env, workers
 from zapla.checks.pex import KPEX, ExtractionError, subckt_ports
 from zapla.pla.verify import table_of
 
@@ -74,15 +73,15 @@ def extract_macro(m, out: Path) -> Path:
     flat = flat_copy(gds, m.name, out / f"{m.name}_flat.gds")
     pex = out / f"{m.name}.pex.spice"
     run_dir = out / "kpex"
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    env = tool_env()
     # C only (CC): the macro's wires are at most ~100 um of Metal2-4, tens of ohms, and R nodes
     # would double the deck; kpex's 2.5D engine is single-threaded (12 min for 6/6/38 with TMR)
-    cmd = [str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", "CC", "--threads",
+    cmd = [str(KPEX), "extract", "--pdk", KIT_NAME, "--2.5D", "--mode", "CC", "--threads",
            str(workers()), "--gds", str(flat), "--cell", m.name, "--schematic", str(cdl),
            "--out-dir", str(run_dir), "-o", str(pex)]
     run_dir.mkdir(parents=True, exist_ok=True)
     with open(run_dir / "kpex.log", "w") as log:
-        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, timeout=3600).returncode
+        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env).returncode
     if rc != 0 or not pex.exists():
         raise ExtractionError(f"{m.name}: kpex failed (exit {rc}), see {run_dir / 'kpex.log'}")
     subckt_ports(pex, m.name)
@@ -166,7 +165,7 @@ def truth_run(m, pex: Path, corner: str, rows: list[int], workdir: Path, tag: st
     ms = dict(spice.measures(text))
     if "qdd" not in ms:
         raise CharError(f"{what}: no supply charge measured")
-    data = _read_wrdata(workdir / f"{tag}.dat", 1 + n_out)
+    data = _read_wrdata(spice.run_dir(workdir, tag) / f"{tag}.dat", 1 + n_out)
     res = {"rows": rows, "samples": [], "crossings": [], "transitions": [],
            "pin_cap": {n: -ms[f"q_{n.lower()}"] / v * 1e12 for n, _ in pin_meas if f"q_{n.lower()}" in ms},
            "energy_pj": -ms["qdd"] * v * 1e12 / len(rows)}     # e_from..e_to: one cycle per row

@@ -37,6 +37,9 @@ RACE_CORNER = "slow_1p08V_125C"
 RACE_PERIOD = 3.2     # ns
 OUT = BUILD / "macros"
 RESULTS = OUT / "results.json"
+# the power sweep runs in make only (about 20 min of CPU), so its record is committed: the
+# figures list reads the 50 MHz change from it
+POWER = ROOT / "reports" / "pla_power.json"
 FAULT_CORNER = "typ_1p20V_25C"
 
 
@@ -86,8 +89,10 @@ def power(argv) -> int:
         out.setdefault(c, {}).setdefault(v, {})[str(f)] = round(uw, 2)
     for c in CASES:
         out[c]["blair_area"] = jobs[(c, "blair")].arr.info["area"]
+        out[c]["change_pct"] = {str(f): round((out[c]["condeval"][str(f)] / out[c]["blair"][str(f)] - 1) * 100, 2)
+                                for f in C.POWER_MHZ}
     out["seconds"] = round(time.time() - t0, 1)
-    (OUT / "power.json").write_text(json.dumps(out, indent=1))
+    POWER.write_text(json.dumps(out, indent=1) + "\n")
     write_report()
     return 0
 
@@ -96,10 +101,9 @@ PAPER = {50: -76.8, 200: -30.5}     # against Blair: ../shared/reference/000_65b
 
 
 def write_report() -> None:
-    """reports/pla.md from build/macros/results.json (and power.json, kit_synth when there)."""
-    from zapla.pla.kit_synth import kit_area
+    """reports/pla.md from build/macros/results.json (and reports/pla_power.json when there)."""
     r = json.loads(RESULTS.read_text())
-    pw = json.loads((OUT / "power.json").read_text()) if (OUT / "power.json").exists() else None
+    pw = json.loads(POWER.read_text()) if POWER.exists() else None
     L = ["# PLA macros (issue 7)", "",
          "Written by `make macros` (zapla.pla.macro_flow) and, for the power table, `make macro-power`.",
          "Each case is built by `zapla build` (conditional evaluation, a zapla_tmrdff per output), signed",
@@ -111,14 +115,14 @@ def write_report() -> None:
          "the same TMR bit (3 x sg13g2_dfrbp_1 + a voter) per output (zapla.pla.kit_synth).", "",
          "| case | terms | size um | area um2 | per term | per hardened bit (kit 181.44) | kit cells um2 | ratio | DRC | LVS | truth table tt / ss |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for c, pla in CASES.items():
+    for c in CASES:
         x = r[c]
         a = x["areas"]
-        k = kit_area(pla)["total_area_um2"]
+        k = x["kit_area_um2"]
         rows = " / ".join(f"{x['timing']['corners'][cn]['rows']} rows {'pass' if not x['bad'] else 'FAIL'}"
                           for cn in C.CHECK_CORNERS)
         L.append(f"| {c} | {x['terms']} | {a['width']} x {a['height']} | {a['total']} | {a['per_term']} | "
-                 f"{a['per_bit']} | {k:.1f} | {a['total'] / k:.2f} | {x['signoff']['drc']} | {x['signoff']['lvs']} | {rows} |")
+                 f"{a['per_bit']} | {k:.1f} | {x['kit_ratio']:.2f} | {x['signoff']['drc']} | {x['signoff']['lvs']} | {rows} |")
     L += ["", "| case | corner | CLK->OUT rise / fall ns | energy per cycle pJ (truth-table rows) | generation s |",
           "|---|---|---|---|---|"]
     for c in CASES:
@@ -149,7 +153,7 @@ def write_report() -> None:
         for c in CASES:
             for f in C.POWER_MHZ:
                 a_, b_ = pw[c]["condeval"][str(f)], pw[c]["blair"][str(f)]
-                L.append(f"| {c} | {f} | {a_} | {b_} | {(a_ - b_) / b_ * 100:+.1f} % | "
+                L.append(f"| {c} | {f} | {a_} | {b_} | {pw[c]['change_pct'][str(f)]:+.1f} % | "
                          f"{f'{PAPER[f]:+.1f} %' if f in PAPER else ''} |")
     L += ["", f"Flow time: {r['seconds']} s.", ""]
     (ROOT / "reports" / "pla.md").write_text("\n".join(L))
@@ -205,12 +209,15 @@ def main(argv) -> int:
     for k, r in zip(keys, runs):
         by.setdefault(k, []).append(r)
     results = {}
+    from zapla.pla.kit_synth import kit_area
     for c, m in macros.items():
         timing = {"corners": {corner: C.truth_verdict(m, corner, by[(c, corner)]) for corner in C.CHECK_CORNERS}}
         bad = C.write_timing(m, OUT / c, timing)
-        results[c] = {"signoff": signed[c], "bad": bad, "timing": timing, "areas": M.areas(m),
+        areas, kit = M.areas(m), kit_area(CASES[c])["total_area_um2"]
+        results[c] = {"signoff": signed[c], "bad": bad, "timing": timing, "areas": areas,
                       "generation_s": round(m.seconds, 2), "terms": len(m.and_rows),
-                      "inputs": len(m.inputs), "outputs": len(m.outputs), "name": m.name}
+                      "inputs": len(m.inputs), "outputs": len(m.outputs), "name": m.name,
+                      "kit_area_um2": kit, "kit_ratio": areas["total"] / kit}
     v = C.truth_verdict(f_and, FAULT_CORNER, by[("fault_and", FAULT_CORNER)])
     results["fault_and"] = {"bad": v["bad"], "rows": v["rows"], "name": f_and.name, "fault": where}
     # the race is caught only if the shipped chain passes the same clock: else the period is

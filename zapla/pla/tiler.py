@@ -855,6 +855,15 @@ def check_array(arr: Array, gds: Path, cdl: Path, run: Path) -> dict:
     return {"clean": d.clean and l.clean, "drc": d.summary(), "lvs": l.summary(), **arr.info}
 
 
+def crosspoint_areas() -> dict:
+    """Area (um2) of one AND-plane crosspoint (one input with both lines, by one product term) and
+    one OR-plane crosspoint, read from the drawn tiles' prBoundary."""
+    def area(tile):
+        li = tile.layout.find_layer(*T.LAYERS["prBoundary"])
+        return round(tile.top.dbbox_per_layer(li).area(), 4)
+    return {"and_crosspoint_um2": area(A.and_tile("1")), "or_crosspoint_um2": area(A.or_tile("1"))}
+
+
 def main() -> int:
     import json
     import time
@@ -870,6 +879,7 @@ def main() -> int:
     res = ROOT / "build" / "results"
     res.mkdir(parents=True, exist_ok=True)
     (res / "test_array.json").write_text(json.dumps(rows, indent=1, sort_keys=True))
+    (res / "tiles.json").write_text(json.dumps(crosspoint_areas(), indent=1, sort_keys=True) + "\n")
     for v, r in rows.items():
         print(f"  test array {v}: {r['width']} x {r['height']} um, DRC {r['drc']}, LVS {r['lvs']}")
     lines = ["# PLA test array (issue 5, item 4)", "",

@@ -10,11 +10,34 @@ and LVS decks, extracted, simulated and described in LEF, Liberty and Verilog.
     make test     # the test suite (the same checks, then tests that damage copies and expect failure)
 
 `make` makes a Python 3.12 virtual environment with `$PYENV_ROOT/versions/3.12.1/bin/python -m venv`
-(else `python3.12` from PATH; or set `PY312=`), installs uv into it, and with uv installs, pinned:
-`gdsfactory~=9.51.0`, `gplugins[sax]~=2.1.0`, `pdk-schema`, `scikit-rf`, `pytest`,
-`ihp-gdsfactory==2.0.1` (`--no-deps`) and `klayout-pex`. The kit's DRC and LVS scripts run under the
-machine's `$PYTHON_EXE` (system Python with klayout), as the kit expects; `PDK=ihp-sg13g2` is set for
-them (the machine's default is sky130A).
+(else `python3.12` from PATH; or set `PY312=`), installs uv into it, and with uv installs, pinned,
+only what the project imports and the extractor it runs: `klayout`, `matplotlib`, `pytest` and
+`klayout-pex`. gdsfactory and ihp-gdsfactory (the users' front door) are not installed until code
+imports them (issue 21). The kit's DRC and LVS scripts run under the machine's `$PYTHON_EXE`
+(system Python with klayout), as the kit expects; `PDK=ihp-sg13g2` is set for them (the machine's
+default is another kit); any other kit name is refused (`zapla.checks.kit.kit_dir`).
+
+`bash .ci/run` (what CI runs, as root) installs the Debian packages of any tool missing (make, git,
+klayout, ngspice, yosys, iverilog), fails with a clear message when OpenROAD, OpenSTA, ORFS
+(`$FLOW_HOME`) or the kit is missing, runs `make test`, records its wall time and core count in
+`reports/ci_time_<N>cores.json` when it passes, and prints the figures not yet met, pass or fail.
+
+## Figures: every target, met or not
+Every target figure zapla states (area, delay and power against the kit, CI and flow time,
+critical charge, filter width, copy spacing...) is declared once in `zapla/figures.py` with its
+comparison, unit and the results JSON key its measured value comes from. `make figures` writes
+`reports/figures.md`: a not-met table and a met table; CI prints the not-met table at the end of
+every run. **No release is tagged while the not-met table has a row.** `tests/test_figures.py`
+holds the list to its measurements: a met figure that regresses fails the run, and a not-met
+figure's value in the committed list must equal the one just measured. Sources measured by `make
+test` live under `build/` (CI measures them afresh); those too costly for CI or that time the
+machine are committed records under `reports/` written by `make` (`make seu`: `seu.json`,
+`setf.json`; `make macro-power`: `pla_power.json`; `make bench`: `bench.json`) or by a clean-clone
+`taskset -c 0,1 bash .ci/run` (`ci_time_2cores.json`). Speed is a benchmark, never a timed test:
+`make bench` (flow/bench.py, in `make`) measures generation, the minimiser, characterisation CPU
+per simulated point and the block on two CPUs into `reports/bench.md`. No test is skipped
+(tests/conftest.py turns a skip or xfail into a failure), no run has a wall-clock limit, and
+a missing tool fails the run.
 
 Steps, each a make target: `make cells` (GDS in `build/gds/<cell>.gds`, never committed), `make drc`,
 `make lvs`, `make xor`, `make pex` (klayout-pex 2.5D RC, `build/pex/<cell>.pex.spice`), `make char`
