@@ -11,6 +11,11 @@ TIMING := build/timing.txt
 timed = (s=$$(date +%s); $(2); rc=$$?; printf '%-8s %5d s\n' $(1) $$(( $$(date +%s) - s )) >> $(TIMING); exit $$rc)
 
 CHAR := $(PY) -m zapla.char.run
+# Nothing is read from or cached in HOME (CI runs with an empty one): uv's cache, matplotlib's
+# font cache and KLayout's settings folder live in the checkout.
+export UV_CACHE_DIR := $(CURDIR)/.venv/uv-cache
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export KLAYOUT_HOME := $(CURDIR)/build/klayout
 
 .PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array seu testarray macros macro-power block bench bench-minimise figures test pytest-a pytest-b timing clean
 
@@ -21,7 +26,7 @@ setup: $(VENV)/.done
 $(VENV)/.done: Makefile
 	@test -n "$(PY312)" || { echo "no Python 3.12: set PY312=/path/to/python3.12"; exit 1; }
 	test -x $(PY) || $(PY312) -m venv $(VENV)
-	$(PY) -m pip install -q uv
+	$(PY) -m pip install -q --no-cache-dir uv
 	@# only what the project imports (klayout, matplotlib, pytest) and the extractor it runs (kpex)
 	$(VENV)/bin/uv pip install -q --python $(PY) klayout==0.30.12 matplotlib==3.11.2 pytest==9.2.0 klayout-pex==0.6.12
 	@# the console script: zapla runs from this checkout (nothing else is installed for it)

@@ -117,8 +117,9 @@ def is_met(fig: Figure, value: float) -> bool:
 
 
 def fmt(v: float) -> str:
-    """Four significant digits: what the table shows and what the honesty test compares."""
-    return f"{v:.4g}"
+    """Five significant digits (a ratio of 1.0003 must not read as its target 1): what the table
+    shows and what the honesty test compares."""
+    return f"{v:.5g}"
 
 
 def measure_all(root: Path = ROOT, figures=FIGURES) -> tuple[dict, list[str]]:
