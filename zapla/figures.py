@@ -141,10 +141,11 @@ def split(values: dict, figures=FIGURES) -> tuple[list, list]:
 
 def _row(f: Figure, values: dict) -> str:
     v = fmt(values[f.key]) if f.key in values else "no value"
-    return f"| {f.key} | {f.what} | {v} | {f.op} {fmt(f.target)} | {f.unit} | {f.origin} | {f.made_by} |"
+    return (f"| {f.key} | {f.what} | {v} | {f.op} {fmt(f.target)} | {f.unit} | {f.origin} | "
+            f"{f.made_by}: `{f.source}` {f.path} |")
 
 
-HEAD = ["| figure | what | measured | target | unit | set by | measured by |",
+HEAD = ["| figure | what | measured | target | unit | set by | measured by (source, key) |",
         "|---|---|---|---|---|---|---|"]
 
 

@@ -16,10 +16,10 @@ the same TMR bit (3 x sg13g2_dfrbp_1 + a voter) per output (zapla.pla.kit_synth)
 
 | case | corner | CLK->OUT rise / fall ns | energy per cycle pJ (truth-table rows) | generation s |
 |---|---|---|---|---|
-| ess4x4_12 | typ_1p20V_25C | 0.247 / 0.338 | 1.472 at 200 MHz | 6.57 |
-| ess4x4_12 | slow_1p08V_125C | 0.395 / 0.532 | 1.160 at 200 MHz | 6.57 |
-| ess6x6_38 | typ_1p20V_25C | 0.256 / 0.345 | 5.320 at 200 MHz | 7.73 |
-| ess6x6_38 | slow_1p08V_125C | 0.391 / 0.530 | 4.206 at 200 MHz | 7.73 |
+| ess4x4_12 | typ_1p20V_25C | 0.247 / 0.338 | 1.472 at 200 MHz | 4.26 |
+| ess4x4_12 | slow_1p08V_125C | 0.395 / 0.532 | 1.160 at 200 MHz | 4.26 |
+| ess6x6_38 | typ_1p20V_25C | 0.256 / 0.345 | 5.320 at 200 MHz | 5.4 |
+| ess6x6_38 | slow_1p08V_125C | 0.391 / 0.530 | 4.206 at 200 MHz | 5.4 |
 
 Planted faults, built with TMR and extracted like the cases:
 
@@ -32,13 +32,13 @@ Active power at tt, 8 pseudo-random rows per run, extracted macros (TMR flops in
 
 | case | MHz | condeval uW | Blair uW | change | paper |
 |---|---|---|---|---|---|
-| ess4x4_12 | 50 | 74.38 | 554.34 | -86.6 % | -76.8 % |
-| ess4x4_12 | 100 | 148.18 | 586.93 | -74.8 % |  |
-| ess4x4_12 | 150 | 221.67 | 620.57 | -64.3 % |  |
-| ess4x4_12 | 200 | 297.41 | 650.51 | -54.3 % | -30.5 % |
-| ess6x6_38 | 50 | 272.98 | 1895.53 | -85.6 % | -76.8 % |
-| ess6x6_38 | 100 | 545.29 | 1934.97 | -71.8 % |  |
-| ess6x6_38 | 150 | 814.93 | 1975.82 | -58.8 % |  |
+| ess4x4_12 | 50 | 74.34 | 554.34 | -86.6 % | -76.8 % |
+| ess4x4_12 | 100 | 148.24 | 586.92 | -74.7 % |  |
+| ess4x4_12 | 150 | 221.46 | 620.57 | -64.3 % |  |
+| ess4x4_12 | 200 | 297.42 | 650.5 | -54.3 % | -30.5 % |
+| ess6x6_38 | 50 | 272.98 | 1895.54 | -85.6 % | -76.8 % |
+| ess6x6_38 | 100 | 545.31 | 1934.98 | -71.8 % |  |
+| ess6x6_38 | 150 | 815.41 | 1975.82 | -58.7 % |  |
 | ess6x6_38 | 200 | 1079.76 | 2013.8 | -46.4 % | -30.5 % |
 
-Flow time: 1352.3 s.
+Flow time: 905.4 s.

@@ -88,4 +88,5 @@ zapla_tmrdff is `zapla_maj3 | zapla_dff | zapla_setf | zapla_dff | zapla_fill_4 
 | slow_1p08V_125C | negative | 436.2 | 440.0 | yes (654.4 ps) |
 
 Filter width (the narrower polarity): typ_1p20V_25C 230 ps; slow_1p08V_125C 369 ps.
-511 simulations on 4 workers, 1852 s.
+
+511 simulations on 4 workers, 1430 s.
