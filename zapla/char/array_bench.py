@@ -294,10 +294,11 @@ def report(out: Path = ROOT / "reports" / "array.md") -> bool:
               "Power against clock frequency at tt (extracted):", "",
               "| MHz | condeval uW | blair uW | change | paper |", "|---|---|---|---|---|"]
     paper = {200.0: "-30.5 %", 50.0: "-76.8 %"}
+    change = {f: (r("condeval", tt, f).power_uw / r("blair", tt, f).power_uw - 1) * 100 for f in FREQS}
     for f in FREQS:
         a, b = r("condeval", tt, f), r("blair", tt, f)
         lines.append(f"| {f:g} | {a.power_uw:.2f} | {b.power_uw:.2f} | "
-                     f"{(a.power_uw / b.power_uw - 1) * 100:+.1f} % | {paper.get(f, '-')} |")
+                     f"{change[f]:+.1f} % | {paper.get(f, '-')} |")
     lines += ["", f"Delay chain (extracted, each chain drawn and extracted): the slow corner needs "
               f"{need} stage(s) (MIN_STAGES = {MIN_STAGES}); the shipped chain has "
               f"{DEFAULT_STAGES}. Output per cycle by stage count:", "",
@@ -323,8 +324,7 @@ def report(out: Path = ROOT / "reports" / "array.md") -> bool:
     (ROOT / "build" / "array" / "results.json").write_text(json.dumps({
         "delay_cost_pct": {tt: round(d * 100, 3)},
         "delay_cost_pct_schematic": {tt: round(cost[S] * 100, 3)},
-        "power_change_pct": {f"{f:g}": round((r("condeval", tt, f).power_uw / r("blair", tt, f).power_uw - 1) * 100, 3)
-                             for f in FREQS},
+        "power_change_pct": {f"{f:g}": round(v, 3) for f, v in change.items()},
         "stages_needed_ss": need, "correct": all(x.ok for x in rows)}, indent=1, sort_keys=True) + "\n")
     print(f"wrote {out.relative_to(ROOT)}: {len(jobs)} simulations on {workers()} workers, "
           f"{time.time() - t_start:.0f} s with the extractions")

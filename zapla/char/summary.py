@@ -41,26 +41,28 @@ def _kit_bench(rec: dict) -> dict:
             "energy fJ": (r["rise"]["energy"] + r["fall"]["energy"]) / 2 * 1000}
 
 
+def _with_kit_twin(kit_bench: dict):
+    """(cell, its kit twin, ours at the kit point, the twin on our bench or {}) for each logic
+    cell that has a twin (the kit has no PLA periphery)."""
+    from zapla.library import KIT_EQUIV
+    recs = load(TYP)
+    for n in CELLS:
+        if INFO[n].kind == "comb" and n in KIT_EQUIV:
+            yield n, KIT_EQUIV[n], _ours(recs[n]), (_kit_bench(kit_bench[n]) if n in kit_bench else {})
+
+
 def kit_bench_ratios() -> dict:
     """Each cell with a kit twin measured on our bench: our delay over the twin's at the kit's
     table point, rise and fall, and the slower of the two (`delay_ratio`, a figure)."""
-    from zapla.library import KIT_EQUIV
-    recs = load(TYP)
-    kb = json.loads((CHAR / "kitref.json").read_text())
     out = {}
-    for n in CELLS:
-        if INFO[n].kind != "comb" or n not in KIT_EQUIV:
-            continue
-        ours, kit = _ours(recs[n]), _kit_bench(kb[n])
+    for n, twin, ours, kit in _with_kit_twin(json.loads((CHAR / "kitref.json").read_text())):
         r = {e: ours[f"{e} delay ns"] / kit[f"{e} delay ns"] for e in ("rise", "fall")}
-        out[n] = {"kit_cell": KIT_EQUIV[n], "rise_ratio": r["rise"], "fall_ratio": r["fall"],
+        out[n] = {"kit_cell": twin, "rise_ratio": r["rise"], "fall_ratio": r["fall"],
                   "delay_ratio": max(r.values())}
     return out
 
 
 def section() -> list[str]:
-    from zapla.library import KIT_EQUIV
-    recs = load(TYP)
     kit = parse(KIT_LIB.read_text())
     bench_path = CHAR / "kitref.json"
     kb = json.loads(bench_path.read_text()) if bench_path.exists() else {}
@@ -73,12 +75,8 @@ def section() -> list[str]:
              "rise and fall.", "",
              "| cell | quantity | zapla | kit lib | zapla / kit lib | kit bench | zapla / kit bench |",
              "|---|---|---|---|---|---|---|"]
-    for n in CELLS:
-        if INFO[n].kind != "comb" or n not in KIT_EQUIV:   # the kit has no PLA periphery
-            continue
-        ours = _ours(recs[n])
-        kl = _kit_lib(kit, KIT_EQUIV[n], ours["out"])
-        kbn = _kit_bench(kb[n]) if n in kb else {}
+    for n, twin, ours, kbn in _with_kit_twin(kb):
+        kl = _kit_lib(kit, twin, ours["out"])
         for q in kl:
             b = kbn.get(q)
             lines.append(f"| {n} | {q} | {ours[q]:.4g} | {kl[q]:.4g} | {ours[q] / kl[q]:.2f} | "
