@@ -17,9 +17,10 @@ export UV_CACHE_DIR := $(CURDIR)/.venv/uv-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_HOME := $(CURDIR)/build/klayout
 
-.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array seu testarray macros macro-power block bench bench-minimise figures test pytest-a pytest-b timing clean
+.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array seu testarray macros macro-power block bench bench-minimise figures figures-audit test pytest-a pytest-b timing clean
 
-all: check char-full kitref array testarray macros macro-power block seu report bench figures timing
+# the suite runs before the figures: its tests leave the records the figures list reads
+all: check char-full kitref array testarray macros macro-power block seu report bench pytest-a pytest-b figures timing
 
 setup: $(VENV)/.done
 
@@ -104,7 +105,7 @@ macros: setup
 macro-power: macros
 	@$(call timed,power,$(PY) -m zapla.pla.macro_flow power)
 
-# issue 8: flow/block.v with the PLA macro of tests/cases/block_fsm.pla, synthesised onto zapla
+# specification 13: flow/block.v with the PLA macro of tests/cases/block_fsm.pla, synthesised onto zapla
 # cells by Yosys, placed and routed by OpenROAD (flow/block.tcl) on the zapla site, merged with the
 # cells' GDS (def2stream), kit DRC and deep LVS, OpenSTA with SPEF at typ and slow:
 # build/block/summary.json, reports/block.md. The macro's Liberty is committed in flow/
@@ -121,7 +122,8 @@ bench-minimise: setup
 bench: pex
 	@$(call timed,bench,$(PY) flow/bench.py)
 
-# the figures list (zapla/figures.py) with the latest measured values: reports/figures.md
+# the figures list (zapla/figures.py): every target, cell, feature and planted fault of
+# docs/specification.md with its latest measured value or evidence: reports/figures.md
 figures: setup
 	$(PY) -m zapla.figures
 
@@ -134,13 +136,17 @@ TESTS_A := tests/test_seu.py tests/test_damaged.py tests/test_library.py tests/t
 TESTS_B := $(filter-out $(TESTS_A),$(wildcard tests/test_*.py))
 
 # The report comes before the tests: it writes build/results/kit_bench.json, which the figures
-# test reads. make test never rewrites reports/figures.md: the test compares it with what was
-# just measured, and .ci/run prints the not-met table.
+# list reads. make test never rewrites reports/figures.md: its last step (figures-audit) compares
+# the committed list with what this run measured and the records its tests left, after both
+# halves have run; .ci/run then prints the not-met table.
 test: cells
 	@$(MAKE) --no-print-directory -j$(JOBS) check char kitref array testarray macros block
 	@$(LIB) report
 	@$(MAKE) --no-print-directory -j$(JOBS) pytest-a pytest-b
-	@$(MAKE) --no-print-directory timing
+	@$(MAKE) --no-print-directory figures-audit timing
+
+figures-audit: setup
+	@$(call timed,audit,$(PY) -m zapla.figures --audit)
 
 pytest-a pytest-b: setup
 	@$(call timed,$@,$(PY) -m pytest -q -p no:cacheprovider --durations=12 $(if $(filter pytest-a,$@),$(TESTS_A),$(TESTS_B)))

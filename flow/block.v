@@ -1,4 +1,4 @@
-// zapla issue 8: a small hardened control block for the OpenROAD flow.
+// zapla specification 13: a small hardened control block for the OpenROAD flow.
 //
 // A scrub sequencer: on `start` it requests the bus, waits for `ack` (with a timeout),
 // walks an address counter through 16 words, checks each `err` bit and ends in DONE or FAULT.

@@ -532,6 +532,7 @@ def run(out: Path, util: int = 60, threads: int | None = None, pla: Path = PLA,
         used = {c: s.get("cells", {}).get(c, 0) for c in row_cells()}
         s["row_cells"] = used
         s["row_cells_unused"] = [c for c, n in used.items() if not n]
+        s["pass"] = not passed(s)          # the verdict the figures list reads
         (out / "summary.json").write_text(json.dumps(s, indent=1) + "\n")
     return s
 
@@ -568,7 +569,7 @@ def report(s: dict, path: Path = REPORT) -> None:
     m = s.get("macro", {})
     fp = s.get("floorplan", {})
     sta = s.get("sta", {})
-    lines = ["# Block: a scrub sequencer on zapla cells with a PLA macro (issue 8)", "",
+    lines = ["# Block: a scrub sequencer on zapla cells with a PLA macro (specification 13)", "",
              "Written by `flow/run_block.py` (`make block`) from `build/block/summary.json`; "
              "do not edit. Design `flow/block.v`, personality `tests/cases/block_fsm.pla`, "
              "flow `flow/block.tcl`, constraints `flow/block.sdc` (20 ns clock).", "",

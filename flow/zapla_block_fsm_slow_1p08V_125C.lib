@@ -1,4 +1,4 @@
-/* zapla flow/run_block.py: characterised from block_fsm.pla, sha256 e445a920a3c894f70af813f826e5afaa6b02acd3bc3f82a1c9b6b71c00484e37 */
+/* zapla flow/run_block.py: characterised from block_fsm.pla, sha256 8719f2251c4d1dcd3257414c7241c7002c8a5b73a731d4dbc285067aa16be949 */
 /* zapla_block_fsm at slow_1p08V_125C: from zapla.pla.macro_char on the extracted macro; CLK->OUT and
    OUT transitions are the worst over every truth-table row at 0.01 pF and 0.05 ns
    input ramps; pin capacitance is the charge over a rising edge / VDD (the largest seen);

@@ -18,6 +18,7 @@ def test_critical_path_correct(driver, corner):
     assert r.ok, (r.outs, r.want)
 
 
+@pytest.mark.proves("fault_race_bench")
 @pytest.mark.parametrize("corner", [TT, SS])
 def test_zero_stage_chain_shows_the_race(corner):
     r = run("condeval", corner, stages=0)

@@ -1,4 +1,4 @@
-"""Issue 8: a real block (flow/block.v with the PLA macro from tests/cases/block_fsm.pla) through
+"""Specification 13: a real block (flow/block.v with the PLA macro from tests/cases/block_fsm.pla) through
 Yosys and OpenROAD on our cells and site, signed off with the kit's DRC and LVS, timed by OpenSTA.
 
 The flow is `make block` (flow/run_block.py, a few minutes), which make test runs first; these

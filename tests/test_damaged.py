@@ -35,6 +35,7 @@ def _save(c, tag):
     return c.write(WORK / tag / f"{c.name}.gds")
 
 
+@pytest.mark.proves("fault_drc_metal1_space")
 def test_drc_catches_metal1_space_below_m1b():
     c = build("zapla_inv_1")
     y = c.pins["Y"][0]                     # the output strap (x1, y1, x2, y2)
@@ -62,6 +63,7 @@ def _lvs(c, tag, cdl=None):
     return run_lvs(gds, cdl or SCHEMATICS / f"{c.name}.cdl", c.name, WORK / tag / "lvs")
 
 
+@pytest.mark.proves("fault_lvs_contact")
 def test_lvs_catches_missing_only_contact():
     """inv_1's input A reaches its gate through one poly Cont; without it A is open."""
     c = build("zapla_inv_1")
@@ -74,6 +76,7 @@ def test_lvs_catches_missing_only_contact():
     assert _caught_in_lvsdb(r), r.problems
 
 
+@pytest.mark.proves("fault_lvs_inner_node")
 def test_lvs_catches_cut_inner_node_of_buffer():
     """buf_1's inner node runs along the high lane from the first stage's drain to the second
     stage's poly contact; a 0.2 um slot across it splits the node."""
@@ -85,6 +88,7 @@ def test_lvs_catches_cut_inner_node_of_buffer():
     assert _caught_in_lvsdb(r), r.problems
 
 
+@pytest.mark.proves("fault_lvs_width")
 def test_lvs_fails_wrong_width_not_just_warns(tmp_path):
     """A schematic W that differs from the drawn one (MatchWithWarning in KLayout) is a failure."""
     cdl = (SCHEMATICS / "zapla_inv_1.cdl").read_text().replace("W=0.74u", "W=0.80u")
@@ -95,6 +99,7 @@ def test_lvs_fails_wrong_width_not_just_warns(tmp_path):
     assert _caught_in_lvsdb(r), r.problems
 
 
+@pytest.mark.proves("fault_xor_kit_copy")
 def test_xor_catches_renamed_kit_cell(tmp_path):
     src = db.Layout()
     src.read(str(KIT_STDCELL_GDS))
@@ -108,6 +113,7 @@ def test_xor_catches_renamed_kit_cell(tmp_path):
     assert any(h.startswith("sg13g2_buf_1") for h in hits), hits
 
 
+@pytest.mark.proves("fault_xor_kit_copy")
 def test_xor_catches_mirrored_kit_cell(tmp_path):
     src = db.Layout()
     src.read(str(KIT_STDCELL_GDS))
@@ -122,6 +128,7 @@ def test_xor_catches_mirrored_kit_cell(tmp_path):
     assert equal_kit_cells(gds, "zapla_flipped", kit_cells())
 
 
+@pytest.mark.proves("fault_drc_metal1_space")
 def test_drc_one_run_charges_the_damaged_part_only():
     """make check runs every cell in one layout (library.check_drc): the damaged inverter's item
     lands on it, not on the clean cell beside it."""

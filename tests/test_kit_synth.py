@@ -28,6 +28,7 @@ def test_6x6_synthesises_and_checks():
     assert r["tmr_area_um2"] == pytest.approx(6 * r["tmr_bit_area_um2"])
 
 
+@pytest.mark.proves("fault_kit_netlist")
 def test_damaged_netlist_is_caught(tmp_path):
     """The check is believed only after it has been seen to fail: invert one output."""
     pla = CASES / "ess4x4_12.pla"
@@ -55,3 +56,20 @@ def test_bad_input(tmp_path):
     big.write_text(".i 13\n.o 1\n" + "1" * 13 + " 1\n.e\n")
     with pytest.raises(PlaError, match="limited to 12 inputs"):
         kit_area(big)
+
+
+def test_the_alternative_is_the_smaller_synthesis():
+    """Both forms synthesised and checked against the personality; the smaller total is kept
+    (on 6/6/38 the truth table: abc finds a structure the product terms hide)."""
+    r = kit_area(CASES / "ess6x6_38.pla")
+    assert set(r["forms"]) == {"sum_of_products", "truth_table"}
+    assert r["total_area_um2"] == min(f["total_area_um2"] for f in r["forms"].values())
+    assert r["forms"][r["form"]]["logic_area_um2"] == r["logic_area_um2"]
+    assert r["form"] == "truth_table" and r["logic_area_um2"] < r["forms"]["sum_of_products"]["logic_area_um2"]
+
+
+def test_truth_table_form_lists_every_row():
+    from zapla.pla.kit_synth import truth_table_verilog
+    p = read_pla(CASES / "ess4x4_12.pla")
+    text = truth_table_verilog(p)
+    assert len(re.findall(r"^\s+4'd\d+: ", text, re.M)) == 16

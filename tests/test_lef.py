@@ -33,6 +33,7 @@ def _macro_span(text, cell):
     return text.index(f"MACRO {cell}\n"), text.index(f"END {cell}\n")
 
 
+@pytest.mark.proves("fault_lef_pin")
 def test_moved_pin_rect_fails(lef, tmp_path):
     text = lef.read_text()
     a, b = _macro_span(text, "zapla_inv_1")
@@ -48,6 +49,7 @@ def test_moved_pin_rect_fails(lef, tmp_path):
     assert problems and all("zapla_inv_1" in p and "pin Y" in p for p in problems), problems
 
 
+@pytest.mark.proves("fault_lef_pin")
 def test_removed_pin_fails(lef, tmp_path):
     text = lef.read_text()
     a, b = _macro_span(text, "zapla_buf_1")

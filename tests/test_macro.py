@@ -1,4 +1,4 @@
-"""The PLA macro (issue 7): `zapla build`, its sign-off, the extracted truth tables at tt and ss
+"""The PLA macro (specification 10.1): `zapla build`, its sign-off, the extracted truth tables at tt and ss
 through the TMR outputs, the block views, the planted faults, and bad input.
 
 The heavy part (extractions and simulations) is `make macros` (zapla.pla.macro_flow), which
@@ -39,10 +39,12 @@ def test_extracted_truth_table_through_tmr(results, case):
         assert all(d and 0 < d < 2.0 for d in t["clk_out"]), t["clk_out"]
 
 
+@pytest.mark.proves("fault_and_plane")
 def test_planted_and_fault_caught(results):
     assert results["fault_and"]["bad"], "a '1' turned into '-' passed the truth-table check"
 
 
+@pytest.mark.proves("fault_race_macro")
 def test_planted_race_caught(results):
     """The 0-stage delay chain on a 16-input product: wrong outputs at ss at the race period,
     where the same personality with the shipped chain is right (so the clock is not simply too
@@ -53,6 +55,7 @@ def test_planted_race_caught(results):
     assert r["caught"]
 
 
+@pytest.mark.proves("macro_views")
 @pytest.mark.parametrize("case", CASES)
 def test_views_written(results, case):
     d = OUT / case

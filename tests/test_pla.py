@@ -26,6 +26,7 @@ def same_spec(p, q):
 
 # --- reader and writer ------------------------------------------------------------------------
 
+@pytest.mark.proves("pla_input")
 @pytest.mark.parametrize("name", ["fd_example.pla", "fr_example.pla", "ess4x4_12.pla"])
 def test_round_trip(name, tmp_path):
     p = read_pla(CASES / name)
@@ -39,6 +40,7 @@ def test_round_trip(name, tmp_path):
     assert os.listdir(tmp_path) == ["out.pla"]          # no temporary file left behind
 
 
+@pytest.mark.proves("pla_input")
 def test_type_semantics():
     p = read_pla(CASES / "fd_example.pla")
     t = table_of(p)                  # x y z over a b c d; minterm number = abcd
@@ -72,6 +74,7 @@ def test_type_semantics():
     ("bad_char.eqn", 4, ["'+'"]),
     ("bad_too_many.eqn", 2, ["17 inputs", "16"]),
 ])
+@pytest.mark.proves("pla_input")
 def test_errors_name_file_and_line(name, line, words):
     read = read_equations if name.endswith(".eqn") else read_pla
     with pytest.raises(PlaError) as e:
@@ -130,6 +133,7 @@ def test_reader_fuzz(tmp_path):
 
 # --- equations --------------------------------------------------------------------------------
 
+@pytest.mark.proves("equations_input")
 def test_equations_precedence_parentheses_intermediates():
     p = read_equations(CASES / "small.eqn")
     assert (p.inputs, p.outputs) == (["a", "b", "c", "d"], ["f", "g", "h", "k"])
@@ -141,6 +145,7 @@ def test_equations_precedence_parentheses_intermediates():
         assert [g >> x & 1 for g in got] == want, x
 
 
+@pytest.mark.proves("equations_input")
 def test_equations_more_errors():
     with pytest.raises(PlaError, match=r"<e>:4: 'f' assigned twice"):
         parse_equations("INORDER = a;\nOUTORDER = f;\nf = a;\nf = !a;", "<e>")
@@ -166,6 +171,7 @@ def random_personality(rng, n, m, kind):
     return Personality(n, m, rows, kind, file=f"rand-{kind}")
 
 
+@pytest.mark.proves("minimiser")
 def test_minimiser_is_correct_on_random_functions():
     rng = random.Random(11)
     for k in range(80):
@@ -200,6 +206,7 @@ def test_exact_never_worse_and_cover_solver_is_minimal():
         assert pick.bit_count() == best
 
 
+@pytest.mark.proves("minimiser")
 @pytest.mark.parametrize("name, terms", [("ess4x4_12.pla", 12), ("ess6x6_38.pla", 38)])
 def test_known_minimum_cases(name, terms):
     p = read_pla(CASES / name)
@@ -222,6 +229,7 @@ def test_deterministic(tmp_path):
     assert outs[0] == outs[1]
 
 
+@pytest.mark.proves("fault_minimiser")
 def test_planted_fault_is_caught():
     """A '1' of the AND plane made '-' (a lost transistor): the verifier must see it, here for
     every '1' of the minimised 6x6 case, and must name a row where the widened term is wrong."""
@@ -241,6 +249,7 @@ def test_planted_fault_is_caught():
     assert planted > 50
 
 
+@pytest.mark.proves("minimiser")
 def test_verify_reports_first_row():
     p = parse_pla(".i 2\n.o 2\n.ob u v\n00 01\n11 10\n", "a")
     q = parse_pla(".i 2\n.o 2\n.ob u v\n00 01\n1- 10\n01 01\n", "b")

@@ -40,6 +40,7 @@ def test_single_copy_injection_passes():
     assert all(s.voted_ok for s in res), [s for s in res if not s.voted_ok]
 
 
+@pytest.mark.proves("fault_tmr_clock_cut")
 def test_planted_clock_cut_is_caught():
     ok, outs = seu.logic_test(NL, "clk_cut", TT)
     assert ok, f"the faulty copy must still pass the plain logic test: {outs}"

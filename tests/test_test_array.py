@@ -1,4 +1,4 @@
-"""The issue-5 test array: tests/cases/test_array_4x6x3.pla tiled with its periphery is clean in
+"""The test array of specification 4.1: tests/cases/test_array_4x6x3.pla tiled with its periphery is clean in
 the kit's DRC and LVS for both drivers; a schematic with one wrong crosspoint fails LVS; bad
 requests are refused with a clear error."""
 import pytest

@@ -1,4 +1,4 @@
-"""zapla_tmrdff: within the issue's area target beside the kit's TMR bit, its flop copies apart,
+"""zapla_tmrdff: within its area target (specification 10.5) beside the kit's TMR bit, its flop copies apart,
 only its own pins on the outside; a wiring request that cannot be met is refused. Its function
 after extraction at tt and ss is the characterisation's clocked functional check, read back by
 tests/test_views.py like every flop's."""
@@ -35,6 +35,7 @@ def test_too_few_tracks_refused(monkeypatch):
         tmr.tmrdff()
 
 
+@pytest.mark.proves("fault_heavy_record")
 def test_spot_check_refuses_a_damaged_committed_record():
     """make test takes zapla_tmrdff's committed tables (lib/char) only after a re-simulated CLK->Q
     point agrees within SPOT_TOL: a point 5 % off is refused, the recorded one is taken."""

@@ -99,6 +99,7 @@ def test_truth_tables_match_liberty(tmp_path):
     assert _mismatches(_simulate(model, tmp_path)) == []
 
 
+@pytest.mark.proves("fault_verilog_function")
 def test_inverted_model_is_caught(tmp_path):
     model = tmp_path / "zapla.v"
     text = write_verilog(model)

@@ -18,6 +18,7 @@ COMB = [n for n in CELLS if INFO[n].kind == "comb"]
 TYP = "typ_1p20V_25C"
 
 
+@pytest.mark.proves("library_views")
 def test_committed_views_equal_regenerated(tmp_path):
     """Nothing is normalised: the writers put no date or host in the files, and the numbers are
     rounded to 4 significant digits, so a fresh extraction and characterisation must reproduce
@@ -40,6 +41,7 @@ def test_table_off_grid_point_within_10_percent(cell, tmp_path):
     assert not problems
 
 
+@pytest.mark.proves("fault_liberty_halved")
 def test_halved_delay_is_caught(tmp_path):
     lib = (ROOT / "lib" / f"zapla_{TYP}.lib").read_text()
     start = lib.index("cell (zapla_inv_1)")

@@ -39,9 +39,9 @@ CELLS = {
     "zapla_fill_2": partial(template.fill, "zapla_fill_2", 0.96),
     "zapla_fill_4": partial(template.fill, "zapla_fill_4", 1.92),
     "zapla_fill_8": partial(template.fill, "zapla_fill_8", 3.84),
-    # positive-edge static D flip-flop of clocked inverters (issue 6), 15 sites
+    # positive-edge static D flip-flop of clocked inverters (specification 3.5), 15 sites
     "zapla_dff": partial(seq.dff, "zapla_dff", 7.20),
-    # hardening (issue 6): majority voter (mirror gate + inverter) and SET filter
+    # hardening (specification 3.6): majority voter (mirror gate + inverter) and SET filter
     "zapla_maj3": partial(harden.maj3, "zapla_maj3"),
     "zapla_setf": partial(harden.setf, "zapla_setf"),
     # TMR flip-flop: filter, three dff copies apart, voter (zapla.cells.tmr)

@@ -1,4 +1,4 @@
-"""Drawing helpers every zapla cell shares: the template frame, transistor stacks, contacts, pins.
+"""Drawing functions every zapla cell shares: the template frame, transistor stacks, contacts, pins.
 
 Cells are drawn with klayout.db and the kit's layer numbers from zapla.tech. ihp-gdsfactory's
 PCells are not used for the row cells: its TECH carries Metal1 0.14/0.14 where the deck wants
@@ -263,7 +263,7 @@ class CellDraw:
             else:
                 self.rect("GatPoly", g.x1, ylo, g.x2, yhi)
 
-    # --- wiring helpers -----------------------------------------------------------------------
+    # --- wiring -----------------------------------------------------------------------------
     def to_rail(self, col: Column, zone: str) -> None:
         """Strap a source column to its rail: NMOS to VSS, PMOS to VDD."""
         y1, y2 = col.strap[zone]

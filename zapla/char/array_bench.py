@@ -1,5 +1,5 @@
-"""Critical path of the dynamic NOR-NOR PLA, as in Fig. 2 of
-../shared/reference/000_65bfe0c69848eef6.txt: one AND-plane pull-down driven, the others grounded,
+"""Critical path of the dynamic NOR-NOR PLA, as in Conditional-evaluation dynamic CMOS PLA,
+section 3, Fig. 2: one AND-plane pull-down driven, the others grounded,
 the product line's driver (conditional evaluation or Blair-style), the plane interface, one
 OR-plane pull-down driven by it with the others grounded, and the output buffer.
 
@@ -31,6 +31,9 @@ DEFAULT_STAGES = 2 # delay-chain stages (inverter pairs) of the shipped chain
 # finds it (tests/test_array_bench.py re-finds it): with fewer the pull-up is cut first (race).
 MIN_STAGES = 1
 FREQS = (50.0, 100.0, 150.0, 200.0)
+# the dynamic row cells on the critical path, by the drivers whose runs prove them
+PROVES = {"zapla_pdrv": ("condeval",), "zapla_pdrv_blair": ("blair",),
+          "zapla_outbuf": ("condeval", "blair")}
 
 
 class ArrayError(ValueError):
@@ -274,7 +277,7 @@ def report(out: Path = ROOT / "reports" / "array.md") -> bool:
     cost = {nl: r("condeval", tt, nl=nl).delay_ns / r("blair", tt, nl=nl).delay_ns - 1 for nl in (X, S)}
     d = cost[X]
     lines = ["# PLA critical path (extracted netlists)", "",
-             "The critical path of ../shared/reference/000_65bfe0c69848eef6.txt Fig. 2 on extracted "
+             "The critical path of Conditional-evaluation dynamic CMOS PLA, section 3, Fig. 2, on extracted "
              "netlists (klayout-pex 2.5D RC): the row cells zapla_pdrv or zapla_pdrv_blair, "
              "zapla_condeval, zapla_dlychain, zapla_ifc and zapla_outbuf from `make pex`; a product "
              f"line of {N_AND} AND tiles (one gate driven, the others grounded) and an output line "
@@ -321,11 +324,16 @@ def report(out: Path = ROOT / "reports" / "array.md") -> bool:
                          f"{x.delay_ns:.3f} | {x.energy_pj * 1000:.1f} |")
     lines += [""]
     out.write_text("\n".join(lines))
+    by_driver = {dr: all(x.ok for x in rows if x.driver == dr) for dr in ("condeval", "blair")}
     (ROOT / "build" / "array" / "results.json").write_text(json.dumps({
         "delay_cost_pct": {tt: round(d * 100, 3)},
         "delay_cost_pct_schematic": {tt: round(cost[S] * 100, 3)},
         "power_change_pct": {f"{f:g}": round(v, 3) for f, v in change.items()},
-        "stages_needed_ss": need, "correct": all(x.ok for x in rows)}, indent=1, sort_keys=True) + "\n")
+        "stages_needed_ss": need, "correct": all(x.ok for x in rows),
+        "correct_by_driver": by_driver, "zero_stage_race_caught": not any(z.ok for z in zero),
+        # the dynamic row cells this bench proves after extraction (their functional verdict)
+        "cells": {c: {"clean": all(by_driver[d] for d in ds)} for c, ds in PROVES.items()}},
+        indent=1, sort_keys=True) + "\n")
     print(f"wrote {out.relative_to(ROOT)}: {len(jobs)} simulations on {workers()} workers, "
           f"{time.time() - t_start:.0f} s with the extractions")
     return all(x.ok for x in rows) and need == MIN_STAGES and not any(z.ok for z in zero) and d <= 0.10

@@ -20,7 +20,7 @@ from zapla.char import bench
 from zapla.char.spice import CHECK_CORNERS, CORNERS, CharError
 from zapla.checks.kit import workers
 from zapla.checks.pex import extract
-from zapla.library import BUILD, ROOT, SCHEMATICS, gds_path, schematic
+from zapla.library import BUILD, RESULTS, ROOT, SCHEMATICS, gds_path, schematic
 
 PEX = BUILD / "pex"
 CHAR = BUILD / "char"
@@ -225,16 +225,35 @@ def _committed_after_spot(cname: str, n: str, spot) -> dict:
     return dict(rec, cell=n, corner=cname)
 
 
+def cell_failures(n: str, cname: str, rec: dict) -> list[str]:
+    """One cell's functional, tie and rail-leakage failures at one corner (empty = all pass)."""
+    bad = list(rec.get("functional", []))
+    for k in ("tie_dc", "rail_leak"):
+        if k in rec and not rec[k]["pass"]:
+            bad.append(f"{n} {cname} {k}: {rec[k]}")
+    return bad
+
+
 def verdicts(data: dict) -> list[str]:
     """Functional, tie and rail-leakage failures across all corners (empty = all pass)."""
-    bad = []
-    for cname, cells in data.items():
-        for n, rec in cells.items():
-            bad += rec.get("functional", [])
-            for k in ("tie_dc", "rail_leak"):
-                if k in rec and not rec[k]["pass"]:
-                    bad.append(f"{n} {cname} {k}: {rec[k]}")
-    return bad
+    return [b for cname, cells in data.items() for n, rec in cells.items()
+            for b in cell_failures(n, cname, rec)]
+
+
+def save_functional(data: dict, out: Path = RESULTS / "functional.json") -> None:
+    """build/results/functional.json: per cell, clean when every corner's functional, tie and
+    rail checks passed, with the corners run and the failures (the figures list reads it). A run
+    on some cells keeps the others' verdicts."""
+    rows = json.loads(out.read_text()) if out.exists() else {}
+    cells = {n for c in data.values() for n in c}
+    for n in cells:
+        got = {c: cell_failures(n, c, data[c][n]) for c in data if n in data[c]}
+        rows[n] = {"clean": not any(got.values()), "corners": sorted(got),
+                   "failures": [b for bs in got.values() for b in bs]}
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(json.dumps(rows, indent=1, sort_keys=True) + "\n")
+    tmp.replace(out)
 
 
 def load(corner: str, names=None) -> dict:
@@ -260,7 +279,9 @@ def main(argv) -> int:
         elif argv[:1] == ["kitref"]:
             run_kitref()
         elif argv[:1] in (["char"], ["full"]):
-            bad = verdicts(run_char(argv[1:] or None, full=argv[0] == "full"))
+            data = run_char(argv[1:] or None, full=argv[0] == "full")
+            save_functional(data)
+            bad = verdicts(data)
             for b in bad:
                 print("FAIL", b)
             print(f"char: {'all checks pass' if not bad else f'{len(bad)} failures'}; "

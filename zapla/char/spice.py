@@ -24,7 +24,7 @@ CORNERS = {c.name: c for c in [
     Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
     Corner("fast_1p32V_m40C", "mos_ff", 1.32, -40),
 ]}
-# functional checks run at these two (issue 3: typical and slow)
+# functional checks run at these two (specification 3.7: typical and slow)
 CHECK_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
 

@@ -1,13 +1,19 @@
 """The user's alternative to a zapla PLA macro: the same function synthesised with Yosys onto
 the kit's own standard cells, with every output registered in a TMR bit, for the area
-comparison of issue 7.
+comparison of specification 10.5.
 
     python -m zapla.pla.kit_synth A.pla [B.pla ...]
 
 The function is the personality's on-set as a PLA built from it computes it (the '1' rows,
-zapla.pla.verify.realised), written by zapla.pla.verilog.format_verilog. For .type fr/fdr the
-unlisted minterms are don't cares and for fd the '-' outputs are; we do not give abc those
-freedoms, because the macro does not use them either: it realises exactly the '1' rows.
+zapla.pla.verify.realised). For .type fr/fdr the unlisted minterms are don't cares and for fd the
+'-' outputs are; we do not give abc those freedoms, because the macro does not use them either:
+it realises exactly the '1' rows.
+
+The alternative is the smallest a user would get, so the function is synthesised twice, each
+run flattened and mapped by abc, and the smaller kept: from the sum of products
+(zapla.pla.verilog.format_verilog, the planes' own form) and from the truth table (a case
+statement over every input row, truth_table_verilog), which leaves abc free to find a
+structure the product terms hide. Both netlists are checked against the personality.
 
 The TMR bit is drawn by hand from kit cells, not left to dfflibmap/abc, so that the numbers are
 the ones zapla.library.KIT_TMR quotes (181.44 um2) and the voter is neither optimised away nor
@@ -94,6 +100,32 @@ def top_verilog(p):
     return "\n".join(lines) + "\n"
 
 
+def truth_table_verilog(p, module=LOGIC):
+    """The realised function of p as a case statement over its whole truth table: row k sets
+    every output to its value there (input i is bit n-1-i of k, as in zapla.pla.verify)."""
+    ins = [ident(x) for x in p.input_names()]
+    outs = [ident(x) for x in p.output_names()]
+    n, m = p.n_in, p.n_out
+    want = realised(p)
+    lines = [f"// {module}: the truth table of {p.file}, {n} inputs, {m} outputs, as a case",
+             f"module {ident(module)} (",
+             "    input  wire " + ", ".join(ins) + ",",
+             "    output reg  " + ", ".join(outs),
+             ");",
+             "    always @* begin",
+             f"        case ({{{', '.join(ins)}}})"]
+    for k in range(1 << n):
+        bits = "".join(str(want[j] >> k & 1) for j in range(m))
+        lines.append(f"            {n}'d{k}: {{{', '.join(outs)}}} = {m}'b{bits};")
+    lines += [f"            default: {{{', '.join(outs)}}} = {m}'b{'0' * m};",
+              "        endcase", "    end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+# the two forms of the function that are synthesised; the smaller result is the alternative
+FORMS = {"sum_of_products": format_verilog, "truth_table": truth_table_verilog}
+
+
 def _yosys_script(src, netlist, stat):
     skip = " ".join(f"-dont_use {c}" for c in dont_use())
     lib = str(LIBERTY)
@@ -101,8 +133,8 @@ def _yosys_script(src, netlist, stat):
         f"read_liberty -lib {lib}",           # kit cells as black boxes for the TMR bits
         f"read_verilog {src}",
         f"hierarchy -check -top {TOP}",
-        f"setattr -mod -set keep_hierarchy 1 {LOGIC}",
-        f"synth -top {TOP}",
+        f"setattr -mod -set keep_hierarchy 1 {LOGIC}",   # its area is read apart
+        f"synth -flatten -top {TOP}",                    # flat inside the logic module
         f"dfflibmap -liberty {lib} {skip}",  # no-op here (flops are drawn by hand); maps any stray one
         f"abc -liberty {lib} {skip}",
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",  # constants
@@ -167,23 +199,14 @@ def check_netlist(p, netlist, work):
                                     f"{p.output_names()[j]}: expected {w}, got {ys[j]}")
 
 
-def kit_area(pla_path) -> dict:
-    """Synthesise the personality onto the kit's cells with TMR outputs; areas in um2."""
-    p = read_pla(pla_path)
-    if p.n_in > MAX_CHECK_INPUTS:     # refuse before spending a synthesis run on it
-        raise PlaError(p.file, None, f"{p.n_in} inputs: the exhaustive netlist check is limited "
-                       f"to {MAX_CHECK_INPUTS} inputs")
-    for tool in ("yosys", "iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise KitSynthError(f"{tool} is not on PATH")
-    work = BUILD / re.sub(r"\W", "_", Path(pla_path).stem)
+def _synthesise(p, form, work):
+    """One form of p synthesised onto the kit's cells in `work`, its netlist checked; areas in um2."""
     work.mkdir(parents=True, exist_ok=True)
     src, netlist, stat_json = work / "rtl.v", work / "netlist.v", work / "stat.json"
-    src.write_text(format_verilog(p, LOGIC) + TMR_BIT + top_verilog(p))
+    src.write_text(FORMS[form](p, LOGIC) + TMR_BIT + top_verilog(p))
     (work / "synth.ys").write_text(_yosys_script(src, netlist, stat_json))
-    version = _run(["yosys", "-V"], "yosys -V", work).strip()
     t0 = time.monotonic()
-    _run(["yosys", "-q", "-l", "yosys.log", "-s", "synth.ys"], "yosys", work)
+    _run(["yosys", "-q", "-l", "yosys.log", "-s", "synth.ys"], f"yosys ({form})", work)
     synth_s = time.monotonic() - t0
     text = stat_json.read_text()
     stat = json.loads(text[text.index("{"):])      # tee may put a header before the JSON
@@ -192,14 +215,31 @@ def kit_area(pla_path) -> dict:
     tmr = p.n_out * float(bit["area"])
     t0 = time.monotonic()
     check_netlist(p, netlist, work)
-    check_s = time.monotonic() - t0
-    return {"file": str(pla_path), "inputs": p.n_in, "outputs": p.n_out,
-            "logic_area_um2": float(logic["area"]), "logic_cells": int(logic["num_cells"]),
-            "tmr_bit_area_um2": float(bit["area"]), "tmr_area_um2": tmr,
-            "tie_area_um2": total - float(logic["area"]) - tmr,
+    return {"form": form, "logic_area_um2": float(logic["area"]),
+            "logic_cells": int(logic["num_cells"]), "tmr_bit_area_um2": float(bit["area"]),
+            "tmr_area_um2": tmr, "tie_area_um2": total - float(logic["area"]) - tmr,
             "cells": int(stat["design"]["num_cells"]), "total_area_um2": total,
-            "flop": FLOP, "yosys": version, "synth_s": synth_s, "check_s": check_s,
-            "netlist": str(netlist)}
+            "synth_s": synth_s, "check_s": time.monotonic() - t0, "netlist": str(netlist)}
+
+
+def kit_area(pla_path) -> dict:
+    """Synthesise the personality onto the kit's cells with TMR outputs, from each of FORMS;
+    the smaller total is the result, with every form's logic area beside it (um2)."""
+    p = read_pla(pla_path)
+    if p.n_in > MAX_CHECK_INPUTS:     # refuse before spending a synthesis run on it
+        raise PlaError(p.file, None, f"{p.n_in} inputs: the exhaustive netlist check is limited "
+                       f"to {MAX_CHECK_INPUTS} inputs")
+    for tool in ("yosys", "iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise KitSynthError(f"{tool} is not on PATH")
+    work = BUILD / re.sub(r"\W", "_", Path(pla_path).stem)
+    version = _run(["yosys", "-V"], "yosys -V", ROOT).strip()
+    runs = {form: _synthesise(p, form, work / form) for form in FORMS}
+    best = min(runs.values(), key=lambda r: (r["total_area_um2"], r["form"]))
+    return {"file": str(pla_path), "inputs": p.n_in, "outputs": p.n_out, **best,
+            "forms": {f: {"logic_area_um2": r["logic_area_um2"], "total_area_um2": r["total_area_um2"]}
+                      for f, r in runs.items()},
+            "flop": FLOP, "yosys": version}
 
 
 def main(argv=None):
@@ -217,8 +257,10 @@ def main(argv=None):
             print(f"kit_synth: {e}", file=sys.stderr)
             status = 2
             continue
+        forms = ", ".join(f"{k} {v['logic_area_um2']:.2f}" for k, v in r["forms"].items())
         print(f"{f}: {r['inputs']} in, {r['outputs']} out, {r['yosys']}\n"
-              f"  logic      {r['logic_area_um2']:9.2f} um2  {r['logic_cells']} cells\n"
+              f"  logic      {r['logic_area_um2']:9.2f} um2  {r['logic_cells']} cells, from the "
+              f"{r['form']} (logic um2: {forms})\n"
               f"  TMR        {r['tmr_area_um2']:9.2f} um2  {r['outputs']} x {r['tmr_bit_area_um2']:.2f}"
               f" (3 x {r['flop']} + nand2/o21ai/nand2 voter; KIT_TMR says {kit_bit})\n"
               f"  tie        {r['tie_area_um2']:9.2f} um2\n"

@@ -255,6 +255,7 @@ def areas(m: Macro) -> dict:
     tmr_area = round(a["tmr_rows"] * T.ROW_H * a["width"], 2) if m.tmr else 0.0
     return {"width": a["width"], "height": a["height"], "total": total,
             "per_term": round(total / len(m.and_rows), 2),
+            "per_term_array": round((total - tmr_area) / len(m.and_rows), 2),
             "tmr_rows": tmr_area, "per_bit": round(tmr_area / len(m.outputs), 2) if m.tmr else None}
 
 

@@ -1,4 +1,4 @@
-"""The macro flow on the issue's cases: build, sign off, extract, prove, and the planted faults.
+"""The macro flow on the specification's cases: build, sign off, extract, prove, and the planted faults.
 
     python -m zapla.pla.macro_flow          # make macros (in make test): build/macros/, results.json
     python -m zapla.pla.macro_flow power    # make macro-power (in make): the power sweep too
@@ -97,24 +97,26 @@ def power(argv) -> int:
     return 0
 
 
-PAPER = {50: -76.8, 200: -30.5}     # against Blair: ../shared/reference/000_65bfe0c69848eef6.txt, as issue 7 quotes it
+# against Blair: Conditional-evaluation dynamic CMOS PLA, section 4 (compared, not required)
+PAPER = {50: -76.8, 200: -30.5}
 
 
 def write_report() -> None:
     """reports/pla.md from build/macros/results.json (and reports/pla_power.json when there)."""
     r = json.loads(RESULTS.read_text())
     pw = json.loads(POWER.read_text()) if POWER.exists() else None
-    L = ["# PLA macros (issue 7)", "",
+    L = ["# PLA macros (specification 10)", "",
          "Written by `make macros` (zapla.pla.macro_flow) and, for the power table, `make macro-power`.",
          "Each case is built by `zapla build` (conditional evaluation, a zapla_tmrdff per output), signed",
          "off with the kit's DRC (`--no_density`) and LVS (deep, against the netlist written from the",
          "personality and the cells' hand-written schematics), extracted whole (klayout-pex 2.5D, C only),",
          "and every row of its truth table is clocked through the extracted macro in ngspice at tt and ss",
          f"({', '.join(f'{1e3 / C.PERIOD[c]:g} MHz at {c}' for c in C.CHECK_CORNERS)}), outputs read at the",
-         "TMR flops. The kit alternative is the same function synthesised by Yosys onto the kit's cells with",
-         "the same TMR bit (3 x sg13g2_dfrbp_1 + a voter) per output (zapla.pla.kit_synth).", "",
-         "| case | terms | size um | area um2 | per term | per hardened bit (kit 181.44) | kit cells um2 | ratio | DRC | LVS | truth table tt / ss |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "TMR flops. The kit alternative is the same function synthesised by Yosys and abc onto the kit's",
+         "cells, flattened, from the sum of products and from the truth table, the smaller kept, with the",
+         "same TMR bit (3 x sg13g2_dfrbp_1 + a voter) per output (zapla.pla.kit_synth; specification 10.5).", "",
+         "| case | terms | size um | area um2 | per term | per term, TMR rows out | per hardened bit (kit 181.44) | kit cells um2 (logic from) | ratio | DRC | LVS | truth table tt / ss |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in CASES:
         x = r[c]
         a = x["areas"]
@@ -122,7 +124,8 @@ def write_report() -> None:
         rows = " / ".join(f"{x['timing']['corners'][cn]['rows']} rows {'pass' if not x['bad'] else 'FAIL'}"
                           for cn in C.CHECK_CORNERS)
         L.append(f"| {c} | {x['terms']} | {a['width']} x {a['height']} | {a['total']} | {a['per_term']} | "
-                 f"{a['per_bit']} | {k:.1f} | {x['kit_ratio']:.2f} | {x['signoff']['drc']} | {x['signoff']['lvs']} | {rows} |")
+                 f"{a['per_term_array']} | {a['per_bit']} | {k:.1f} ({x['kit_form'].replace('_', ' ')}) | "
+                 f"{x['kit_ratio']:.2f} | {x['signoff']['drc']} | {x['signoff']['lvs']} | {rows} |")
     L += ["", "| case | corner | CLK->OUT rise / fall ns | energy per cycle pJ (truth-table rows) | generation s |",
           "|---|---|---|---|---|"]
     for c in CASES:
@@ -213,13 +216,20 @@ def main(argv) -> int:
     for c, m in macros.items():
         timing = {"corners": {corner: C.truth_verdict(m, corner, by[(c, corner)]) for corner in C.CHECK_CORNERS}}
         bad = C.write_timing(m, OUT / c, timing)
-        areas, kit = M.areas(m), kit_area(CASES[c])["total_area_um2"]
-        results[c] = {"signoff": signed[c], "bad": bad, "timing": timing, "areas": areas,
+        areas, alt = M.areas(m), kit_area(CASES[c])
+        kit = alt["total_area_um2"]
+        # pass: signed off and every truth-table row right at every check corner
+        results[c] = {"pass": bool(signed[c]["clean"] and not bad
+                                   and all(timing["corners"][k]["rows"] == 1 << len(m.inputs)
+                                           for k in C.CHECK_CORNERS)),
+                      "signoff": signed[c], "bad": bad, "timing": timing, "areas": areas,
                       "generation_s": round(m.seconds, 2), "terms": len(m.and_rows),
                       "inputs": len(m.inputs), "outputs": len(m.outputs), "name": m.name,
-                      "kit_area_um2": kit, "kit_ratio": areas["total"] / kit}
+                      "kit_area_um2": kit, "kit_form": alt["form"], "kit_forms": alt["forms"],
+                      "kit_ratio": areas["total"] / kit}
     v = C.truth_verdict(f_and, FAULT_CORNER, by[("fault_and", FAULT_CORNER)])
-    results["fault_and"] = {"bad": v["bad"], "rows": v["rows"], "name": f_and.name, "fault": where}
+    results["fault_and"] = {"bad": v["bad"], "rows": v["rows"], "name": f_and.name, "fault": where,
+                            "caught": bool(v["bad"])}
     # the race is caught only if the shipped chain passes the same clock: else the period is
     # simply too short for this macro and proves nothing about the chain
     v = C.truth_verdict(race, RACE_CORNER, by[("fault_race", RACE_CORNER)])

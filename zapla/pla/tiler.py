@@ -832,7 +832,7 @@ def netlist(and_rows: list[str], or_rows: list[str], variant: str, name: str,
     return "\n".join(lines + [".ENDS", ""])
 
 
-# --- flow: the issue-5 test array, both drivers, kit DRC and LVS --------------------------------
+# --- flow: the test array of specification 4.1, both drivers, kit DRC and LVS --------------------------------
 TEST_CASE = ROOT / "tests" / "cases" / "test_array_4x6x3.pla"
 BUILD = ROOT / "build" / "pla"
 
@@ -882,7 +882,7 @@ def main() -> int:
     (res / "tiles.json").write_text(json.dumps(crosspoint_areas(), indent=1, sort_keys=True) + "\n")
     for v, r in rows.items():
         print(f"  test array {v}: {r['width']} x {r['height']} um, DRC {r['drc']}, LVS {r['lvs']}")
-    lines = ["# PLA test array (issue 5, item 4)", "",
+    lines = ["# PLA test array (specification 4.1)", "",
              f"`{TEST_CASE.relative_to(ROOT)}` (4 inputs, 6 product terms, 3 outputs; '1', '0' and "
              "'-' mixed) tiled by `zapla.pla.tiler` with its input buffers, drivers, delay chain, "
              "OR plane, output buffers, taps and supplies (docs/array.md, Floorplan). Kit DRC "

@@ -1,8 +1,10 @@
 # zapla
 
 A radiation-tolerant control-logic PLA generator and its cell library for IHP SG13G2 (open PDK at
-`$PDK_ROOT/ihp-sg13g2`). So far: the row template and its cells, signed off with the kit's own DRC
-and LVS decks, extracted, simulated and described in LEF, Liberty and Verilog.
+`$PDK_ROOT/ihp-sg13g2`). What it promises is `docs/specification.md`; what it does not keep yet is
+the not-met table of `reports/figures.md`, which CI prints on every run. Built so far: the row
+template and its cells, signed off with the kit's own DRC and LVS decks, extracted, simulated and
+described in LEF, Liberty and Verilog; the PLA array, the hardened macro and a block that uses it.
 
 ## Set-up and use (a fresh machine)
 
@@ -13,7 +15,7 @@ and LVS decks, extracted, simulated and described in LEF, Liberty and Verilog.
 (else `python3.12` from PATH; or set `PY312=`), installs uv into it, and with uv installs, pinned,
 only what the project imports and the extractor it runs: `klayout`, `matplotlib`, `pytest` and
 `klayout-pex`. gdsfactory and ihp-gdsfactory (the users' front door) are not installed until code
-imports them (issue 21). The kit's DRC and LVS scripts run under the machine's `$PYTHON_EXE`
+imports them (specification 8). The kit's DRC and LVS scripts run under the machine's `$PYTHON_EXE`
 (system Python with klayout), as the kit expects; `PDK=ihp-sg13g2` is set for them (the machine's
 default is another kit); any other kit name is refused (`zapla.checks.kit.kit_dir`).
 
@@ -22,22 +24,41 @@ klayout, ngspice, yosys, iverilog), fails with a clear message when OpenROAD, Op
 (`$FLOW_HOME`) or the kit is missing, runs `make test`, records its wall time and core count in
 `reports/ci_time_<N>cores.json` when it passes, and prints the figures not yet met, pass or fail.
 
-## Figures: every target, met or not
-Every target figure zapla states (area, delay and power against the kit, CI and flow time,
-critical charge, filter width, copy spacing...) is declared once in `zapla/figures.py` with its
-comparison, unit and the results JSON key its measured value comes from. `make figures` writes
-`reports/figures.md`: a not-met table and a met table; CI prints the not-met table at the end of
-every run. **No release is tagged while the not-met table has a row.** `tests/test_figures.py`
-holds the list to its measurements: a met figure that regresses fails the run, and a not-met
-figure's value in the committed list must equal the one just measured. Sources measured by `make
-test` live under `build/` (CI measures them afresh); those too costly for CI or that time the
-machine are committed records under `reports/` written by `make` (`make seu`: `seu.json`,
-`setf.json`; `make macro-power`: `pla_power.json`; `make bench`: `bench.json`) or by a clean-clone
-`taskset -c 0,1 bash .ci/run` (`ci_time_2cores.json`). Speed is a benchmark, never a timed test:
-`make bench` (flow/bench.py, in `make`) measures generation, the minimiser, characterisation CPU
-per simulated point and the block on two CPUs into `reports/bench.md`. No test is skipped
-(tests/conftest.py turns a skip or xfail into a failure), no run has a wall-clock limit, and
-a missing tool fails the run.
+## Specification, figures and what is not built yet
+`docs/specification.md` is what zapla promises, in numbered sections ("specification 4.2"): the
+template, the cells by family (built and promised), the array and its variants, hardening, the
+personality flow, the tiler and its limits, views, corners, the proofs, the planted faults, CI and
+the block. Every target figure is stated there once, in its section, and declared once in
+`zapla/figures.py` with the section, its comparison, unit and the results file and key its
+measured value comes from. Beside the figures, `zapla/figures.py` holds a row for every cell,
+feature and planted fault the specification promises, each with the evidence that shows it built,
+read from what the flow writes and never set by hand: a cell's MACRO in the LEF, its cell in every
+corner's Liberty and clean DRC, LVS, XOR and functional verdicts in `build/results/`; a feature's
+make target or `zapla` option and a passing verdict in its results file; a planted fault's record,
+which the suite writes when the test marked `@pytest.mark.proves(key)` passes (the check it
+plants into failed) and which names that test (`build/records/`, `tests/conftest.py`). A figure
+that needs an unbuilt row reads "not built".
+
+`make figures` writes `reports/figures.md`: the not-met table (figures not met, rows not built)
+and the met one; CI prints the not-met table at the end of every run. **No release is tagged
+while the not-met table has a row.** `make test` ends with `make figures-audit`: a met figure or
+built row that regresses fails the run, and so does a committed list that no longer says what was
+just measured. A key declared twice, a section the specification lacks, or an evidence path that
+no part of the flow writes (`zapla.figures.OUTPUTS`) is an error naming it, and `make figures`
+then writes nothing. Sources measured by `make test` live under `build/` (CI measures them
+afresh); those too costly for CI or that time the machine are committed records under `reports/`
+written by `make` (`make seu`: `seu.json`, `setf.json`; `make macro-power`: `pla_power.json`;
+`make bench`: `bench.json`) or by a clean-clone `taskset -c 0,1 bash .ci/run`
+(`ci_time_2cores.json`). Speed is a benchmark, never a timed test: `make bench` (flow/bench.py, in
+`make`) measures generation, the minimiser, characterisation CPU per simulated point and the block
+on two CPUs into `reports/bench.md`. No test is skipped (tests/conftest.py turns a skip or xfail
+into a failure), no run has a wall-clock limit, a missing tool fails the run, and nothing reads
+HOME (`.ci/run` points rustup and cargo at `/root/.rustup` and `/root/.cargo` where they exist).
+
+The reference documents in `../shared/reference/` are cited by title and section
+("Conditional-evaluation dynamic CMOS PLA, section 3, Fig. 2"; "Automated CPLA design system,
+section 3"), never by file name; a test looks for file names and for words about how the work is
+organised in every project file.
 
 Steps, each a make target: `make cells` (GDS in `build/gds/<cell>.gds`, never committed), `make drc`,
 `make lvs`, `make xor`, `make pex` (klayout-pex 2.5D RC, `build/pex/<cell>.pex.spice`), `make char`
@@ -60,7 +81,7 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   removed, averaged, less half C V^2), leakage per input state with `when`, pin capacitance from the
   input charge per edge, pg_pins, footprints; tap and fill `dont_use`/`dont_touch`, fill
   `is_filler_cell`. Values have 4 significant digits and no date, so regeneration is byte-exact and
-  nothing is normalised. Characterising the library at three corners took 155 s on 4 workers and 348 s on 2 (`build/char/time.txt`); the whole `make test` on 2 cores took 15 min 20 s before the flops. With the flops' setup/hold searches (zapla.char.seqbench) a clean-clone `bash .ci/run` took 31 min 53 s on a shared 8-core machine (83 min of CPU, 174 tests; char 717 s of it); the SEU tests add about 4 min. With the PLA macro flow (`make macros`: two whole-macro extractions and truth tables at tt and ss, three planted-fault macros) and the block, `make test` runs its stages two at a time. A clean-clone `bash .ci/run` at e475027 (257 tests) took 27 min 12 s on 8 cores (130 min of CPU; macros 1068 s, char 714 s) and 78 min 40 s under `taskset -c 0,1` (138 min of CPU; macros 3093 s and char 2871 s side by side, pytest halves 617 s and 423 s): inside the CI's 90 min, over the project's 60 min budget on 2 cores. At def8796 (issue 13: 280 tests, no skip) a clean-clone `bash .ci/run` with an empty HOME took 21 min 0 s on 8 cores and 52 min 51 s under `taskset -c 0,1` (macros 1950 s and char 1993 s side by side, array 365 s, pytest halves 455 s and 438 s), the figure `ci_2cores` in `reports/figures.md` (`reports/ci_time_2cores.json`, written by that run). Characterisation and the macro flow remain the two costs (issue 14).
+  nothing is normalised. Characterising the library at three corners took 155 s on 4 workers and 348 s on 2 (`build/char/time.txt`); the whole `make test` on 2 cores took 15 min 20 s before the flops. With the flops' setup/hold searches (zapla.char.seqbench) a clean-clone `bash .ci/run` took 31 min 53 s on a shared 8-core machine (83 min of CPU, 174 tests; char 717 s of it); the SEU tests add about 4 min. With the PLA macro flow (`make macros`: two whole-macro extractions and truth tables at tt and ss, three planted-fault macros) and the block, `make test` runs its stages two at a time. A clean-clone `bash .ci/run` at e475027 (257 tests) took 27 min 12 s on 8 cores (130 min of CPU; macros 1068 s, char 714 s) and 78 min 40 s under `taskset -c 0,1` (138 min of CPU; macros 3093 s and char 2871 s side by side, pytest halves 617 s and 423 s): inside the CI's 90 min, over the project's 60 min budget on 2 cores. At def8796 (280 tests, no skip) a clean-clone `bash .ci/run` with an empty HOME took 21 min 0 s on 8 cores and 52 min 51 s under `taskset -c 0,1` (macros 1950 s and char 1993 s side by side, array 365 s, pytest halves 455 s and 438 s), the figure `ci_2cores` in `reports/figures.md` (`reports/ci_time_2cores.json`, written by that run). Characterisation and the macro flow remain the two costs.
 - **Honest tables**: a test re-simulates each cell at 0.25 ns / 0.05 pF (between grid points) and
   wants every delay and transition within 10 % of the interpolated table; a copy of the Liberty with
   one delay halved fails the same check.
@@ -165,6 +186,8 @@ copy spacing).
 | `zapla/views/` | LEF, Liberty and Verilog writers and readers |
 | `zapla/pla/` | personality reader/writer, equations, minimiser, verifier, Verilog planes, CLI, bench, tiler |
 | `zapla/library.py` | the flow: cells, wrappers for the checks, report |
+| `zapla/figures.py` | every target, cell, feature and planted fault of the specification, with its evidence; `reports/figures.md` |
+| `docs/specification.md` | what zapla promises, in numbered sections |
 | `schematics/` | hand-written LVS netlists, one per cell |
 | `docs/template.md` | the template policy, each number with the rule that sets it |
 | `reports/cells.md` | cell, width, area, verdicts, the kit's equivalent |

@@ -1,6 +1,6 @@
 # The zapla PLA array: circuit, tiles, pitch and orientation
 
-## Circuit (critical path: ../shared/reference/000_65bfe0c69848eef6.txt, sections 2-3, Figs. 1-3)
+## Circuit (critical path: Conditional-evaluation dynamic CMOS PLA, sections 2 and 3, Figs. 1-3)
 Dynamic NOR-NOR. Each product line `a` is pre-discharged by `zapla_pdrv`'s NMOS while CLK is high.
 When CLK falls, two series PMOS (CLK, then `cut`) pull `a` up unless an AND-plane pull-down holds
 it low (its literal is false). `zapla_condeval` (a minimum inverter turning the delay chain's

@@ -1,4 +1,4 @@
-# The block flow (issue 8)
+# The block flow (specification 13)
 
 `make block` takes a small control block from Verilog to a signed-off layout on zapla cells and a
 zapla PLA macro. Numbers are in `reports/block.md`, written by the flow itself.

@@ -13,7 +13,7 @@
 - `zapla_tmrdff`: D -> setf -> three dff copies -> maj3 -> Q. The filter in front keeps a transient
   on D from being captured by all three copies at one edge; the voter masks an upset in one copy.
 
-## Why there is no zapla_dffr (asynchronous reset)
+## Why the TMR register resets synchronously (and zapla_dffr stays outside it)
 A state machine does need a known start, but zapla gives it one synchronously, through the
 personality: `rst` is one more PLA input whose term sends every state to IDLE
 (`tests/cases/block_fsm.pla`, `flow/block.v`). An asynchronous reset would be the one net that
@@ -22,8 +22,8 @@ single transient on it clears all three copies at once, which is the common-mode
 exclude. A synchronous reset reaches the copies only through the PLA and the SET filter in front of
 them, costs no extra device in the flop, and keeps `zapla_dff` at 7.20 um (the kit's `dfrbp_1` with
 its reset is 52.62 um2 against our 36.29). A user who needs power-on reset before the first clock
-edge should hold `rst` through one edge; an asynchronous `zapla_dffr` is left for a user who asks
-for it.
+edge should hold `rst` through one edge. `zapla_dffr` (asynchronous active-low reset,
+promised in specification 3.5, not drawn yet) is for a block's registers outside the TMR path.
 
 ## zapla_tmrdff floorplan (zapla/cells/tmr.py)
 `[maj3][dff 0][setf][dff 1][fill_4][dff 2]`, one 5.04 um row cell, flattened, with only its own

@@ -1,4 +1,4 @@
-# Block: a scrub sequencer on zapla cells with a PLA macro (issue 8)
+# Block: a scrub sequencer on zapla cells with a PLA macro (specification 13)
 
 Written by `flow/run_block.py` (`make block`) from `build/block/summary.json`; do not edit. Design `flow/block.v`, personality `tests/cases/block_fsm.pla`, flow `flow/block.tcl`, constraints `flow/block.sdc` (20 ns clock).
 

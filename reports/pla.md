@@ -1,4 +1,4 @@
-# PLA macros (issue 7)
+# PLA macros (specification 10)
 
 Written by `make macros` (zapla.pla.macro_flow) and, for the power table, `make macro-power`.
 Each case is built by `zapla build` (conditional evaluation, a zapla_tmrdff per output), signed
@@ -6,20 +6,21 @@ off with the kit's DRC (`--no_density`) and LVS (deep, against the netlist writt
 personality and the cells' hand-written schematics), extracted whole (klayout-pex 2.5D, C only),
 and every row of its truth table is clocked through the extracted macro in ngspice at tt and ss
 (200 MHz at typ_1p20V_25C, 200 MHz at slow_1p08V_125C), outputs read at the
-TMR flops. The kit alternative is the same function synthesised by Yosys onto the kit's cells with
-the same TMR bit (3 x sg13g2_dfrbp_1 + a voter) per output (zapla.pla.kit_synth).
+TMR flops. The kit alternative is the same function synthesised by Yosys and abc onto the kit's
+cells, flattened, from the sum of products and from the truth table, the smaller kept, with the
+same TMR bit (3 x sg13g2_dfrbp_1 + a voter) per output (zapla.pla.kit_synth; specification 10.5).
 
-| case | terms | size um | area um2 | per term | per hardened bit (kit 181.44) | kit cells um2 | ratio | DRC | LVS | truth table tt / ss |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ess4x4_12 | 12 | 66.24 x 37.16 | 2461.48 | 205.12 | 166.93 | 899.8 | 2.74 | 0 items | match | 16 rows pass / 16 rows pass |
-| ess6x6_38 | 38 | 67.2 x 68.66 | 4613.95 | 121.42 | 169.34 | 2120.8 | 2.18 | 0 items | match | 64 rows pass / 64 rows pass |
+| case | terms | size um | area um2 | per term | per term, TMR rows out | per hardened bit (kit 181.44) | kit cells um2 (logic from) | ratio | DRC | LVS | truth table tt / ss |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ess4x4_12 | 12 | 66.24 x 37.16 | 2461.48 | 205.12 | 149.48 | 166.93 | 878.1 (truth table) | 2.80 | 0 items | match | 16 rows pass / 16 rows pass |
+| ess6x6_38 | 38 | 67.2 x 68.66 | 4613.95 | 121.42 | 94.68 | 169.34 | 1928.6 (truth table) | 2.39 | 0 items | match | 64 rows pass / 64 rows pass |
 
 | case | corner | CLK->OUT rise / fall ns | energy per cycle pJ (truth-table rows) | generation s |
 |---|---|---|---|---|
-| ess4x4_12 | typ_1p20V_25C | 0.247 / 0.338 | 1.472 at 200 MHz | 4.26 |
-| ess4x4_12 | slow_1p08V_125C | 0.395 / 0.532 | 1.160 at 200 MHz | 4.26 |
-| ess6x6_38 | typ_1p20V_25C | 0.256 / 0.345 | 5.320 at 200 MHz | 5.4 |
-| ess6x6_38 | slow_1p08V_125C | 0.391 / 0.530 | 4.206 at 200 MHz | 5.4 |
+| ess4x4_12 | typ_1p20V_25C | 0.247 / 0.338 | 1.472 at 200 MHz | 11.39 |
+| ess4x4_12 | slow_1p08V_125C | 0.395 / 0.532 | 1.160 at 200 MHz | 11.39 |
+| ess6x6_38 | typ_1p20V_25C | 0.256 / 0.345 | 5.320 at 200 MHz | 9.1 |
+| ess6x6_38 | slow_1p08V_125C | 0.391 / 0.530 | 4.206 at 200 MHz | 9.1 |
 
 Planted faults, built with TMR and extracted like the cases:
 
@@ -41,4 +42,4 @@ Active power at tt, 8 pseudo-random rows per run, extracted macros (TMR flops in
 | ess6x6_38 | 150 | 815.41 | 1975.82 | -58.7 % |  |
 | ess6x6_38 | 200 | 1079.76 | 2013.8 | -46.4 % | -30.5 % |
 
-Flow time: 905.4 s.
+Flow time: 1845.5 s.
