@@ -531,75 +531,61 @@ FEATURES = (
         "compared", "13", (Verdict("build/block2/summary.json", "pass"),)),
 )
 
-# Planted faults: the test that plants each marks itself @pytest.mark.proves(key) and passes only
-# when the check it plants into fails; the flow's own planted cases carry their verdict.
+# Planted faults (specification 11): the test that plants each marks itself
+# @pytest.mark.proves("fault_<name>") and passes only when the check it plants into fails; the
+# flow's own planted cases carry their verdict as well.
+def fault(name: str, what: str, *verdicts: Verdict) -> Row:
+    return Row(f"fault_{name}", "fault", what, "11", (*verdicts, Record(f"fault_{name}")))
+
+
 FAULTS = (
-    Row("fault_drc_metal1_space", "fault", "a Metal1 shape 0.12 um from a strap (M1.b 0.18): kit "
-        "DRC fails, charged to that cell alone", "11", (Record("fault_drc_metal1_space"),)),
-    Row("fault_lvs_contact", "fault", "the poly contact of inv_1's input removed: LVS fails", "11",
-        (Record("fault_lvs_contact"),)),
-    Row("fault_lvs_inner_node", "fault", "buf_1's inner node cut: LVS fails", "11",
-        (Record("fault_lvs_inner_node"),)),
-    Row("fault_lvs_width", "fault", "a wrong W in a schematic: LVS fails, not a warning", "11",
-        (Record("fault_lvs_width"),)),
-    Row("fault_xor_kit_copy", "fault", "a renamed and a mirrored kit cell: the XOR finds them", "11",
-        (Record("fault_xor_kit_copy"),)),
-    Row("fault_lef_pin", "fault", "a LEF pin moved off its shape, a pin removed: the LEF check "
-        "fails", "11", (Record("fault_lef_pin"),)),
-    Row("fault_liberty_halved", "fault", "a Liberty delay halved: the table check fails", "11",
-        (Record("fault_liberty_halved"),)),
-    Row("fault_verilog_function", "fault", "a Verilog model with a wrong function: the truth-table "
-        "check fails", "11", (Record("fault_verilog_function"),)),
-    Row("fault_heavy_record", "fault", "a committed flop record 5 % off the re-simulated point: "
-        "refused", "11", (Record("fault_heavy_record"),)),
-    Row("fault_and_plane", "fault", "an AND-plane '1' made '-': the macro's truth table fails", "11",
-        (Verdict(MACROS, "fault_and.caught"), Record("fault_and_plane"))),
-    Row("fault_race_bench", "fault", "a 0-stage delay chain on the critical path: the race shows "
-        "at tt and ss", "11", (Verdict(DYNAMIC_PROOF, "zero_stage_race_caught"),
-                               Record("fault_race_bench"))),
-    Row("fault_race_macro", "fault", "a 0-stage delay chain in an extracted macro: wrong at ss at a "
-        "clock the shipped chain meets", "11",
-        (Verdict(MACROS, "fault_race.caught"), Record("fault_race_macro"))),
-    Row("fault_tmr_clock_cut", "fault", "one zapla_tmrdff copy's clock cut: single-copy injection "
-        "flags it", "11", (Record("fault_tmr_clock_cut"),)),
-    Row("fault_kit_netlist", "fault", "one output of the kit-cell alternative inverted: its netlist "
-        "check fails", "11", (Record("fault_kit_netlist"),)),
-    Row("fault_minimiser", "fault", "a damaged cover: the verifier finds the differing row", "11",
-        (Record("fault_minimiser"),)),
-    Row("fault_figure_regress", "fault", "a met figure moved past its target: the figures audit "
-        "fails", "11", (Record("fault_figure_regress"),)),
-    Row("fault_row_evidence", "fault", "a built cell's MACRO removed from the LEF: its row returns "
-        "to the not-met table", "11", (Record("fault_row_evidence"),)),
+    fault("drc_metal1_space", "a Metal1 shape 0.12 um from a strap (M1.b 0.18): kit DRC fails, "
+          "charged to that cell alone"),
+    fault("lvs_contact", "the poly contact of inv_1's input removed: LVS fails"),
+    fault("lvs_inner_node", "buf_1's inner node cut: LVS fails"),
+    fault("lvs_width", "a wrong W in a schematic: LVS fails, not a warning"),
+    fault("xor_kit_copy", "a renamed and a mirrored kit cell: the XOR finds them"),
+    fault("lef_pin", "a LEF pin moved off its shape, a pin removed: the LEF check fails"),
+    fault("liberty_halved", "a Liberty delay halved: the table check fails"),
+    fault("verilog_function", "a Verilog model with a wrong function: the truth-table check "
+          "fails"),
+    fault("heavy_record", "a committed flop record 5 % off the re-simulated point: refused"),
+    fault("and_plane", "an AND-plane '1' made '-': the macro's truth table fails",
+          Verdict(MACROS, "fault_and.caught")),
+    fault("race_bench", "a 0-stage delay chain on the critical path: the race shows at tt and ss",
+          Verdict(DYNAMIC_PROOF, "zero_stage_race_caught")),
+    fault("race_macro", "a 0-stage delay chain in an extracted macro: wrong at ss at a clock the "
+          "shipped chain meets", Verdict(MACROS, "fault_race.caught")),
+    fault("tmr_clock_cut", "one zapla_tmrdff copy's clock cut: single-copy injection flags it"),
+    fault("kit_netlist", "one output of the kit-cell alternative inverted: its netlist check "
+          "fails"),
+    fault("minimiser", "a damaged cover: the verifier finds the differing row"),
+    fault("figure_regress", "a met figure moved past its target: the figures audit fails"),
+    fault("row_evidence", "a built cell's MACRO removed from the LEF: its row returns to the "
+          "not-met table"),
     # the independent check's damaged copies (specification 10.6)
-    Row("fault_liberty_delay_x2", "fault", "one Liberty delay table x2: the independent check "
-        "fails", "11", (Record("fault_liberty_delay_x2"),)),
-    Row("fault_liberty_rise_fall_swapped", "fault", "one arc's rise and fall tables swapped: the "
-        "independent check fails", "11", (Record("fault_liberty_rise_fall_swapped"),)),
-    Row("fault_liberty_sense_flipped", "fault", "one timing_sense flipped: the independent check "
-        "fails", "11", (Record("fault_liberty_sense_flipped"),)),
-    Row("fault_liberty_setup_smaller", "fault", "a setup replaced by the smaller candidate: the "
-        "independent check fails", "11", (Record("fault_liberty_setup_smaller"),)),
-    Row("fault_report_figure_x2", "fault", "a report with one figure x2: the independent check "
-        "fails", "11", (Record("fault_report_figure_x2"),)),
-    # one item failing alone (specification 11): each must fail the check it is planted into
-    Row("fault_one_corner_arc", "fault", "one arc's slow-corner fall delay at +10.5 % and at "
-        "-10.5 %, the other corners exact: the table check fails", "11",
-        (Record("fault_one_corner_arc"),)),
-    Row("fault_one_pin_off", "fault", "one pin of a multi-pin cell 0.005 um off its shape, the rest "
-        "exact: the LEF check fails", "11", (Record("fault_one_pin_off"),)),
-    Row("fault_one_row_at_ss", "fault", "one truth-table row wrong at ss only: the macro check "
-        "fails", "11", (Record("fault_one_row_at_ss"),)),
-    Row("fault_one_level_at_ss", "fault", "one output level 1 mV past its margin at ss only, high "
-        "and low: the functional check fails", "11", (Record("fault_one_level_at_ss"),)),
-    Row("fault_tmr_copy_d_cut", "fault", "one zapla_tmrdff copy's D cut: single-copy injection "
-        "flags it", "11", (Record("fault_tmr_copy_d_cut"),)),
-    Row("fault_one_xor_layer", "fault", "a kit cell copy differing in one layer of three: the XOR "
-        "passes it as not equal, and all three equal is caught", "11",
-        (Record("fault_one_xor_layer"),)),
-    Row("fault_block_hold_fast", "fault", "the block's hold at the fast corner 1 ps negative, the "
-        "rest met: sign-off fails", "11", (Record("fault_block_hold_fast"),)),
-    Row("fault_one_figure_past", "fault", "one figure of the list just past its target, the rest "
-        "met: it alone moves to the not-met table", "11", (Record("fault_one_figure_past"),)),
+    fault("liberty_delay_x2", "one Liberty delay table x2: the independent check fails"),
+    fault("liberty_rise_fall_swapped", "one arc's rise and fall tables swapped: the independent "
+          "check fails"),
+    fault("liberty_sense_flipped", "one timing_sense flipped: the independent check fails"),
+    fault("liberty_setup_smaller", "a setup replaced by the smaller candidate: the independent "
+          "check fails"),
+    fault("report_figure_x2", "a report with one figure x2: the independent check fails"),
+    # one item failing alone: each must fail the check it is planted into, the rest passing
+    fault("one_corner_arc", "one arc's slow-corner fall delay at +10.5 % and at -10.5 %, the other "
+          "corners exact: the table check fails"),
+    fault("one_pin_off", "one pin of a multi-pin cell 0.005 um off its shape, the rest exact: the "
+          "LEF check fails"),
+    fault("one_row_at_ss", "one truth-table row wrong at ss only: the macro check fails"),
+    fault("one_level_at_ss", "one output level 1 mV past its margin at ss only, high and low: the "
+          "functional check fails"),
+    fault("tmr_copy_d_cut", "one zapla_tmrdff copy's D cut: single-copy injection flags it"),
+    fault("one_xor_layer", "a kit cell copy differing in one layer of three: the XOR passes it as "
+          "not equal, and all three equal is caught"),
+    fault("block_hold_fast", "the block's hold at the fast corner 1 ps negative, the rest met: "
+          "sign-off fails"),
+    fault("one_figure_past", "one figure of the list just past its target, the rest met: it alone "
+          "moves to the not-met table"),
 )
 
 
