@@ -279,12 +279,14 @@ class Figure:
 
 
 FIGURES = (
-    Figure("inv_1_delay_vs_kit", "zapla_inv_1 delay / sg13g2_inv_1 on the same bench, kit table "
-           "point, typ (the slower of rise and fall)",
-           "<=", 1.00, "x", "build/results/kit_bench.json", "zapla_inv_1.delay_ratio", "3.1"),
-    Figure("buf_1_delay_vs_kit", "zapla_buf_1 delay / sg13g2_buf_1 on the same bench, kit table "
-           "point, typ (the slower of rise and fall)",
-           "<=", 1.00, "x", "build/results/kit_bench.json", "zapla_buf_1.delay_ratio", "3.1"),
+    Figure("cells_delay_vs_kit", "worst cell delay / its kit twin's on the same bench, kit table "
+           "point, typ (the slower of rise and fall), over the cells with a twin", "<=", 1.00, "x",
+           "build/results/kit_bench.json", "worst.delay_ratio", "3.1"),
+    Figure("cells_energy_vs_kit", "worst cell internal energy / its kit twin's on the same bench, "
+           "kit table point, typ, over the cells with a twin", "<=", 1.10, "x",
+           "build/results/kit_bench.json", "worst.energy_ratio", "3.1"),
+    Figure("cells_area_vs_kit", "worst cell area / its kit twin's, over the cells with a twin (to "
+           "4 decimals)", "<=", 1.3333, "x", "build/results/kit_bench.json", "worst.area_ratio", "3.1"),
     Figure("and_crosspoint", "AND-plane crosspoint (one input, both lines, by one product term)",
            "<=", 1.0, "um2", "build/results/tiles.json", "and_crosspoint_um2", "4.1"),
     Figure("condeval_delay_cost", "conditional evaluation delay over Blair-style, extracted "

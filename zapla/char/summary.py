@@ -53,13 +53,26 @@ def _with_kit_twin(kit_bench: dict):
 
 def kit_bench_ratios() -> dict:
     """Each cell with a kit twin measured on our bench: our delay over the twin's at the kit's
-    table point, rise and fall, and the slower of the two (`delay_ratio`, a figure)."""
+    table point, rise and fall, and the slower of the two (`delay_ratio`); our internal energy
+    over the twin's on the same bench (`energy_ratio`); our area (build/results/cells.json) over
+    the twin's Liberty area (`area_ratio`). `worst` holds the largest of each over the cells and
+    the cell it belongs to (the figures of specification 3.1)."""
+    from zapla.library import RESULTS
+    lib = parse(KIT_LIB.read_text())
+    areas = json.loads((RESULTS / "cells.json").read_text())
     out = {}
     for n, twin, ours, kit in _with_kit_twin(json.loads((CHAR / "kitref.json").read_text())):
         r = {e: ours[f"{e} delay ns"] / kit[f"{e} delay ns"] for e in ("rise", "fall")}
         out[n] = {"kit_cell": twin, "rise_ratio": r["rise"], "fall_ratio": r["fall"],
-                  "delay_ratio": max(r.values())}
-    return out
+                  "delay_ratio": max(r.values()), "energy_ratio": ours["energy fJ"] / kit["energy fJ"],
+                  # to 4 decimals: a cell as wide as its twin is the row-height ratio exactly
+                  # (1.3333), not a float's 1.3333333333333335
+                  "area_ratio": round(areas[n]["area_um2"] / float(lib.one("cell", twin).attrs["area"]), 4)}
+    worst = {}
+    for k in ("delay_ratio", "energy_ratio", "area_ratio"):
+        cell = max(out, key=lambda n: out[n][k])
+        worst[k], worst[k.replace("ratio", "cell")] = out[cell][k], cell
+    return {**out, "worst": worst}
 
 
 def section() -> list[str]:

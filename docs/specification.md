@@ -59,12 +59,13 @@ PLA periphery drawn with the same functions: `zapla_inbuf` (input true/complemen
 Promised, for a block that synthesis can build from: `zapla_and2_1`, `zapla_or2_1`,
 `zapla_nand3_1`, `zapla_nor3_1`, `zapla_nand2b_1`, `zapla_nor2b_1`, `zapla_xor2_1`,
 `zapla_xnor2_1`, `zapla_a21oi_1`, `zapla_o21ai_1`, `zapla_a22oi_1`, `zapla_mux2_1`, and the clock
-tree's drives `zapla_inv_4`, `zapla_inv_8`, `zapla_buf_4`, `zapla_buf_8`. Each stands beside its
-kit twin on the same bench: area at most 1.33x (the row-height ratio 5.04 / 3.78), delay at the
-kit's table point at most 1.00x, energy at most 1.10x.
-- `inv_1_delay_vs_kit` <= 1.00 x: zapla_inv_1's delay at the kit's table point over
-  sg13g2_inv_1's on the same bench, typ, the slower edge.
-- `buf_1_delay_vs_kit` <= 1.00 x: the same for zapla_buf_1 against sg13g2_buf_1.
+tree's drives `zapla_inv_4`, `zapla_inv_8`, `zapla_buf_4`, `zapla_buf_8`. Every logic cell with a
+kit twin stands beside it on the same bench (the twin extracted and simulated as ours are), at the
+kit's table point at typ; the worst cell sets each figure:
+- `cells_delay_vs_kit` <= 1.00 x: delay over the twin's, the slower of rise and fall.
+- `cells_energy_vs_kit` <= 1.10 x: internal energy per output transition over the twin's.
+- `cells_area_vs_kit` <= 1.3333 x: area over the twin's, at most the row-height ratio 5.04 / 3.78
+  (no wider than the twin), to 4 decimals.
 
 ### 3.2 Template cells (zapla/cells/template.py)
 `zapla_tap` (well tap), `zapla_fill_1`, `zapla_fill_2`, `zapla_fill_4`, `zapla_fill_8` (fillers),

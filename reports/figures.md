@@ -2,13 +2,14 @@
 
 Written by `make figures` (zapla.figures) from the latest measured values and evidence; every target, cell, feature and planted fault of the specification (docs/specification.md) is declared once in zapla/figures.py with the section that states it. Sources under build/ are measured by `make test` on every CI run; those under reports/ by `make` (the main job) or a 2-core clean-clone `.ci/run`, and committed. CI prints the not-met table at the end of every run. No release is tagged while it has a row.
 
-## Not met (24 figures, 47 not built)
+## Not met (25 figures, 47 not built)
 
-### Figures not met (24)
+### Figures not met (25)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
-| inv_1_delay_vs_kit | zapla_inv_1 delay / sg13g2_inv_1 on the same bench, kit table point, typ (the slower of rise and fall) | 1.0003 | <= 1 | x | 3.1 | make report: `build/results/kit_bench.json` zapla_inv_1.delay_ratio |
+| cells_delay_vs_kit | worst cell delay / its kit twin's on the same bench, kit table point, typ (the slower of rise and fall), over the cells with a twin | 1.019 | <= 1 | x | 3.1 | make report: `build/results/kit_bench.json` worst.delay_ratio |
+| cells_energy_vs_kit | worst cell internal energy / its kit twin's on the same bench, kit table point, typ, over the cells with a twin | 1.4696 | <= 1.1 | x | 3.1 | make report: `build/results/kit_bench.json` worst.energy_ratio |
 | clockdelayed_power_200mhz | 6/6/38 macro active power, conditional evaluation against clock-delayed, 200 MHz, tt | not built | <= -30 | % | 4.4 | make macro-power: `reports/pla_power.json` ess6x6_38.vs_clockdelayed_pct.200 |
 | clockdelayed_pdp_200mhz | 6/6/38 macro power-delay product, conditional evaluation against clock-delayed, 200 MHz, tt | not built | < 0 | % | 4.4 | make macro-power: `reports/pla_power.json` ess6x6_38.pdp_vs_clockdelayed_pct.200 |
 | folding_saving | folded macro area below the unfolded one, sparse case | not built | >= 20 | % | 4.5 | make macros: `build/macros/results.json` folded.saving_pct |
@@ -91,7 +92,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
-| buf_1_delay_vs_kit | zapla_buf_1 delay / sg13g2_buf_1 on the same bench, kit table point, typ (the slower of rise and fall) | 0.9924 | <= 1 | x | 3.1 | make report: `build/results/kit_bench.json` zapla_buf_1.delay_ratio |
+| cells_area_vs_kit | worst cell area / its kit twin's, over the cells with a twin (to 4 decimals) | 1.3333 | <= 1.3333 | x | 3.1 | make report: `build/results/kit_bench.json` worst.area_ratio |
 | and_crosspoint | AND-plane crosspoint (one input, both lines, by one product term) | 0.9324 | <= 1 | um2 | 4.1 | make testarray: `build/results/tiles.json` and_crosspoint_um2 |
 | condeval_delay_cost | conditional evaluation delay over Blair-style, extracted critical path, tt | 7.68 | <= 10 | % | 4.2 | make array: `build/array/results.json` delay_cost_pct.typ_1p20V_25C |
 | condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -85.6 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
