@@ -81,7 +81,7 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   removed, averaged, less half C V^2), leakage per input state with `when`, pin capacitance from the
   input charge per edge, pg_pins, footprints; tap and fill `dont_use`/`dont_touch`, fill
   `is_filler_cell`. Values have 4 significant digits and no date, so regeneration is byte-exact and
-  nothing is normalised. Characterising the library at three corners took 155 s on 4 workers and 348 s on 2 (`build/char/time.txt`); the whole `make test` on 2 cores took 15 min 20 s before the flops. With the flops' setup/hold searches (zapla.char.seqbench) a clean-clone `bash .ci/run` took 31 min 53 s on a shared 8-core machine (83 min of CPU, 174 tests; char 717 s of it); the SEU tests add about 4 min. With the PLA macro flow (`make macros`: two whole-macro extractions and truth tables at tt and ss, three planted-fault macros) and the block, `make test` runs its stages two at a time. A clean-clone `bash .ci/run` at e475027 (257 tests) took 27 min 12 s on 8 cores (130 min of CPU; macros 1068 s, char 714 s) and 78 min 40 s under `taskset -c 0,1` (138 min of CPU; macros 3093 s and char 2871 s side by side, pytest halves 617 s and 423 s): inside the CI's 90 min, over the project's 60 min budget on 2 cores. At def8796 (280 tests, no skip) a clean-clone `bash .ci/run` with an empty HOME took 21 min 0 s on 8 cores and 52 min 51 s under `taskset -c 0,1` (macros 1950 s and char 1993 s side by side, array 365 s, pytest halves 455 s and 438 s), the figure `ci_2cores` in `reports/figures.md` (`reports/ci_time_2cores.json`, written by that run). Characterisation and the macro flow remain the two costs.
+  nothing is normalised. Characterising the library at three corners took 155 s on 4 workers and 348 s on 2 (`build/char/time.txt`); the whole `make test` on 2 cores took 15 min 20 s before the flops. With the flops' setup/hold searches (zapla.char.seqbench) a clean-clone `bash .ci/run` took 31 min 53 s on a shared 8-core machine (83 min of CPU, 174 tests; char 717 s of it); the SEU tests add about 4 min. With the PLA macro flow (`make macros`: two whole-macro extractions and truth tables at tt and ss, three planted-fault macros) and the block, `make test` runs its stages two at a time. A clean-clone `bash .ci/run` at e475027 (257 tests) took 27 min 12 s on 8 cores (130 min of CPU; macros 1068 s, char 714 s) and 78 min 40 s under `taskset -c 0,1` (138 min of CPU; macros 3093 s and char 2871 s side by side, pytest halves 617 s and 423 s): inside the CI's 90 min, over the project's 60 min budget on 2 cores. At def8796 (280 tests, no skip) a clean-clone `bash .ci/run` with an empty HOME took 21 min 0 s on 8 cores and 52 min 51 s under `taskset -c 0,1` (macros 1950 s and char 1993 s side by side, array 365 s, pytest halves 455 s and 438 s), the figure `ci_2cores` in `reports/figures.md` (`reports/ci_time_2cores.json`, written by that run). Characterisation and the macro flow remain the two costs. At 6fc714a a clean-clone `bash .ci/run` with an empty HOME passed (306 tests) in 32 min 37 s on 8 cores and 93 min 20 s under `taskset -c 0,1` (macros 3447 s and char 3764 s side by side, array 710 s, pytest halves 738 s and 727 s): every stage 1.7-1.9 times its def8796 time with characterisation code unchanged, so over the 60 min budget on this host; `ci_2cores` is in the not-met table.
 - **Honest tables**: a test re-simulates each cell at 0.25 ns / 0.05 pF (between grid points) and
   wants every delay and transition within 10 % of the interpolated table; a copy of the Liberty with
   one delay halved fails the same check.
