@@ -7,8 +7,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 LIB := $(PY) -m zapla.library
 TIMING := build/timing.txt
-# time one step into $(TIMING): $(call timed,name,command)
-timed = (s=$$(date +%s); $(2); rc=$$?; printf '%-8s %5d s\n' $(1) $$(( $$(date +%s) - s )) >> $(TIMING); exit $$rc)
+# time one step into $(TIMING), wall and CPU seconds (user + system of all it ran, from bash's
+# `times`, written to a file: in a pipe or $(...) it would count a subshell's):
+# $(call timed,name,command)
+timed = (s=$$(date +%s); $(2); rc=$$?; times > $(TIMING).$(1); \
+  cpu=$$(awk 'END { for (i = 1; i <= 2; i++) { split($$i, a, /[ms]/); t += a[1] * 60 + a[2] } printf "%d", t }' $(TIMING).$(1)); \
+  rm -f $(TIMING).$(1); printf '%-9s %5d s %6d s cpu\n' $(1) $$(( $$(date +%s) - s )) $$cpu >> $(TIMING); exit $$rc)
 
 CHAR := $(PY) -m zapla.char.run
 # Nothing is read from or cached in HOME (CI runs with an empty one): uv's cache, matplotlib's
@@ -52,18 +56,23 @@ xor: cells
 check: cells
 	@rc=0; for c in drc lvs xor; do $(call timed,$$c,$(LIB) $$c) || rc=1; done; exit $$rc
 
-# extraction (klayout-pex 2.5D RC) and characterisation at the three corners, with the functional,
-# tie and rail-leakage checks; kitref measures the kit's equivalent cells on the same bench
+# extraction (klayout-pex 2.5D RC) of every cell; kitref measures the kit's equivalent cells on
+# the same bench
 pex: cells
 	@$(call timed,pex,$(CHAR) pex)
 
+# every cell's tables come from its committed record (lib/char/<cell>_<corner>.json), taken only
+# when the record's key is the rebuilt cell's GDS and extracted netlist and the bench's version;
+# one point per timed cell re-simulated at typ and slow within 10 % of its table, and the
+# functional, tie and rail checks (zapla/char/run.py, zapla/char/verify.py)
 char: pex
 	@$(call timed,char,$(CHAR) char)
 
-# the heavy cells' tables (zapla_tmrdff, about 50 min of CPU) re-simulated into lib/char, which
-# is committed; `char` checks them against a fresh point instead (zapla/char/run.py, HEAVY)
+# every table re-simulated at the three corners (about 90 min of CPU): rewrites the records and
+# regenerates the views from them; run it after changing a cell, a schematic or a bench
 char-full: pex
 	@$(call timed,charfull,$(CHAR) full)
+	$(PY) -m zapla.views
 
 kitref: setup
 	@$(call timed,kitref,$(CHAR) kitref)
@@ -140,7 +149,7 @@ TESTS_B := $(filter-out $(TESTS_A),$(wildcard tests/test_*.py))
 # the committed list with what this run measured and the records its tests left, after both
 # halves have run; .ci/run then prints the not-met table.
 test: cells
-	@$(MAKE) --no-print-directory -j$(JOBS) check char kitref array testarray macros block
+	@$(MAKE) --no-print-directory -j$(JOBS) macros check char kitref array testarray block
 	@$(LIB) report
 	@$(MAKE) --no-print-directory -j$(JOBS) pytest-a pytest-b
 	@$(MAKE) --no-print-directory figures-audit timing
@@ -149,7 +158,7 @@ figures-audit: setup
 	@$(call timed,audit,$(PY) -m zapla.figures --audit)
 
 pytest-a pytest-b: setup
-	@$(call timed,$@,$(PY) -m pytest -q -p no:cacheprovider --durations=12 $(if $(filter pytest-a,$@),$(TESTS_A),$(TESTS_B)))
+	@$(call timed,$@,$(PY) -m pytest -q -p no:cacheprovider --durations=25 $(if $(filter pytest-a,$@),$(TESTS_A),$(TESTS_B)))
 
 timing:
 	@echo "--- timing ---"; cat $(TIMING)

@@ -1,28 +1,37 @@
 """The PLA critical path on extracted netlists (row cells from `make pex`, the generated product and
 output lines and the other stage counts' chains from zapla.char.array_pex): both drivers correct at
 tt and ss at 200 MHz; the zero-stage delay chain shows the race (planted fault) and the shipped one
-does not; conditional evaluation within 10 % of Blair's delay at tt; bad requests are refused."""
+does not; conditional evaluation within 10 % of Blair's delay at tt; bad requests are refused.
+The runs are `make array`'s (zapla.char.array_bench.report, each simulated once): their verdicts
+are read back from build/array/results.json."""
+import json
+
 import pytest
 
 from zapla.char.array_bench import (DEFAULT_STAGES, MIN_STAGES, ArrayError, check_stages, deck,
-                                    required_stages, run)
+                                    run)
+from zapla.library import BUILD
 
 TT, SS = "typ_1p20V_25C", "slow_1p08V_125C"
+
+
+def results() -> dict:
+    return json.loads((BUILD / "array" / "results.json").read_text())
 
 
 @pytest.mark.parametrize("driver", ["condeval", "blair"])
 @pytest.mark.parametrize("corner", [TT, SS])
 def test_critical_path_correct(driver, corner):
-    r = run(driver, corner)
-    assert r.netlists == "extracted" and r.stages == DEFAULT_STAGES
-    assert r.ok, (r.outs, r.want)
+    r = results()["critical_path"][driver][corner]
+    assert r["netlists"] == "extracted" and r["stages"] == DEFAULT_STAGES
+    assert r["ok"], r
 
 
 @pytest.mark.proves("fault_race_bench")
 @pytest.mark.parametrize("corner", [TT, SS])
 def test_zero_stage_chain_shows_the_race(corner):
-    r = run("condeval", corner, stages=0)
-    assert not r.ok, f"a zero-stage delay chain must cut the pull-up before a rises: {r.outs}"
+    assert results()["zero_stage_ok"][corner] is False, \
+        "a zero-stage delay chain must cut the pull-up before a rises"
 
 
 def test_extracted_deck_uses_extracted_parts():
@@ -35,12 +44,14 @@ def test_extracted_deck_uses_extracted_parts():
 
 
 def test_min_stages_is_what_the_slow_corner_needs():
-    assert required_stages(SS) == MIN_STAGES
+    assert results()["stages_needed_ss"] == MIN_STAGES
 
 
 def test_condeval_delay_within_10_percent_of_blair():
-    a, b = run("condeval", TT), run("blair", TT)
-    assert a.delay_ns <= 1.10 * b.delay_ns, (a.delay_ns, b.delay_ns)
+    r = results()["critical_path"]
+    a, b = r["condeval"][TT]["delay_ns"], r["blair"][TT]["delay_ns"]
+    assert a <= 1.10 * b, (a, b)
+    assert results()["delay_cost_pct"][TT] == pytest.approx((a / b - 1) * 100, abs=0.05)
 
 
 def test_bad_requests_refused():

@@ -35,24 +35,6 @@ def _save(c, tag):
     return c.write(WORK / tag / f"{c.name}.gds")
 
 
-@pytest.mark.proves("fault_drc_metal1_space")
-def test_drc_catches_metal1_space_below_m1b():
-    c = build("zapla_inv_1")
-    y = c.pins["Y"][0]                     # the output strap (x1, y1, x2, y2)
-    gap = T.RULES["M1.b"].value - 0.06     # 0.12 um, below M1.b = 0.18
-    c.rect("Metal1", y[2] + gap, 2.0, y[2] + gap + 0.16, 2.7)
-    r = run_drc(_save(c, "m1b"), c.name, WORK / "m1b" / "drc")
-    assert not r.clean
-    assert r.items.get("M1.b", 0) >= 1, r.summary()
-
-
-def test_drc_clean_copy_is_clean():
-    """The same cell undamaged passes the same call: the failure above is the damage's."""
-    c = build("zapla_inv_1")
-    r = run_drc(_save(c, "m1b_ref"), c.name, WORK / "m1b_ref" / "drc")
-    assert r.clean, r.summary()
-
-
 def _caught_in_lvsdb(r):
     """Our own reading of the cross-reference saw it, not only the deck's status line."""
     return any(not p.startswith("deck status") for p in r.problems)
@@ -130,30 +112,34 @@ def test_xor_catches_mirrored_kit_cell(tmp_path):
 
 @pytest.mark.proves("fault_drc_metal1_space")
 def test_drc_one_run_charges_the_damaged_part_only():
-    """make check runs every cell in one layout (library.check_drc): the damaged inverter's item
-    lands on it, not on the clean cell beside it."""
+    """zapla_inv_1 with a Metal1 shape 0.12 um from its output strap (M1.b 0.18), in one layout
+    with the same cell undamaged and another clean cell, as make check runs every cell in one
+    layout (library.check_drc): the kit's DRC finds M1.b, and the item lands on the damaged part
+    alone, so the undamaged inv_1 beside it proves the failure is the damage's."""
     from zapla.checks.drc import read_items
-    from zapla.library import TAP, _place, attribute_drc, drc_layout, gds_path
+    from zapla.library import TAP, _place, attribute_drc, cell_width, drc_layout, gds_path
     c = build("zapla_inv_1")
-    y = c.pins["Y"][0]
-    gap = T.RULES["M1.b"].value - 0.06
+    c.name = c.top.name = "zapla_inv_1_damaged"
+    y = c.pins["Y"][0]                     # the output strap (x1, y1, x2, y2)
+    gap = T.RULES["M1.b"].value - 0.06     # 0.12 um, below M1.b = 0.18
     c.rect("Metal1", y[2] + gap, 2.0, y[2] + gap + 0.16, 2.7)
     ly = db.Layout()
     ly.dbu = T.DBU
-    for g in (_save(c, "one_run_inv"), gds_path("zapla_buf_1"), gds_path(TAP)):
+    for g in (_save(c, "one_run_inv"), gds_path("zapla_inv_1"), gds_path("zapla_buf_1"), gds_path(TAP)):
         ly.read(str(g))
 
     def wrap(n):
         def draw(ly):
             w = ly.create_cell(f"{n}_tapped")
             x = _place(ly, w, TAP, 0)
-            x += _place(ly, w, n, x)
+            x += _place(ly, w, n, x, width=cell_width(n.replace("_damaged", "")))
             _place(ly, w, TAP, x)
             return w
         return draw
-    gds, where = drc_layout(ly, {"damaged": wrap("zapla_inv_1"), "clean": wrap("zapla_buf_1")},
-                            WORK / "one_run" / "all.gds")
+    parts = {"damaged": wrap(c.name), "inv_1": wrap("zapla_inv_1"), "buf_1": wrap("zapla_buf_1")}
+    gds, where = drc_layout(ly, parts, WORK / "one_run" / "all.gds")
     r = run_drc(gds, "zapla_drc_all", WORK / "one_run" / "drc")
+    assert not r.clean and r.items.get("M1.b", 0) >= 1, r.summary()
     per = attribute_drc(ly, where, read_items(Path(r.db)))
     assert per["damaged"].get("M1.b", 0) >= 1, per
-    assert not per["clean"], per
+    assert not per["inv_1"] and not per["buf_1"], per

@@ -1,14 +1,12 @@
 """zapla_nand2_1 and zapla_nor2_1: their Liberty functions are NAND and NOR, they are no wider
-than the kit's nand2_1 / nor2_1, the schematics state the sizes the drawing is called with, and
-their extracted netlists give the function at typ and slow for every input vector."""
+than the kit's nand2_1 / nor2_1, and the schematics state the sizes the drawing is called with.
+Their function after extraction at typ and slow, every input vector, is the characterisation's
+functional check, read back by tests/test_views.py for every cell."""
 import re
 
 import pytest
 
 from zapla.cells import CELLS, INFO
-from zapla.char import bench
-from zapla.char.run import CHAR, pex_path
-from zapla.char.spice import CHECK_CORNERS, CORNERS
 from zapla.library import KIT_EQUIV, SCHEMATICS, cell_width, kit_widths
 from zapla.views.liberty_function import evaluate
 
@@ -37,11 +35,3 @@ def test_schematic_sizes_match_the_call(cell):
     for m in re.finditer(r"^M\S+\s.*sg13_lv_([np])mos\s+W=([\d.]+)u", text, re.M):
         ws[m.group(1)].add(float(m.group(2)))
     assert ws == {"n": {kw["wn"]}, "p": {kw["wp"]}}
-
-
-@pytest.mark.parametrize("corner", CHECK_CORNERS)
-@pytest.mark.parametrize("cell", GATES)
-def test_extracted_functional(cell, corner):
-    bad = bench.functional(cell, INFO[cell], CORNERS[corner], pex_path(cell),
-                           CHAR / "test_gates" / cell / corner)
-    assert bad == []

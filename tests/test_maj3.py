@@ -1,13 +1,9 @@
 """zapla_maj3: smaller than the kit's smallest majority from true inputs (nand2(nand2(a,b),
-o21ai(a,b,c)), 23.59 um2), and its extracted netlist gives the majority at typ and slow for every
-input vector (the library's functional check, run here on its own)."""
-import pytest
-
+o21ai(a,b,c)), 23.59 um2), and its function is the majority. Its extracted netlist gives the
+majority at typ and slow for every input vector: the characterisation's functional check, read
+back by tests/test_views.py for every cell."""
 from zapla import tech as T
 from zapla.cells import INFO
-from zapla.char import bench
-from zapla.char.run import CHAR, pex_path
-from zapla.char.spice import CHECK_CORNERS, CORNERS
 from zapla.library import cell_width
 from zapla.views.liberty_function import evaluate
 
@@ -24,11 +20,3 @@ def test_function_is_majority():
         for b in (0, 1):
             for c in (0, 1):
                 assert evaluate(fn, {"A": a, "B": b, "C": c}) == int(a + b + c >= 2)
-
-
-@pytest.mark.parametrize("corner", CHECK_CORNERS)
-def test_extracted_functional(corner):
-    info = INFO["zapla_maj3"]
-    bad = bench.functional("zapla_maj3", info, CORNERS[corner], pex_path("zapla_maj3"),
-                           CHAR / "test_maj3" / corner)
-    assert bad == []

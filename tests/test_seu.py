@@ -42,10 +42,14 @@ def test_single_copy_injection_passes():
 
 @pytest.mark.proves("fault_tmr_clock_cut")
 def test_planted_clock_cut_is_caught():
+    """Copy 2's clock cut: the plain logic test still passes (two copies outvote it), while a
+    single strike on a healthy copy, which flips that copy (test_single_copy_injection_passes),
+    now turns the vote, with either value stored."""
     ok, outs = seu.logic_test(NL, "clk_cut", TT)
     assert ok, f"the faulty copy must still pass the plain logic test: {outs}"
-    res = seu.single_copy(TT, NL, "clk_cut", charges=(seu.QMAX_FC,), copies=(0, 1))
-    assert not all(s.voted_ok for s in res), "the single-copy test must flag the lost redundancy"
+    res = seu.single_copy(TT, NL, "clk_cut", charges=(seu.QMAX_FC,), copies=(0,), nodes=("m1",))
+    assert len(res) == 2 and all(s.copy_flipped for s in res), res
+    assert not any(s.voted_ok for s in res), "the single-copy test must flag the lost redundancy"
 
 
 @pytest.mark.parametrize("q, tr, tf", [(-1.0, 5, 50), (10, 50, 5), (10, 5, 5), (10, 0, 50),

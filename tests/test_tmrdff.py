@@ -33,22 +33,3 @@ def test_too_few_tracks_refused(monkeypatch):
     monkeypatch.setattr(tmr, "NETS", {**tmr.NETS, "q2": (0.42, tmr.NETS["q2"][1])})
     with pytest.raises(DesignError):
         tmr.tmrdff()
-
-
-@pytest.mark.proves("fault_heavy_record")
-def test_spot_check_refuses_a_damaged_committed_record():
-    """make test takes zapla_tmrdff's committed tables (lib/char) only after a re-simulated CLK->Q
-    point agrees within SPOT_TOL: a point 5 % off is refused, the recorded one is taken."""
-    import json
-    from zapla.char.run import COMMITTED, SPOT_TOL, _committed_after_spot
-    from zapla.char.spice import CharError
-    corner = "typ_1p20V_25C"
-    rec = json.loads((COMMITTED / f"zapla_tmrdff_{corner}.json").read_text())
-    g = rec["grid"]
-    slew, load = g["slews"][0], g["loads"][len(g["loads"]) // 2]
-    row = rec["clkq"][0][len(g["loads"]) // 2]
-    assert _committed_after_spot(corner, "zapla_tmrdff", (slew, load, row))["clkq"] == rec["clkq"]
-    off = json.loads(json.dumps(row))
-    off["fall"]["delay"] *= 1 + 2.5 * SPOT_TOL
-    with pytest.raises(CharError, match="over"):
-        _committed_after_spot(corner, "zapla_tmrdff", (slew, load, off))

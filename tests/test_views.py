@@ -1,28 +1,37 @@
-"""Views: regenerated files equal the committed ones; Liberty tables agree with re-simulation;
-OpenSTA reads every Liberty; a damaged Liberty is caught; failures name cell, corner and point."""
+"""Views: regenerated files equal the committed ones; the Liberty tables agree with the points
+the characterisation run re-simulated (build/char/spot.json); OpenSTA reads every Liberty; a
+damaged Liberty is caught; failures name cell, corner and point."""
+import json
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from zapla.cells import CELLS, INFO
-from zapla.char import bench
-from zapla.char.run import CHAR, pex_path
+from zapla.cells import CELLS, INFO, LIBERTY_CELLS
+from zapla.char import bench, verify
+from zapla.char.run import CHAR, SPOTS, pex_path
 from zapla.char.spice import CHECK_CORNERS, CORNERS, CharError
-from zapla.char.verify import check_point
 from zapla.views import ROOT, write_all
+from zapla.views.liberty_read import lookup, parse
 
 LIBS = sorted((ROOT / "lib").glob("zapla_*.lib"))
 COMB = [n for n in CELLS if INFO[n].kind == "comb"]
+TIMED = verify.timed(LIBERTY_CELLS)
 TYP = "typ_1p20V_25C"
+SLOW = "slow_1p08V_125C"
+KINDS = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
+         ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
+
+
+def spots() -> list[dict]:
+    return json.loads(SPOTS.read_text())
 
 
 @pytest.mark.proves("library_views")
 def test_committed_views_equal_regenerated(tmp_path):
     """Nothing is normalised: the writers put no date or host in the files, and the numbers are
-    rounded to 4 significant digits, so a fresh extraction and characterisation must reproduce
-    the committed LEF, Liberty and Verilog byte for byte."""
+    rounded to 4 significant digits, so the committed records (lib/char) reproduce the committed
+    LEF, Liberty and Verilog byte for byte."""
     for p in write_all(tmp_path):
         rel = p.relative_to(tmp_path)
         assert (ROOT / rel).read_text() == p.read_text(), f"{rel} differs from the regenerated one: run make views"
@@ -32,35 +41,77 @@ def test_three_corners_committed():
     assert {p.name for p in LIBS} == {f"zapla_{c}.lib" for c in CORNERS}
 
 
-@pytest.mark.parametrize("cell", COMB)
-def test_table_off_grid_point_within_10_percent(cell, tmp_path):
-    """slew 0.25 ns and load 0.05 pF lie between grid points (0.174-0.3294, 0.039-0.0648)."""
-    problems, lines = check_point(ROOT / "lib" / f"zapla_{TYP}.lib", cell, TYP, 0.25, 0.05,
-                                  pex_path(cell), tmp_path)
-    print("\n".join(lines))
-    assert not problems
+@pytest.mark.parametrize("corner", verify.SPOT_CORNERS)
+def test_one_point_per_timed_cell_within_10_percent(corner):
+    """The run re-simulated, for every cell with timing, one arc's delay and transition (rise and
+    fall) at a point off the grid, and a flop's CLK->Q there and one setup point; each within
+    10 % of the table it was compared with."""
+    got = [r for r in spots() if r["corner"] == corner]
+    for n in TIMED:
+        mine = [r for r in got if r["cell"] == n]
+        want = 4 if INFO[n].kind == "comb" else 5
+        assert len(mine) == want, (n, corner, mine)
+        assert all(r["pass"] for r in mine), [r["line"] for r in mine if not r["pass"]]
+
+
+@pytest.mark.parametrize("corner", verify.SPOT_CORNERS)
+def test_liberty_at_the_point_is_the_compared_table(corner):
+    """The committed Liberty, read with the Liberty reader, gives the values the re-simulated
+    points were compared with (to its 4 significant digits): the file is what was checked."""
+    lib = parse((ROOT / "lib" / f"zapla_{corner}.lib").read_text())
+    for r in spots():
+        if r["corner"] != corner or r["kind"] == "setup":
+            continue
+        inp, out = ("CLK", "Q") if r["arc"] == "CLK->Q" else r["arc"].split("->")
+        got = lookup(lib, r["cell"], out, inp, KINDS[(r["edge"], r["kind"])], *verify.SPOT)
+        assert got == pytest.approx(r["table"], rel=2e-3), r["line"]
+
+
+def _liberty_vs_spot(lib_text: str, cell: str, corner: str) -> list[dict]:
+    """verify.compare of a Liberty's values at the point against that point's simulation."""
+    lib = parse(lib_text)
+    rows = [r for r in spots() if r["cell"] == cell and r["corner"] == corner]
+    arc = rows[0]["arc"]
+    inp, out = arc.split("->")
+    table = {(e, k): lookup(lib, cell, out, inp, KINDS[(e, k)], *verify.SPOT) for e, k in KINDS}
+    sim = {(r["edge"], r["kind"]): r["simulated"] for r in rows}
+    return verify.compare(cell, corner, arc, table, sim)
 
 
 @pytest.mark.proves("fault_liberty_halved")
-def test_halved_delay_is_caught(tmp_path):
+def test_halved_delay_is_caught():
+    """zapla_inv_1's cell_rise table halved in a copy of the typ Liberty: against the point the
+    run re-simulated it is off by half, and refused; the committed file passes."""
     lib = (ROOT / "lib" / f"zapla_{TYP}.lib").read_text()
     start = lib.index("cell (zapla_inv_1)")
     i = lib.index("cell_rise (delay_7x7)", start)
-    rows_at = lib.index("values", i)
-    row3 = [lib.index('"', rows_at)]
-    for _ in range(3):                                  # the 4th row: slew 0.3294 ns
-        row3.append(lib.index('"', lib.index('"', row3[-1] + 1) + 1))
-    a = row3[-1] + 1
-    b = lib.index('"', a)
-    vals = lib[a:b].split(", ")
-    vals[3] = f"{float(vals[3]) / 2:.4g}"               # load 0.0648 pF
-    bad = tmp_path / "halved.lib"
-    bad.write_text(lib[:a] + ", ".join(vals) + lib[b:])
-    problems, _ = check_point(bad, "zapla_inv_1", TYP, 0.3294, 0.0648, pex_path("zapla_inv_1"), tmp_path)
-    assert any("cell_rise" in p for p in problems), problems
-    ok, _ = check_point(ROOT / "lib" / f"zapla_{TYP}.lib", "zapla_inv_1", TYP, 0.3294, 0.0648,
-                        pex_path("zapla_inv_1"), tmp_path)
-    assert not ok
+    a, b = lib.index("values", i), lib.index(");", i)
+    halved = lib[a:b].split('"')
+    for k in range(1, len(halved), 2):
+        halved[k] = ", ".join(f"{float(x) / 2:.4g}" for x in halved[k].split(", "))
+    bad = lib[:a] + '"'.join(halved) + lib[b:]
+    rows = _liberty_vs_spot(bad, "zapla_inv_1", TYP)
+    assert [r["kind"] for r in rows if not r["pass"]] == ["delay"], rows
+    assert [r["edge"] for r in rows if not r["pass"]] == ["rise"], rows
+    assert all(r["pass"] for r in _liberty_vs_spot(lib, "zapla_inv_1", TYP))
+
+
+@pytest.mark.proves("fault_one_corner_arc")
+@pytest.mark.parametrize("factor, caught", [(1.105, True), (0.895, True), (1.095, False), (0.905, False)])
+def test_one_corner_arc_past_its_limit(factor, caught):
+    """zapla_nand2_1's slow-corner fall delay at 10.5 % above and below its re-simulated value,
+    every other value of every corner exact: that value alone fails; at 9.5 % it passes."""
+    cell = "zapla_nand2_1"
+    failed = []
+    for corner in verify.SPOT_CORNERS:
+        rows = [r for r in spots() if r["cell"] == cell and r["corner"] == corner]
+        sim = {(r["edge"], r["kind"]): r["simulated"] for r in rows}
+        table = dict(sim)
+        if corner == SLOW:
+            table[("fall", "delay")] *= factor
+        failed += [(r["corner"], r["edge"], r["kind"])
+                   for r in verify.compare(cell, corner, rows[0]["arc"], table, sim) if not r["pass"]]
+    assert failed == ([(SLOW, "fall", "delay")] if caught else [])
 
 
 def test_opensta_reads_every_liberty(tmp_path):

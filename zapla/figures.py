@@ -59,6 +59,7 @@ OUTPUTS = {
     "reports/pla_power.json": "make macro-power",
     "reports/bench.json": "make bench",
     "reports/ci_time_2cores.json": ".ci/run",
+    "reports/ci_time_8cores.json": ".ci/run",
     # written once the parts of the specification that make them are built
     "reports/corners.json": "make corners",
     "build/gf/results.json": "make gf-demo",
@@ -353,8 +354,10 @@ FIGURES = (
     Figure("fsm_area_vs_kit", "largest FSM macro area / the same state table on the kit's cells "
            "with TMR state and output bits, over the machines in tests/cases", "<=", 0.70, "x",
            "build/fsm/results.json", "worst_kit_ratio", "10.5", ("kiss2_fsm",)),
-    Figure("ci_2cores", "clean-clone `bash .ci/run` on 2 cores", "<=", 60.0, "min",
+    Figure("ci_2cores", "clean-clone `bash .ci/run` on 2 cores", "<=", 45.0, "min",
            "reports/ci_time_2cores.json", "wall_min", "12"),
+    Figure("ci_8cores", "clean-clone `bash .ci/run` on 8 cores", "<=", 20.0, "min",
+           "reports/ci_time_8cores.json", "wall_min", "12"),
     Figure("block_utilisation", "block row utilisation (row cells, taps in, fillers out)",
            ">=", 0.50, "fraction", "build/block/summary.json", "utilisation", "13"),
     Figure("block_2cores", "`make block` on 2 cores", "<=", 5.0, "min", "reports/bench.json",
@@ -551,7 +554,8 @@ FAULTS = (
     fault("liberty_halved", "a Liberty delay halved: the table check fails"),
     fault("verilog_function", "a Verilog model with a wrong function: the truth-table check "
           "fails"),
-    fault("heavy_record", "a committed flop record 5 % off the re-simulated point: refused"),
+    fault("record_moved_shape", "one shape of one cell moved: make test refuses that cell's "
+          "characterisation record, naming it"),
     fault("and_plane", "an AND-plane '1' made '-': the macro's truth table fails",
           Verdict(MACROS, "fault_and.caught")),
     fault("race_bench", "a 0-stage delay chain on the critical path: the race shows at tt and ss",

@@ -284,6 +284,10 @@ class CellDraw:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_name(path.stem + ".part.gds")
-        self.layout.write(str(tmp))
+        # no timestamps: the same layout writes the same bytes, so its sha256 keys the cell's
+        # characterisation record (zapla.char.records)
+        opts = db.SaveLayoutOptions()
+        opts.gds2_write_timestamps = False
+        self.layout.write(str(tmp), opts)
         tmp.replace(path)
         return path

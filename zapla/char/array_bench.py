@@ -331,6 +331,13 @@ def report(out: Path = ROOT / "reports" / "array.md") -> bool:
         "power_change_pct": {f"{f:g}": round(v, 3) for f, v in change.items()},
         "stages_needed_ss": need, "correct": all(x.ok for x in rows),
         "correct_by_driver": by_driver, "zero_stage_race_caught": not any(z.ok for z in zero),
+        # per driver and corner at the shipped chain, and the zero-stage chain per corner: what
+        # tests/test_array_bench.py reads (each run once, here)
+        "critical_path": {
+            dr: {c: {"ok": r(dr, c).ok, "netlists": r(dr, c).netlists, "stages": r(dr, c).stages,
+                     "delay_ns": round(r(dr, c).delay_ns, 4)} for c in (tt, ss)}
+            for dr in ("condeval", "blair")},
+        "zero_stage_ok": {c: r("condeval", c, n=0).ok for c in (tt, ss)},
         # the dynamic row cells this bench proves after extraction (their functional verdict)
         "cells": {c: {"clean": all(by_driver[d] for d in ds)} for c, ds in PROVES.items()}},
         indent=1, sort_keys=True) + "\n")

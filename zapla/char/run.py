@@ -1,13 +1,17 @@
 """Extract every cell and characterise it at the three corners, in parallel.
 
     python -m zapla.char.run pex      # build/pex/<cell>.pex.spice
-    python -m zapla.char.run char     # build/char/<corner>/<cell>.json, then the functional verdicts
-    python -m zapla.char.run full     # the same, with the tables of the HEAVY cells re-simulated
-                                      # and written to lib/char (committed) too
+    python -m zapla.char.run full     # every table re-simulated: build/char/<corner>/<cell>.json
+                                      # and the committed records lib/char/<cell>_<corner>.json
+    python -m zapla.char.run char     # the records checked against the rebuilt cells and taken,
+                                      # one point per cell re-simulated (zapla.char.verify), the
+                                      # functional, tie and rail checks: build/char/<corner>/<cell>.json
     python -m zapla.char.run kitref   # the kit's equivalent cells on the same bench (build/char/kitref.json)
 
-A failed extraction, simulation or measurement stops the run naming cell, corner and point, and
-no result file of that run is written (results are written only once every job has finished).
+A record whose key (the cell's GDS, its extracted netlist, the bench version) is not the rebuilt
+cell's stops `char` naming every such cell and `make char-full`. A failed extraction, simulation
+or measurement stops the run naming cell, corner and point, and no result file of that run is
+written (results are written only once every job has finished).
 """
 import json
 import sys
@@ -16,21 +20,15 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from zapla.cells import CELLS, INFO, LIBERTY_CELLS
-from zapla.char import bench
+from zapla.char import bench, records, verify
 from zapla.char.spice import CHECK_CORNERS, CORNERS, CharError
 from zapla.checks.kit import workers
 from zapla.checks.pex import extract
-from zapla.library import BUILD, RESULTS, ROOT, SCHEMATICS, gds_path, schematic
+from zapla.library import BUILD, RESULTS, gds_path, schematic
 
 PEX = BUILD / "pex"
 CHAR = BUILD / "char"
-# zapla_tmrdff's tables cost about 50 min of CPU (leakage settles over 400 ns on 3745 R and C; see
-# seqbench.GRIDS), a CI run's whole margin on 2 cores. `char` re-simulates its functional checks
-# and one CLK->Q point per corner, compares the point with the committed record (lib/char) within
-# SPOT_TOL, and only then takes that record for the Liberty; `full` (make's main job) redoes all.
-HEAVY = ("zapla_tmrdff",)
-COMMITTED = ROOT / "lib" / "char"
-SPOT_TOL = 0.02
+SPOTS = CHAR / "spot.json"
 
 
 def pex_path(cell: str) -> Path:
@@ -65,25 +63,27 @@ def run_pex(names=None) -> None:
               for n in names], "pex")
 
 
-def char_jobs(names, corners):
-    """(key, description, fn) for every simulation the library needs."""
+def char_jobs(names, corners, tables: bool = True):
+    """(key, description, fn) for every simulation of the library: the tables (`tables`) and
+    the verdicts (functional at the check corners, tie DC, rail leakage), which every run
+    simulates."""
     jobs = []
     for cname in corners:
         corner = CORNERS[cname]
         for n in names:
             info, net, wd = INFO[n], pex_path(n), CHAR / cname / n
-            if info.kind == "comb":
+            if info.kind == "comb" and tables:
                 for arc in bench.arcs(info):
                     for s in bench.SLEWS:
                         jobs.append(((cname, n, "timing", arc, s), f"{n} {cname} {arc.inp}->{arc.out} {s}",
                                      lambda c=corner, n=n, i=info, a=arc, s=s, net=net, wd=wd:
                                      bench.timing_slew(n, i, c, a, s, net, wd)))
-                if cname in CHECK_CORNERS:
-                    jobs.append(((cname, n, "functional"), f"{n} {cname} functional",
-                                 lambda c=corner, n=n, i=info, net=net, wd=wd: bench.functional(n, i, c, net, wd)))
+            if info.kind == "comb" and cname in CHECK_CORNERS:
+                jobs.append(((cname, n, "functional"), f"{n} {cname} functional",
+                             lambda c=corner, n=n, i=info, net=net, wd=wd: bench.functional(n, i, c, net, wd)))
             if info.kind == "seq":
-                jobs += seq_jobs(cname, corner, n, info, net, wd)
-            if info.kind in ("comb", "tiehi", "tielo"):
+                jobs += seq_jobs(cname, corner, n, info, net, wd, tables)
+            if info.kind in ("comb", "tiehi", "tielo") and tables:
                 jobs.append(((cname, n, "leakage"), f"{n} {cname} leakage",
                              lambda c=corner, n=n, i=info, net=net, wd=wd: bench.leakage(n, i, c, net, wd)))
             if info.kind in ("tiehi", "tielo"):
@@ -95,24 +95,26 @@ def char_jobs(names, corners):
     return jobs
 
 
-def seq_jobs(cname, corner, n, info, net, wd) -> list:
+def seq_jobs(cname, corner, n, info, net, wd, tables: bool = True) -> list:
     """Edge-triggered cells: CLK->Q at every CLK slew of the cell's grid (seqbench.grid), setup
-    and hold at its constraint slews, leakage, and the clocked functional check at the check
-    corners."""
+    and hold at its constraint slews, leakage (the tables), and the clocked functional check at
+    the check corners."""
     from zapla.char import seqbench as sb
     g = sb.grid(n)
-    jobs = [((cname, n, "clkq", s), f"{n} {cname} CLK->Q {s}",
-             lambda c=corner, s=s: sb.clk_to_q(n, info, c, s, net, wd, loads=g.loads)) for s in g.slews]
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            for cs in g.constraint_slews:
-                for ds in g.constraint_slews:
-                    jobs.append(((cname, n, "constraint", kind, edge, cs, ds),
-                                 f"{n} {cname} {kind} {edge} {cs}/{ds}",
-                                 lambda c=corner, k=kind, e=edge, cs=cs, ds=ds:
-                                 sb.constraint(n, info, c, k, e, cs, ds, net, wd)))
-    jobs.append(((cname, n, "leakage"), f"{n} {cname} leakage",
-                 lambda c=corner: sb.leakage(n, info, c, net, wd)))
+    jobs = []
+    if tables:
+        jobs += [((cname, n, "clkq", s), f"{n} {cname} CLK->Q {s}",
+                  lambda c=corner, s=s: sb.clk_to_q(n, info, c, s, net, wd, loads=g.loads)) for s in g.slews]
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                for cs in g.constraint_slews:
+                    for ds in g.constraint_slews:
+                        jobs.append(((cname, n, "constraint", kind, edge, cs, ds),
+                                     f"{n} {cname} {kind} {edge} {cs}/{ds}",
+                                     lambda c=corner, k=kind, e=edge, cs=cs, ds=ds:
+                                     sb.constraint(n, info, c, k, e, cs, ds, net, wd)))
+        jobs.append(((cname, n, "leakage"), f"{n} {cname} leakage",
+                     lambda c=corner: sb.leakage(n, info, c, net, wd)))
     if cname in CHECK_CORNERS:
         jobs.append(((cname, n, "functional"), f"{n} {cname} functional",
                      lambda c=corner: sb.functional(n, info, c, net, wd)))
@@ -155,74 +157,71 @@ def assemble(jobs, results) -> dict:
     return out
 
 
+def layout_keys(names, gds_of=gds_path, netlist_of=None) -> dict:
+    """{cell: key} of the cells as rebuilt and extracted in this checkout."""
+    netlist_of = netlist_of or pex_path
+    return {n: records.layout_key(gds_of(n), netlist_of(n)) for n in names}
+
+
+def read_records(names, corners, keys: dict, root: Path = records.RECORDS) -> dict:
+    """{corner: {cell: tables}} from the committed records; every record whose key is not the
+    rebuilt cell's is named in one RecordError."""
+    out, bad = {}, []
+    for cname in corners:
+        for n in names:
+            try:
+                out.setdefault(cname, {})[n] = records.read(n, cname, keys[n], root)
+            except records.RecordError as e:
+                bad.append(str(e))
+    if bad:
+        raise records.RecordError("\n".join(bad))
+    return out
+
+
 def run_char(names=None, corners=None, full: bool = False) -> dict:
+    """`full`: every table simulated, the records rewritten. Else the tables come from the
+    records (once their keys are the rebuilt cells') and one point per timed cell is re-simulated
+    against them (build/char/spot.json); a point off by more than verify.TOL is a failure."""
     names = list(names or LIBERTY_CELLS)
     corners = list(corners or CORNERS)
     missing = [n for n in names if not pex_path(n).exists()]
     if missing:
         raise CharError(f"no extracted netlist for {', '.join(missing)}: run pex first")
-    heavy = [] if full else [n for n in names if n in HEAVY]
-    # the heavy cells' long runs first, so they do not trail alone at the end of the pool
-    jobs = spot_jobs(heavy, corners) + char_jobs([n for n in names if n not in heavy], corners)
+    keys = layout_keys(names)
+    taken = {} if full else read_records(names, corners, keys)
+    jobs = char_jobs(names, corners, tables=full)
+    spots = verify.spot_jobs(names, [c for c in verify.SPOT_CORNERS if c in corners], pex_path,
+                             lambda c, n: CHAR / c / n / "spot")
     t0 = time.time()
-    results = _run_all([(d, f) for _, d, f in jobs], "char")
-    data = assemble([j for j in jobs if j[0][2] != "spot"], [r for j, r in zip(jobs, results) if j[0][2] != "spot"])
-    for (key, _, _), res in zip(jobs, results):
-        if key[2] == "spot":
-            data.setdefault(key[0], {})[key[1]] = _committed_after_spot(key[0], key[1], res)
-    for (key, _, _), res in zip(jobs, results):
-        if key[2] == "functional" and key[1] in heavy:
-            data[key[0]][key[1]]["functional"] = res
+    # the largest netlists' runs first, so they do not trail alone at the end of the pool
+    every = spots + jobs
+    order = sorted(range(len(every)), key=lambda i: -pex_path(every[i][0][1]).stat().st_size)
+    done = _run_all([(every[i][1], every[i][2]) for i in order], "char")
+    results = [None] * len(every)
+    for i, r in zip(order, done):
+        results[i] = r
+    spot_res, results = results[:len(spots)], results[len(spots):]
+    data = assemble(jobs, results)
+    for cname, cells in taken.items():
+        for n, tables in cells.items():
+            data.setdefault(cname, {}).setdefault(n, {"cell": n, "corner": cname}).update(tables)
+    checked = []
+    for (key, _, _), res in zip(spots, spot_res):
+        cname, n, what = key
+        checked += verify.compare(n, cname, what, verify.table_values(data[cname][n], what),
+                                  verify.sim_values(what, res))
     for cname, cells in data.items():
         for n, rec in cells.items():
+            if full:     # the tables as recorded (rounded), so this run's views are CI's
+                records.write(n, cname, rec, keys[n])
+                rec.update(records.read(n, cname, keys[n]))
             p = CHAR / cname / f"{n}.json"
             p.parent.mkdir(parents=True, exist_ok=True)
             p.write_text(json.dumps(rec, indent=1, sort_keys=True))
-            if full and n in HEAVY:
-                c = COMMITTED / f"{n}_{cname}.json"
-                c.parent.mkdir(parents=True, exist_ok=True)
-                c.write_text(json.dumps({k: v for k, v in rec.items() if k != "functional"},
-                                        indent=1, sort_keys=True) + "\n")
-    (CHAR / "time.txt").write_text(f"{len(jobs)} simulations, {time.time() - t0:.1f} s on {workers()} workers\n")
+    SPOTS.write_text(json.dumps(checked, indent=1) + "\n")
+    (CHAR / "time.txt").write_text(f"{len(jobs) + len(spots)} simulations, {time.time() - t0:.1f} s on "
+                                   f"{workers()} workers\n")
     return data
-
-
-def spot_jobs(names, corners) -> list:
-    """For a HEAVY cell: CLK->Q at the grid's first slew and middle load, and the functional check
-    at the check corners."""
-    from zapla.char import seqbench as sb
-    jobs = []
-    for cname in corners:
-        corner = CORNERS[cname]
-        for n in names:
-            info, net, wd, g = INFO[n], pex_path(n), CHAR / cname / n, sb.grid(n)
-            load = g.loads[len(g.loads) // 2]
-            jobs.append(((cname, n, "spot"), f"{n} {cname} CLK->Q spot point",
-                         lambda c=corner, n=n, i=info, net=net, wd=wd, s=g.slews[0], l=load:
-                         (s, l, sb.clk_to_q(n, i, c, s, net, wd, loads=(l,))[0])))
-            if cname in CHECK_CORNERS:
-                jobs.append(((cname, n, "functional"), f"{n} {cname} functional",
-                             lambda c=corner, n=n, i=info, net=net, wd=wd: sb.functional(n, i, c, net, wd)))
-    return jobs
-
-
-def _committed_after_spot(cname: str, n: str, spot) -> dict:
-    """The committed record of a HEAVY cell, once the re-simulated point agrees with it."""
-    p = COMMITTED / f"{n}_{cname}.json"
-    if not p.exists():
-        raise CharError(f"{n} {cname}: no committed record {p}: run `python -m zapla.char.run full`")
-    rec = json.loads(p.read_text())
-    slew, load, row = spot
-    g = rec["grid"]
-    old = rec["clkq"][g["slews"].index(slew)][g["loads"].index(load)]
-    for edge in ("rise", "fall"):
-        for k in ("delay", "transition"):
-            a, b = old[edge][k], row[edge][k]
-            if abs(a - b) > SPOT_TOL * abs(b):
-                raise CharError(f"{n} {cname} CLK->Q {edge} {k} at {slew} ns / {load} pF: committed "
-                                f"{a:.4f}, re-simulated {b:.4f} (over {SPOT_TOL:.0%}): run "
-                                f"`python -m zapla.char.run full`")
-    return dict(rec, cell=n, corner=cname)
 
 
 def cell_failures(n: str, cname: str, rec: dict) -> list[str]:
@@ -256,6 +255,11 @@ def save_functional(data: dict, out: Path = RESULTS / "functional.json") -> None
     tmp.replace(out)
 
 
+def spot_failures() -> list[str]:
+    """The re-simulated points more than allowed off their tables (build/char/spot.json)."""
+    return [f"{r['line']}: over {r['allowed']:.4f}" for r in json.loads(SPOTS.read_text()) if not r["pass"]]
+
+
 def load(corner: str, names=None) -> dict:
     return {n: json.loads((CHAR / corner / f"{n}.json").read_text()) for n in (names or LIBERTY_CELLS)}
 
@@ -281,7 +285,7 @@ def main(argv) -> int:
         elif argv[:1] in (["char"], ["full"]):
             data = run_char(argv[1:] or None, full=argv[0] == "full")
             save_functional(data)
-            bad = verdicts(data)
+            bad = verdicts(data) + spot_failures()
             for b in bad:
                 print("FAIL", b)
             print(f"char: {'all checks pass' if not bad else f'{len(bad)} failures'}; "
@@ -290,7 +294,7 @@ def main(argv) -> int:
         else:
             print(__doc__)
             return 2
-    except CharError as e:
+    except (CharError, records.RecordError) as e:
         print(f"\nERROR: {e}", file=sys.stderr)
         return 1
     print(f"{argv[0]}: {time.time() - t:.1f} s")

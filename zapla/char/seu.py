@@ -524,6 +524,8 @@ def _flop_cases(cell: str) -> list[tuple[str, str, str, int]]:
         copies = [("X0/", "X0/Q")]          # one copy (the others are the same circuit)
     for pre, judge in copies:
         for n, phase in DFF_STORAGE:
+            if n not in nodes:
+                continue
             for d in (0, 1):
                 pol = "n" if DFF_VALUE[n](d) == 1 else "p"
                 out.append((pre + n, judge, phase, d, pol))
@@ -577,9 +579,10 @@ class CopyStrike:
 
 def single_copy(corner: str = "typ_1p20V_25C", netlists: str = "extracted", fault: str | None = None,
                 charges=SINGLE_COPY_FC, copies=(0, 1, 2), tr_ps: float = TR_PS,
-                tf_ps: float = TF_PS, threads: int | None = None) -> list[CopyStrike]:
-    """Strike every storage node of each copy of zapla_tmrdff, both stored values (so both
-    polarities), at each charge: the voted Q sampled at the end of the hold must equal D."""
+                tf_ps: float = TF_PS, threads: int | None = None,
+                nodes=tuple(n for n, _ in DFF_STORAGE)) -> list[CopyStrike]:
+    """Strike every storage node (of `nodes`) of each copy of zapla_tmrdff, both stored values
+    (so both polarities), at each charge: the voted Q sampled at the end of the hold must equal D."""
     from zapla.checks.kit import workers
     check_corner(corner)
     for q in charges:
@@ -590,6 +593,8 @@ def single_copy(corner: str = "typ_1p20V_25C", netlists: str = "extracted", faul
     jobs = []
     for k in copies:
         for n, phase in DFF_STORAGE:
+            if n not in nodes:
+                continue
             for d in (0, 1):
                 pol = "n" if DFF_VALUE[n](d) == 1 else "p"
                 net.node(f"X{k}/{n}", pol)
@@ -628,7 +633,10 @@ def logic_test(netlists: str = "extracted", fault: str | None = None,
              f"VCLK clk 0 PWL({' '.join(clk)})", f"VD d 0 PWL({' '.join(dpw)})", net.instance(),
              f"CL q 0 {LOAD_FF}f"]
     samples = [(k + 1) * per + per / 2 - 0.1 for k in range(len(seq))]
-    ctl = [".control", "set noaskquit", f"tran 5p {samples[-1] + 0.1}n", "echo POINT 0"]
+    # 20 ps max step, as the flop benches (zapla.char.seqbench): the PWL corners are breakpoints,
+    # so the edges are resolved finely anyway (at ngspice's default, the 5 ps print step, the
+    # extracted zapla_tmrdff took about 60 s for six cycles)
+    ctl = [".control", "set noaskquit", f"tran 5p {samples[-1] + 0.1}n 0 20p", "echo POINT 0"]
     ctl += [f"meas tran s{k} find v(q) at={t}n" for k, t in enumerate(samples)]
     ctl += ["quit", ".endc", ".end"]
     what = f"logic test {cell} {netlists} {fault} {corner}"

@@ -31,7 +31,9 @@ from zapla.pla.verify import table_of
 PERIOD = {"typ_1p20V_25C": 5.0, "slow_1p08V_125C": 5.0}   # ns: 200 MHz at both
 LOAD = 0.010            # pF on each output
 SLEW = 0.05             # ns, CLK and inputs (10-90 % ramp time written into the PWL)
-CHUNK = 16              # input rows per ngspice run (runs go in parallel, each starts settled)
+# input rows per ngspice run (runs go in parallel, each starts settled and ends with 2 cycles to
+# capture and read the last row): 32 rows take 6/6/38 in 2 runs a corner, 8 % fewer cycles than 16
+CHUNK = 32
 # A whole macro is 600 to 1300 PSP devices: at the cell benches' settings (reltol 1e-4, 20 ps
 # steps, the default sparse solver) 16 rows of 6/6/38 took 374 s. This bench proves a function and
 # reads delays to a few ps, so it runs at ngspice's default reltol (1e-3), 50 ps steps between the
@@ -226,19 +228,19 @@ def _cross(data, col: int, level: float, t1: float, t2: float):
     return None
 
 
-def truth_chunks(m, chunks_only: int | None = None) -> list[list[int]]:
-    """The input rows in CHUNK-row runs; `chunks_only`: the first so many (a planted fault needs
+def truth_chunks(m, rows_only: int | None = None) -> list[list[int]]:
+    """The input rows in CHUNK-row runs; `rows_only`: the first so many (a planted fault needs
     only to be seen, not every row of it)."""
-    allrows = list(range(1 << m.spec.n_in))
-    return [allrows[i:i + CHUNK] for i in range(0, len(allrows), CHUNK)][:chunks_only]
+    allrows = list(range(1 << m.spec.n_in))[:rows_only]
+    return [allrows[i:i + CHUNK] for i in range(0, len(allrows), CHUNK)]
 
 
-def truth_jobs(m, pex: Path, corner: str, workdir: Path, chunks_only: int | None = None,
+def truth_jobs(m, pex: Path, corner: str, workdir: Path, rows_only: int | None = None,
                setup: float | None = None, period: float | None = None) -> list:
     """One callable per chunk; run them anywhere, then pass their results to truth_verdict."""
     return [lambda ck=ck, k=k: truth_run(m, pex, corner, ck, workdir, f"tt_{corner}_{k}", setup=setup,
                                          period=period)
-            for k, ck in enumerate(truth_chunks(m, chunks_only))]
+            for k, ck in enumerate(truth_chunks(m, rows_only))]
 
 
 def truth_verdict(m, corner: str, runs: list[dict]) -> dict:
@@ -272,10 +274,10 @@ def truth_verdict(m, corner: str, runs: list[dict]) -> dict:
             "pin_cap": caps, "mhz": 1e3 / PERIOD[corner]}
 
 
-def truth_table(m, pex: Path, corner: str, workdir: Path, chunks_only: int | None = None) -> dict:
+def truth_table(m, pex: Path, corner: str, workdir: Path, rows_only: int | None = None) -> dict:
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(workers()) as ex:
-        runs = list(ex.map(lambda f: f(), truth_jobs(m, pex, corner, workdir, chunks_only)))
+        runs = list(ex.map(lambda f: f(), truth_jobs(m, pex, corner, workdir, rows_only)))
     return truth_verdict(m, corner, runs)
 
 

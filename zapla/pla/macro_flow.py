@@ -5,12 +5,13 @@
 
 For each case in CASES: `zapla build` (condeval, TMR) into build/macros/<case>/, kit DRC and LVS,
 extraction of the whole macro, the truth table through the TMR outputs at tt and ss, the block
-Liberty (OpenSTA reads it in tests/test_macro.py). Planted faults, on the smaller test array
-personality (tests/cases/test_array_4x6x3.pla) so its extraction stays short, one AND-plane '1'
-turned into '-', which must fail the truth-table check at tt; and the delay chain at 0 stages on
-the longest product line (tests/cases/race_16in.pla), which must fail at ss at RACE_PERIOD where
-the same macro with the shipped chain passes.
-Extractions run in parallel, then every simulation chunk of every job shares one pool.
+Liberty (OpenSTA reads it in tests/test_macro.py). Planted faults: on the smallest personality
+with a '1' in its AND plane (tests/cases/fault_and_2x1.pla), so its extraction stays short, that
+'1' turned into '-', which must fail the truth-table check at tt; and the delay chain at 0 stages
+on the longest product line (tests/cases/race_16in.pla), which must fail at ss at RACE_PERIOD
+where the same macro with the shipped chain passes.
+One pool runs everything: the extractions (largest first: the 6/6/38 one is the longest single
+job), the sign-offs beside them, and each macro's truth-table runs as soon as its extraction is done.
 """
 import json
 import sys
@@ -25,7 +26,9 @@ from zapla.pla import macro_char as C
 
 CASES = {"ess4x4_12": ROOT / "tests" / "cases" / "ess4x4_12.pla",
          "ess6x6_38": ROOT / "tests" / "cases" / "ess6x6_38.pla"}
-FAULT_CASE = ROOT / "tests" / "cases" / "test_array_4x6x3.pla"
+FAULT_CASE = ROOT / "tests" / "cases" / "fault_and_2x1.pla"
+# a planted fault needs only to be seen: its macros run the first FAULT_ROWS rows
+FAULT_ROWS = 16
 # the 0-stage chain is planted on the longest product line zapla tiles (16 pull-downs), where the
 # race is likeliest. In the extracted macro the race does not latch a wrong value: cut rises to
 # about VDD/2 before a has risen, then a, still rising through the half-open pull-up, pulls cut
@@ -183,17 +186,13 @@ def main(argv) -> int:
     race_ref = M.build(RACE_CASE, OUT / "race_ref", "zapla_race_ref")
     faults = {"fault_and": f_and, "fault_race": race, "race_ref": race_ref}
 
-    signed = dict(zip(macros, _run([lambda m=m, c=c: C.signoff(m, OUT / c) for c, m in macros.items()],
-                                   "sign-off")))
-    # one pool: the extractions (largest first: kpex's 2.5D engine is single-threaded), and each
-    # macro's simulation chunks as soon as its extraction is done, so no core waits for the
-    # longest extraction while others have work
     every = {**macros, **faults}
     order = sorted(every, key=lambda c: -every[c].arr.info["area"])
     t1 = time.time()
     keys, sims = [], []
     with ThreadPoolExecutor(workers()) as ex:
         ext = {ex.submit(C.extract_macro, every[c], OUT / c): c for c in order}
+        signing = {c: ex.submit(C.signoff, m, OUT / c) for c, m in macros.items()}
         for f in as_completed(ext):
             c = ext[f]
             px, m = f.result(), every[c]
@@ -201,13 +200,14 @@ def main(argv) -> int:
                 else (RACE_CORNER,)
             for corner in corners:
                 for job in C.truth_jobs(m, px, corner, OUT / c / "spice",
-                                        chunks_only=None if c in macros else 1,
+                                        rows_only=None if c in macros else FAULT_ROWS,
                                         period=RACE_PERIOD if "race" in c else None):
                     keys.append((c, corner))
                     sims.append(ex.submit(job))
+        signed = {c: f.result() for c, f in signing.items()}
         runs = [f.result() for f in sims]
-    print(f"  extraction and truth tables: {len(ext)} + {len(sims)} jobs in {time.time() - t1:.0f} s "
-          f"on {workers()} workers", flush=True)
+    print(f"  sign-off, extraction and truth tables: {len(signing)} + {len(ext)} + {len(sims)} jobs in "
+          f"{time.time() - t1:.0f} s on {workers()} workers", flush=True)
     by = {}
     for k, r in zip(keys, runs):
         by.setdefault(k, []).append(r)

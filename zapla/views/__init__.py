@@ -24,7 +24,7 @@ def kit_point_delays() -> dict:
 
 def clkq_at_kit_point(rec: dict) -> tuple[float, float]:
     """A flop's CLK->Q (rise, fall) ns at the kit's table point, from its characterisation
-    record on the record's own grid (a HEAVY cell's is smaller than the library's)."""
+    record on the record's own grid (zapla_tmrdff's is smaller than the library's)."""
     from zapla.char.bench import KIT_POINT, LOADS, SLEWS
     from zapla.views.liberty_read import interpolate
     g = rec.get("grid", {"slews": SLEWS, "loads": LOADS})

@@ -62,7 +62,8 @@ organised in every project file.
 
 Steps, each a make target: `make cells` (GDS in `build/gds/<cell>.gds`, never committed), `make drc`,
 `make lvs`, `make xor`, `make pex` (klayout-pex 2.5D RC, `build/pex/<cell>.pex.spice`), `make char`
-(ngspice at three corners, with the functional checks), `make kitref` (the kit's equivalent cells on
+(the committed records checked and taken, one point per cell re-simulated, the functional checks;
+`make char-full` re-simulates everything at three corners), `make kitref` (the kit's equivalent cells on
 the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/zapla_<corner>.lib`,
 `verilog/zapla.v`), `make report` (`reports/cells.md`). Results of each check are in
 `build/results/<check>.json`; a check fails the target if any item is not clean.
@@ -82,9 +83,20 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   input charge per edge, pg_pins, footprints; tap and fill `dont_use`/`dont_touch`, fill
   `is_filler_cell`. Values have 4 significant digits and no date, so regeneration is byte-exact and
   nothing is normalised. Characterising the library at three corners took 155 s on 4 workers and 348 s on 2 (`build/char/time.txt`); the whole `make test` on 2 cores took 15 min 20 s before the flops. With the flops' setup/hold searches (zapla.char.seqbench) a clean-clone `bash .ci/run` took 31 min 53 s on a shared 8-core machine (83 min of CPU, 174 tests; char 717 s of it); the SEU tests add about 4 min. With the PLA macro flow (`make macros`: two whole-macro extractions and truth tables at tt and ss, three planted-fault macros) and the block, `make test` runs its stages two at a time. A clean-clone `bash .ci/run` at e475027 (257 tests) took 27 min 12 s on 8 cores (130 min of CPU; macros 1068 s, char 714 s) and 78 min 40 s under `taskset -c 0,1` (138 min of CPU; macros 3093 s and char 2871 s side by side, pytest halves 617 s and 423 s): inside the CI's 90 min, over the project's 60 min budget on 2 cores. At def8796 (280 tests, no skip) a clean-clone `bash .ci/run` with an empty HOME took 21 min 0 s on 8 cores and 52 min 51 s under `taskset -c 0,1` (macros 1950 s and char 1993 s side by side, array 365 s, pytest halves 455 s and 438 s), the figure `ci_2cores` in `reports/figures.md` (`reports/ci_time_2cores.json`, written by that run). Characterisation and the macro flow remain the two costs. At 6fc714a a clean-clone `bash .ci/run` with an empty HOME passed (306 tests) in 32 min 37 s on 8 cores and 93 min 20 s under `taskset -c 0,1` (macros 3447 s and char 3764 s side by side, array 710 s, pytest halves 738 s and 727 s): every stage 1.7-1.9 times its def8796 time with characterisation code unchanged, so over the 60 min budget on this host; `ci_2cores` is in the not-met table.
-- **Honest tables**: a test re-simulates each cell at 0.25 ns / 0.05 pF (between grid points) and
-  wants every delay and transition within 10 % of the interpolated table; a copy of the Liberty with
-  one delay halved fails the same check.
+- **Records**: every cell's tables at every corner are a committed record
+  (`lib/char/<cell>_<corner>.json`, `zapla.char.records`) keyed by the sha256 of the cell's GDS
+  (written without timestamps), of its extracted netlist (comment lines left out: kpex dates them)
+  and the benches' version (`BENCH_VERSION`). `make char-full` (part of `make`) re-simulates every
+  table, rewrites the records and regenerates the views; `make char` (in `make test`) rebuilds and
+  re-extracts every cell, refuses every record whose key is not the rebuilt cell's, naming it and
+  `make char-full`, and takes the tables from the records, from which the Liberty regenerates
+  byte-equal. Change a cell, a schematic or a bench, and run `make char-full`.
+- **Honest tables**: `make char` re-simulates, for every cell with timing, one arc at 0.25 ns /
+  0.05 pF (between grid points) at typ and slow, and a flop's CLK->Q there and its setup at one
+  point, and wants every delay, transition and setup within 10 % of the table
+  (`build/char/spot.json`, `zapla.char.verify`); tests show the committed Liberty holds the
+  compared values, and a copy with one delay table halved, or one arc's slow-corner fall delay
+  10.5 % off either way, fails the same comparison.
 - **LEF** from the GDS: pins are the real `Metal1.pin` shapes, OBS is the rest of Metal1; a test
   compares LEF pins with the GDS pin shapes and catches a moved or missing pin. Each signal pin has
   `ANTENNAGATEAREA` / `ANTENNADIFFAREA` (OXIDE1, on Metal1), flooded from the drawing through
@@ -168,10 +180,9 @@ functional checks after extraction, Liberty, LEF, Verilog). Flops are characteri
 (supply current averaged over 300-400 ns after the state is stored);
 their Liberty has an `ff` group with `rising_edge` and `setup_rising`/`hold_rising` arcs.
 `zapla_tmrdff` (90 devices, 3745 R and C extracted) gets a 3 x 3 CLK->Q table (slew 0.0966-1.263 ns,
-load 0.001-0.18 pF) and setup/hold at one point; its full characterisation costs about 50 min of
-CPU, so `make char-full` writes it to `lib/char/` (committed) and `make char` (in `make test`)
-re-simulates one CLK->Q point per corner and its functional checks, and takes the committed record
-only if the point agrees within 2 %.
+load 0.001-0.18 pF) and setup/hold at one point (its full characterisation costs about 50 min of
+CPU). Like every cell's, its tables are committed records in `lib/char/` (see Extraction,
+characterisation, views).
 `docs/hardening.md` gives circuits, the TMR floorplan and the method; `make seu` writes
 `reports/seu.md` (critical charge per node, single-copy injection, planted fault, filter width,
 copy spacing).

@@ -58,5 +58,7 @@ alone, and a single time point carried the integration's ringing (+-20 nA with C
 The functional check clocks a bit pattern through and toggles D once in each clock phase without an
 edge. zapla_tmrdff (90 devices, 3745 R and C) is characterised on a smaller grid (seqbench.GRIDS:
 CLK->Q 3 x 3, constraints at one point); its filter moves the sampling window before the edge
-(setup 0.51 ns, hold -0.43 ns at tt). Its full run goes to lib/char/ (make char-full); make test
-re-simulates one point per corner against it (zapla/char/run.py, HEAVY).
+(setup 0.51 ns, hold -0.43 ns at tt). Like every cell's, its tables live in committed records
+(lib/char/, written by make char-full); make test takes them while their key is the rebuilt cell's
+and re-simulates CLK->Q at one point off the grid and one setup point at typ and slow against them
+(zapla/char/verify.py).
