@@ -21,10 +21,10 @@ export UV_CACHE_DIR := $(CURDIR)/.venv/uv-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_HOME := $(CURDIR)/build/klayout
 
-.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array seu testarray macros macro-power block bench bench-minimise figures figures-audit test pytest-a pytest-b timing clean
+.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power block bench bench-minimise figures figures-audit test pytest-a pytest-b timing clean
 
 # the suite runs before the figures: its tests leave the records the figures list reads
-all: check char-full kitref array testarray macros macro-power block seu report bench pytest-a pytest-b figures timing
+all: check char-full kitref array-report testarray macros macro-power block seu report bench pytest-a pytest-b figures timing
 
 setup: $(VENV)/.done
 
@@ -86,8 +86,13 @@ report: setup
 
 # the PLA critical path (conditional evaluation and Blair-style) at tt and ss on extracted
 # netlists: the row cells' (pex), then the product/output lines and delay chains that
-# zapla.char.array_pex draws, signs off and extracts; reports/array.md, build/array/*.png
+# zapla.char.array_pex draws, signs off and extracts; the verdicts in build/array/results.json.
+# array-report (in make) adds the power sweep and the schematic comparison: reports/array.md and
+# build/array/*.png
 array: pex
+	@$(call timed,array,$(PY) -m zapla.char.array_bench checks)
+
+array-report: pex
 	@$(call timed,array,$(PY) -m zapla.char.array_bench)
 
 # single-event bench on extracted netlists: the SET filter's width (reports/setf.md, .json), then

@@ -11,19 +11,25 @@ from zapla.library import KIT_TMR
 from zapla.views.lef import read_cell
 
 
-def test_area_at_most_the_kit_tmr_bit():
-    area = build("zapla_tmrdff").w * T.ROW_H
+@pytest.fixture(scope="module")
+def tmrdff():
+    """Drawn once for the tests that only read it (about 5 s a drawing)."""
+    return build("zapla_tmrdff")
+
+
+def test_area_at_most_the_kit_tmr_bit(tmrdff):
+    area = tmrdff.w * T.ROW_H
     assert area <= KIT_TMR["3 x sg13g2_dfrbp_1 + MAJ3"], area
 
 
-def test_copies_apart():
+def test_copies_apart(tmrdff):
     from zapla.cells.tmr import spacing
-    gaps = spacing(build("zapla_tmrdff"))
+    gaps = spacing(tmrdff)
     assert len(gaps) == 2 and min(gaps.values()) >= 2.0, gaps
 
 
-def test_only_its_own_pins(tmp_path):
-    c = build("zapla_tmrdff")
+def test_only_its_own_pins(tmrdff, tmp_path):
+    c = tmrdff
     gds = c.write(tmp_path / "zapla_tmrdff.gds")
     assert set(read_cell("zapla_tmrdff", gds)["pins"]) == {"CLK", "D", "Q", "VDD", "VSS"}
 

@@ -168,3 +168,22 @@ def test_no_partial_liberty(tmp_path, monkeypatch):
     with pytest.raises(FileNotFoundError):
         write_liberty(TYP, out)
     assert not out.exists() and not list(tmp_path.glob("*.part"))
+
+
+@pytest.mark.parametrize("shift, taken", [(0.0, True), (2.5, False), (-2.5, False)])
+def test_setup_bracket_fails_a_table_past_its_allowance(shift, taken):
+    """zapla_dff's typ setup as recorded brackets the simulated one (D taken at the setup plus the
+    allowance, not at the setup less it); a table 2.5 allowances too high or too low fails."""
+    from zapla.char import records, seqbench as sb
+    from zapla.char.run import pex_path
+    from zapla.library import gds_path
+    cell = "zapla_dff"
+    rec = records.read(cell, TYP, records.layout_key(gds_path(cell), pex_path(cell)))
+    t = verify.table_values(rec, "setup")[("rise", "setup")]
+    a = verify.setup_allowed(t)
+    t += shift * a
+    cs = sb.grid(cell).constraint_slews[0]
+    got = sb.setup_bracket(cell, INFO[cell], CORNERS[TYP], "rise", cs, cs, t - a, t + a,
+                           pex_path(cell), CHAR / "bracket" / f"{shift:+g}")
+    rows = verify.compare(cell, TYP, "setup", {("rise", "setup"): t}, {("rise", "setup"): got})
+    assert rows[0]["pass"] is taken, rows[0]["line"]

@@ -247,11 +247,13 @@ def _outs(x: Result) -> str:
     return ", ".join(f"{abs(o) if abs(o) < 5e-3 else o:.2f}" for o in x.outs)
 
 
-def report(out: Path = ROOT / "reports" / "array.md") -> bool:
+def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False) -> bool:
     """Extracted netlists: both drivers at tt and ss, 200 MHz, power against frequency at tt, the
     zero-stage fault and the stage requirement; the schematic bench beside it at 200 MHz. PNGs in
     build/array. Builds the extracted planes' lines and chains afresh, then runs the benches on
-    `workers()` threads."""
+    `workers()` threads. `checks_only` (make test): the runs the verdicts and figures need (both
+    drivers at tt and ss, the zero-stage chain at tt and ss, every shorter chain at ss), written to
+    build/array/results.json; the power sweep, the schematic comparison and the report are make's."""
     import time
     from concurrent.futures import ThreadPoolExecutor
     from zapla.char import array_pex
@@ -260,22 +262,45 @@ def report(out: Path = ROOT / "reports" / "array.md") -> bool:
     array_pex.build(range(0, DEFAULT_STAGES + 1))
     tt, ss = "typ_1p20V_25C", "slow_1p08V_125C"
     X, S = "extracted", "schematic"
-    jobs = {(d, c, 200.0, DEFAULT_STAGES, nl) for d in ("condeval", "blair") for c in (tt, ss)
-            for nl in (X, S)}
-    jobs |= {(d, tt, f, DEFAULT_STAGES, X) for d in ("condeval", "blair") for f in FREQS}
-    jobs |= {("condeval", c, 200.0, n, X) for c in (tt, ss) for n in range(0, DEFAULT_STAGES + 1)}
+    jobs = {(d, c, 200.0, DEFAULT_STAGES, X) for d in ("condeval", "blair") for c in (tt, ss)}
+    jobs |= {("condeval", c, 200.0, 0, X) for c in (tt, ss)}
+    jobs |= {("condeval", ss, 200.0, n, X) for n in range(0, DEFAULT_STAGES + 1)}
+    if not checks_only:
+        jobs |= {(d, c, 200.0, DEFAULT_STAGES, S) for d in ("condeval", "blair") for c in (tt, ss)}
+        jobs |= {(d, tt, f, DEFAULT_STAGES, X) for d in ("condeval", "blair") for f in FREQS}
+        jobs |= {("condeval", c, 200.0, n, X) for c in (tt, ss) for n in range(0, DEFAULT_STAGES + 1)}
     jobs = sorted(jobs)
     with ThreadPoolExecutor(workers()) as ex:
         got = dict(zip(jobs, ex.map(lambda j: run(j[0], j[1], j[2], j[3], netlists=j[4]), jobs)))
     r = lambda d, c, f=200.0, n=DEFAULT_STAGES, nl=X: got[(d, c, f, n, nl)]
     rows = [r(d, c) for c in (tt, ss) for d in ("condeval", "blair")]
+    need = next((n for n in range(DEFAULT_STAGES + 1) if r("condeval", ss, n=n).ok), None)
+    zero = [r("condeval", c, n=0) for c in (tt, ss)]
+    d = r("condeval", tt).delay_ns / r("blair", tt).delay_ns - 1
+    by_driver = {dr: all(x.ok for x in rows if x.driver == dr) for dr in ("condeval", "blair")}
+    results = {
+        "delay_cost_pct": {tt: round(d * 100, 3)},
+        "stages_needed_ss": need, "correct": all(x.ok for x in rows),
+        "correct_by_driver": by_driver, "zero_stage_race_caught": not any(z.ok for z in zero),
+        # per driver and corner at the shipped chain, and the zero-stage chain per corner: what
+        # tests/test_array_bench.py reads (each run once, here)
+        "critical_path": {
+            dr: {c: {"ok": r(dr, c).ok, "netlists": r(dr, c).netlists, "stages": r(dr, c).stages,
+                     "delay_ns": round(r(dr, c).delay_ns, 4)} for c in (tt, ss)}
+            for dr in ("condeval", "blair")},
+        "zero_stage_ok": {c: r("condeval", c, n=0).ok for c in (tt, ss)},
+        # the dynamic row cells this bench proves after extraction (their functional verdict)
+        "cells": {c: {"clean": all(by_driver[d] for d in ds)} for c, ds in PROVES.items()}}
+    ok = all(x.ok for x in rows) and need == MIN_STAGES and not any(z.ok for z in zero) and d <= 0.10
+    if checks_only:
+        _write_results(results)
+        print(f"wrote build/array/results.json: {len(jobs)} simulations on {workers()} workers, "
+              f"{time.time() - t_start:.0f} s with the extractions")
+        return ok
     for c in (tt, ss):
         plot([r("condeval", c), r("blair", c)], ROOT / "build" / "array" / f"critical_path_{c}.png")
         plot([r("condeval", c, n=0)], ROOT / "build" / "array" / f"critical_path_{c}_0st.png")
-    need = next((n for n in range(DEFAULT_STAGES + 1) if r("condeval", ss, n=n).ok), None)
-    zero = [r("condeval", c, n=0) for c in (tt, ss)]
     cost = {nl: r("condeval", tt, nl=nl).delay_ns / r("blair", tt, nl=nl).delay_ns - 1 for nl in (X, S)}
-    d = cost[X]
     lines = ["# PLA critical path (extracted netlists)", "",
              "The critical path of Conditional-evaluation dynamic CMOS PLA, section 3, Fig. 2, on extracted "
              "netlists (klayout-pex 2.5D RC): the row cells zapla_pdrv or zapla_pdrv_blair, "
@@ -324,28 +349,18 @@ def report(out: Path = ROOT / "reports" / "array.md") -> bool:
                          f"{x.delay_ns:.3f} | {x.energy_pj * 1000:.1f} |")
     lines += [""]
     out.write_text("\n".join(lines))
-    by_driver = {dr: all(x.ok for x in rows if x.driver == dr) for dr in ("condeval", "blair")}
-    (ROOT / "build" / "array" / "results.json").write_text(json.dumps({
-        "delay_cost_pct": {tt: round(d * 100, 3)},
-        "delay_cost_pct_schematic": {tt: round(cost[S] * 100, 3)},
-        "power_change_pct": {f"{f:g}": round(v, 3) for f, v in change.items()},
-        "stages_needed_ss": need, "correct": all(x.ok for x in rows),
-        "correct_by_driver": by_driver, "zero_stage_race_caught": not any(z.ok for z in zero),
-        # per driver and corner at the shipped chain, and the zero-stage chain per corner: what
-        # tests/test_array_bench.py reads (each run once, here)
-        "critical_path": {
-            dr: {c: {"ok": r(dr, c).ok, "netlists": r(dr, c).netlists, "stages": r(dr, c).stages,
-                     "delay_ns": round(r(dr, c).delay_ns, 4)} for c in (tt, ss)}
-            for dr in ("condeval", "blair")},
-        "zero_stage_ok": {c: r("condeval", c, n=0).ok for c in (tt, ss)},
-        # the dynamic row cells this bench proves after extraction (their functional verdict)
-        "cells": {c: {"clean": all(by_driver[d] for d in ds)} for c, ds in PROVES.items()}},
-        indent=1, sort_keys=True) + "\n")
+    results["delay_cost_pct_schematic"] = {tt: round(cost[S] * 100, 3)}
+    results["power_change_pct"] = {f"{f:g}": round(v, 3) for f, v in change.items()}
+    _write_results(results)
     print(f"wrote {out.relative_to(ROOT)}: {len(jobs)} simulations on {workers()} workers, "
           f"{time.time() - t_start:.0f} s with the extractions")
-    return all(x.ok for x in rows) and need == MIN_STAGES and not any(z.ok for z in zero) and d <= 0.10
+    return ok
+
+
+def _write_results(results: dict) -> None:
+    (ROOT / "build" / "array" / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
 
 
 if __name__ == "__main__":
     import sys
-    sys.exit(0 if report() else 1)
+    sys.exit(0 if report(checks_only=sys.argv[1:] == ["checks"]) else 1)

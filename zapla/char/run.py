@@ -191,7 +191,7 @@ def run_char(names=None, corners=None, full: bool = False) -> dict:
     taken = {} if full else read_records(names, corners, keys)
     jobs = char_jobs(names, corners, tables=full)
     spots = verify.spot_jobs(names, [c for c in verify.SPOT_CORNERS if c in corners], pex_path,
-                             lambda c, n: CHAR / c / n / "spot")
+                             lambda c, n: CHAR / c / n / "spot", None if full else taken)
     t0 = time.time()
     # the largest netlists' runs first, so they do not trail alone at the end of the pool
     every = spots + jobs

@@ -171,9 +171,11 @@ def _capture(cell, info, corner, netlist, workdir, clk_slew, d_slew, edge, offse
             "delay": d * 1e9 if d is not None and d > 0 else None}
 
 
-def constraint(cell: str, info, corner: Corner, kind: str, edge: str, clk_slew: float,
-               d_slew: float, netlist: Path, workdir: Path) -> float:
-    """Setup or hold (ns) for D's `edge` at one (CLK slew, D slew) point, by bisection."""
+def _criterion(cell, info, corner: Corner, kind: str, edge: str, clk_slew: float, d_slew: float,
+               netlist: Path, workdir: Path):
+    """(run, good, lo, hi) of a constraint search: run(offset) simulates D changing `offset` ns
+    before CLK, good(result) is the pass criterion, and the search brackets lo (fails) .. hi
+    (passes) in offsets before CLK."""
     if kind not in ("setup", "hold") or edge not in ("rise", "fall"):
         raise CharError(f"constraint {kind!r} {edge!r}: setup/hold and rise/fall only")
     v = corner.vdd
@@ -192,6 +194,13 @@ def constraint(cell: str, info, corner: Corner, kind: str, edge: str, clk_slew: 
         good = lambda r: (r["q_max"] < 0.5 * v) if new else (r["q_min"] > 0.5 * v)
         # offset before CLK = -th; passing offsets are large negative (D changes late)
         lo, hi = SEARCH[1], -SEARCH[1] / 2
+    return run, good, lo, hi
+
+
+def constraint(cell: str, info, corner: Corner, kind: str, edge: str, clk_slew: float,
+               d_slew: float, netlist: Path, workdir: Path) -> float:
+    """Setup or hold (ns) for D's `edge` at one (CLK slew, D slew) point, by bisection."""
+    run, good, lo, hi = _criterion(cell, info, corner, kind, edge, clk_slew, d_slew, netlist, workdir)
     if not good(run(hi)):
         raise CharError(f"{cell} {corner.name} {kind} {edge}: fails even at {hi} ns")
     if good(run(lo)):
@@ -203,6 +212,16 @@ def constraint(cell: str, info, corner: Corner, kind: str, edge: str, clk_slew: 
         else:
             lo = mid
     return hi if kind == "setup" else -hi
+
+
+def setup_bracket(cell: str, info, corner: Corner, edge: str, clk_slew: float, d_slew: float,
+                  below: float, above: float, netlist: Path, workdir: Path) -> dict:
+    """Does the setup of D's `edge` lie between `below` and `above` (ns)? D settled `above` ns
+    before CLK must be taken, `below` ns before must not: three runs (with the settled reference)
+    instead of a bisection's dozen."""
+    run, good, _, _ = _criterion(cell, info, corner, "setup", edge, clk_slew, d_slew, netlist, workdir)
+    return {"below": below, "above": above, "taken_above": bool(good(run(above))),
+            "taken_below": bool(good(run(below)))}
 
 
 def leakage(cell: str, info, corner: Corner, netlist: Path, workdir: Path) -> list[dict]:

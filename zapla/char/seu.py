@@ -431,7 +431,7 @@ class FlopRun:
 
 def flop_run(net: Netlist, corner: str, d: int, strike: tuple | None = None,
              pulse: Pulse | None = None, probes: tuple = (), tag: str = "x",
-             workdir: Path = WORK) -> FlopRun:
+             workdir: Path = WORK, max_step_ps: float | None = None) -> FlopRun:
     """D = !d stored first, then D = d; CLK rises at T1, falls after one phase, rises again after the next; strike =
     (node path, polarity, phase 'high'|'low') with `pulse`; the output sampled just before the
     second rising edge. `probes`: schematic nodes whose voltages are sampled too."""
@@ -462,7 +462,8 @@ def flop_run(net: Netlist, corner: str, d: int, strike: tuple | None = None,
     ts = t_end - 0.05
     # time step at most tau rise (2 * tau rise was as good on zapla_tmrdff X0/s1, 4 * was 13 % off)
     step = min(2.0, pulse.tr_ps / 2)
-    ctl = [".control", "set noaskquit", f"tran {step}p {t_end}n 0 {pulse.tr_ps}p", "echo POINT 0",
+    max_step = max_step_ps or pulse.tr_ps
+    ctl = [".control", "set noaskquit", f"tran {step}p {t_end}n 0 {max_step}p", "echo POINT 0",
            f"meas tran qs find v(q) at={ts}n",
            f"meas tran qlo min v(q) from={t_hit}n to={ts}n",
            f"meas tran qhi max v(q) from={t_hit}n to={ts}n"]
@@ -603,8 +604,11 @@ def single_copy(corner: str = "typ_1p20V_25C", netlists: str = "extracted", faul
 
     def one(j):
         k, n, phase, d, pol, q = j
+        # a verdict, not a critical charge: 2 x tau rise as the largest step, which flop_run's
+        # note found as good as tau rise (and half the runs' time)
         r = flop_run(net, corner, d, (f"X{k}/{n}", pol, phase), Pulse(q, tr_ps, tf_ps),
-                     (f"X{k}/Q",), _tag("single", netlists, fault or "ok", corner, k, n, d, q))
+                     (f"X{k}/Q",), _tag("single", netlists, fault or "ok", corner, k, n, d, q),
+                     max_step_ps=2 * tr_ps)
         return CopyStrike(k, n, pol, d, q, corner, r.level(r.probes[f"X{k}/Q"]) != d,
                           r.level(r.q) == d)
     with ThreadPoolExecutor(threads or workers()) as ex:

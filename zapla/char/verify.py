@@ -5,9 +5,11 @@ re-simulates this much of them, at typ and at slow:
 - a combinational cell: its first arc at SPOT (a slew and a load between grid points), delay and
   transition of both output edges, against the bilinear interpolation of the table;
 - an edge-triggered cell: CLK->Q at SPOT the same way, and the setup of D rising at the first
-  point of its constraint table, bisected as the table was.
-A value more than TOL off the table (a constraint: TOL or twice the bisection step, whichever is
-larger) fails, naming cell, corner, arc, kind and point.
+  point of its constraint table: D settled the table's setup plus the allowance before CLK must be
+  taken, and the setup less the allowance must not (a bracket of two runs; where the tables are
+  being simulated anyway, `make char-full`, the bisection's value is compared instead).
+A value more than TOL off the table (a setup: TOL or twice the bisection step, whichever is larger)
+fails, naming cell, corner, arc, kind and point.
 """
 from zapla.cells import INFO
 from zapla.char import bench
@@ -27,8 +29,14 @@ def timed(names) -> list[str]:
     return [n for n in names if INFO[n].kind in ("comb", "seq")]
 
 
-def spot_jobs(names, corners, netlist_of, workdir_of) -> list:
-    """(key, description, fn) for every re-simulated point; key = (corner, cell, what)."""
+def setup_allowed(table: float) -> float:
+    return max(TOL * abs(table), 2 * sb.BISECT_NS)
+
+
+def spot_jobs(names, corners, netlist_of, workdir_of, records: dict | None = None) -> list:
+    """(key, description, fn) for every re-simulated point; key = (corner, cell, what).
+    `records` ({corner: {cell: tables}}): the setup is bracketed around their value; without
+    them it is bisected."""
     slew, load = SPOT
     jobs = []
     for cname in corners:
@@ -40,14 +48,20 @@ def spot_jobs(names, corners, netlist_of, workdir_of) -> list:
                 jobs.append(((cname, n, f"{arc.inp}->{arc.out}"), f"{n} {cname} {arc.inp}->{arc.out} spot",
                              lambda c=corner, n=n, i=info, a=arc, net=net, wd=wd:
                              bench.timing_slew(n, i, c, a, slew, net, wd, loads=(load,))[0]))
+                continue
+            cs = sb.grid(n).constraint_slews[0]
+            jobs.append(((cname, n, "CLK->Q"), f"{n} {cname} CLK->Q spot",
+                         lambda c=corner, n=n, i=info, net=net, wd=wd:
+                         sb.clk_to_q(n, i, c, slew, net, wd, loads=(load,))[0]))
+            if records is None:
+                fn = lambda c=corner, n=n, i=info, net=net, wd=wd, cs=cs: \
+                    sb.constraint(n, i, c, "setup", "rise", cs, cs, net, wd)
             else:
-                cs = sb.grid(n).constraint_slews[0]
-                jobs.append(((cname, n, "CLK->Q"), f"{n} {cname} CLK->Q spot",
-                             lambda c=corner, n=n, i=info, net=net, wd=wd:
-                             sb.clk_to_q(n, i, c, slew, net, wd, loads=(load,))[0]))
-                jobs.append(((cname, n, "setup"), f"{n} {cname} setup rise spot",
-                             lambda c=corner, n=n, i=info, net=net, wd=wd, cs=cs:
-                             sb.constraint(n, i, c, "setup", "rise", cs, cs, net, wd)))
+                t = table_values(records[cname][n], "setup")[("rise", "setup")]
+                a = setup_allowed(t)
+                fn = lambda c=corner, n=n, i=info, net=net, wd=wd, cs=cs, t=t, a=a: \
+                    sb.setup_bracket(n, i, c, "rise", cs, cs, t - a, t + a, net, wd)
+            jobs.append(((cname, n, "setup"), f"{n} {cname} setup rise spot", fn))
     return jobs
 
 
@@ -74,11 +88,21 @@ def sim_values(what: str, result) -> dict:
 
 
 def compare(cell: str, corner: str, what: str, table: dict, sim: dict, tol: float = TOL) -> list[dict]:
-    """One row per value: table, simulated, the error allowed and whether it is within."""
+    """One row per value: table, simulated, the error allowed and whether it is within. A setup
+    bracket (a dict from seqbench.setup_bracket) passes when D was taken above and not below."""
     rows = []
     for (edge, kind), t in table.items():
         s = sim[(edge, kind)]
-        allowed = max(tol * abs(s), 2 * sb.BISECT_NS) if kind == "setup" else tol * abs(s)
+        if isinstance(s, dict):
+            ok = s["taken_above"] and not s["taken_below"]
+            rows.append({"cell": cell, "corner": corner, "arc": what, "edge": edge, "kind": kind,
+                         "table": t, "simulated": None, "allowed": s["above"] - t, "pass": ok,
+                         "line": f"{cell} {corner} {what} {edge} {kind} at constraint point: table "
+                                 f"{t:.4f}, D {'taken' if s['taken_above'] else 'NOT taken'} at "
+                                 f"{s['above']:.4f} ns, {'taken' if s['taken_below'] else 'not taken'} "
+                                 f"at {s['below']:.4f} ns"})
+            continue
+        allowed = setup_allowed(s) if kind == "setup" else tol * abs(s)
         at = "constraint point" if kind == "setup" else f"{SPOT[0]} ns / {SPOT[1]} pF"
         rows.append({"cell": cell, "corner": corner, "arc": what, "edge": edge, "kind": kind,
                      "table": t, "simulated": s, "allowed": allowed,

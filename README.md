@@ -128,8 +128,9 @@ proved minimal.
 `make array` runs the critical path of the dynamic NOR-NOR PLA (conditional evaluation and the
 Blair-style comparison) on extracted netlists at tt and ss (the row cells from `make pex`; a
 product line, an output line and delay chains of 0 and 1 stages generated, signed off and extracted
-by `zapla.char.array_pex` into `build/array_pex/`) and writes `reports/array.md` and waveforms
-under `build/array/` (about 2 min 40 s with cells and pex on 4 workers). The AND- and OR-plane crosspoint tiles,
+by `zapla.char.array_pex` into `build/array_pex/`) and writes its verdicts to
+`build/array/results.json` (in `make test`); `make array-report` (in `make`) adds the power sweep
+and the schematic comparison and writes `reports/array.md` and waveforms under `build/array/`. The AND- and OR-plane crosspoint tiles,
 their tap rows/columns and plane generators are drawn and signed off (DRC clean, LVS against
 netlists generated from the personality); `docs/array.md` gives pitch, orientation and crosspoint
 areas. The periphery (inbuf, dlychain, pdrv, pdrv_blair, condeval, ifc, outbuf) is drawn as template
