@@ -21,10 +21,10 @@ export UV_CACHE_DIR := $(CURDIR)/.venv/uv-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_HOME := $(CURDIR)/build/klayout
 
-.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power block bench bench-minimise figures figures-audit test pytest-a pytest-b timing clean
+.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-m timing clean
 
 # the suite runs before the figures: its tests leave the records the figures list reads
-all: check char-full kitref array-report testarray macros macro-power block seu report bench pytest-a pytest-b figures timing
+all: check char-full kitref array-report testarray macros macro-power block seu report bench pytest-a pytest-b pytest-m figures timing
 
 setup: $(VENV)/.done
 
@@ -141,29 +141,38 @@ bench: pex
 figures: setup
 	$(PY) -m zapla.figures
 
-# make test runs its stages two at a time and the tests in two halves side by side: several
-# stages (kpex's extraction, pytest) use one core, and the budget is 60 min on 2 cores. The halves
-# are split by measured time: on 2 cores A took 615 s (the SEU tests 469 s of it) and B 423 s with
-# test_and_plane.py (about 70 s) in A, so it runs in B.
+# make test runs the macro flow, the longest stage (two whole-macro extractions, about 14 and 6
+# min of one core, and the truth tables), beside everything else: the other stages two at a time,
+# the cells' report, then the tests in two halves; test_macro.py reads the macro flow's verdicts,
+# so it runs once that is done. On 2 cores every stage shares the same two; with more, the tests
+# run while the macro flow does. The halves are split by measured CPU time (on 8 cores A, the SEU
+# and damaged-copy tests, took 351 s of CPU, B 296 s).
 JOBS ?= 2
+STAGES := check char kitref array testarray block
 TESTS_A := tests/test_seu.py tests/test_damaged.py tests/test_library.py tests/test_lef.py tests/test_verilog.py
-TESTS_B := $(filter-out $(TESTS_A),$(wildcard tests/test_*.py))
+TESTS_M := tests/test_macro.py
+TESTS_B := $(filter-out $(TESTS_A) $(TESTS_M),$(wildcard tests/test_*.py))
 
 # The report comes before the tests: it writes build/results/kit_bench.json, which the figures
 # list reads. make test never rewrites reports/figures.md: its last step (figures-audit) compares
-# the committed list with what this run measured and the records its tests left, after both
-# halves have run; .ci/run then prints the not-met table.
+# the committed list with what this run measured and the records its tests left, after all the
+# tests have run; .ci/run then prints the not-met table.
 test: cells
-	@$(MAKE) --no-print-directory -j$(JOBS) macros check char kitref array testarray block
+	@$(MAKE) --no-print-directory -j$(JOBS) macros stages-and-tests
+	@$(MAKE) --no-print-directory pytest-m
+	@$(MAKE) --no-print-directory figures-audit timing
+
+stages-and-tests: cells
+	@$(MAKE) --no-print-directory -j$(JOBS) $(STAGES)
 	@$(LIB) report
 	@$(MAKE) --no-print-directory -j$(JOBS) pytest-a pytest-b
-	@$(MAKE) --no-print-directory figures-audit timing
 
 figures-audit: setup
 	@$(call timed,audit,$(PY) -m zapla.figures --audit)
 
-pytest-a pytest-b: setup
-	@$(call timed,$@,$(PY) -m pytest -q -p no:cacheprovider --durations=25 $(if $(filter pytest-a,$@),$(TESTS_A),$(TESTS_B)))
+pytest-a pytest-b pytest-m: setup
+	@$(call timed,$@,$(PY) -m pytest -q -p no:cacheprovider --durations=25 \
+	  $(if $(filter pytest-a,$@),$(TESTS_A),$(if $(filter pytest-m,$@),$(TESTS_M),$(TESTS_B))))
 
 timing:
 	@echo "--- timing ---"; cat $(TIMING)

@@ -2,9 +2,9 @@
 
 Written by `make figures` (zapla.figures) from the latest measured values and evidence; every target, cell, feature and planted fault of the specification (docs/specification.md) is declared once in zapla/figures.py with the section that states it. Sources under build/ are measured by `make test` on every CI run; those under reports/ by `make` (the main job) or a 2-core clean-clone `.ci/run`, and committed. CI prints the not-met table at the end of every run. No release is tagged while it has a row.
 
-## Not met (26 figures, 47 not built)
+## Not met (27 figures, 46 not built)
 
-### Figures not met (26)
+### Figures not met (27)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
@@ -30,12 +30,13 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | area_per_term_6x6x38 | 6/6/38 macro area per product term, TMR rows left out | 94.68 | <= 25 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_term_array |
 | tmrdff_area | zapla_tmrdff area (voter and SET filter in) | 162.09 | <= 160 | um2 | 10.5 | make cells: `build/results/cells.json` zapla_tmrdff.area_um2 |
 | fsm_area_vs_kit | largest FSM macro area / the same state table on the kit's cells with TMR state and output bits, over the machines in tests/cases | not built | <= 0.7 | x | 10.5 | make fsm: `build/fsm/results.json` worst_kit_ratio |
-| ci_2cores | clean-clone `bash .ci/run` on 2 cores | 93.3 | <= 60 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
+| ci_2cores | clean-clone `bash .ci/run` on 2 cores | 93.3 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
+| ci_8cores | clean-clone `bash .ci/run` on 8 cores | 32.6 | <= 20 | min | 12 | .ci/run: `reports/ci_time_8cores.json` wall_min |
 | block2_area_vs_kit | second block: zapla cell area / the kit's cells on the same design | not built | <= 1.3 | x | 13 | make block2: `build/block2/summary.json` cell_area_ratio |
 | block2_period_vs_kit | second block: shortest clock period met / the kit's on the same design | not built | <= 1.05 | x | 13 | make block2: `build/block2/summary.json` period_ratio |
 | gf_pla_overhead | zapla.gf.pla on 6/6/38 over `zapla build` of the same personality (the import of ihp left out) | not built | <= 2 | s | 14 | make bench: `reports/bench.json` gf_pla_overhead_s |
 
-### Not built (47)
+### Not built (46)
 
 | row | kind | what | specification | evidence missing |
 |---|---|---|---|---|
@@ -79,7 +80,6 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_liberty_sense_flipped | fault | one timing_sense flipped: the independent check fails | 11 | build/records/fault_liberty_sense_flipped.json is missing |
 | fault_liberty_setup_smaller | fault | a setup replaced by the smaller candidate: the independent check fails | 11 | build/records/fault_liberty_setup_smaller.json is missing |
 | fault_report_figure_x2 | fault | a report with one figure x2: the independent check fails | 11 | build/records/fault_report_figure_x2.json is missing |
-| fault_one_corner_arc | fault | one arc's slow-corner fall delay at +10.5 % and at -10.5 %, the other corners exact: the table check fails | 11 | build/records/fault_one_corner_arc.json is missing |
 | fault_one_pin_off | fault | one pin of a multi-pin cell 0.005 um off its shape, the rest exact: the LEF check fails | 11 | build/records/fault_one_pin_off.json is missing |
 | fault_one_row_at_ss | fault | one truth-table row wrong at ss only: the macro check fails | 11 | build/records/fault_one_row_at_ss.json is missing |
 | fault_one_level_at_ss | fault | one output level 1 mV past its margin at ss only, high and low: the functional check fails | 11 | build/records/fault_one_level_at_ss.json is missing |
@@ -87,7 +87,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_one_xor_layer | fault | a kit cell copy differing in one layer of three: the XOR passes it as not equal, and all three equal is caught | 11 | build/records/fault_one_xor_layer.json is missing |
 | fault_block_hold_fast | fault | the block's hold at the fast corner 1 ps negative, the rest met: sign-off fails | 11 | build/records/fault_block_hold_fast.json is missing |
 
-## Met (9 figures, 58 built)
+## Met (9 figures, 59 built)
 
 ### Figures met (9)
 
@@ -103,7 +103,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | generation_6x6x38 | personality -> GDS, LEF, Verilog for 6/6/38 with TMR (wall, one process) | 4.1 | < 10 | s | 14 | make bench: `reports/bench.json` generation_6x6x38_s |
 | minimise_10x4 | minimiser on a 10-input 4-output function (the slower of cmp5 and rand10x4s1, CPU) | 0.118 | < 1 | s | 14 | make bench: `reports/bench.json` minimise_10x4_s |
 
-### Built (58)
+### Built (59)
 
 | row | kind | what | specification | evidence missing |
 |---|---|---|---|---|
@@ -155,7 +155,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_lef_pin | fault | a LEF pin moved off its shape, a pin removed: the LEF check fails | 11 | built |
 | fault_liberty_halved | fault | a Liberty delay halved: the table check fails | 11 | built |
 | fault_verilog_function | fault | a Verilog model with a wrong function: the truth-table check fails | 11 | built |
-| fault_heavy_record | fault | a committed flop record 5 % off the re-simulated point: refused | 11 | built |
+| fault_record_moved_shape | fault | one shape of one cell moved: make test refuses that cell's characterisation record, naming it | 11 | built |
 | fault_and_plane | fault | an AND-plane '1' made '-': the macro's truth table fails | 11 | built |
 | fault_race_bench | fault | a 0-stage delay chain on the critical path: the race shows at tt and ss | 11 | built |
 | fault_race_macro | fault | a 0-stage delay chain in an extracted macro: wrong at ss at a clock the shipped chain meets | 11 | built |
@@ -164,4 +164,5 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_minimiser | fault | a damaged cover: the verifier finds the differing row | 11 | built |
 | fault_figure_regress | fault | a met figure moved past its target: the figures audit fails | 11 | built |
 | fault_row_evidence | fault | a built cell's MACRO removed from the LEF: its row returns to the not-met table | 11 | built |
+| fault_one_corner_arc | fault | one arc's slow-corner fall delay at +10.5 % and at -10.5 %, the other corners exact: the table check fails | 11 | built |
 | fault_one_figure_past | fault | one figure of the list just past its target, the rest met: it alone moves to the not-met table | 11 | built |
