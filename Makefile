@@ -141,12 +141,12 @@ bench: pex
 figures: setup
 	$(PY) -m zapla.figures
 
-# make test runs the macro flow, the longest stage (two whole-macro extractions, about 14 and 6
-# min of one core, and the truth tables), beside everything else: the other stages two at a time,
-# the cells' report, then the tests in two halves; test_macro.py reads the macro flow's verdicts,
-# so it runs once that is done. On 2 cores every stage shares the same two; with more, the tests
-# run while the macro flow does. The halves are split by measured CPU time (on 8 cores A, the SEU
-# and damaged-copy tests, took 351 s of CPU, B 296 s).
+# make test runs the macro flow, the longest stage (its 6/6/38 extraction alone takes 9 to 14 min
+# of one core, then the truth tables), beside everything else, which runs at a lower priority so
+# that the extraction is not starved: the other stages two at a time, the cells' report, then the
+# tests in two halves; test_macro.py reads the macro flow's verdicts, so it runs once that is done.
+# The halves are split by measured CPU time (on 8 cores A, the SEU and damaged-copy tests, took
+# 351 s of CPU, B 296 s).
 JOBS ?= 2
 STAGES := check char kitref array testarray block
 TESTS_A := tests/test_seu.py tests/test_damaged.py tests/test_library.py tests/test_lef.py tests/test_verilog.py
@@ -158,7 +158,8 @@ TESTS_B := $(filter-out $(TESTS_A) $(TESTS_M),$(wildcard tests/test_*.py))
 # the committed list with what this run measured and the records its tests left, after all the
 # tests have run; .ci/run then prints the not-met table.
 test: cells
-	@$(MAKE) --no-print-directory -j$(JOBS) macros stages-and-tests
+	@nice -n 10 $(MAKE) --no-print-directory stages-and-tests & rest=$$!; \
+	  $(MAKE) --no-print-directory macros; rc=$$?; wait $$rest || rc=1; exit $$rc
 	@$(MAKE) --no-print-directory pytest-m
 	@$(MAKE) --no-print-directory figures-audit timing
 

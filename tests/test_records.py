@@ -114,8 +114,58 @@ def test_record_written_whole_or_not_at_all(tmp_path, monkeypatch):
     assert records.read(CELL, TYP, key, tmp_path)["arcs"] == good["arcs"]
 
 
-def test_netlist_key_ignores_only_comments(tmp_path):
-    """kpex dates its header: comment lines do not change the key, any other line does."""
+def _reordered(src: str, seed: int) -> tuple[str, dict]:
+    """kpex's netlist as another environment writes it: elements shuffled, each resistor's and
+    capacitor's nodes swapped, unnamed nets renumbered; returns the text and the renaming."""
+    import random
+    import re
+    rng = random.Random(seed)
+    lines = src.splitlines()
+    joined = []
+    for l in lines:
+        if l.startswith("+"):
+            joined[-1] += " " + l[1:].strip()
+        else:
+            joined.append(l)
+    head = [l for l in joined if not l[:1] in ("X", "R", "C")]
+    body = [l for l in joined if l[:1] in ("X", "R", "C")]
+    numbered = sorted({m for l in body for m in re.findall(r"\\\$\d+", l)})
+    new = dict(zip(numbered, rng.sample([f"\\${k + 100}" for k in range(len(numbered))], len(numbered))))
+    out = []
+    for l in body:
+        t = l.split()
+        if t[0][0] in "RC":
+            t[1], t[2] = t[2], t[1]
+        t = [re.sub(r"\\\$\d+", lambda m: new[m.group(0)], x) for x in t]
+        out.append(" ".join(t))
+    rng.shuffle(out)
+    sub = [l for l in head if l.startswith(".SUBCKT")][0].split()
+    sub = sub[:2] + rng.sample(sub[2:], len(sub) - 2)
+    text = "\n".join([l for l in head if l.startswith("*")] + [" ".join(sub)] + out + [".ENDS", ""])
+    return text, {v: k for k, v in new.items()}
+
+
+@pytest.mark.parametrize("cell", ["zapla_setf", "zapla_tmrdff"])
+def test_extraction_written_in_one_order_whatever_kpex_wrote(cell, tmp_path):
+    """kpex's order and numbering follow KLayout's memory layout (one more environment variable
+    reorders zapla_setf): the key reads the netlist as a graph, and the netlist is rewritten in
+    the graph's order, so a reordered, renumbered copy keys alike and, renamed back, is the same
+    file line for line (ngspice numbers nodes as they appear: the same order, the same results)."""
+    import re
+    from zapla.checks.pex import canonical_order
+    src = pex_path(cell).read_text()
+    text, back = _reordered(src, seed=3)
+    moved = tmp_path / f"{cell}.pex.spice"
+    moved.write_text(text)
+    assert records.netlist_sha256(moved) == records.netlist_sha256(pex_path(cell))
+    canonical_order(moved)
+    undone = re.sub(r"\\\$\d+", lambda m: back.get(m.group(0), m.group(0)), moved.read_text())
+    body = lambda t: [l for l in t.splitlines() if not l.startswith("*")]
+    assert body(undone) == body(src)
+
+
+def test_netlist_key_ignores_comments_not_values(tmp_path):
+    """kpex dates its header: comment lines do not change the key; one capacitance does."""
     src = pex_path(CELL).read_text()
     dated = tmp_path / "dated.pex.spice"
     dated.write_text(src.replace("*** Date:", "*** Date: 1999-01-01 00:00:00 was"))

@@ -10,8 +10,9 @@ never recorded: they are simulated on every run.
 """
 import hashlib
 import json
-import re
 from pathlib import Path
+
+from zapla.checks.pex import graph
 
 ROOT = Path(__file__).resolve().parents[2]
 RECORDS = ROOT / "lib" / "char"
@@ -49,52 +50,12 @@ def gds_sha256(gds: Path) -> str:
     return hashlib.sha256(Path(gds).read_bytes()).hexdigest()
 
 
-# kpex's element order, the numbers of its unnamed nets ("\$5") and sub-nodes ("VSS.$2.Metal1",
-# "A.P1.GatPoly"), and which node of a net carries the bare name follow KLayout's memory layout:
-# the same cell extracts in another order when one environment variable is added. The key reads
-# the netlist as a graph instead, each node known by its net's name ("$" for an unnamed net).
-_NUMBERED = re.compile(r"^\\?\$\d+$")
-ROUNDS = 4          # label refinements: enough to tell every element by its neighbourhood
-
-
-def _h(*parts: str) -> str:
-    return hashlib.sha256("\x1f".join(parts).encode()).hexdigest()[:20]
-
-
 def netlist_sha256(netlist: Path) -> str:
-    """The extracted netlist as a graph, whatever kpex's order and numbering: each element labelled
-    by its kind, model and values, each node by its net's name, then ROUNDS times every label refined by its neighbours' (a device's by terminal
-    position); the sha256 of the sorted labels. Comment lines (kpex dates its header) are not read."""
-    lines = []
-    for raw in Path(netlist).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw)
-    head, elems = [], []           # elems: (label, nets, ordered)
-    for line in lines:
-        t = line.split()
-        kind = t[0][0].upper()
-        if t[0].upper() == ".SUBCKT":
-            head = [t[1], *sorted(t[2:])]
-        elif kind == "X":
-            k = next((i for i, x in enumerate(t) if "=" in x), len(t))
-            elems.append((f"X {t[k - 1]} {' '.join(sorted(t[k:]))}", t[1:k - 1], True))
-        elif kind in "RC":
-            elems.append((f"{kind} {t[3]}", t[1:3], False))
-        elif t[0].upper() != ".ENDS":
-            raise ValueError(f"{netlist}: cannot read {line[:60]!r}")
-    net = {n: _NUMBERED.sub("$", n.split(".")[0]) for _, nets, _ in elems for n in nets}
-    label = [e[0] for e in elems]
-    for _ in range(ROUNDS):
-        label = [_h(lab, *(net[n] for n in nets) if ordered else sorted(net[n] for n in nets))
-                 for lab, (_, nets, ordered) in zip(label, elems)]
-        touch = {n: [] for n in net}
-        for lab, (_, nets, ordered) in zip(label, elems):
-            for i, n in enumerate(nets):
-                touch[n].append(f"{lab}@{i if ordered else '-'}")
-        net = {n: _h(net[n], *sorted(touch[n])) for n in net}
-    return hashlib.sha256("\n".join([*head, *sorted(label), *sorted(net.values())]).encode()).hexdigest()
+    """The extracted netlist as a graph (zapla.checks.pex.graph), whatever kpex's order and
+    numbering: the sha256 of its sorted element and node labels. Comment lines (kpex dates its
+    header) are not read."""
+    g = graph(Path(netlist).read_text(), str(netlist))
+    return hashlib.sha256("\n".join([*g.head, *sorted(g.labels), *sorted(g.nets.values())]).encode()).hexdigest()
 
 
 def layout_key(gds: Path, netlist: Path) -> dict:

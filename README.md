@@ -82,18 +82,30 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   removed, averaged, less half C V^2), leakage per input state with `when`, pin capacitance from the
   input charge per edge, pg_pins, footprints; tap and fill `dont_use`/`dont_touch`, fill
   `is_filler_cell`. Values have 4 significant digits and no date, so regeneration is byte-exact and
-  nothing is normalised. Characterising the library at three corners took 155 s on 4 workers and 348 s on 2 (`build/char/time.txt`); the whole `make test` on 2 cores took 15 min 20 s before the flops. With the flops' setup/hold searches (zapla.char.seqbench) a clean-clone `bash .ci/run` took 31 min 53 s on a shared 8-core machine (83 min of CPU, 174 tests; char 717 s of it); the SEU tests add about 4 min. With the PLA macro flow (`make macros`: two whole-macro extractions and truth tables at tt and ss, three planted-fault macros) and the block, `make test` runs its stages two at a time. A clean-clone `bash .ci/run` at e475027 (257 tests) took 27 min 12 s on 8 cores (130 min of CPU; macros 1068 s, char 714 s) and 78 min 40 s under `taskset -c 0,1` (138 min of CPU; macros 3093 s and char 2871 s side by side, pytest halves 617 s and 423 s): inside the CI's 90 min, over the project's 60 min budget on 2 cores. At def8796 (280 tests, no skip) a clean-clone `bash .ci/run` with an empty HOME took 21 min 0 s on 8 cores and 52 min 51 s under `taskset -c 0,1` (macros 1950 s and char 1993 s side by side, array 365 s, pytest halves 455 s and 438 s), the figure `ci_2cores` in `reports/figures.md` (`reports/ci_time_2cores.json`, written by that run). Characterisation and the macro flow remain the two costs. At 6fc714a a clean-clone `bash .ci/run` with an empty HOME passed (306 tests) in 32 min 37 s on 8 cores and 93 min 20 s under `taskset -c 0,1` (macros 3447 s and char 3764 s side by side, array 710 s, pytest halves 738 s and 727 s): every stage 1.7-1.9 times its def8796 time with characterisation code unchanged, so over the 60 min budget on this host; `ci_2cores` is in the not-met table.
+  nothing is normalised. CI time (`reports/ci_time_<cores>cores.json`, written by `.ci/run` with each stage's wall
+  and CPU seconds; figures `ci_2cores` and `ci_8cores`): at 1d85c63 a clean-clone `bash .ci/run`
+  with an empty HOME passed (308 tests) in 39 min 50 s under `taskset -c 0,1` (4658 s of CPU:
+  the macro flow 2517 s, of which the 6/6/38 extraction about 820 s and its truth tables about
+  1100 s; pex 312 s, char 269 s, array 263 s, the test halves 330 s and 251 s). Before the
+  characterisation records and these cuts, at 6fc714a, it took 93 min 20 s (char 3764 s and
+  macros 3447 s of wall time side by side). `make test` takes every cell's tables from its record
+  (char: 2630 s of CPU down to about 300 s), runs the array bench's seven verdict runs only (544
+  s down to 265 s), strikes the planted clock-cut copy once (105 s down to 27 s), reads the array
+  bench's and the characterisation's verdicts in the tests instead of re-simulating them, and
+  plants the AND-plane fault on a 2-input macro (its extraction 158 s down to 56 s).
 - **Records**: every cell's tables at every corner are a committed record
   (`lib/char/<cell>_<corner>.json`, `zapla.char.records`) keyed by the sha256 of the cell's GDS
-  (written without timestamps), of its extracted netlist (comment lines left out: kpex dates them)
-  and the benches' version (`BENCH_VERSION`). `make char-full` (part of `make`) re-simulates every
+  (written without timestamps), of its extracted netlist read as a graph (kpex's element order and
+  net numbers follow KLayout's memory layout, so one more environment variable reorders a cell;
+  `zapla.checks.pex` rewrites every extraction in the graph's order, so ngspice sees the same file
+  and gives the same tables on any checkout) and the benches' version (`BENCH_VERSION`). `make char-full` (part of `make`) re-simulates every
   table, rewrites the records and regenerates the views; `make char` (in `make test`) rebuilds and
   re-extracts every cell, refuses every record whose key is not the rebuilt cell's, naming it and
   `make char-full`, and takes the tables from the records, from which the Liberty regenerates
   byte-equal. Change a cell, a schematic or a bench, and run `make char-full`.
 - **Honest tables**: `make char` re-simulates, for every cell with timing, one arc at 0.25 ns /
   0.05 pF (between grid points) at typ and slow, and a flop's CLK->Q there and its setup at one
-  point, and wants every delay, transition and setup within 10 % of the table
+  point (D taken at the recorded setup plus the allowance and not at it less the allowance), and wants every delay, transition and setup within 10 % of the table
   (`build/char/spot.json`, `zapla.char.verify`); tests show the committed Liberty holds the
   compared values, and a copy with one delay table halved, or one arc's slow-corner fall delay
   10.5 % off either way, fails the same comparison.
