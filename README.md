@@ -86,9 +86,12 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   and CPU seconds; figures `ci_2cores` and `ci_8cores`): at 1d85c63 a clean-clone `bash .ci/run`
   with an empty HOME passed (308 tests) in 39 min 50 s under `taskset -c 0,1` (4658 s of CPU:
   the macro flow 2517 s, of which the 6/6/38 extraction about 820 s and its truth tables about
-  1100 s; pex 312 s, char 269 s, array 263 s, the test halves 330 s and 251 s); at 79a32ab on 8
-  cores it passed (310 tests) in 13 min 48 s (3650 s of CPU; the macro flow 797 s of wall time
-  beside every other stage and both test halves, which were done after 9 min). Before the
+  1100 s; pex 312 s, char 269 s, array 263 s, the test halves 330 s and 251 s); at 79a32ab (the
+  stages beside the macro flow at nice 10) it passed (310 tests) in 28 min 35 s under `taskset -c
+  0,1` (3307 s of CPU, the macro flow 1918 s, done after 19 min) and in 13 min 48 s on 8 cores
+  (3650 s of CPU; the macro flow 797 s of wall time beside every other stage and both test halves,
+  which were done after 9 min). The same stages' CPU seconds differ by up to 1.4 times between
+  runs on this host (drc 60 s to 86 s), so the 2-core time is between these two. Before the
   characterisation records and these cuts, at 6fc714a, it took 93 min 20 s (char 3764 s and
   macros 3447 s of wall time side by side). `make test` takes every cell's tables from its record
   (char: 2630 s of CPU down to about 300 s), runs the array bench's seven verdict runs only (544

@@ -96,7 +96,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | condeval_delay_cost | conditional evaluation delay over Blair-style, extracted critical path, tt | 7.68 | <= 10 | % | 4.2 | make array: `build/array/results.json` delay_cost_pct.typ_1p20V_25C |
 | condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -85.6 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
 | area_per_bit_6x6x38 | 6/6/38 macro area per hardened bit (its TMR rows / outputs), against the kit's 3 x sg13g2_dfrbp_1 + voter, 181.44 um2 | 169.34 | <= 181.44 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_bit |
-| ci_2cores | clean-clone `bash .ci/run` on 2 cores | 39.8 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
+| ci_2cores | clean-clone `bash .ci/run` on 2 cores | 28.6 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
 | ci_8cores | clean-clone `bash .ci/run` on 8 cores | 13.8 | <= 20 | min | 12 | .ci/run: `reports/ci_time_8cores.json` wall_min |
 | block_utilisation | block row utilisation (row cells, taps in, fillers out) | 0.6801 | >= 0.5 | fraction | 13 | make block: `build/block/summary.json` utilisation |
 | block_2cores | `make block` on 2 cores | 1.76 | <= 5 | min | 14 | make bench: `reports/bench.json` block_2cores_min |
