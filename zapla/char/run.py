@@ -157,9 +157,8 @@ def assemble(jobs, results) -> dict:
     return out
 
 
-def layout_keys(names, gds_of=gds_path, netlist_of=None) -> dict:
+def layout_keys(names, gds_of=gds_path, netlist_of=pex_path) -> dict:
     """{cell: key} of the cells as rebuilt and extracted in this checkout."""
-    netlist_of = netlist_of or pex_path
     return {n: records.layout_key(gds_of(n), netlist_of(n)) for n in names}
 
 

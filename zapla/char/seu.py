@@ -525,8 +525,6 @@ def _flop_cases(cell: str) -> list[tuple[str, str, str, int]]:
         copies = [("X0/", "X0/Q")]          # one copy (the others are the same circuit)
     for pre, judge in copies:
         for n, phase in DFF_STORAGE:
-            if n not in nodes:
-                continue
             for d in (0, 1):
                 pol = "n" if DFF_VALUE[n](d) == 1 else "p"
                 out.append((pre + n, judge, phase, d, pol))
