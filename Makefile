@@ -21,10 +21,10 @@ export UV_CACHE_DIR := $(CURDIR)/.venv/uv-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_HOME := $(CURDIR)/build/klayout
 
-.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-m timing clean
+.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power sweep sweep-ci block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-m timing clean
 
 # the suite runs before the figures: its tests leave the records the figures list reads
-all: check char-full kitref array-report testarray macros macro-power block seu report bench pytest-a pytest-b pytest-m figures timing
+all: check char-full kitref array-report testarray macros macro-power sweep block seu report bench pytest-a pytest-b pytest-m figures timing
 
 setup: $(VENV)/.done
 
@@ -119,6 +119,18 @@ macros: setup
 macro-power: macros
 	@$(call timed,power,$(PY) -m zapla.pla.macro_flow power)
 
+# specification 7.2, the shape sweep: random personalities (fixed seed) of every (inputs, outputs)
+# pair inside the stated limits, at their most terms and at one count below, and every corner of
+# the limits in all eight (literals, driver, TMR) combinations, each built by `zapla build
+# --signoff` (kit DRC and LVS), and one shape past each limit, which must be refused naming it:
+# reports/sweep.md, reports/sweep.json (about 340 sign-offs). sweep-ci (in make test): the corners
+# and the shapes past the limits, six of them signed off: build/sweep/results.json
+sweep: setup
+	@$(call timed,sweep,$(PY) -m zapla.pla.sweep)
+
+sweep-ci: setup
+	@$(call timed,sweep,$(PY) -m zapla.pla.sweep ci)
+
 # specification 13: flow/block.v with the PLA macro of tests/cases/block_fsm.pla, synthesised onto zapla
 # cells by Yosys, placed and routed by OpenROAD (flow/block.tcl) on the zapla site, merged with the
 # cells' GDS (def2stream), kit DRC and deep LVS, OpenSTA with SPEF at typ and slow:
@@ -148,7 +160,7 @@ figures: setup
 # The halves are split by measured CPU time (on 8 cores A, the SEU and damaged-copy tests, took
 # 351 s of CPU, B 296 s).
 JOBS ?= 2
-STAGES := check char kitref array testarray block
+STAGES := check char kitref array testarray block sweep-ci
 TESTS_A := tests/test_seu.py tests/test_damaged.py tests/test_library.py tests/test_lef.py tests/test_verilog.py
 TESTS_M := tests/test_macro.py
 TESTS_B := $(filter-out $(TESTS_A) $(TESTS_M),$(wildcard tests/test_*.py))

@@ -107,17 +107,60 @@ def test_too_many_inputs_refused(tmp_path):
 
 
 def test_too_many_terms_refused(tmp_path):
-    """7-input parity needs 64 product terms: more than the largest proven macro."""
-    rows = [f"{m:07b} 1" for m in range(128) if bin(m).count("1") % 2]
-    pla = tmp_path / "parity7.pla"
-    pla.write_text(".i 7\n.o 1\n" + "\n".join(rows) + "\n.e\n")
-    assert "product terms" in _refused(pla, tmp_path)
+    """One product term past the limit after minimisation (the shape sweep's personality, whose
+    cover is exactly its terms), refused after minimising and before drawing."""
+    from zapla.pla.sweep import SEED, Shape, personality_text
+    pla = tmp_path / "terms39.pla"
+    pla.write_text(personality_text(Shape(7, 2, M.MAX_TERMS + 1, "dense", "condeval", True), SEED,
+                                    limits=False))
+    assert f"{M.MAX_TERMS + 1} product terms after minimisation, at most {M.MAX_TERMS}" in \
+        _refused(pla, tmp_path)
 
 
 def test_too_many_tmr_outputs_refused(tmp_path):
     pla = tmp_path / "many_out.pla"
     pla.write_text(".i 2\n.o 10\n11 1111111111\n.e\n")
-    assert "outputs with TMR" in _refused(pla, tmp_path)
+    assert "10 outputs with TMR, at most 9" in _refused(pla, tmp_path)
+
+
+def test_too_many_outputs_without_tmr_refused(tmp_path):
+    pla = tmp_path / "many_out.pla"
+    pla.write_text(".i 2\n.o 10\n11 1111111111\n.e\n")
+    assert "10 outputs, at most 9" in _refused(pla, tmp_path, tmr=False)
+
+
+def test_drawing_failure_names_the_shape_and_net(tmp_path, monkeypatch):
+    from zapla.cells.draw import DesignError
+
+    def fail(*a, **kw):
+        raise DesignError("zapla_tmrdff 3: net pla3 finds no Metal4 column")
+    monkeypatch.setattr(M.tiler, "tile", fail)
+    msg = _refused(CASES["ess4x4_12"], tmp_path)
+    assert "4 inputs, 4 outputs, 12 product terms, condeval, TMR" in msg and "net pla3" in msg
+
+
+def test_report_holds_the_verdicts(results):
+    """report.md of each case (make macros: --signoff and --char) holds the kit DRC count, the
+    LVS verdict and the truth table's verdict per corner."""
+    for case in CASES:
+        rep = (OUT / case / "report.md").read_text()
+        assert "| kit DRC (`--no_density`) | 0 items |" in rep, rep
+        assert "| kit LVS (deep) | match |" in rep, rep
+        for corner in CHECK_CORNERS:
+            rows = results[case]["timing"]["corners"][corner]["rows"]
+            assert f"| truth table at {corner} | {rows} rows, pass |" in rep, rep
+
+
+def test_report_says_a_failing_verdict(tmp_path):
+    m = M.build(CASES["ess4x4_12"], tmp_path)
+    rep = (tmp_path / "report.md").read_text()
+    assert "Kit DRC and LVS: not run" in rep and "not characterised" in rep
+    timing = {"corners": {c: {"rows": 16, "bad": ["row 3: OUT1 0, want 1"], "clk_out": (None, None),
+                              "energy_pj": 0.0, "mhz": 100.0} for c in CHECK_CORNERS}}
+    rep = M.report(m, timing, {"drc": "1 items", "lvs": "mismatch"})
+    assert "| kit DRC (`--no_density`) | 1 items |" in rep and "| kit LVS (deep) | mismatch |" in rep
+    for c in CHECK_CORNERS:
+        assert f"| truth table at {c} | 16 rows, FAIL: 1 wrong |" in rep
 
 
 def test_failed_verification_refused(tmp_path, monkeypatch):

@@ -65,7 +65,7 @@ OUTPUTS = {
     "build/gf/results.json": "make gf-demo",
     "reports/seu_macro.json": "make seu-macro",
     "build/crosscheck/results.json": "make crosscheck",
-    "build/sweep/results.json": "make sweep",
+    "build/sweep/results.json": "make sweep-ci",
     "reports/sweep.json": "make sweep",
     "reports/large.json": "make large",
     "build/fsm/results.json": "make fsm",

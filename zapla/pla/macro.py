@@ -30,13 +30,16 @@ from zapla.pla.personality import PlaError, read_pla
 from zapla.pla.verify import verify
 from zapla.views.lef import LEF_HEAD, _rects, _um
 
-# Stated limits. Inputs: the critical path is benched with 16 pull-downs on a product line
-# (reports/array.md). Product terms: the largest personality whose extracted macro has passed the
-# truth-table check at tt and ss (tests/cases/ess6x6_38.pla, 38 terms); larger ones are refused
-# until a bench proves them. Outputs with TMR: the tracks over row 0 (tiler.MAX_TMR_OUT).
+# Stated limits (specification 7.2). Inputs: the critical path is benched with 16 pull-downs on a
+# product line (reports/array.md). Product terms: the largest personality whose extracted macro
+# has passed the truth-table check at tt and ss (tests/cases/ess6x6_38.pla, 38 terms); larger
+# ones are refused until a bench proves them. Outputs with TMR: the tracks over row 0
+# (tiler.MAX_TMR_OUT); without TMR the same count, the most the shape sweep builds and signs off
+# (zapla.pla.sweep), so that every personality inside the limits is one it has proven.
 MAX_IN = tiler.MAX_IN
 MAX_TERMS = 38
 MAX_OUT_TMR = tiler.MAX_TMR_OUT
+MAX_OUT = MAX_OUT_TMR
 KIT_TMR_BIT = 181.44         # 3 x sg13g2_dfrbp_1 + the kit's smallest MAJ3 (zapla.library.KIT_TMR)
 
 
@@ -70,6 +73,9 @@ def plan(pla: Path, name: str | None = None, variant: str = "condeval", tmr: boo
         raise MacroError(f"{pla}: {p.n_in} inputs, at most {MAX_IN}")
     if tmr and p.n_out > MAX_OUT_TMR:
         raise MacroError(f"{pla}: {p.n_out} outputs with TMR, at most {MAX_OUT_TMR}")
+    if p.n_out > MAX_OUT:
+        raise MacroError(f"{pla}: {p.n_out} outputs, at most {MAX_OUT} (without TMR as with it: "
+                         f"the most the shape sweep proves)")
     q, res = minimise(p, exact=True)
     bad = verify(p, q)
     if bad:                                   # never tile a cover that is not the function
@@ -85,6 +91,11 @@ def plan(pla: Path, name: str | None = None, variant: str = "condeval", tmr: boo
                  p.output_names(), seconds=time.time() - t0)
 
 
+def shape(m: Macro) -> str:
+    return (f"{len(m.inputs)} inputs, {len(m.outputs)} outputs, {len(m.and_rows)} product terms, "
+            f"{m.variant}, {'TMR' if m.tmr else 'no TMR'}")
+
+
 def build(pla: Path, out: Path, name: str | None = None, variant: str = "condeval",
           tmr: bool = True) -> Macro:
     return make(plan(pla, name, variant, tmr), out)
@@ -97,8 +108,8 @@ def make(m: Macro, out: Path, stages: int | None = None) -> Macro:
     try:
         kw = {} if stages is None else {"stages": stages, "race": True}
         m.arr = tiler.tile(m.and_rows, m.or_rows, m.variant, m.name, tmr=m.tmr, **kw)
-    except DesignError as e:
-        raise MacroError(f"{m.pla}: {e}") from None
+    except DesignError as e:              # a failure while drawing: the shape, then the net
+        raise MacroError(f"{m.pla} ({shape(m)}): {e}") from None
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(prefix=f".{m.name}.", dir=out))
@@ -110,6 +121,10 @@ def make(m: Macro, out: Path, stages: int | None = None) -> Macro:
         picture(gds, tmp / f"{m.name}.png")
         m.seconds += time.time() - t0
         (tmp / "report.md").write_text(report(m))
+        # an earlier run's verdicts and timing in DIR are not this layout's: removed
+        from zapla.char.spice import CORNERS
+        for f in [out / "signoff.json", out / "char.json", *(out / f"{m.name}_{c}.lib" for c in CORNERS)]:
+            f.unlink(missing_ok=True)
         for f in sorted(tmp.iterdir()):       # all written: now move them in
             f.replace(out / f.name)
             m.files[f.suffix] = out / f.name
@@ -259,7 +274,10 @@ def areas(m: Macro) -> dict:
             "tmr_rows": tmr_area, "per_bit": round(tmr_area / len(m.outputs), 2) if m.tmr else None}
 
 
-def report(m: Macro, timing: dict | None = None) -> str:
+def report(m: Macro, timing: dict | None = None, signoff: dict | None = None) -> str:
+    """The macro's report.md: its shape and areas, and the verdicts of what this run did: the
+    kit's DRC and LVS (`signoff`, from macro_char.signoff) and the truth table per corner with
+    the delay and energy (`timing`, from macro_char.characterise)."""
     a = areas(m)
     lines = [f"# {m.name}", "",
              f"From `{m.pla.name}`: {len(m.inputs)} inputs, {len(m.outputs)} outputs, "
@@ -272,10 +290,17 @@ def report(m: Macro, timing: dict | None = None) -> str:
     if m.tmr:
         lines += [f"| TMR rows (flops, taps, filler) | {a['tmr_rows']} um2 |",
                   f"| area per hardened bit | {a['per_bit']} um2 (kit: 3 x sg13g2_dfrbp_1 + MAJ3 = {KIT_TMR_BIT}) |"]
-    if timing:
-        for c, t in timing["corners"].items():
+    if signoff:
+        lines += [f"| kit DRC (`--no_density`) | {signoff['drc']} |",
+                  f"| kit LVS (deep) | {signoff['lvs']} |"]
+    for c, t in (timing or {}).get("corners", {}).items():
+        verdict = f"FAIL: {len(t['bad'])} wrong" if t["bad"] else "pass"
+        lines.append(f"| truth table at {c} | {t['rows']} rows, {verdict} |")
+        if None not in t["clk_out"]:
             lines += [f"| CLK->OUT at {c} (rise / fall) | {t['clk_out'][0]:.3f} / {t['clk_out'][1]:.3f} ns |",
                       f"| energy per cycle at {c}, {t['mhz']:g} MHz | {t['energy_pj']:.3f} pJ |"]
-    else:
-        lines += ["", "Delay and energy: not characterised in this run (`zapla build --char`)."]
+    if not signoff:
+        lines += ["", "Kit DRC and LVS: not run (`zapla build --signoff`)."]
+    if not timing:
+        lines += ["", "Truth table, delay and energy: not characterised in this run (`zapla build --char`)."]
     return "\n".join(lines) + "\n"

@@ -50,6 +50,8 @@ def signoff(m, out: Path) -> dict:
     lv = run_lvs(gds, cdl, m.name, out / "lvs", deep=True)
     res = {"clean": d.clean and lv.clean, "drc": d.summary(), "lvs": lv.summary()}
     (out / "signoff.json").write_text(json.dumps(res, indent=1))
+    from zapla.pla.macro import report
+    (out / "report.md").write_text(report(m, signoff=res))
     return res
 
 
@@ -363,6 +365,8 @@ def write_timing(m, out: Path, timing: dict) -> list[str]:
         if m.tmr and None in t["clk_out"]:
             bad.append(f"{corner}: no output edge seen after CLK (every output constant?)")
     (out / "char.json").write_text(json.dumps(timing, indent=1))
+    so = out / "signoff.json"
+    (out / "report.md").write_text(report(m, timing, json.loads(so.read_text()) if so.exists() else None))
     if bad:
         return bad
     a = areas(m)["total"]
@@ -373,5 +377,4 @@ def write_timing(m, out: Path, timing: dict) -> list[str]:
         (out / f"{m.name}.v").write_text(macro_verilog(m, {"clk_out": timing["corners"][first]["clk_out"],
                                                              "setup": PERIOD[first] / 4,
                                                              "hold": PERIOD[first] / 4}))
-    (out / "report.md").write_text(report(m, timing))
     return []

@@ -489,7 +489,8 @@ def _tmr_plan(lib: Lib, nets: "Nets", n_out: int, x_r0: float, row0: list, low: 
     filler, tap, as wide as row 0 (wider only if one flop does not fit). Output line pla<j> drops
     on Metal2 from its zapla_outbuf's OUT to its Metal3 track over row 0; CLK's existing column
     at outbuf 0 is extended down to the CLK track. From the tracks, Metal4 drops reach each
-    flop's D (Via1-Via3 stack) and CLK (Via3 onto its riser); Metal4 crosses the flops above,
+    flop's D (Via1-Via3 stack; a Metal4 jog along the flop's row where the pin's columns are
+    taken by the rows above) and CLK (Via3 onto its riser); Metal4 crosses the flops above,
     which use Metal1-Metal3 only. Q gets a stack up to a Metal4 pad: the macro's output pin.
     Supplies: two Metal2 spines over the rows' left taps join every rail to row 0's."""
     w_t = lib.width(TMR)
@@ -578,23 +579,44 @@ def _tmr_plan(lib: Lib, nets: "Nets", n_out: int, x_r0: float, row0: list, low: 
         w.via(3, x, track["CLK"])
         m4.append(("CLK", *box))
         ends["CLK"].append(x)
-        # D: the first stack site whose Metal4 drop meets no other net's Metal4
-        for l in sorted(d_sites, key=lambda l: (l.x, l.y)):    # from one end: room for the next
+        # D: a stack on the pin, then Metal4 up to the track: straight up from the first site
+        # whose column meets no other net's Metal4; else, as under a stack of flops the pin's
+        # few columns are taken by the D drops of the rows above, a Metal4 jog along this flop
+        # (the flops use Metal1-Metal3 only) to the nearest clear column on its right, further
+        # right than every jog above it, so no drop crosses another's jog
+        net = f"pla{j}"
+        sites = sorted(d_sites, key=lambda l: (l.x, l.y))
+        route = None
+        for l in sites:
             x, y = round(x0 + l.x, 3), _row_y(l.y, y_row, mirror)
-            box = m4_box(x, y, track[f"pla{j}"])
-            if free(f"pla{j}", box):
+            if free(net, m4_box(x, y, track[net])):
+                route = (l, x, y, x)
                 break
-        else:
-            raise DesignError(f"{TMR} {j}: no D stack whose Metal4 drop is clear of other nets")
-        w = nets.wr(f"pla{j}")
+        if route is None:
+            l = sites[0]
+            x, y = round(x0 + l.x, 3), _row_y(l.y, y_row, mirror)
+            for n in range(1, round((w_t - l.x) / 0.01)):
+                xc = round(x + PITCH + n * 0.01 - 0.01, 3)
+                jog = (x - END, y - WIRE / 2, xc + END, y + WIRE / 2)
+                if free(net, jog) and free(net, m4_box(xc, y, track[net])):
+                    route = (l, x, y, xc)
+                    break
+        if route is None:
+            raise DesignError(f"{TMR} {j}: net {net} finds no Metal4 column from its D pin to "
+                              f"its track clear of other nets")
+        l, x, y, xc = route
+        w = nets.wr(net)
         if l.pad:
             w.box("Metal1", l.pad[0] + x0, _row_y(l.pad[1], y_row, mirror), l.pad[2] + x0,
                   _row_y(l.pad[3], y_row, mirror))
         w.stack(x, y, 1, 4)
-        w.wire("Metal4", x, y, x, track[f"pla{j}"])
-        w.via(3, x, track[f"pla{j}"])
-        m4.append((f"pla{j}", *box))
-        ends[f"pla{j}"].append(x)
+        if xc != x:
+            w.wire("Metal4", x, y, xc, y)
+            m4.append((net, x - END, y - WIRE / 2, xc + END, y + WIRE / 2))
+        w.wire("Metal4", xc, y, xc, track[net])
+        w.via(3, xc, track[net])
+        m4.append((net, *m4_box(xc, y, track[net])))
+        ends[net].append(xc)
     for net, xs in ends.items():                     # the tracks
         nets.wr(net).wire("Metal3", min(xs), track[net], max(xs), track[net])
 

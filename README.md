@@ -167,11 +167,20 @@ drivers with conditional evaluation, delay chain, OR plane, output buffers, a `z
 output in rows below the array unless `--no-tmr`, taps and supplies) and writes, whole or not at
 all, `DIR/<name>.gds`, `.cdl` (the LVS netlist, from the personality and the hand-written
 schematics), `.lef` (block LEF: SIZE, pins on their drawn layers, Metal4 pads for the TMR outputs,
-OBS), `.v` (functional model; `specify` once characterised), `.png` and `report.md`. `--signoff`
-adds the kit's DRC and LVS; `--char` also extracts the whole macro, clocks every truth-table row
-through it at tt and ss, and writes `DIR/<name>_<corner>.lib` and the specify timing. Limits, with
-a clear error and nothing written: at most 16 inputs, 38 product terms after minimisation (the
-largest proven on an extracted macro), 9 outputs with TMR. `make macros` (in `make test`) does all
+OBS), `.v` (functional model; `specify` once characterised), `.png` and `report.md` (size,
+areas, and the verdicts of what ran). `--signoff` adds the kit's DRC and LVS (`report.md` gives the
+DRC item count and the LVS verdict); `--char` also extracts the whole macro, clocks every
+truth-table row through it at tt and ss (`report.md` gives each corner's verdict), and writes
+`DIR/<name>_<corner>.lib` and the specify timing; exit 0, 1 when a check failed, 2 when refused.
+**Limits** (specification 7.2), refused up front with the limit named and nothing written: at most
+16 inputs (the critical path's bench), at most 9 outputs with or without TMR (the flops' tracks
+over row 0; the most the shape sweep proves), and at most 38 product terms after minimisation (the
+largest proven on an extracted macro). Every personality inside them builds and signs off: `make
+sweep` (in `make`) builds 345 shapes, every (inputs, outputs) pair at its most terms and at a
+count below, and every corner of the limits in all eight combinations of sparse or dense literals,
+driver and TMR, each with the kit's DRC and LVS (`reports/sweep.md`); `make test` runs the 64
+corner shapes and signs off six of them, and shapes one past each limit must be refused naming
+it. A failure while drawing names the shape and the net, and writes nothing. `make macros` (in `make test`) does all
 of it for `tests/cases/ess4x4_12.pla` and `ess6x6_38.pla` and plants two faults that must fail the
 check: an AND-plane '1' made '-', and a 0-stage delay chain on a 16-input product
 (`tests/cases/race_16in.pla`; in the extracted macro the race makes the product late rather than

@@ -137,13 +137,16 @@ extracted by zapla.char.array_pex (the schematic bench stays selectable).
  [TMR row 2: ...]                              mirrored: shares row 1's VSS rail
 ```
 - One `zapla_tmrdff` per output; flops per row chosen for the least added area (the macro is
-  widened when that pays); lower rows are shifted by whole sites so their Metal4 drops pass the
-  stacks of the rows above.
+  widened when that pays); lower rows are shifted by whole sites where the row has room.
 - Output line `pla<j>` (zapla_outbuf's OUT) drops on Metal2 to its Metal3 track over row 0 (row 0's
   cells use Metal1 only); CLK's existing Metal2 column at outbuf 0 is extended to its track. From the
   tracks, Metal4 drops (the flops use Metal1-Metal3 only) reach each flop's D through a Via1-Via3
-  stack placed clear of the flop's own Metal2/Metal3, and its CLK through Via2-Via3 on the flop's
+  stack placed clear of the flop's own Metal2/Metal3 (the D pin offers columns for two drops only,
+  so under a stack of three or more flops a lower flop's D jogs on Metal4 along its own row to the
+  nearest clear column on its right, beyond every jog above it: no drop crosses another's jog, and
+  no area is added), and its CLK through Via2-Via3 on the flop's
   own Metal2 clock line (its CLK pin lies under other nets' Metal2/3). Q gets a stack to a Metal4
   pad: the macro's output pin `OUT<j>` (labelled on Metal1 for LVS, Metal4 in the LEF).
 - Supplies: two Metal2 spines over the rows' left taps join every TMR rail to row 0's.
-- At most 9 outputs (10 tracks fit over row 0).
+- At most 9 outputs (10 tracks fit over row 0); every shape inside the limits builds and signs off
+  (`make sweep`, reports/sweep.md).

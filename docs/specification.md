@@ -209,11 +209,16 @@ Input buffers, AND plane, product-line drivers with the delay chain, OR plane, o
 can reach. `docs/array.md` draws it.
 
 ### 7.2 Limits
-Today at most 16 inputs, 38 product terms after minimisation and 9 outputs with TMR, refused up
-front with the limit named and nothing written. Promised: 24 outputs with TMR and 128 product
-terms with 16 inputs, taken from the circuit (a 12/16/64 case proven in CI, 16/24/128 in `make`),
-and every personality inside the stated limits built and signed off (a shape sweep, `make sweep`,
-a fixed subset in CI): a refusal inside the limits is a bug.
+Today at most 16 inputs, 9 outputs with or without TMR and 38 product terms after minimisation,
+refused up front with the limit named and nothing written. Every personality inside them builds
+and signs off: a refusal inside the limits is a bug. The shape sweep (`make sweep`) shows it:
+random personalities with a fixed seed whose minimised covers have exactly the shape's terms,
+every (inputs, outputs) pair at its most terms and at a count below, and every corner of the
+limits (1 and 16 inputs, 1 and 9 outputs, 1 term and the most the shape holds) in all eight
+combinations of sparse or dense literals, driver variant and TMR, each built by `zapla build`
+with the kit's DRC and LVS; in CI the corners, six of them signed off. A shape one past each limit
+must be refused naming it. Promised: 24 outputs with TMR and 128 product terms with 16 inputs,
+taken from the circuit (a 12/16/64 case proven in CI, 16/24/128 in `make`).
 - `shapes_built` >= 1 fraction: the shapes of the sweep inside the limits that build and sign off.
 
 ### 7.3 Bad input
