@@ -74,6 +74,15 @@ def test_ci_sweep_every_shape_built_and_signed_off(results):
     assert results["pass"]
 
 
+def test_run_removes_passing_layouts_and_survives_a_refusal(tmp_path):
+    """The full sweep keeps only report.md of a passing shape; a refused shape has no macro to
+    remove (this once stopped the sweep at its end)."""
+    inside = S.Shape(1, 1, 1, "sparse", "blair", False)
+    res = S.run([S.outside()[0], inside], set(), keep=False, root=tmp_path)
+    assert res["pass"] and res["tried"] == 2 and res["built"] == 1 and res["outside_refused"] == 1
+    assert [p.name for p in (tmp_path / inside.name / "macro").iterdir()] == ["report.md"]
+
+
 # the verdict, each of its terms planted just past its side
 INSIDE = {"limit": None, "built": True, "exit": 0, "n_terms": 5, "terms_built": 5,
           "signoff": True, "drc": "0 items", "lvs": "match"}

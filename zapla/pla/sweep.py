@@ -25,7 +25,6 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from zapla.checks.kit import workers
 from zapla.library import BUILD, ROOT
 from zapla.pla import macro as M
 
@@ -123,9 +122,10 @@ def corners() -> list[Shape]:
     """Every corner of the limits (1 and 16 inputs, 1 and 9 outputs, 1 and the most terms the
     shape can have: 38 at 16 inputs), and the narrowest shape that holds 38 terms with 9 outputs,
     each in all eight (literals, variant, TMR) combinations."""
-    geo = {(i, o, n) for i in (1, LIMIT_IN) for o in (1, LIMIT_OUT_TMR)
-           for n in (1, max_terms(i, o))}
-    geo.add((min(i for i in range(1, LIMIT_IN + 1) if max_terms(i, 9) == LIMIT_TERMS), 9, LIMIT_TERMS))
+    top = LIMIT_OUT_TMR
+    geo = {(i, o, n) for i in (1, LIMIT_IN) for o in (1, top) for n in (1, max_terms(i, o))}
+    geo.add((min(i for i in range(1, LIMIT_IN + 1) if max_terms(i, top) == LIMIT_TERMS), top,
+             LIMIT_TERMS))
     return [Shape(i, o, n, *c) for i, o, n in sorted(geo) for c in COMBOS]
 
 
@@ -246,18 +246,33 @@ def verdict(r: dict) -> bool:
     return not r["signoff"] or (r["drc"] == "0 items" and r["lvs"] == "match")
 
 
-def run(shapes: list[Shape], sign: set[str], keep: bool) -> dict:
-    """Every shape through zapla build, workers() at a time (each a process of its own). A
-    passing shape's layout and sign-off runs are removed unless `keep`; a failing one's stay."""
+def jobs() -> int:
+    """Shapes built at once: one per CPU this process may use. Each is a chain of runs of its own
+    (zapla build, then the kit's DRC, whose two decks run side by side, then LVS), none of which
+    takes more than two threads."""
+    return len(os.sched_getaffinity(0))
+
+
+def run(shapes: list[Shape], sign: set[str], keep: bool, root: Path = OUT) -> dict:
+    """Every shape through zapla build, jobs() at a time. A passing shape's layout and sign-off
+    runs are removed unless `keep`; a failing one's stay."""
     t0 = time.time()
     res = {}
-    with ThreadPoolExecutor(workers()) as ex:
-        futs = {ex.submit(run_shape, s, s.name in sign): s for s in shapes}
+    with ThreadPoolExecutor(jobs()) as ex:
+        futs = {ex.submit(run_shape, s, s.name in sign, root): s for s in shapes}
         for f in as_completed(futs):
             s = futs[f]
-            r = res[s.name] = f.result()
-            if r["pass"] and not keep:
-                for x in (OUT / s.name / "macro").iterdir():
+            try:
+                r = f.result()
+            except Exception as e:                     # a fault of the sweep itself: shown, kept
+                r = {"shape": s.describe(), "n_in": s.n_in, "n_out": s.n_out, "n_terms": s.n_terms,
+                     "density": s.density, "variant": s.variant, "tmr": s.tmr,
+                     "limit": stated_limit(s), "signoff": s.name in sign, "built": False,
+                     "error": repr(e), "pass": False}
+            res[s.name] = r
+            made = root / s.name / "macro"             # a refused shape has none
+            if r["pass"] and not keep and made.is_dir():
+                for x in made.iterdir():
                     if x.name != "report.md":
                         shutil.rmtree(x) if x.is_dir() else x.unlink()
             if not r["pass"]:
@@ -272,7 +287,7 @@ def run(shapes: list[Shape], sign: set[str], keep: bool) -> dict:
             "signed_off": len(signed), "signed_off_clean": sum(r["pass"] for r in signed),
             "outside_refused": sum(r["pass"] for r in res.values() if r["limit"]),
             "outside": sum(1 for r in res.values() if r["limit"]),
-            "seconds": round(time.time() - t0, 1),
+            "seconds": round(time.time() - t0, 1), "jobs": jobs(),
             "shapes": {k: res[k] for k in sorted(res)}}
 
 
@@ -303,7 +318,7 @@ def write_reports(res: dict) -> None:
          f"| DRC 0 items and LVS match | {res['signed_off_clean']} |",
          f"| fraction built and signed off | {res['built_fraction']} |",
          f"| past a limit, refused naming it | {res['outside_refused']} of {res['outside']} |",
-         f"| wall time | {res['seconds'] / 60:.1f} min on {workers()} workers |", ""]
+         f"| wall time | {res['seconds'] / 60:.1f} min, {res['jobs']} shapes at once |", ""]
     by_combo = {}
     for r in rows:
         if not r["limit"]:

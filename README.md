@@ -175,7 +175,8 @@ truth-table row through it at tt and ss (`report.md` gives each corner's verdict
 **Limits** (specification 7.2), refused up front with the limit named and nothing written: at most
 16 inputs (the critical path's bench), at most 9 outputs with or without TMR (the flops' tracks
 over row 0; the most the shape sweep proves), and at most 38 product terms after minimisation (the
-largest proven on an extracted macro). Every personality inside them builds and signs off: `make
+largest proven on an extracted macro), at least one (a personality whose every output is constant
+0 has none: there is nothing to build). Every personality inside them builds and signs off: `make
 sweep` (in `make`) builds 345 shapes, every (inputs, outputs) pair at its most terms and at a
 count below, and every corner of the limits in all eight combinations of sparse or dense literals,
 driver and TMR, each with the kit's DRC and LVS (`reports/sweep.md`); `make test` runs the 64

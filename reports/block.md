@@ -66,14 +66,14 @@ The macro's zapla_tmrdff (one per output, clocked by the block clock) are the st
 
 | stage | s |
 |---|---|
-| macro | 7.3 |
+| macro | 9.3 |
 | synth | 0.5 |
-| openroad | 80.7 |
-| merge | 3.2 |
-| drc (in signoff) | 81.2 |
-| lvs (in signoff) | 13.9 |
-| signoff | 81.2 |
-| sta | 0.2 |
-| total (`flow/run_block.py`) | 173.2 |
+| openroad | 93.0 |
+| merge | 3.1 |
+| drc (in signoff) | 101.9 |
+| lvs (in signoff) | 14.4 |
+| signoff | 102.0 |
+| sta | 0.6 |
+| total (`flow/run_block.py`) | 208.5 |
 
-On 2 cores, 2 tool threads.
+On 8 cores, 4 tool threads.

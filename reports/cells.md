@@ -57,7 +57,7 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_inv_1 | rise transition ns | 0.2791 | 0.3104 | 0.90 | 0.279 | 1.00 |
 | zapla_inv_1 | fall transition ns | 0.2145 | 0.2576 | 0.83 | 0.2146 | 1.00 |
 | zapla_inv_1 | input cap fF | 4.146 | 2.867 | 1.45 | 4.097 | 1.01 |
-| zapla_inv_1 | leakage pW | 47.38 | 63 | 0.75 | 47.38 | 1.00 |
+| zapla_inv_1 | leakage pW | 47.38 | 63 | 0.75 | 47.37 | 1.00 |
 | zapla_inv_1 | energy fJ | 2.062 | 1.705 | 1.21 | 2.083 | 0.99 |
 | zapla_inv_2 | rise delay ns | 0.2396 | 0.2487 | 0.96 | 0.2398 | 1.00 |
 | zapla_inv_2 | fall delay ns | 0.2242 | 0.2348 | 0.95 | 0.2244 | 1.00 |
@@ -67,7 +67,7 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_inv_2 | leakage pW | 94.75 | 126 | 0.75 | 94.75 | 1.00 |
 | zapla_inv_2 | energy fJ | 3.433 | 3.163 | 1.09 | 3.539 | 0.97 |
 | zapla_buf_1 | rise delay ns | 0.3243 | 0.3178 | 1.02 | 0.3292 | 0.98 |
-| zapla_buf_1 | fall delay ns | 0.2971 | 0.2872 | 1.03 | 0.2993 | 0.99 |
+| zapla_buf_1 | fall delay ns | 0.297 | 0.2872 | 1.03 | 0.2993 | 0.99 |
 | zapla_buf_1 | rise transition ns | 0.263 | 0.2718 | 0.97 | 0.2732 | 0.96 |
 | zapla_buf_1 | fall transition ns | 0.2012 | 0.2056 | 0.98 | 0.2071 | 0.97 |
 | zapla_buf_1 | input cap fF | 3.121 | 2.263 | 1.38 | 3.304 | 0.94 |
@@ -121,4 +121,4 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_fill_4 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 | zapla_fill_8 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 
-Characterisation of the library at three corners: 544 simulations, 771.6 s on 4 workers.
+Characterisation of the library at three corners: 81 simulations, 119.0 s on 4 workers.

@@ -17,10 +17,10 @@ same TMR bit (3 x sg13g2_dfrbp_1 + a voter) per output (zapla.pla.kit_synth; spe
 
 | case | corner | CLK->OUT rise / fall ns | energy per cycle pJ (truth-table rows) | generation s |
 |---|---|---|---|---|
-| ess4x4_12 | typ_1p20V_25C | 0.247 / 0.338 | 1.472 at 200 MHz | 8.08 |
-| ess4x4_12 | slow_1p08V_125C | 0.395 / 0.532 | 1.160 at 200 MHz | 8.08 |
-| ess6x6_38 | typ_1p20V_25C | 0.256 / 0.345 | 5.321 at 200 MHz | 8.6 |
-| ess6x6_38 | slow_1p08V_125C | 0.391 / 0.530 | 4.207 at 200 MHz | 8.6 |
+| ess4x4_12 | typ_1p20V_25C | 0.247 / 0.338 | 1.472 at 200 MHz | 6.16 |
+| ess4x4_12 | slow_1p08V_125C | 0.395 / 0.532 | 1.160 at 200 MHz | 6.16 |
+| ess6x6_38 | typ_1p20V_25C | 0.256 / 0.345 | 5.321 at 200 MHz | 8.44 |
+| ess6x6_38 | slow_1p08V_125C | 0.391 / 0.530 | 4.207 at 200 MHz | 8.44 |
 
 Planted faults, built with TMR and extracted like the cases:
 
@@ -42,4 +42,4 @@ Active power at tt, 8 pseudo-random rows per run, extracted macros (TMR flops in
 | ess6x6_38 | 150 | 815.41 | 1975.82 | -58.7 % |  |
 | ess6x6_38 | 200 | 1079.76 | 2013.8 | -46.4 % | -30.5 % |
 
-Flow time: 1178.2 s.
+Flow time: 751.0 s.

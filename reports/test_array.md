@@ -7,4 +7,4 @@
 | condeval | 47.52 x 21.62 | 1027.38 | 2 x 4 | 0 items | match |
 | blair | 34.08 x 21.2 | 722.5 | 2 x 4 | 0 items | match |
 
-Generation of both layouts and netlists: 3.1 s.
+Generation of both layouts and netlists: 3.4 s.
