@@ -209,7 +209,9 @@ def run_shape(s: Shape, sign: bool, root: Path = OUT) -> dict:
     pla = d / f"{s.name}.pla"
     pla.write_text(personality_text(s, SEED, limits=False))
     out = d / "macro"
-    cmd = [sys.executable, "-m", "zapla.pla.cli", "build", str(pla), "--out", str(out),
+    # paths from the checkout, as a user would give them (and as the reports then show them)
+    cmd = [sys.executable, "-m", "zapla.pla.cli", "build", os.path.relpath(pla, ROOT), "--out",
+           os.path.relpath(out, ROOT),
            "--name", f"zapla_{s.name}", "--variant", s.variant,
            *(["--no-tmr"] if not s.tmr else []), *(["--signoff"] if sign else [])]
     t0 = time.time()
@@ -288,7 +290,11 @@ def run(shapes: list[Shape], sign: set[str], keep: bool, root: Path = OUT) -> di
             "outside_refused": sum(r["pass"] for r in res.values() if r["limit"]),
             "outside": sum(1 for r in res.values() if r["limit"]),
             "seconds": round(time.time() - t0, 1), "jobs": jobs(),
-            "shapes": {k: res[k] for k in sorted(res)}}
+            "shapes": {k: res[k] for k in sorted(res, key=lambda k: _order(res[k]))}}
+
+
+def _order(r: dict) -> tuple:
+    return r["n_in"], r["n_out"], r["n_terms"], r["density"], r["variant"], not r["tmr"]
 
 
 # --- reports -----------------------------------------------------------------------------------------

@@ -2,9 +2,9 @@
 
 Written by `make figures` (zapla.figures) from the latest measured values and evidence; every target, cell, feature and planted fault of the specification (docs/specification.md) is declared once in zapla/figures.py with the section that states it. Sources under build/ are measured by `make test` on every CI run; those under reports/ by `make` (the main job) or a 2-core clean-clone `.ci/run`, and committed. CI prints the not-met table at the end of every run. No release is tagged while it has a row.
 
-## Not met (25 figures, 46 not built)
+## Not met (24 figures, 45 not built)
 
-### Figures not met (25)
+### Figures not met (24)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
@@ -20,7 +20,6 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | harden2_strike_survived | hardening level 2: largest single strike on any node of the 4/4/12 macro that leaves the voted outputs unchanged, tt and ss | not built | >= 1000 | fC | 5.2 | make seu-macro: `reports/seu_macro.json` level2.survived_fc |
 | harden2_area_cost | hardening level 2 area over level 1, 6/6/38 | not built | <= 15 | % | 5.2 | make macros: `build/macros/results.json` harden2.area_cost_pct |
 | harden2_delay_cost | hardening level 2 CLK->OUT over level 1, 6/6/38, tt | not built | <= 10 | % | 5.2 | make macros: `build/macros/results.json` harden2.delay_cost_pct |
-| shapes_built | fraction of the shapes inside the stated limits that build and sign off (shape sweep) | not built | >= 1 | fraction | 7.2 | make sweep: `reports/sweep.json` built_fraction |
 | large_build_s | 16/24/128 personality -> GDS, LEF, Verilog on one core | not built | < 30 | s | 14 | make large: `reports/large.json` ess16x24_128.generation_s |
 | corner_delay_vs_kit | worst cell delay / its kit twin on the same bench over the kit's six corners | not built | <= 1.05 | x | 9 | make corners: `reports/corners.json` worst_delay_ratio |
 | dff_qcrit_ss | zapla_dff worst critical charge at ss (extracted) | 7.75 | >= 13 | fC | 10.3 | make seu: `reports/seu.json` worst_fc.zapla_dff.slow_1p08V_125C |
@@ -34,7 +33,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | block2_period_vs_kit | second block: shortest clock period met / the kit's on the same design | not built | <= 1.05 | x | 13 | make block2: `build/block2/summary.json` period_ratio |
 | gf_pla_overhead | zapla.gf.pla on 6/6/38 over `zapla build` of the same personality (the import of ihp left out) | not built | <= 2 | s | 14 | make bench: `reports/bench.json` gf_pla_overhead_s |
 
-### Not built (46)
+### Not built (45)
 
 | row | kind | what | specification | evidence missing |
 |---|---|---|---|---|
@@ -65,7 +64,6 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | offset | feature | OR-plane offset floorplan (`zapla build --io left-right`), both cases proven | 4.6 | `zapla build` has no option --io; build/macros/results.json has no key 'left_right.pass' (at 'left_right') (+1 more) |
 | harden_level_2 | feature | hardening level 2: hardened output lines (`zapla build --harden 2`), both cases proven | 5.2 | `zapla build` has no option --harden; build/macros/results.json has no key 'harden2.pass' (at 'harden2') |
 | kiss2_fsm | feature | KISS2 state machines (`zapla fsm`): state fed back inside the macro, a reset pin, walked after extraction | 6.4 | no command `zapla fsm`; build/fsm/results.json is missing |
-| shape_sweep | feature | every personality inside the limits builds and signs off (`make sweep`; a fixed subset in CI) | 7.2 | no make target 'sweep'; build/sweep/results.json is missing (+1 more) |
 | limits_24_128 | feature | limits of 24 outputs with TMR and 128 product terms, a 12/16/64 case proven in CI and 16/24/128 in `make` | 7.2 | build/macros/results.json has no key 'ess12x16_64.pass' (at 'ess12x16_64'); reports/large.json is missing |
 | gdsfactory | feature | gdsfactory components of every cell and of the macro, with the demonstration signed off (`make gf-demo`) | 8 | no make target 'gf-demo'; build/gf/results.json is missing |
 | make_corners | feature | `make corners`: every cell and both macro cases at the kit's six corners | 9 | no make target 'corners'; lib/zapla_fast_1p65V_m40C.lib is missing (+1 more) |
@@ -85,15 +83,16 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_one_xor_layer | fault | a kit cell copy differing in one layer of three: the XOR passes it as not equal, and all three equal is caught | 11 | build/records/fault_one_xor_layer.json is missing |
 | fault_block_hold_fast | fault | the block's hold at the fast corner 1 ps negative, the rest met: sign-off fails | 11 | build/records/fault_block_hold_fast.json is missing |
 
-## Met (11 figures, 59 built)
+## Met (12 figures, 60 built)
 
-### Figures met (11)
+### Figures met (12)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
 | cells_area_vs_kit | worst cell area / its kit twin's, over the cells with a twin (to 4 decimals) | 1.3333 | <= 1.3333 | x | 3.1 | make report: `build/results/kit_bench.json` worst.area_ratio |
 | and_crosspoint | AND-plane crosspoint (one input, both lines, by one product term) | 0.9324 | <= 1 | um2 | 4.1 | make testarray: `build/results/tiles.json` and_crosspoint_um2 |
 | condeval_delay_cost | conditional evaluation delay over Blair-style, extracted critical path, tt | 7.68 | <= 10 | % | 4.2 | make array: `build/array/results.json` delay_cost_pct.typ_1p20V_25C |
+| shapes_built | fraction of the shapes inside the stated limits that build and sign off (shape sweep) | 1 | >= 1 | fraction | 7.2 | make sweep: `reports/sweep.json` built_fraction |
 | condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -85.6 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
 | area_per_bit_6x6x38 | 6/6/38 macro area per hardened bit (its TMR rows / outputs), against the kit's 3 x sg13g2_dfrbp_1 + voter, 181.44 um2 | 169.34 | <= 181.44 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_bit |
 | ci_2cores | clean-clone `bash .ci/run` on 2 cores | 28.6 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
@@ -103,7 +102,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | generation_6x6x38 | personality -> GDS, LEF, Verilog for 6/6/38 with TMR (wall, one process) | 4.1 | < 10 | s | 14 | make bench: `reports/bench.json` generation_6x6x38_s |
 | minimise_10x4 | minimiser on a 10-input 4-output function (the slower of cmp5 and rand10x4s1, CPU) | 0.118 | < 1 | s | 14 | make bench: `reports/bench.json` minimise_10x4_s |
 
-### Built (59)
+### Built (60)
 
 | row | kind | what | specification | evidence missing |
 |---|---|---|---|---|
@@ -142,6 +141,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | pla_input | feature | Berkeley PLA input: read, errors with file:line, built into macros | 6.1 | built |
 | equations_input | feature | Boolean equations input (`zapla equations`) | 6.2 | built |
 | minimiser | feature | minimiser and exhaustive verifier (`zapla minimise`, `zapla verify`) | 6.3 | built |
+| shape_sweep | feature | every personality inside the limits builds and signs off (`make sweep`; a fixed subset in CI) | 7.2 | built |
 | library_views | feature | library LEF, Liberty and Verilog with specify, regenerated equal to the committed files | 8 | built |
 | macro_views | feature | macro views: GDS, CDL, block LEF, Liberty and Verilog per case | 8 | built |
 | critical_path | feature | the critical path of both drivers at tt and ss on extracted netlists, 200 MHz | 10.1 | built |
