@@ -120,3 +120,20 @@ def test_every_stated_limit_is_in_the_readme():
     for words in (f"at most {M.MAX_IN} inputs", f"{M.MAX_TERMS} product terms",
                   f"{M.MAX_OUT_TMR} outputs"):
         assert words in readme, words
+
+
+def test_no_personality_has_more_terms_than_the_sweep_reaches():
+    """max_terms is the most any personality of a shape has after minimisation (so the sweep
+    leaves no term count out): random personalities of few inputs never exceed it."""
+    import random
+    from zapla.pla.personality import format_pla, Personality
+    rng = random.Random(7)
+    for n_in in range(1, 5):
+        for n_out in range(1, 4):
+            for _ in range(15):
+                cubes = [("".join(rng.choice("01-") for _ in range(n_in)),
+                          "".join(rng.choice("01") for _ in range(n_out)))
+                         for _ in range(rng.randint(1, 2 ** n_in + 2))]
+                p = parse_pla(format_pla(Personality(n_in, n_out, cubes, "fd")))
+                q, res = minimise(p, exact=True)
+                assert len(res.cubes) <= S.max_terms(n_in, n_out, limits=False), cubes

@@ -60,7 +60,10 @@ class Shape:
 def max_terms(n_in: int, n_out: int, limits: bool = True) -> int:
     """The most product terms personality_text can give a shape: distinct minterms, those of one
     output pairwise at least two inputs apart (one parity class, 2^(n_in-1) of them); with
-    `limits`, no more than the stated limit."""
+    `limits`, no more than the stated limit. It is also the most any personality of the shape
+    can have after minimisation, so the sweep leaves no shape out: one output needs at most
+    2^(n_in-1) terms (parity is the worst case), several at most 2^n_in (their minterms, each
+    shared by every output it is on for, cover them all)."""
     most = 2 ** (n_in - 1) * min(n_out, 2)
     return min(M.MAX_TERMS, most) if limits else most
 

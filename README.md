@@ -91,7 +91,10 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   0,1` (3307 s of CPU, the macro flow 1918 s, done after 19 min) and in 13 min 48 s on 8 cores
   (3650 s of CPU; the macro flow 797 s of wall time beside every other stage and both test halves,
   which were done after 9 min). The same stages' CPU seconds differ by up to 1.4 times between
-  runs on this host (drc 60 s to 86 s), so the 2-core time is between these two. Before the
+  runs on this host (drc 60 s to 86 s), so the 2-core time is between these two. With the shape
+  sweep's CI part (`make sweep-ci`: 68 `zapla build` runs, six of them signed off), at 4cf0b95 it
+  passed (332 tests) in 33 min 30 s under `taskset -c 0,1` (3876 s of CPU: the macro flow 1782 s,
+  the sweep 494 s, 912 s of wall time beside the other stages) and in 12 min 14 s on 8 cores. Before the
   characterisation records and these cuts, at 6fc714a, it took 93 min 20 s (char 3764 s and
   macros 3447 s of wall time side by side). `make test` takes every cell's tables from its record
   (char: 2630 s of CPU down to about 300 s), runs the array bench's seven verdict runs only (544
