@@ -203,6 +203,13 @@ def _report_value(text: str, quantity: str) -> str | None:
     return m.group(1) if m else None
 
 
+def _row(s: Shape, sign: bool) -> dict:
+    """A shape's row of the results before any verdict."""
+    return {"shape": s.describe(), "n_in": s.n_in, "n_out": s.n_out, "n_terms": s.n_terms,
+            "density": s.density, "variant": s.variant, "tmr": s.tmr, "limit": stated_limit(s),
+            "signoff": sign}
+
+
 def run_shape(s: Shape, sign: bool, root: Path = OUT) -> dict:
     """Write the shape's personality, run `zapla build` on it (with --signoff when `sign`) and
     read its verdicts from what it wrote: the exit code, the refusal on stderr, report.md."""
@@ -220,9 +227,7 @@ def run_shape(s: Shape, sign: bool, root: Path = OUT) -> dict:
     t0 = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT,
                        env={**os.environ, "PYTHONPATH": str(ROOT)})
-    r = {"shape": s.describe(), "n_in": s.n_in, "n_out": s.n_out, "n_terms": s.n_terms,
-         "density": s.density, "variant": s.variant, "tmr": s.tmr, "exit": p.returncode,
-         "seconds": round(time.time() - t0, 1), "limit": stated_limit(s), "signoff": sign}
+    r = {**_row(s, sign), "exit": p.returncode, "seconds": round(time.time() - t0, 1)}
     lines = [l for l in p.stderr.splitlines() if l.strip()]
     if p.returncode == 2:
         r["built"], r["refusal"] = False, lines[-1] if lines else ""
@@ -270,10 +275,7 @@ def run(shapes: list[Shape], sign: set[str], keep: bool, root: Path = OUT) -> di
             try:
                 r = f.result()
             except Exception as e:                     # a fault of the sweep itself: shown, kept
-                r = {"shape": s.describe(), "n_in": s.n_in, "n_out": s.n_out, "n_terms": s.n_terms,
-                     "density": s.density, "variant": s.variant, "tmr": s.tmr,
-                     "limit": stated_limit(s), "signoff": s.name in sign, "built": False,
-                     "error": repr(e), "pass": False}
+                r = {**_row(s, s.name in sign), "built": False, "error": repr(e), "pass": False}
             res[s.name] = r
             made = root / s.name / "macro"             # a refused shape has none
             if r["pass"] and not keep and made.is_dir():

@@ -595,8 +595,8 @@ def _tmr_plan(lib: Lib, nets: "Nets", n_out: int, x_r0: float, row0: list, low: 
         if route is None:
             l = sites[0]
             x, y = round(x0 + l.x, 3), _row_y(l.y, y_row, mirror)
-            for n in range(1, round((w_t - l.x) / 0.01)):
-                xc = round(x + PITCH + n * 0.01 - 0.01, 3)
+            for n in range(round((w_t - l.x) / 0.01) - 1):      # columns 0.01 um apart
+                xc = round(x + PITCH + n * 0.01, 3)
                 jog = (x - END, y - WIRE / 2, xc + END, y + WIRE / 2)
                 if free(net, jog) and free(net, m4_box(xc, y, track[net])):
                     route = (l, x, y, xc)
