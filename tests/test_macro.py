@@ -161,6 +161,12 @@ def test_report_says_a_failing_verdict(tmp_path):
     assert "| kit DRC (`--no_density`) | 1 items |" in rep and "| kit LVS (deep) | mismatch |" in rep
     for c in CHECK_CORNERS:
         assert f"| truth table at {c} | 16 rows, FAIL: 1 wrong |" in rep
+    # one corner wrong alone: that corner says FAIL, the other pass
+    one, other = CHECK_CORNERS[-1], CHECK_CORNERS[0]
+    timing["corners"][other] = {**timing["corners"][other], "bad": []}
+    rep = M.report(m, timing)
+    assert f"| truth table at {one} | 16 rows, FAIL: 1 wrong |" in rep
+    assert f"| truth table at {other} | 16 rows, pass |" in rep
 
 
 def test_failed_verification_refused(tmp_path, monkeypatch):

@@ -83,6 +83,29 @@ def test_run_removes_passing_layouts_and_survives_a_refusal(tmp_path):
     assert [p.name for p in (tmp_path / inside.name / "macro").iterdir()] == ["report.md"]
 
 
+def test_one_failing_shape_fails_the_sweep(tmp_path, monkeypatch):
+    """Among shapes that pass, one inside the limits that fails alone fails the sweep and its
+    fraction; so does one past a limit that is built."""
+    shapes = S.corners()[:3] + S.outside()[:1]
+
+    def fake(bad):
+        def run_shape(s, sign, root):
+            r = {**S._row(s, sign), **(PAST if s.n_in > M.MAX_IN else INSIDE),
+                 "n_terms": s.n_terms, "terms_built": s.n_terms, "signoff": sign}
+            r.update(bad.get(s.name, {}))
+            r["pass"] = S.verdict(r)
+            return r
+        return run_shape
+    monkeypatch.setattr(S, "run_shape", fake({}))
+    assert S.run(shapes, set(), keep=True, root=tmp_path)["pass"]
+    monkeypatch.setattr(S, "run_shape", fake({shapes[1].name: {"exit": 1}}))
+    res = S.run(shapes, set(), keep=True, root=tmp_path)
+    assert not res["pass"] and res["built_fraction"] == round(2 / 3, 4)
+    monkeypatch.setattr(S, "run_shape", fake({shapes[3].name: {"built": True, "exit": 0}}))
+    res = S.run(shapes, set(), keep=True, root=tmp_path)
+    assert not res["pass"] and res["built_fraction"] == 1.0 and res["outside_refused"] == 0
+
+
 # the verdict, each of its terms planted just past its side
 INSIDE = {"limit": None, "built": True, "exit": 0, "n_terms": 5, "terms_built": 5,
           "signoff": True, "drc": "0 items", "lvs": "match"}
