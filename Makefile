@@ -21,10 +21,10 @@ export UV_CACHE_DIR := $(CURDIR)/.venv/uv-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_HOME := $(CURDIR)/build/klayout
 
-.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power sweep sweep-ci block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-m timing clean
+.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power sweep sweep-ci block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-f pytest-m timing clean
 
 # the suite runs before the figures: its tests leave the records the figures list reads
-all: check char-full kitref array-report testarray macros macro-power sweep block seu report bench pytest-a pytest-b pytest-m figures timing
+all: check char-full kitref array-report testarray macros macro-power sweep block seu report bench pytest-a pytest-b pytest-f pytest-m figures timing
 
 setup: $(VENV)/.done
 
@@ -96,8 +96,8 @@ array-report: pex
 	@$(call timed,array,$(PY) -m zapla.char.array_bench)
 
 # single-event bench on extracted netlists: the SET filter's width (reports/setf.md, .json), then
-# critical charge per node (zapla_dff, zapla_tmrdff, the PLA's a and b) at tt and ss, single-copy
-# injection and the planted clock-cut fault: reports/seu.md, reports/seu.json
+# critical charge per node (zapla_dff, zapla_tmrdff, the PLA's a and b) at tt and ss and
+# single-copy injection: reports/seu.md, reports/seu.json
 seu: pex
 	@$(call timed,setf,$(PY) -m zapla.char.setf_bench)
 	@$(call timed,seu,$(PY) -m zapla.char.seu)
@@ -109,13 +109,13 @@ testarray: setup
 
 # the PLA macro on tests/cases/ess4x4_12.pla and ess6x6_38.pla (zapla build, TMR outputs): kit
 # DRC and LVS, extraction of the whole macro, the truth table through the TMR outputs at tt and
-# ss, block LEF / Liberty / Verilog; a planted fault (an AND-plane '1' made '-') must fail it.
-# build/macros/, verdicts in build/macros/results.json, reports/pla.md
+# ss, block LEF / Liberty / Verilog: build/macros/, verdicts in build/macros/results.json,
+# reports/pla.md
 macros: setup
 	@$(call timed,macros,$(PY) -m zapla.pla.macro_flow)
 
 # the same cases also as Blair-style macros, and active power at 50, 100, 150 and 200 MHz for
-# both drivers; the planted 0-stage delay chain on a 16-input product (reports/pla.md)
+# both drivers (reports/pla.md)
 macro-power: macros
 	@$(call timed,power,$(PY) -m zapla.pla.macro_flow power)
 
@@ -156,14 +156,16 @@ figures: setup
 # make test runs the macro flow, the longest stage (its 6/6/38 extraction alone takes 9 to 14 min
 # of one core, then the truth tables), beside everything else, which runs at a lower priority so
 # that the extraction is not starved: the other stages two at a time, the cells' report, then the
-# tests in two halves; test_macro.py reads the macro flow's verdicts, so it runs once that is done.
-# The halves are split by measured CPU time (on 8 cores A, the SEU and damaged-copy tests, took
-# 351 s of CPU, B 296 s).
+# tests in three groups; test_macro.py reads the macro flow's verdicts, so it runs once that is done.
+# A and B are split by measured CPU time (on 8 cores A, the SEU and damaged-copy tests, took
+# 351 s of CPU, B 296 s); F plants the faults that are patches (tests/faults/) into copies of the
+# checkout and rebuilds, extracts and simulates there (about 360 s of wall time on 8 cores).
 JOBS ?= 2
 STAGES := check char kitref array testarray block sweep-ci
 TESTS_A := tests/test_seu.py tests/test_damaged.py tests/test_library.py tests/test_lef.py tests/test_verilog.py
 TESTS_M := tests/test_macro.py
-TESTS_B := $(filter-out $(TESTS_A) $(TESTS_M),$(wildcard tests/test_*.py))
+TESTS_F := tests/test_faults.py
+TESTS_B := $(filter-out $(TESTS_A) $(TESTS_M) $(TESTS_F),$(wildcard tests/test_*.py))
 
 # The report comes before the tests: it writes build/results/kit_bench.json, which the figures
 # list reads. make test never rewrites reports/figures.md: its last step (figures-audit) compares
@@ -178,14 +180,14 @@ test: cells
 stages-and-tests: cells
 	@$(MAKE) --no-print-directory -j$(JOBS) $(STAGES)
 	@$(LIB) report
-	@$(MAKE) --no-print-directory -j$(JOBS) pytest-a pytest-b
+	@$(MAKE) --no-print-directory -j3 pytest-a pytest-b pytest-f
 
 figures-audit: setup
 	@$(call timed,audit,$(PY) -m zapla.figures --audit)
 
-pytest-a pytest-b pytest-m: setup
+pytest-a pytest-b pytest-f pytest-m: setup
 	@$(call timed,$@,$(PY) -m pytest -q -p no:cacheprovider --durations=25 \
-	  $(if $(filter pytest-a,$@),$(TESTS_A),$(if $(filter pytest-m,$@),$(TESTS_M),$(TESTS_B))))
+	  $(if $(filter pytest-a,$@),$(TESTS_A),$(if $(filter pytest-m,$@),$(TESTS_M),$(if $(filter pytest-f,$@),$(TESTS_F),$(TESTS_B)))))
 
 timing:
 	@echo "--- timing ---"; cat $(TIMING)

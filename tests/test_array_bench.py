@@ -1,14 +1,16 @@
 """The PLA critical path on extracted netlists (row cells from `make pex`, the generated product and
-output lines and the other stage counts' chains from zapla.char.array_pex): both drivers correct at
-tt and ss at 200 MHz; the zero-stage delay chain shows the race (planted fault) and the shipped one
-does not; conditional evaluation within 10 % of Blair's delay at tt; bad requests are refused.
+output lines and the shorter chains from zapla.char.array_pex): both drivers correct at tt and ss
+at 200 MHz; every chain from MIN_STAGES to the shipped one correct at ss (the margin);
+conditional evaluation within 10 % of Blair's delay at tt; bad requests are refused. A chain with
+no delay stage is planted by tests/test_faults.py (tests/faults/dlychain_no_delay.patch).
 The runs are `make array`'s (zapla.char.array_bench.report, each simulated once): their verdicts
 are read back from build/array/results.json."""
 import json
 
 import pytest
 
-from zapla.char.array_bench import (DEFAULT_STAGES, MIN_STAGES, ArrayError, check_stages, deck,
+from zapla.cells import DLYCHAIN_STAGES
+from zapla.char.array_bench import (MIN_STAGES, ArrayError, check_stages, deck,
                                     run)
 from zapla.library import BUILD
 
@@ -23,28 +25,24 @@ def results() -> dict:
 @pytest.mark.parametrize("corner", [TT, SS])
 def test_critical_path_correct(driver, corner):
     r = results()["critical_path"][driver][corner]
-    assert r["netlists"] == "extracted" and r["stages"] == DEFAULT_STAGES
+    assert r["netlists"] == "extracted" and r["stages"] == DLYCHAIN_STAGES
     assert r["ok"], r
-
-
-@pytest.mark.proves("fault_race_bench")
-@pytest.mark.parametrize("corner", [TT, SS])
-def test_zero_stage_chain_shows_the_race(corner):
-    assert results()["zero_stage_ok"][corner] is False, \
-        "a zero-stage delay chain must cut the pull-up before a rises"
 
 
 def test_extracted_deck_uses_extracted_parts():
     """No hand-written subckt in the extracted deck: every part comes from an .include."""
-    text, _, _ = deck("condeval", TT, 200.0, 0)
+    text, _, _ = deck("condeval", TT, 200.0, MIN_STAGES)
     assert ".SUBCKT" not in text.upper()
-    for part in ("zapla_pdrv", "zapla_condeval", "zapla_dlychain_0st", "zapla_ifc", "zapla_outbuf",
+    for part in ("zapla_pdrv", "zapla_condeval", f"zapla_dlychain_{MIN_STAGES}st", "zapla_ifc", "zapla_outbuf",
                  "zapla_and_line", "zapla_or_line"):
         assert f"{part}.pex.spice" in text, part
 
 
-def test_min_stages_is_what_the_slow_corner_needs():
-    assert results()["stages_needed_ss"] == MIN_STAGES
+def test_every_chain_from_min_stages_passes_at_ss():
+    """The shipped chain's margin: every stage count from MIN_STAGES up wins the race at ss."""
+    assert MIN_STAGES < DLYCHAIN_STAGES
+    got = results()["chains_ok_ss"]
+    assert got == {str(n): True for n in range(MIN_STAGES, DLYCHAIN_STAGES + 1)}, got
 
 
 def test_condeval_delay_within_10_percent_of_blair():
@@ -64,7 +62,9 @@ def test_bad_requests_refused():
         run("wang", TT)
     with pytest.raises(ArrayError, match="unknown netlists"):
         run("condeval", TT, netlists="layout")
-    with pytest.raises(ArrayError, match="whole number"):
-        run("condeval", TT, stages=-1)
+    with pytest.raises(ArrayError, match="race"):
+        run("condeval", TT, stages=MIN_STAGES - 1)
+    with pytest.raises(ArrayError, match="race"):
+        check_stages(True)
     with pytest.raises(ArrayError, match="unknown corner"):
         run("condeval", "ff_hot")

@@ -1,5 +1,6 @@
 """The PLA macro (specification 10.1): `zapla build`, its sign-off, the extracted truth tables at tt and ss
-through the TMR outputs, the block views, the planted faults, and bad input.
+through the TMR outputs, the block views, and bad input. The planted faults the truth table must
+catch are tests/test_faults.py's.
 
 The heavy part (extractions and simulations) is `make macros` (zapla.pla.macro_flow), which
 make test runs first; these tests read its verdicts from build/macros/results.json and check the
@@ -37,22 +38,6 @@ def test_extracted_truth_table_through_tmr(results, case):
         t = r["timing"]["corners"][corner]
         assert t["rows"] == 1 << r["inputs"]           # every row of the truth table
         assert all(d and 0 < d < 2.0 for d in t["clk_out"]), t["clk_out"]
-
-
-@pytest.mark.proves("fault_and_plane")
-def test_planted_and_fault_caught(results):
-    assert results["fault_and"]["bad"], "a '1' turned into '-' passed the truth-table check"
-
-
-@pytest.mark.proves("fault_race_macro")
-def test_planted_race_caught(results):
-    """The 0-stage delay chain on a 16-input product: wrong outputs at ss at the race period,
-    where the same personality with the shipped chain is right (so the clock is not simply too
-    fast for the macro)."""
-    r = results["fault_race"]
-    assert not r["ref_bad"], f"the shipped chain fails at the race period: {r['ref_bad'][:3]}"
-    assert r["bad"], "the 0-stage delay chain passed the truth-table check (race not shown)"
-    assert r["caught"]
 
 
 @pytest.mark.proves("macro_views")

@@ -1,7 +1,8 @@
 """Single-event bench (zapla.char.seu): the pulse carries its charge, the dff's critical charge is
 positive and finite at tt, a strike on any one copy of zapla_tmrdff up to 1 pC leaves the voted
-output correct, a copy with one flop's clock cut still passes the logic test but the single-copy
-injection flags it (planted fault), and requests outside physical sense are refused.
+output correct while every copy takes every edge, and requests outside physical sense are refused.
+A copy with its clock cut (tests/faults/tmrdff_copy2_clock_on_vss.patch) is planted by
+tests/test_faults.py.
 
 Bisections here are coarse (10 % or 2 fC); reports/seu.md (make seu) has the 1 % / 0.5 fC values."""
 import math
@@ -38,18 +39,21 @@ def test_single_copy_injection_passes():
     assert len(res) == 3 * 4 * 2
     assert all(s.copy_flipped for s in res), [s for s in res if not s.copy_flipped]
     assert all(s.voted_ok for s in res), [s for s in res if not s.voted_ok]
+    assert all(s.copies_clocked and s.others_held for s in res), [s for s in res if not s.ok]
 
 
-@pytest.mark.proves("fault_tmr_clock_cut")
-def test_planted_clock_cut_is_caught():
-    """Copy 2's clock cut: the plain logic test still passes (two copies outvote it), while a
-    single strike on a healthy copy, which flips that copy (test_single_copy_injection_passes),
-    now turns the vote, with either value stored."""
-    ok, outs = seu.logic_test(NL, "clk_cut", TT)
-    assert ok, f"the faulty copy must still pass the plain logic test: {outs}"
-    res = seu.single_copy(TT, NL, "clk_cut", charges=(seu.QMAX_FC,), copies=(0,), nodes=("m1",))
-    assert len(res) == 2 and all(s.copy_flipped for s in res), res
-    assert not any(s.voted_ok for s in res), "the single-copy test must flag the lost redundancy"
+def test_plain_logic_test_passes():
+    ok, outs = seu.logic_test(NL, TT)
+    assert ok, outs
+
+
+@pytest.mark.parametrize("field", ["voted_ok", "copies_clocked", "others_held"])
+def test_single_copy_verdict_needs_each_term(field):
+    """A strike fails the single-copy test when any one term of its verdict fails alone."""
+    good = dict(copy=0, node="m1", pol="n", d=0, q_fc=1000.0, corner=TT, copy_flipped=True,
+                voted_ok=True, copies_clocked=True, others_held=True)
+    assert seu.CopyStrike(**good).ok
+    assert not seu.CopyStrike(**{**good, field: False}).ok
 
 
 @pytest.mark.parametrize("q, tr, tf", [(-1.0, 5, 50), (10, 50, 5), (10, 5, 5), (10, 0, 50),

@@ -4,7 +4,6 @@ requests are refused with a clear error."""
 import pytest
 
 from zapla.cells.draw import DesignError
-from zapla.char.array_bench import ArrayError
 from zapla.pla.personality import read_pla
 from zapla.pla.tiler import (BUILD, TEST_CASE, build_test_array, netlist, planes_of,
                              tile)
@@ -55,8 +54,6 @@ def test_bad_personality_refused(and_rows, or_rows, msg):
         tile(and_rows, or_rows)
 
 
-def test_bad_variant_and_short_delay_chain_refused():
+def test_bad_variant_refused():
     with pytest.raises(DesignError, match="unknown driver variant"):
         tile(["10"], ["1"], variant="wang")
-    with pytest.raises(ArrayError, match="race"):
-        tile(["10"], ["1"], stages=0)

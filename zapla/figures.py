@@ -521,7 +521,7 @@ FEATURES = (
         "netlists, 200 MHz", "10.1", (Target("array"), Verdict(DYNAMIC_PROOF, "correct"))),
     Row("seu_cells", "feature", "critical charge per storage node of the flops and the array's "
         "dynamic nodes, single-copy injection (`make seu`)", "10.3",
-        (Target("seu"), Verdict("reports/seu.json", "planted_fault_caught"))),
+        (Target("seu"), Verdict("reports/seu.json", "single_copy_pass"))),
     Row("seu_macro", "feature", "single-event sweep over every node of the extracted macro "
         "(`make seu-macro`)", "10.3",
         (Target("seu-macro"), Verdict("reports/seu_macro.json", "pass"))),
@@ -537,10 +537,11 @@ FEATURES = (
 )
 
 # Planted faults (specification 11): the test that plants each marks itself
-# @pytest.mark.proves("fault_<name>") and passes only when the check it plants into fails; the
-# flow's own planted cases carry their verdict as well.
-def fault(name: str, what: str, *verdicts: Verdict) -> Row:
-    return Row(f"fault_{name}", "fault", what, "11", (*verdicts, Record(f"fault_{name}")))
+# @pytest.mark.proves("fault_<name>") and passes only when the check it plants into fails. Those
+# that need the product rebuilt are patches under tests/faults/ applied to a copy of the checkout
+# (tests/test_faults.py); the product itself carries no fault.
+def fault(name: str, what: str) -> Row:
+    return Row(f"fault_{name}", "fault", what, "11", (Record(f"fault_{name}"),))
 
 
 FAULTS = (
@@ -556,13 +557,14 @@ FAULTS = (
           "fails"),
     fault("record_moved_shape", "one shape of one cell moved: make test refuses that cell's "
           "characterisation record, naming it"),
-    fault("and_plane", "an AND-plane '1' made '-': the macro's truth table fails",
-          Verdict(MACROS, "fault_and.caught")),
-    fault("race_bench", "a 0-stage delay chain on the critical path: the race shows at tt and ss",
-          Verdict(DYNAMIC_PROOF, "zero_stage_race_caught")),
-    fault("race_macro", "a 0-stage delay chain in an extracted macro: wrong at ss at a clock the "
-          "shipped chain meets", Verdict(MACROS, "fault_race.caught")),
-    fault("tmr_clock_cut", "one zapla_tmrdff copy's clock cut: single-copy injection flags it"),
+    fault("and_plane", "an AND-plane '1' made '-' (a patch on a copy): the macro's truth table "
+          "fails"),
+    fault("race_bench", "zapla_dlychain drawn without a delay stage (a patch on a copy): the "
+          "critical-path bench fails at tt and ss"),
+    fault("race_macro", "zapla_dlychain without a delay stage in an extracted macro (a patch on a "
+          "copy): wrong at ss at a clock the shipped chain meets"),
+    fault("tmr_clock_cut", "one zapla_tmrdff copy's clock tied to VSS in its layout (a patch on a "
+          "copy): the logic test passes, single-copy injection flags it"),
     fault("kit_netlist", "one output of the kit-cell alternative inverted: its netlist check "
           "fails"),
     fault("minimiser", "a damaged cover: the verifier finds the differing row"),

@@ -7,6 +7,12 @@ from functools import partial
 
 from zapla.cells import driver, harden, logic, seq, template, tmr
 
+# The clock delay chain of the conditional-evaluation array: DLYCHAIN_STAGES stages of two
+# inverters and one more (CLK to CLKD_B, inverted), each DLYCHAIN_SIZE (W NMOS, W PMOS in um).
+# zapla.char.array_bench shows at ss that one stage fewer still wins the race (the margin); the
+# tiler places this cell and no other chain.
+DLYCHAIN_STAGES = 2
+DLYCHAIN_SIZE = (0.40, 0.60)
 CELLS = {
     "zapla_inv_1": partial(logic.inv, "zapla_inv_1", wn=0.74, wp=1.12, fingers=1, width=1.44),
     "zapla_inv_2": partial(logic.inv, "zapla_inv_2", wn=0.74, wp=1.12, fingers=2, width=1.92),
@@ -14,18 +20,19 @@ CELLS = {
                            fingers2=1, width=1.92),
     "zapla_buf_2": partial(logic.buf, "zapla_buf_2", wn1=0.74, wp1=1.12, wn2=0.74, wp2=1.12,
                            fingers2=2, width=2.40),
-    # PLA periphery drawn as row cells: the complementing input buffer and the clock delay chain
-    # (2 stages = 5 inverters, CLK to CLKD_B; zapla.char.array_bench gives the race it must win)
     # two-input NAND / NOR (series stack at the template's largest W, parallel devices as inv_1):
     # NAND NMOS 0.98 in series (0.49 effective, 2/3 of inv_1's 0.74; 2 x 0.74 would need 1.48,
     # over the template's 0.98 NMOS zone), PMOS 1.12 each; NOR PMOS 1.82 in series (0.91 effective,
     # 0.8 of inv_1's 1.12; the zone holds 1.82), NMOS 0.74 each. Both 4 sites, as the kit's.
     "zapla_nand2_1": partial(logic.gate2, "zapla_nand2_1", nand=True, wn=0.98, wp=1.12, width=1.92),
     "zapla_nor2_1": partial(logic.gate2, "zapla_nor2_1", nand=False, wn=0.74, wp=1.82, width=1.92),
+    # PLA periphery drawn as row cells: the complementing input buffer and the clock delay chain
+    # (DLYCHAIN_STAGES above; zapla.char.array_bench gives the race it must win)
     "zapla_inbuf": partial(logic.buf, "zapla_inbuf", wn1=0.50, wp1=0.75, wn2=0.50, wp2=0.75,
                            fingers2=1, width=1.92, out_pin="XT", inner_pin="XC"),
-    "zapla_dlychain": partial(logic.inv_chain, "zapla_dlychain", [(0.40, 0.60)] * 5,
-                              [None] * 4 + ["CLKD_B"], 5.28, in_pin="CLK"),
+    "zapla_dlychain": partial(logic.inv_chain, "zapla_dlychain",
+                              [DLYCHAIN_SIZE] * (2 * DLYCHAIN_STAGES + 1),
+                              [None] * 2 * DLYCHAIN_STAGES + ["CLKD_B"], 5.28, in_pin="CLK"),
     "zapla_pdrv": partial(driver.pdrv, "zapla_pdrv", False, 1.92),
     "zapla_pdrv_blair": partial(driver.pdrv, "zapla_pdrv_blair", True, 1.44),
     "zapla_condeval": partial(driver.condeval, "zapla_condeval", 2.88),

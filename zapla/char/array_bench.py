@@ -17,6 +17,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from zapla.cells import DLYCHAIN_STAGES
 from zapla.char import spice
 from zapla.char.spice import CORNERS, CharError
 from zapla.checks.pex import subckt_ports
@@ -26,9 +27,10 @@ SCHEMATICS = ROOT / "schematics"
 N_AND = 16         # pull-downs on the product line (one driven): a 16-input product line
 N_OR = 8           # pull-downs on the output line (one driven)
 CYCLES = 4
-DEFAULT_STAGES = 2 # delay-chain stages (inverter pairs) of the shipped chain
-# Fewest stages whose delay outlasts a's rise on a 16-input line at the slow corner, as the bench
-# finds it (tests/test_array_bench.py re-finds it): with fewer the pull-up is cut first (race).
+# Fewest stages whose delay outlasts a's rise on a 16-input line at the slow corner: the bench
+# runs every count from here to the shipped one at ss, and each must pass (the shipped chain's
+# margin); a chain with no delay stage (tests/faults/dlychain_no_delay.patch) cuts the pull-up
+# first (the race). A request below it is refused.
 MIN_STAGES = 1
 FREQS = (50.0, 100.0, 150.0, 200.0)
 # the dynamic row cells on the critical path, by the drivers whose runs prove them
@@ -41,7 +43,7 @@ class ArrayError(ValueError):
 
 
 def check_stages(stages: int) -> None:
-    if not isinstance(stages, int) or stages < MIN_STAGES:
+    if not isinstance(stages, int) or isinstance(stages, bool) or stages < MIN_STAGES:
         raise ArrayError(f"delay chain of {stages} stages: the slow corner needs at least "
                          f"{MIN_STAGES} so the pull-up is not cut before a has risen (race)")
 
@@ -120,7 +122,7 @@ def _parts(driver: str, stages: int, netlists: str) -> tuple[list[str], list[str
                  chain: "XCH", "zapla_ifc": "XIF", "zapla_outbuf": "XOB"}
     subs, insts = [], []
     if netlists == "extracted":
-        ap.ensure([stages] if stages != ap.SHIPPED_STAGES else [])
+        ap.ensure([stages] if stages != DLYCHAIN_STAGES else [])
         for n in cells + [ap.AND_LINE, ap.OR_LINE]:
             net = ap.netlist(n)
             subs.append(f".include {net}")
@@ -150,8 +152,7 @@ def _check_request(driver: str, stages, netlists: str) -> None:
         raise ArrayError(f"unknown driver {driver!r}: condeval or blair")
     if netlists not in NETLISTS:
         raise ArrayError(f"unknown netlists {netlists!r}: {' or '.join(NETLISTS)}")
-    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 0:
-        raise ArrayError(f"delay chain of {stages!r} stages: a stage count is a whole number >= 0")
+    check_stages(stages)
 
 
 def deck(driver: str, corner: str, freq_mhz: float, stages: int,
@@ -187,7 +188,7 @@ def deck(driver: str, corner: str, freq_mhz: float, stages: int,
     return "\n".join(lines) + "\n", tstop, samples
 
 
-def run(driver: str, corner: str, freq_mhz: float = 200.0, stages: int = DEFAULT_STAGES,
+def run(driver: str, corner: str, freq_mhz: float = 200.0, stages: int = DLYCHAIN_STAGES,
         workdir: Path = ROOT / "build" / "array", netlists: str = "extracted",
         inject: str = "", tag: str | None = None) -> Result:
     body, tstop, samples = deck(driver, corner, freq_mhz, stages, netlists, inject)
@@ -234,64 +235,54 @@ def plot(res: list[Result], png: Path) -> Path:
     return png
 
 
-def required_stages(corner: str = "slow_1p08V_125C", most: int = 4,
-                    netlists: str = "extracted") -> int:
-    """Fewest delay-chain stages with which the critical path is correct at `corner`."""
-    for n in range(most + 1):
-        if run("condeval", corner, stages=n, netlists=netlists).ok:
-            return n
-    raise ArrayError(f"no delay chain up to {most} stages works at {corner}")
-
-
 def _outs(x: Result) -> str:
     return ", ".join(f"{abs(o) if abs(o) < 5e-3 else o:.2f}" for o in x.outs)
 
 
 def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False) -> bool:
-    """Extracted netlists: both drivers at tt and ss, 200 MHz, power against frequency at tt, the
-    zero-stage fault and the stage requirement; the schematic bench beside it at 200 MHz. PNGs in
-    build/array. Builds the extracted planes' lines and chains afresh, then runs the benches on
-    `workers()` threads. `checks_only` (make test): the runs the verdicts and figures need (both
-    drivers at tt and ss, the zero-stage chain at tt and ss, every shorter chain at ss), written to
+    """Extracted netlists: both drivers at tt and ss, 200 MHz, power against frequency at tt and
+    the chain's margin (every stage count from MIN_STAGES up, condeval); the schematic bench
+    beside it at 200 MHz. PNGs in build/array. Builds the extracted planes' lines and chains
+    afresh, then runs the benches on `workers()` threads. `checks_only` (make test): the runs the
+    verdicts and figures need (both drivers at tt and ss, every shorter chain at ss), written to
     build/array/results.json; the power sweep, the schematic comparison and the report are make's."""
     import time
     from concurrent.futures import ThreadPoolExecutor
     from zapla.char import array_pex
     from zapla.checks.kit import workers
     t_start = time.time()
-    array_pex.build(range(0, DEFAULT_STAGES + 1))
+    counts = range(MIN_STAGES, DLYCHAIN_STAGES + 1)
+    array_pex.build(counts)
     tt, ss = "typ_1p20V_25C", "slow_1p08V_125C"
     X, S = "extracted", "schematic"
-    jobs = {(d, c, 200.0, DEFAULT_STAGES, X) for d in ("condeval", "blair") for c in (tt, ss)}
-    jobs |= {("condeval", c, 200.0, 0, X) for c in (tt, ss)}
-    jobs |= {("condeval", ss, 200.0, n, X) for n in range(0, DEFAULT_STAGES + 1)}
+    jobs = {(d, c, 200.0, DLYCHAIN_STAGES, X) for d in ("condeval", "blair") for c in (tt, ss)}
+    jobs |= {("condeval", ss, 200.0, n, X) for n in counts}
     if not checks_only:
-        jobs |= {(d, c, 200.0, DEFAULT_STAGES, S) for d in ("condeval", "blair") for c in (tt, ss)}
-        jobs |= {(d, tt, f, DEFAULT_STAGES, X) for d in ("condeval", "blair") for f in FREQS}
-        jobs |= {("condeval", c, 200.0, n, X) for c in (tt, ss) for n in range(0, DEFAULT_STAGES + 1)}
+        jobs |= {(d, c, 200.0, DLYCHAIN_STAGES, S) for d in ("condeval", "blair") for c in (tt, ss)}
+        jobs |= {(d, tt, f, DLYCHAIN_STAGES, X) for d in ("condeval", "blair") for f in FREQS}
+        jobs |= {("condeval", c, 200.0, n, X) for c in (tt, ss) for n in counts}
     jobs = sorted(jobs)
     with ThreadPoolExecutor(workers()) as ex:
         got = dict(zip(jobs, ex.map(lambda j: run(j[0], j[1], j[2], j[3], netlists=j[4]), jobs)))
-    r = lambda d, c, f=200.0, n=DEFAULT_STAGES, nl=X: got[(d, c, f, n, nl)]
+    r = lambda d, c, f=200.0, n=DLYCHAIN_STAGES, nl=X: got[(d, c, f, n, nl)]
     rows = [r(d, c) for c in (tt, ss) for d in ("condeval", "blair")]
-    need = next((n for n in range(DEFAULT_STAGES + 1) if r("condeval", ss, n=n).ok), None)
-    zero = [r("condeval", c, n=0) for c in (tt, ss)]
+    chains_ss = {str(n): r("condeval", ss, n=n).ok for n in counts}
     d = r("condeval", tt).delay_ns / r("blair", tt).delay_ns - 1
     by_driver = {dr: all(x.ok for x in rows if x.driver == dr) for dr in ("condeval", "blair")}
     results = {
         "delay_cost_pct": {tt: round(d * 100, 3)},
-        "stages_needed_ss": need, "correct": all(x.ok for x in rows),
-        "correct_by_driver": by_driver, "zero_stage_race_caught": not any(z.ok for z in zero),
-        # per driver and corner at the shipped chain, and the zero-stage chain per corner: what
-        # tests/test_array_bench.py reads (each run once, here)
+        # the chain of every stage count from MIN_STAGES to the shipped one, correct at ss
+        "chains_ok_ss": chains_ss, "correct": all(x.ok for x in rows),
+        "correct_by_driver": by_driver,
+        # per driver and corner at the shipped chain: what tests/test_array_bench.py reads (each
+        # run once, here)
         "critical_path": {
             dr: {c: {"ok": r(dr, c).ok, "netlists": r(dr, c).netlists, "stages": r(dr, c).stages,
                      "delay_ns": round(r(dr, c).delay_ns, 4)} for c in (tt, ss)}
             for dr in ("condeval", "blair")},
-        "zero_stage_ok": {c: r("condeval", c, n=0).ok for c in (tt, ss)},
         # the dynamic row cells this bench proves after extraction (their functional verdict)
         "cells": {c: {"clean": all(by_driver[d] for d in ds)} for c, ds in PROVES.items()}}
-    ok = all(x.ok for x in rows) and need == MIN_STAGES and not any(z.ok for z in zero) and d <= 0.10
+    ok = all(x.ok for x in rows) and all(chains_ss.values()) and d <= 0.10
     if checks_only:
         _write_results(results)
         print(f"wrote build/array/results.json: {len(jobs)} simulations on {workers()} workers, "
@@ -299,7 +290,6 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
         return ok
     for c in (tt, ss):
         plot([r("condeval", c), r("blair", c)], ROOT / "build" / "array" / f"critical_path_{c}.png")
-        plot([r("condeval", c, n=0)], ROOT / "build" / "array" / f"critical_path_{c}_0st.png")
     cost = {nl: r("condeval", tt, nl=nl).delay_ns / r("blair", tt, nl=nl).delay_ns - 1 for nl in (X, S)}
     lines = ["# PLA critical path (extracted netlists)", "",
              "The critical path of Conditional-evaluation dynamic CMOS PLA, section 3, Fig. 2, on extracted "
@@ -308,10 +298,9 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
              f"line of {N_AND} AND tiles (one gate driven, the others grounded) and an output line "
              f"of {N_OR} OR tiles (one driven by zapla_ifc, the others grounded), generated by "
              "zapla.cells.array, signed off (kit DRC and LVS) and extracted by zapla.char.array_pex. "
-             f"Delay chain of {DEFAULT_STAGES} stages, 10 fF on the output, 200 MHz. The input "
+             f"Delay chain of {DLYCHAIN_STAGES} stages, 10 fF on the output, 200 MHz. The input "
              "alternates low/high each cycle (product true when it is low). Written by `make array`; "
-             "waveforms (CLK, a, cut, out) in build/array/critical_path_<corner>.png and, for the "
-             "zero-stage chain, critical_path_<corner>_0st.png.", "",
+             "waveforms (CLK, a, cut, out) in build/array/critical_path_<corner>.png.", "",
              "| driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |",
              "|---|---|---|---|---|---|"]
     for x in rows:
@@ -327,17 +316,18 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
         a, b = r("condeval", tt, f), r("blair", tt, f)
         lines.append(f"| {f:g} | {a.power_uw:.2f} | {b.power_uw:.2f} | "
                      f"{change[f]:+.1f} % | {paper.get(f, '-')} |")
-    lines += ["", f"Delay chain (extracted, each chain drawn and extracted): the slow corner needs "
-              f"{need} stage(s) (MIN_STAGES = {MIN_STAGES}); the shipped chain has "
-              f"{DEFAULT_STAGES}. Output per cycle by stage count:", "",
+    lines += ["", f"Delay chain (extracted, each chain drawn and extracted): the shipped chain has "
+              f"{DLYCHAIN_STAGES} stages; every count from MIN_STAGES = {MIN_STAGES} up must pass at "
+              f"ss (its margin). Output per cycle by stage count:", "",
               "| stages | corner | output per cycle (V) | correct | CLK fall to out ns |", "|---|---|---|---|---|"]
-    for n in range(DEFAULT_STAGES + 1):
+    for n in counts:
         for c in (tt, ss):
             x = r("condeval", c, n=n)
             lines.append(f"| {n} | {c} | {_outs(x)} | {'yes' if x.ok else 'WRONG'} | "
                          + (f"{x.delay_ns:.3f} |" if x.delay_ns == x.delay_ns else "no rise |"))
-    lines += ["", "With 0 stages the pull-up is cut before a rises, so a true product reads false "
-              "(the OR-plane race).", "",
+    lines += ["", "A chain with no delay stage (one inverter) cuts the pull-up before a rises, so a "
+              "true product reads false (the OR-plane race): tests/test_faults.py plants it "
+              "(tests/faults/dlychain_no_delay.patch) and this bench must fail at tt and ss.", "",
               "The same bench on the hand-written schematics (`netlists=\"schematic\"`, one tile "
               "schematic per pull-down), for comparison:", "",
               "| driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |",

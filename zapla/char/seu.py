@@ -1,4 +1,4 @@
-"""Single-event bench: critical charge per node, single-copy injection, planted fault.
+"""Single-event bench: critical charge per node and single-copy injection.
 
     python -m zapla.char.seu          # reports/seu.md (make seu)
 
@@ -66,7 +66,6 @@ DFF_STORAGE = (("m1", "high"), ("m2", "high"), ("s1", "low"), ("Q", "low"))
 # the logic value of each zapla_dff storage node when the flop stores d
 DFF_VALUE = {"m1": lambda d: 1 - d, "m2": lambda d: d, "s1": lambda d: 1 - d, "Q": lambda d: d}
 SINGLE_COPY_FC = (50.0, 1000.0)   # charges of the single-copy injection test
-FAULT_COPY = 2                    # the copy whose clock the planted fault cuts
 LOAD_FF = 5.0                     # on the flop's output
 
 
@@ -219,20 +218,14 @@ class Netlist:
     """One cell's netlist for the bench: the definitions, the ports, and schematic node names
     turned into the names ngspice knows under instance X1 (or a top-level net for a port)."""
 
-    def __init__(self, cell: str, netlists: str = "extracted", fault: str | None = None):
+    def __init__(self, cell: str, netlists: str = "extracted"):
         if cell not in CELLS:
             raise SeuError(f"unknown cell {cell!r}: {', '.join(CELLS)}")
         if netlists not in NETLISTS:
             raise SeuError(f"unknown netlists {netlists!r}: {' or '.join(NETLISTS)}")
-        if fault not in (None, "clk_cut"):
-            raise SeuError(f"unknown fault {fault!r}: None or 'clk_cut'")
-        if fault and cell != "zapla_tmrdff":
-            raise SeuError("the clock-cut fault applies to zapla_tmrdff (one copy's CLK)")
-        self.cell, self.netlists, self.fault = cell, netlists, fault
+        self.cell, self.netlists = cell, netlists
         if netlists == "schematic":
             texts = list(_blocks(cell).values())
-            if fault:
-                texts[-1] = _cut_clk_schematic(texts[-1], FAULT_COPY)
             self.defs = "\n".join(cdl_to_spice(t) for t in texts)
             self.ports = _parse_cdl(texts[-1])[cell.lower()]["ports"]
         else:
@@ -245,10 +238,7 @@ class Netlist:
             self.ports = subckt_ports(self.pex, cell)
             text = self.pex.read_text()
             self.elements, self.body_nodes = _pex_body(text, cell)
-            if fault:
-                self.defs = self._cut_clk_extracted(text, FAULT_COPY)
-            else:
-                self.defs = f".include {self.pex.resolve()}"
+            self.defs = f".include {self.pex.resolve()}"
 
     # -- instance
     def instance(self) -> str:
@@ -336,38 +326,6 @@ class Netlist:
             self._xref = {}
         return self._xref
 
-    def _cut_clk_extracted(self, text: str, k: int) -> str:
-        """The extracted tmrdff with copy k's clock cut: every device gated by a CLK node whose
-        drain or source is on one of copy k's clock-switched nets gets its gate on VSS."""
-        targets = set()
-        for n in ("clkb", "m1", "s1"):
-            chain, net, port = schematic_net(self.cell, f"X{k}/{n}")
-            targets.add(self._layout_net(chain, net, port, f"X{k}/{n}").lower())
-        vss = next(p for p in self.ports if p.lower() == "vss")
-        base = lambda n: re.sub(r"\.(p|\$)\d+\.\w+$", "", n, flags=re.I).lower()
-        out, cut, inside = [], 0, False
-        lines = text.replace("\n+", " ").splitlines()
-        for line in lines:
-            t = line.split()
-            if t and t[0].upper() == ".SUBCKT":
-                inside = t[1].lower() == self.cell.lower()
-            elif t and t[0].upper() == ".ENDS":
-                inside = False
-            elif inside and t and t[0][0].upper() in "XM" and re.search(r"mos", line, re.I):
-                d, g, s = t[1], t[2], t[3]
-                if base(g) == "clk" and (base(d) in targets or base(s) in targets):
-                    t[2] = vss
-                    cut += 1
-                    line = " ".join(t)
-            out.append(line)
-        # as many as the devices zapla_dff's schematic gates by CLK
-        want = sum(1 for line in _blocks("zapla_dff")["zapla_dff"].splitlines()
-                   if line[:1].upper() == "M" and line.split()[2].upper() == "CLK")
-        if cut != want:
-            raise SeuError(f"{self.cell}: cut {cut} CLK-gated devices of copy {k} in the "
-                           f"extraction, the schematic of zapla_dff has {want}")
-        return "\n".join(out)
-
 
 def _pex_body(text: str, cell: str) -> tuple[list[str], set[str]]:
     m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b.*?^\.ENDS", text, re.M | re.I | re.S)
@@ -390,21 +348,6 @@ def subckt_ports_text(block: str) -> list[str]:
     return block.replace("\n+", " ").splitlines()[0].split()[2:]
 
 
-def _cut_clk_schematic(text: str, k: int) -> str:
-    """zapla_tmrdff's schematic with copy k's CLK pin tied to VSS (the planted fault)."""
-    lines, done = [], False
-    for line in text.splitlines():
-        t = line.split()
-        if t and t[0].upper() == f"X{k}" and t[-1].lower() == "zapla_dff":
-            # zapla_dff ports: CLK D Q VDD VSS
-            t[1] = "VSS"
-            line, done = " ".join(t), True
-        lines.append(line)
-    if not done:
-        raise SeuError(f"zapla_tmrdff schematic: no instance X{k} of zapla_dff to cut")
-    return "\n".join(lines)
-
-
 # ---------------------------------------------------------------- flop decks
 def _phase_ns(pulse: Pulse) -> float:
     return max(2.0, 1.0 + 20 * pulse.tf_ps * 1e-3)
@@ -424,6 +367,7 @@ class FlopRun:
     qlo: float               # output min/max between strike and sample, V
     qhi: float
     vdd: float
+    before: dict = field(default_factory=dict)   # the probes just before T1 (they hold !D), V
 
     def level(self, v):
         return 1 if v > 0.8 * self.vdd else 0 if v < 0.2 * self.vdd else None
@@ -434,14 +378,15 @@ def flop_run(net: Netlist, corner: str, d: int, strike: tuple | None = None,
              workdir: Path = WORK, max_step_ps: float | None = None) -> FlopRun:
     """D = !d stored first, then D = d; CLK rises at T1, falls after one phase, rises again after the next; strike =
     (node path, polarity, phase 'high'|'low') with `pulse`; the output sampled just before the
-    second rising edge. `probes`: schematic nodes whose voltages are sampled too."""
+    second rising edge. `probes`: schematic nodes whose voltages are sampled too, there and just
+    before T1 (where every flop copy holds !d, taken at the first edge)."""
     check_corner(corner)
     c = CORNERS[corner]
     pulse = pulse or Pulse(0.0)
     P = _phase_ns(pulse)
     t_fall, t_end = T1 + P, T1 + 2 * P
     v = c.vdd
-    lines = [f"* SEU bench {net.cell} ({net.netlists}{', ' + net.fault if net.fault else ''}) "
+    lines = [f"* SEU bench {net.cell} ({net.netlists}) "
              f"{corner} D={d} strike={strike} Q={pulse.q_fc} fC",
              f".lib {spice.MODELS} {c.models}", f".temp {c.temp}", ".option reltol=1e-4",
              net.defs, f"VDD vdd 0 {v}", "VSS vss 0 0",
@@ -468,12 +413,15 @@ def flop_run(net: Netlist, corner: str, d: int, strike: tuple | None = None,
            f"meas tran qlo min v(q) from={t_hit}n to={ts}n",
            f"meas tran qhi max v(q) from={t_hit}n to={ts}n"]
     ctl += [f"meas tran p{i} find v(probe{i}) at={ts}n" for i in range(len(probes))]
+    ctl += [f"meas tran b{i} find v(probe{i}) at={T1 - 0.1}n" for i in range(len(probes))]
     ctl += ["quit", ".endc", ".end"]
     what = f"SEU {net.cell} {net.netlists} {corner} D={d} {strike} {pulse.q_fc} fC"
     text = spice.run("\n".join(lines + ctl) + "\n", workdir, tag, what)
     m = spice.blocks(text)[0]
-    spice.require(m, ["qs", "qlo", "qhi"] + [f"p{i}" for i in range(len(probes))], what)
-    return FlopRun(m["qs"], {p: m[f"p{i}"] for i, p in enumerate(probes)}, m["qlo"], m["qhi"], v)
+    spice.require(m, ["qs", "qlo", "qhi"] + [f"{k}{i}" for i in range(len(probes)) for k in "pb"],
+                  what)
+    return FlopRun(m["qs"], {p: m[f"p{i}"] for i, p in enumerate(probes)}, m["qlo"], m["qhi"], v,
+                   {p: m[f"b{i}"] for i, p in enumerate(probes)})
 
 
 def _tag(*parts) -> str:
@@ -574,21 +522,30 @@ class CopyStrike:
     corner: str
     copy_flipped: bool
     voted_ok: bool
+    copies_clocked: bool     # every copy's output was !d before T1 (each took the first edge)
+    others_held: bool        # each copy not struck holds d at the sample
+
+    @property
+    def ok(self) -> bool:
+        return self.voted_ok and self.copies_clocked and self.others_held
 
 
-def single_copy(corner: str = "typ_1p20V_25C", netlists: str = "extracted", fault: str | None = None,
+def single_copy(corner: str = "typ_1p20V_25C", netlists: str = "extracted",
                 charges=SINGLE_COPY_FC, copies=(0, 1, 2), tr_ps: float = TR_PS,
                 tf_ps: float = TF_PS, threads: int | None = None,
                 nodes=tuple(n for n, _ in DFF_STORAGE)) -> list[CopyStrike]:
     """Strike every storage node (of `nodes`) of each copy of zapla_tmrdff, both stored values
-    (so both polarities), at each charge: the voted Q sampled at the end of the hold must equal D."""
+    (so both polarities), at each charge: the voted Q sampled at the end of the hold must equal D,
+    and every copy must have taken both edges (each copy's output !d before T1, and d after it in
+    the copies not struck). The second part is what shows a copy that has lost its clock: the vote
+    hides it, and its output, frozen at whatever it powered up to, may equal D by chance."""
     from zapla.checks.kit import workers
     check_corner(corner)
     for q in charges:
         check_pulse(q, tr_ps, tf_ps)
         if q > QMAX_FC:
             raise SeuError(f"charge {q} fC: the single-copy test goes up to {QMAX_FC:g} fC")
-    net = Netlist("zapla_tmrdff", netlists, fault)
+    net = Netlist("zapla_tmrdff", netlists)
     jobs = []
     for k in copies:
         for n, phase in DFF_STORAGE:
@@ -604,22 +561,23 @@ def single_copy(corner: str = "typ_1p20V_25C", netlists: str = "extracted", faul
         k, n, phase, d, pol, q = j
         # a verdict, not a critical charge: 2 x tau rise as the largest step, which flop_run's
         # note found as good as tau rise (and half the runs' time)
-        r = flop_run(net, corner, d, (f"X{k}/{n}", pol, phase), Pulse(q, tr_ps, tf_ps),
-                     (f"X{k}/Q",), _tag("single", netlists, fault or "ok", corner, k, n, d, q),
-                     max_step_ps=2 * tr_ps)
+        outs = tuple(f"X{c}/Q" for c in range(3))
+        r = flop_run(net, corner, d, (f"X{k}/{n}", pol, phase), Pulse(q, tr_ps, tf_ps), outs,
+                     _tag("single", netlists, corner, k, n, d, q), max_step_ps=2 * tr_ps)
         return CopyStrike(k, n, pol, d, q, corner, r.level(r.probes[f"X{k}/Q"]) != d,
-                          r.level(r.q) == d)
+                          r.level(r.q) == d,
+                          all(r.level(r.before[o]) == 1 - d for o in outs),
+                          all(r.level(r.probes[o]) == d for c, o in enumerate(outs) if c != k))
     with ThreadPoolExecutor(threads or workers()) as ex:
         return list(ex.map(one, jobs))
 
 
-def logic_test(netlists: str = "extracted", fault: str | None = None,
-               corner: str = "typ_1p20V_25C", cell: str = "zapla_tmrdff",
+def logic_test(netlists: str = "extracted", corner: str = "typ_1p20V_25C", cell: str = "zapla_tmrdff",
                seq=(0, 1, 1, 0, 1, 0), period_ns: float = 4.0) -> tuple[bool, list]:
     """Clock the sequence in (D changes mid low phase), Q sampled before each next rising edge."""
     check_corner(corner)
     c = CORNERS[corner]
-    net = Netlist(cell, netlists, fault)
+    net = Netlist(cell, netlists)
     v, per = c.vdd, period_ns
     # CLK rises at k*per + per/2, D changes at k*per (CLK low)
     clk = ["0", "0"]
@@ -630,7 +588,7 @@ def logic_test(netlists: str = "extracted", fault: str | None = None,
     dpw = ["0", f"{v * seq[0]}"]
     for k in range(1, len(seq)):
         dpw += [f"{k * per}n", f"{v * seq[k - 1]}", f"{k * per + EDGE}n", f"{v * seq[k]}"]
-    lines = [f"* logic test {cell} {netlists} {fault}", f".lib {spice.MODELS} {c.models}",
+    lines = [f"* logic test {cell} {netlists}", f".lib {spice.MODELS} {c.models}",
              f".temp {c.temp}", ".option reltol=1e-4", net.defs, f"VDD vdd 0 {v}", "VSS vss 0 0",
              f"VCLK clk 0 PWL({' '.join(clk)})", f"VD d 0 PWL({' '.join(dpw)})", net.instance(),
              f"CL q 0 {LOAD_FF}f"]
@@ -641,9 +599,9 @@ def logic_test(netlists: str = "extracted", fault: str | None = None,
     ctl = [".control", "set noaskquit", f"tran 5p {samples[-1] + 0.1}n 0 20p", "echo POINT 0"]
     ctl += [f"meas tran s{k} find v(q) at={t}n" for k, t in enumerate(samples)]
     ctl += ["quit", ".endc", ".end"]
-    what = f"logic test {cell} {netlists} {fault} {corner}"
-    text = spice.run("\n".join(lines + ctl) + "\n", WORK, _tag("logic", cell, netlists, fault,
-                                                               corner), what)
+    what = f"logic test {cell} {netlists} {corner}"
+    text = spice.run("\n".join(lines + ctl) + "\n", WORK, _tag("logic", cell, netlists, corner),
+                     what)
     m = spice.blocks(text)[0]
     spice.require(m, [f"s{k}" for k in range(len(seq))], what)
     outs = [m[f"s{k}"] for k in range(len(seq))]
@@ -710,9 +668,8 @@ def _fc(q: float) -> str:
 
 def report(out: Path = REPORT, netlists: str = "extracted", corners=SEU_CORNERS,
            pla: bool = True, tr_ps: float = TR_PS, tf_ps: float = TF_PS) -> bool:
-    """Critical charges (dff, one tmrdff copy and its voted Q, the PLA's a and b), the single-copy
-    injection test and the planted fault; writes `out`. True when the single-copy test passes
-    and the planted fault is caught."""
+    """Critical charges (dff, one tmrdff copy and its voted Q, the PLA's a and b) and the
+    single-copy injection test; writes `out`. True when the single-copy test passes."""
     from zapla.checks.kit import workers
     t_start = time.time()
     check_pulse(0.0, tr_ps, tf_ps)
@@ -733,14 +690,8 @@ def report(out: Path = REPORT, netlists: str = "extracted", corners=SEU_CORNERS,
     with ThreadPoolExecutor(workers()) as ex:
         rows = list(ex.map(one, jobs))
     single = {c: single_copy(c, netlists, tr_ps=tr_ps, tf_ps=tf_ps) for c in corners}
-    tt = corners[0]
-    fault_logic, fault_outs = logic_test(netlists, "clk_cut", tt)
-    good_logic, _ = logic_test(netlists, None, tt)
-    fault_single = single_copy(tt, netlists, "clk_cut", charges=(QMAX_FC,), tr_ps=tr_ps,
-                               tf_ps=tf_ps)
-    single_ok = all(s.voted_ok for v in single.values() for s in v)
-    fault_caught = fault_logic and not all(s.voted_ok for s in fault_single)
-    nsim = sum(r.sims for r in rows) + sum(len(v) for v in single.values()) + len(fault_single) + 2
+    single_ok = all(s.ok for v in single.values() for s in v)
+    nsim = sum(r.sims for r in rows) + sum(len(v) for v in single.values())
     took = time.time() - t_start
 
     L = ["# Single-event effects", "",
@@ -774,26 +725,20 @@ def report(out: Path = REPORT, netlists: str = "extracted", corners=SEU_CORNERS,
           f"Every storage node (m1, m2, s1, Q) of each copy X0, X1, X2 of zapla_tmrdff, D = 0 and "
           f"1 (so each node is struck with the polarity that can flip it), at "
           f"{', '.join(f'{q:g}' for q in SINGLE_COPY_FC)} fC; voted Q sampled at the end of the "
-          "hold (away from the clock edges) must equal D.", "",
-          "| corner | strikes | copy output upset | voted Q wrong |", "|---|---|---|---|"]
+          "hold (away from the clock edges) must equal D, and every copy must have taken both "
+          "edges: each copy's output !D just before the edge that stores D, and D at the end in "
+          "the two copies not struck (a copy that has lost its clock is hidden by the vote and "
+          "may have powered up holding D; tests/test_faults.py plants one).", "",
+          "| corner | strikes | copy output upset | voted Q wrong | a copy missed an edge |",
+          "|---|---|---|---|---|"]
     for c, v in single.items():
         L.append(f"| {c} | {len(v)} | {sum(s.copy_flipped for s in v)} | "
-                 f"{sum(not s.voted_ok for s in v)} |")
+                 f"{sum(not s.voted_ok for s in v)} | "
+                 f"{sum(not (s.copies_clocked and s.others_held) for s in v)} |")
     L += ["", f"Result: {'PASS' if single_ok else 'FAIL'}: "
-          + ("no single-copy strike up to 1 pC flips the voted output."
-             if single_ok else "a single-copy strike flipped the voted output."), "",
-          "## Planted fault", "",
-          f"A copy of zapla_tmrdff with copy X{FAULT_COPY}'s CLK tied to VSS (in the schematic: "
-          f"the instance's CLK pin; extracted: the gates of that copy's CLK-driven devices). "
-          f"Plain logic test (D = 0, 1, 1, 0, 1, 0 clocked in, {tt}): good cell "
-          f"{'passes' if good_logic else 'FAILS'}, faulty cell "
-          f"{'passes' if fault_logic else 'FAILS'} (Q {', '.join(f'{o:.2f}' for o in fault_outs)} V). "
-          f"Single-copy injection at {QMAX_FC:g} fC on the faulty cell: "
-          f"{sum(not s.voted_ok for s in fault_single)} of {len(fault_single)} strikes flip voted Q "
-          "(" + ", ".join(sorted({f'X{s.copy}/{s.node} D={s.d}' for s in fault_single
-                                  if not s.voted_ok})) + ").", "",
-          f"Result: {'CAUGHT' if fault_caught else 'NOT CAUGHT'}: the lost redundancy "
-          + ("is flagged by the single-copy test." if fault_caught else "is not flagged."), "",
+          + ("no single-copy strike up to 1 pC flips the voted output, and every copy took "
+             "every edge." if single_ok else
+             "a single-copy strike flipped the voted output, or a copy missed an edge."), "",
           *_spacing_lines(), *_filter_lines(),
           f"{nsim} simulations on {workers()} workers, {took:.0f} s.", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -804,12 +749,12 @@ def report(out: Path = REPORT, netlists: str = "extracted", corners=SEU_CORNERS,
             w = worst.setdefault(r.cell, {})
             w[r.corner] = min(w.get(r.corner, math.inf), r.qcrit_fc)
     rec = {"netlists": netlists, "worst_fc": worst, "single_copy_pass": single_ok,
-           "planted_fault_caught": fault_caught, "simulations": nsim,
+           "simulations": nsim,
            "qcrit_fc": [{"cell": r.cell, "node": r.node, "pol": r.pol, "corner": r.corner,
                          "fc": r.qcrit_fc if math.isfinite(r.qcrit_fc) else None} for r in rows]}
     out.with_suffix(".json").write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
     print(f"wrote {out}: {nsim} simulations, {took:.0f} s")
-    return single_ok and fault_caught
+    return single_ok
 
 
 def _spacing_lines() -> list[str]:

@@ -101,13 +101,11 @@ def build(pla: Path, out: Path, name: str | None = None, variant: str = "condeva
     return make(plan(pla, name, variant, tmr), out)
 
 
-def make(m: Macro, out: Path, stages: int | None = None) -> Macro:
-    """Tile a planned macro and write its files into `out`. `stages` (tests only): a planted
-    race, the delay chain of that many stages, which tiler.tile otherwise refuses."""
+def make(m: Macro, out: Path) -> Macro:
+    """Tile a planned macro and write its files into `out`."""
     t0 = time.time()
     try:
-        kw = {} if stages is None else {"stages": stages, "race": True}
-        m.arr = tiler.tile(m.and_rows, m.or_rows, m.variant, m.name, tmr=m.tmr, **kw)
+        m.arr = tiler.tile(m.and_rows, m.or_rows, m.variant, m.name, tmr=m.tmr)
     except DesignError as e:              # a failure while drawing: the shape, then the net
         raise MacroError(f"{m.pla} ({shape(m)}): {e}") from None
     out = Path(out)

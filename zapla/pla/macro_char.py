@@ -230,19 +230,16 @@ def _cross(data, col: int, level: float, t1: float, t2: float):
     return None
 
 
-def truth_chunks(m, rows_only: int | None = None) -> list[list[int]]:
-    """The input rows in CHUNK-row runs; `rows_only`: the first so many (a planted fault needs
-    only to be seen, not every row of it)."""
-    allrows = list(range(1 << m.spec.n_in))[:rows_only]
+def truth_chunks(m) -> list[list[int]]:
+    """Every input row, in CHUNK-row runs."""
+    allrows = list(range(1 << m.spec.n_in))
     return [allrows[i:i + CHUNK] for i in range(0, len(allrows), CHUNK)]
 
 
-def truth_jobs(m, pex: Path, corner: str, workdir: Path, rows_only: int | None = None,
-               setup: float | None = None, period: float | None = None) -> list:
+def truth_jobs(m, pex: Path, corner: str, workdir: Path, setup: float | None = None) -> list:
     """One callable per chunk; run them anywhere, then pass their results to truth_verdict."""
-    return [lambda ck=ck, k=k: truth_run(m, pex, corner, ck, workdir, f"tt_{corner}_{k}", setup=setup,
-                                         period=period)
-            for k, ck in enumerate(truth_chunks(m, rows_only))]
+    return [lambda ck=ck, k=k: truth_run(m, pex, corner, ck, workdir, f"tt_{corner}_{k}", setup=setup)
+            for k, ck in enumerate(truth_chunks(m))]
 
 
 def truth_verdict(m, corner: str, runs: list[dict]) -> dict:
@@ -276,10 +273,10 @@ def truth_verdict(m, corner: str, runs: list[dict]) -> dict:
             "pin_cap": caps, "mhz": 1e3 / PERIOD[corner]}
 
 
-def truth_table(m, pex: Path, corner: str, workdir: Path, rows_only: int | None = None) -> dict:
+def truth_table(m, pex: Path, corner: str, workdir: Path) -> dict:
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(workers()) as ex:
-        runs = list(ex.map(lambda f: f(), truth_jobs(m, pex, corner, workdir, rows_only)))
+        runs = list(ex.map(lambda f: f(), truth_jobs(m, pex, corner, workdir)))
     return truth_verdict(m, corner, runs)
 
 

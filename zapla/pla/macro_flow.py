@@ -1,15 +1,12 @@
-"""The macro flow on the specification's cases: build, sign off, extract, prove, and the planted faults.
+"""The macro flow on the specification's cases: build, sign off, extract, prove.
 
     python -m zapla.pla.macro_flow          # make macros (in make test): build/macros/, results.json
     python -m zapla.pla.macro_flow power    # make macro-power (in make): the power sweep too
 
 For each case in CASES: `zapla build` (condeval, TMR) into build/macros/<case>/, kit DRC and LVS,
 extraction of the whole macro, the truth table through the TMR outputs at tt and ss, the block
-Liberty (OpenSTA reads it in tests/test_macro.py). Planted faults: on the smallest personality
-with a '1' in its AND plane (tests/cases/fault_and_2x1.pla), so its extraction stays short, that
-'1' turned into '-', which must fail the truth-table check at tt; and the delay chain at 0 stages
-on the longest product line (tests/cases/race_16in.pla), which must fail at ss at RACE_PERIOD
-where the same macro with the shipped chain passes.
+Liberty (OpenSTA reads it in tests/test_macro.py). The planted faults that these checks must
+catch are patches that tests/test_faults.py applies to copies of the checkout (tests/faults/).
 One pool runs everything: the extractions (largest first: the 6/6/38 one is the longest single
 job), the sign-offs beside them, and each macro's truth-table runs as soon as its extraction is done.
 """
@@ -26,35 +23,12 @@ from zapla.pla import macro_char as C
 
 CASES = {"ess4x4_12": ROOT / "tests" / "cases" / "ess4x4_12.pla",
          "ess6x6_38": ROOT / "tests" / "cases" / "ess6x6_38.pla"}
-FAULT_CASE = ROOT / "tests" / "cases" / "fault_and_2x1.pla"
-# a planted fault needs only to be seen: its macros run the first FAULT_ROWS rows
-FAULT_ROWS = 16
-# the 0-stage chain is planted on the longest product line zapla tiles (16 pull-downs), where the
-# race is likeliest. In the extracted macro the race does not latch a wrong value: cut rises to
-# about VDD/2 before a has risen, then a, still rising through the half-open pull-up, pulls cut
-# back down through the NOR, so the product arrives late instead of never. It shows as a slower
-# macro: at ss, by hand in 0.1-0.2 ns steps, the shipped 2-stage chain passed every period from
-# 3.0 ns up and the 0-stage chain failed up to 3.4 ns. RACE_PERIOD sits between the two.
-RACE_CASE = ROOT / "tests" / "cases" / "race_16in.pla"
-RACE_CORNER = "slow_1p08V_125C"
-RACE_PERIOD = 3.2     # ns
 OUT = BUILD / "macros"
 RESULTS = OUT / "results.json"
 # the power sweep runs in make only (about 20 min of CPU), so its record is committed: the
 # figures list reads the 50 MHz change from it
 POWER = ROOT / "reports" / "pla_power.json"
-FAULT_CORNER = "typ_1p20V_25C"
-
-
-def planted_and(m: M.Macro) -> str:
-    """Turn the first '1' of the AND plane into '-': in a minimised cover every literal of a prime
-    term is needed, so the term then covers rows where the function is 0. Returns where."""
-    for k, r in enumerate(m.and_rows):
-        i = r.find("1")
-        if i >= 0:
-            m.and_rows[k] = r[:i] + "-" + r[i + 1:]
-            return f"product {k}, input {i}: '1' -> '-'"
-    raise M.MacroError("no '1' in the AND plane to plant a fault on")
+POWER_CORNER = "typ_1p20V_25C"
 
 
 def _run(jobs: list, label: str) -> list:
@@ -83,7 +57,7 @@ def power(argv) -> int:
         pex[(c, "blair")] = px
     calls, keys = [], []
     for (c, v), m in jobs.items():
-        for f, fn in C.power_jobs(m, pex[(c, v)], FAULT_CORNER, OUT / (c if v == "condeval" else f"{c}_blair") / "spice"):
+        for f, fn in C.power_jobs(m, pex[(c, v)], POWER_CORNER, OUT / (c if v == "condeval" else f"{c}_blair") / "spice"):
             calls.append(fn)
             keys.append((c, v, f))
     res = _run(calls, "power")
@@ -136,22 +110,9 @@ def write_report() -> None:
             t = r[c]["timing"]["corners"][cn]
             L.append(f"| {c} | {cn} | {t['clk_out'][0]:.3f} / {t['clk_out'][1]:.3f} | "
                      f"{t['energy_pj']:.3f} at {t['mhz']:g} MHz | {r[c]['generation_s']} |")
-    L += ["", "Planted faults, built with TMR and extracted like the cases:", "",
-          f"- `{FAULT_CASE.name}`, {r['fault_and']['fault']}: "
-          f"{'caught' if r['fault_and']['bad'] else 'NOT caught'} at tt, "
-          f"{len(r['fault_and']['bad'])} wrong outputs in {r['fault_and']['rows']} rows (make test)"]
-    rc = r["fault_race"]
-    L.append(f"- `{RACE_CASE.name}` (one product of all 16 inputs), delay chain of 0 stages (one "
-             f"inverter): {'caught' if rc['caught'] else 'NOT caught'} at {RACE_CORNER}, "
-             f"{RACE_PERIOD} ns clock: {len(rc['bad'])} wrong outputs in {rc['rows']} rows, where the "
-             f"same macro with the shipped {rc['ref_stages']}-stage chain gives "
-             f"{len(rc['ref_bad'])} (make test)")
-    L += ["", "The race in the extracted macro (waveforms by hand, tt, 200 MHz): with 0 stages `cut` "
-          "rises to 0.60 V while `a` is still about 0.6 V, then `a`, still rising through the "
-          "half-open pull-up, pulls `cut` back through the NOR; `a` passes 90 % of VDD 0.65 ns after "
-          "CLK falls, against 0.37 ns with the shipped chain (whose `cut` stays below 0.04 V). So the race costs time rather than latching a wrong value at a slow clock "
-          f"(at 200 MHz both chains pass), and the check clocks both at {RACE_PERIOD} ns at ss, between "
-          "the shortest periods the two pass at (by hand: 3.0 ns with 2 stages, 3.6 ns with 0)."]
+    L += ["", "The planted faults these checks must catch (an AND-plane '1' made '-', a delay "
+          "chain with no delay stage in a 16-input macro) are patches applied to copies of the "
+          "checkout by tests/test_faults.py (tests/faults/), not cases of this flow.", ""]
     if pw:
         L += ["", f"Active power at tt, {C.POWER_ROWS} pseudo-random rows per run, extracted macros "
               "(TMR flops included):", "",
@@ -178,30 +139,17 @@ def main(argv) -> int:
         m = M.build(pla, OUT / case)
         macros[case] = m
         print(f"  {case}: {m.arr.size[0]} x {m.arr.size[1]} um, generated in {m.seconds:.1f} s", flush=True)
-    f_and = M.plan(FAULT_CASE, "zapla_fault_and")
-    where = planted_and(f_and)
-    M.make(f_and, OUT / "fault_and")
-    race = M.plan(RACE_CASE, "zapla_fault_race")
-    M.make(race, OUT / "fault_race", stages=0)
-    race_ref = M.build(RACE_CASE, OUT / "race_ref", "zapla_race_ref")
-    faults = {"fault_and": f_and, "fault_race": race, "race_ref": race_ref}
-
-    every = {**macros, **faults}
-    order = sorted(every, key=lambda c: -every[c].arr.info["area"])
+    order = sorted(macros, key=lambda c: -macros[c].arr.info["area"])
     t1 = time.time()
     keys, sims = [], []
     with ThreadPoolExecutor(workers()) as ex:
-        ext = {ex.submit(C.extract_macro, every[c], OUT / c): c for c in order}
+        ext = {ex.submit(C.extract_macro, macros[c], OUT / c): c for c in order}
         signing = {c: ex.submit(C.signoff, m, OUT / c) for c, m in macros.items()}
         for f in as_completed(ext):
             c = ext[f]
-            px, m = f.result(), every[c]
-            corners = C.CHECK_CORNERS if c in macros else (FAULT_CORNER,) if c == "fault_and" \
-                else (RACE_CORNER,)
-            for corner in corners:
-                for job in C.truth_jobs(m, px, corner, OUT / c / "spice",
-                                        rows_only=None if c in macros else FAULT_ROWS,
-                                        period=RACE_PERIOD if "race" in c else None):
+            px, m = f.result(), macros[c]
+            for corner in C.CHECK_CORNERS:
+                for job in C.truth_jobs(m, px, corner, OUT / c / "spice"):
                     keys.append((c, corner))
                     sims.append(ex.submit(job))
         signed = {c: f.result() for c, f in signing.items()}
@@ -227,30 +175,13 @@ def main(argv) -> int:
                       "inputs": len(m.inputs), "outputs": len(m.outputs), "name": m.name,
                       "kit_area_um2": kit, "kit_form": alt["form"], "kit_forms": alt["forms"],
                       "kit_ratio": areas["total"] / kit}
-    v = C.truth_verdict(f_and, FAULT_CORNER, by[("fault_and", FAULT_CORNER)])
-    results["fault_and"] = {"bad": v["bad"], "rows": v["rows"], "name": f_and.name, "fault": where,
-                            "caught": bool(v["bad"])}
-    # the race is caught only if the shipped chain passes the same clock: else the period is
-    # simply too short for this macro and proves nothing about the chain
-    v = C.truth_verdict(race, RACE_CORNER, by[("fault_race", RACE_CORNER)])
-    vr = C.truth_verdict(race_ref, RACE_CORNER, by[("race_ref", RACE_CORNER)])
-    results["fault_race"] = {"bad": v["bad"], "rows": v["rows"], "name": race.name,
-                             "ref_bad": vr["bad"], "ref_stages": race_ref.arr.info["stages"],
-                             "corner": RACE_CORNER, "period_ns": RACE_PERIOD,
-                             "caught": bool(v["bad"]) and not vr["bad"]}
     results["seconds"] = round(time.time() - t0, 1)
     (OUT / "results.json").write_text(json.dumps(results, indent=1))
-    ok = all(results[c]["signoff"]["clean"] and not results[c]["bad"] for c in macros) and \
-        bool(results["fault_and"]["bad"]) and results["fault_race"]["caught"]
+    ok = all(results[c]["signoff"]["clean"] and not results[c]["bad"] for c in macros)
     for c in macros:
         r = results[c]
         print(f"  {c}: DRC {r['signoff']['drc']}, LVS {r['signoff']['lvs']}, truth table "
               f"{'pass' if not r['bad'] else str(len(r['bad'])) + ' mismatches'}")
-    print(f"  fault_and: {'caught' if results['fault_and']['bad'] else 'NOT caught'} "
-          f"({len(results['fault_and']['bad'])} mismatches)")
-    fr = results["fault_race"]
-    print(f"  fault_race: {'caught' if fr['caught'] else 'NOT caught'} ({len(fr['bad'])} mismatches at "
-          f"{RACE_CORNER}, {RACE_PERIOD} ns; shipped chain {len(fr['ref_bad'])})")
     print(f"macros: {results['seconds']} s")
     write_report()
     return 0 if ok else 1

@@ -28,7 +28,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zapla import tech as T
-from zapla.cells import build
+from zapla.cells import DLYCHAIN_STAGES, build
 from zapla.cells import array as A
 from zapla.cells.draw import DesignError
 from zapla.cells.route import (END, PAD_L, PAD_W, PITCH, SPACE, VH, WIRE, Landing, Wiring,
@@ -149,28 +149,19 @@ def planes_of(p) -> tuple[list[str], list[str]]:
 
 
 # --- the array ------------------------------------------------------------------------------------
-DLY_STAGES = 2       # zapla_dlychain as drawn: 2 stages (5 inverters)
+CHAIN = "zapla_dlychain"     # the conditional-evaluation clock delay (zapla.cells.DLYCHAIN_STAGES)
 
 
 def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
-         name: str = "zapla_pla", stages: int = DLY_STAGES, tmr: bool = False,
-         race: bool = False) -> Array:
+         name: str = "zapla_pla", tmr: bool = False) -> Array:
     """The array with its periphery; with `tmr`, a zapla_tmrdff per output in rows below row 0
-    (see _tmr_plan), and the macro's outputs OUT<j> are the voted flop outputs. `race`: a planted
-    fault for the tests only: the delay chain of `stages` stages as zapla.char.array_pex draws
-    it (0: one inverter), which the check above refuses otherwise."""
+    (see _tmr_plan), and the macro's outputs OUT<j> are the voted flop outputs."""
     check_personality(and_rows, or_rows)
     if tmr and len(or_rows[0]) > MAX_TMR_OUT:
         raise DesignError(f"{len(or_rows[0])} outputs with TMR: at most {MAX_TMR_OUT} (their lines "
                           f"and CLK run on Metal3 tracks over row 0, {MAX_TMR_OUT + 1} of them)")
     if variant not in VARIANTS:
         raise DesignError(f"unknown driver variant {variant!r}: condeval or blair")
-    if variant == "condeval" and not race:
-        from zapla.char.array_bench import check_stages
-        check_stages(stages)             # fewer than the slow corner needs: refused (the race)
-        if stages != DLY_STAGES:
-            raise DesignError(f"delay chain of {stages} stages: only the drawn zapla_dlychain "
-                              f"({DLY_STAGES} stages) can be tiled")
     n_in, n_out, n_p = len(and_rows[0]), len(or_rows[0]), len(and_rows)
     slot_cells = VARIANTS[variant]
     ly = db.Layout()
@@ -178,14 +169,7 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
     top = ly.create_cell(name)
     lib = Lib(ly)
     wr = Wiring(ly, top)
-    chain = "zapla_dlychain"
-    if race and stages != DLY_STAGES:
-        from zapla.char.array_pex import chain_name, draw_chain
-        chain = chain_name(stages)
-        lib.draws[chain] = draw_chain(stages)
-        c = ly.create_cell(chain)
-        c.copy_tree(lib.draws[chain].top)
-        lib.cells[chain] = c
+    chain = CHAIN
 
     # -- x plan -----------------------------------------------------------------------------------
     w_and = n_in * A.AND_W
@@ -323,11 +307,11 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
     y_hi = max(g["y_top"], y_or + _or_height(n_p), y_and + A.and_tap_rows_y(n_p, pins_below=True)[-1] + A.TAP_H)
     size = (round(x_right - x_left, 3), round(y_hi - y_low + 2 * T.RAIL_HW, 3))
     wr.box("prBoundary", x_left, y_low - T.RAIL_HW, x_right, y_hi + T.RAIL_HW)
-    info = dict(n_in=n_in, n_out=n_out, n_p=n_p, variant=variant, stages=stages, bands=n_bands, slots=n_slots,
+    info = dict(n_in=n_in, n_out=n_out, n_p=n_p, variant=variant, stages=DLYCHAIN_STAGES, bands=n_bands, slots=n_slots,
                 width=size[0], height=size[1], area=round(size[0] * size[1], 2), tmr=tmr,
                 tmr_rows=len(g["tmr"]["rows"]) if tmr else 0,
                 origin=(round(x_left, 3), round(y_low - T.RAIL_HW, 3)))
-    return Array(name, ly, netlist(and_rows, or_rows, variant, name, tmr, chain), size, info)
+    return Array(name, ly, netlist(and_rows, or_rows, variant, name, tmr), size, info)
 
 
 def _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_and, x_r0, row0,
@@ -795,11 +779,7 @@ class Nets:
 
 # --- the netlist, from the personality and the hand-written cell schematics -----------------------
 def _subckt(name: str) -> tuple[list[str], str]:
-    if name.startswith("zapla_dlychain_"):     # a planted race's chain (array_bench writes it)
-        from zapla.char.array_bench import dlychain_cdl
-        text = dlychain_cdl(int(name.split("_")[-1].rstrip("st")))
-    else:
-        text = (SCHEMATICS / f"{name}.cdl").read_text()
+    text = (SCHEMATICS / f"{name}.cdl").read_text()
     for line in text.splitlines():
         if line.upper().startswith(".SUBCKT"):
             return line.split()[2:], text
@@ -807,11 +787,11 @@ def _subckt(name: str) -> tuple[list[str], str]:
 
 
 def netlist(and_rows: list[str], or_rows: list[str], variant: str, name: str,
-            tmr: bool = False, chain: str = "zapla_dlychain") -> str:
+            tmr: bool = False) -> str:
     n_in, n_out = len(and_rows[0]), len(or_rows[0])
     used = ["zapla_inbuf", "zapla_outbuf", *VARIANTS[variant]]
     if variant == "condeval":
-        used.append(chain)
+        used.append(CHAIN)
     if tmr:
         used.append(TMR)
     ports = {n: _subckt(n)[0] for n in used}
@@ -831,7 +811,7 @@ def netlist(and_rows: list[str], or_rows: list[str], variant: str, name: str,
     for i in range(n_in):
         lines.append(inst(f"IB{i}", "zapla_inbuf", A=f"IN{i}", XC=f"xc{i}", XT=f"xt{i}", **pw))
     if variant == "condeval":
-        lines.append(inst("DLY", chain, CLK="CLK", CLKD_B="clkd_b", **pw))
+        lines.append(inst("DLY", CHAIN, CLK="CLK", CLKD_B="clkd_b", **pw))
     for k, r in enumerate(and_rows):
         if variant == "condeval":
             lines.append(inst(f"PD{k}", "zapla_pdrv", A=f"a{k}", CLK="CLK", CUT=f"cut{k}", **pw))

@@ -147,8 +147,9 @@ proved minimal.
 ## PLA array
 `make array` runs the critical path of the dynamic NOR-NOR PLA (conditional evaluation and the
 Blair-style comparison) on extracted netlists at tt and ss (the row cells from `make pex`; a
-product line, an output line and delay chains of 0 and 1 stages generated, signed off and extracted
-by `zapla.char.array_pex` into `build/array_pex/`) and writes its verdicts to
+product line, an output line and the chains shorter than the shipped one down to MIN_STAGES (1
+stage; the shipped chain's margin, each must pass at ss) generated, signed off and extracted by
+`zapla.char.array_pex` into `build/array_pex/`) and writes its verdicts to
 `build/array/results.json` (in `make test`); `make array-report` (in `make`) adds the power sweep
 and the schematic comparison and writes `reports/array.md` and waveforms under `build/array/`. The AND- and OR-plane crosspoint tiles,
 their tap rows/columns and plane generators are drawn and signed off (DRC clean, LVS against
@@ -185,10 +186,7 @@ count below, and every corner of the limits in all eight combinations of sparse 
 driver and TMR, each with the kit's DRC and LVS (`reports/sweep.md`); `make test` runs the 64
 corner shapes and signs off six of them, and shapes one past each limit must be refused naming
 it. A failure while drawing names the shape and the net, and writes nothing. `make macros` (in `make test`) does all
-of it for `tests/cases/ess4x4_12.pla` and `ess6x6_38.pla` and plants two faults that must fail the
-check: an AND-plane '1' made '-', and a 0-stage delay chain on a 16-input product
-(`tests/cases/race_16in.pla`; in the extracted macro the race makes the product late rather than
-wrong, so it is clocked at 3.2 ns at ss, where the same macro with the shipped chain passes).
+of it for `tests/cases/ess4x4_12.pla` and `ess6x6_38.pla`.
 `make macro-power` adds Blair-style macros and the power sweep; `reports/pla.md` holds the figures.
 
 ## Block (`make block`)
@@ -215,8 +213,23 @@ load 0.001-0.18 pF) and setup/hold at one point (its full characterisation costs
 CPU). Like every cell's, its tables are committed records in `lib/char/` (see Extraction,
 characterisation, views).
 `docs/hardening.md` gives circuits, the TMR floorplan and the method; `make seu` writes
-`reports/seu.md` (critical charge per node, single-copy injection, planted fault, filter width,
-copy spacing).
+`reports/seu.md` (critical charge per node, single-copy injection, filter width, copy spacing).
+
+## Planted faults as patches
+A planted fault that needs the product rebuilt is a patch under `tests/faults/`, never a switch in
+the product: `tests/test_faults.py` copies the checkout, applies the patch with `git apply` (a
+patch that no longer applies fails its test, naming it), and runs the product's own steps in the
+copy (`tests/fault_copy.py`), which must import every file the patch changes. Each patch's first
+lines say it is a deliberate test bug, what it breaks and which check must catch it:
+`dlychain_no_delay.patch` (zapla_dlychain drawn as one inverter: the critical-path bench fails at
+tt and ss, and an extracted `tests/cases/race_16in.pla` macro is wrong at ss at a 3.2 ns clock
+that the same macro with the shipped chain meets; in the extracted macro the race makes the
+product late rather than wrong at a slow clock), `and_plane_literal_dropped.patch` (an AND-plane
+'1' made '-' after verification: the truth table of `tests/cases/fault_and_2x1.pla` at tt fails)
+and `tmrdff_copy2_clock_on_vss.patch` (zapla_tmrdff's copy X2 clocked by VSS in its layout: the
+plain logic test passes, single-copy injection fails because X2 misses the edges). Faults that only
+damage a copy of data inside a test (a GDS, LEF, Liberty or CDL copy) stay in their tests
+(`tests/test_damaged.py` and friends).
 
 ## Layout
 | path | what |

@@ -11,22 +11,25 @@ evaluation. `zapla_ifc` buffers `a` onto the OR plane's gate line `c`; OR-plane 
 the output line `b`, which `zapla_outbuf` pre-charges while CLK is high, keeps with a weak keeper and
 inverts to the output. Schematics: `schematics/zapla_*.cdl`, written by hand.
 
-`zapla_dlychain` with n stages is 2n+1 inverters from CLK to `clkd_b`. Its delay must outlast the
-rise of `a` at the slow corner, or the pull-up is cut first and a true product reads false (the
-race). On a 16-input product line the slow corner needs 1 stage; the shipped chain has 2; 0 stages
-fails at tt and ss (reports/array.md, tests/test_array_bench.py), on the extracted netlists as on
-the schematics. In a whole extracted macro (tests/cases/race_16in.pla, make macros) the 0-stage
-chain does not latch the wrong value: `cut` reaches about VDD/2 and `a`, still rising, pulls it back,
-so the product arrives late (90 % of VDD 0.65 ns after CLK falls against 0.37 ns, tt) and the macro
-fails at ss at a 3.2 ns clock that the shipped chain meets (reports/pla.md). Chains of other stage counts (`zapla_dlychain_<n>st`) are drawn with the same
-`logic.inv_chain` only for that bench, by zapla.char.array_pex. Requests below 1 are refused.
+`zapla_dlychain` with n stages is 2n+1 inverters from CLK to `clkd_b` (n = `DLYCHAIN_STAGES` = 2,
+in `zapla/cells/__init__.py`). Its delay must outlast the rise of `a` at the slow corner, or the
+pull-up is cut first and a true product reads false (the race). On a 16-input product line one
+stage passes at ss (`make array`, tests/test_array_bench.py: the shipped chain's margin, a chain
+`zapla_dlychain_1st` drawn with the same `logic.inv_chain` by zapla.char.array_pex for that bench
+only); requests below 1 stage are refused. A chain with no delay stage (one inverter) is a planted
+fault, a patch on a copy of the checkout (tests/faults/dlychain_no_delay.patch,
+tests/test_faults.py): the critical-path bench must fail at tt and ss. In a whole extracted macro
+(tests/cases/race_16in.pla) that chain does not latch the wrong value: `cut` reaches about VDD/2
+and `a`, still rising, pulls it back, so the product arrives late (90 % of VDD 0.65 ns after CLK
+falls against 0.37 ns, tt, measured on the earlier in-product 0-stage chain) and the macro fails at
+ss at a 3.2 ns clock that the same macro with the shipped chain meets.
 
 Sizes: AND pull-down W 0.60, OR pull-down W 0.50 (crosspoint tiles); pdrv PMOS 0.85 + 0.85 in
 series against Blair's single 0.40 (the row template's smallest contacted PMOS), pre-discharge
 NMOS 0.40; condeval inverter 0.40/0.60, NOR 0.40 NMOS and 1.00 + 1.00 series PMOS (so CUT rises
 promptly once the delayed clock falls); delay-chain inverters 0.40/0.60; all L 0.13. The margins
 are thin: with the pull-up at 0.80 the delay cost is +10.9 % over Blair; at 0.85 and a 0.80 NOR
-pull-up a zero-stage chain no longer shows the race. Both are re-measured by the tests.
+pull-up a chain without delay no longer shows the race. Both are re-measured by the tests.
 
 ## AND plane tile (`zapla_and_1`, `zapla_and_0`, `zapla_and_x`)
 One input (its true line `xt` and complement line `xc`, vertical GatPoly) by one product row (the

@@ -297,8 +297,10 @@ a copy and passes only when the check fails on it. Built: a Metal1 space under M
 to its cell alone); a removed poly contact, a cut inner node, a wrong W (LVS); a renamed and a
 mirrored kit cell (XOR); a moved and a removed LEF pin; a halved Liberty delay; a Verilog model
 with a wrong function; one shape of one cell moved (its record refused); one arc's slow-corner
-fall delay 10.5 % above and below the re-simulated point, the rest exact; an AND-plane '1' made '-' and a 0-stage
-delay chain (macro truth table); the 0-stage chain on the critical path; one TMR copy's clock cut;
+fall delay 10.5 % above and below the re-simulated point, the rest exact; an AND-plane '1' made '-' and a delay
+chain without delay stage (macro truth table); that chain on the critical path; one TMR copy's clock cut
+(these three are patches under tests/faults/ applied to a copy of the checkout, which is then
+rebuilt and checked: the product carries no switch for a fault);
 an inverted output of the kit-cell alternative; a damaged minimised cover; a met figure moved past
 its target; a built cell's MACRO removed from the LEF (its row returns to the not-met table).
 Promised: with the independent check (section 10.6), one delay table x2, one arc's rise and fall
