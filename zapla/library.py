@@ -2,7 +2,7 @@
 
     python -m zapla.library cells     # build/gds/<cell>.gds
     python -m zapla.library drc       # each cell between two zapla_tap, and the abutment array
-    python -m zapla.library lvs       # each cell against schematics/<cell>.cdl
+    python -m zapla.library lvs       # each cell, in its context, against schematics/<cell>.cdl
     python -m zapla.library xor       # no cell equals a kit cell
     python -m zapla.library report    # reports/cells.md from the three verdicts
 
@@ -20,6 +20,7 @@ import klayout.db as db
 
 from zapla import tech as T
 from zapla.cells import CELLS, build
+from zapla.cells import ports as cell_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -156,23 +157,36 @@ def subckt_ports(cdl_text: str, name: str) -> list[str]:
     return m.group(1).split()
 
 
-def lvs_context(name: str, out_gds: Path, out_cdl: Path) -> str:
-    """Flat cell <name>_ctx: LVS_NEIGHBOUR then `name`, and its netlist from the two hand-written
-    schematics instanced side by side."""
+def lvs_context(name: str, out_gds: Path, out_cdl: Path, cdl: Path | None = None,
+                gds: Path | None = None) -> str:
+    """Flat cell <name>_ctx holding `name` (after LVS_NEIGHBOUR if `name` has no devices: the
+    kit's LVS drops a circuit with no devices), and its netlist: the cells' schematics and a
+    .SUBCKT <name>_ctx that instances each by its ports as declared in the catalogue
+    (zapla.cells.ports), never by the .SUBCKT line under test. KLayout pairs a top cell's pins by
+    name, so a cell compared as the top passes with two ports swapped in its header; instanced
+    by the declared order, such a header connects the context's nets to the wrong nets inside.
+
+    cdl: the schematic of `name` to check (default: schematic(name)); gds: its layout (default:
+    the built cell). The neighbour is always the committed one."""
     top_name = f"{name}_ctx"
-    ly = _layout_with([LVS_NEIGHBOUR, name])
+    ly = _layout_with([LVS_NEIGHBOUR] if name in NO_DEVICES else [])
+    ly.read(str(gds or gds_path(name)))
+    if ly.cell(name) is None:
+        raise ValueError(f"{gds or gds_path(name)}: no cell {name}")
     top = ly.create_cell(top_name)
-    x = _place(ly, top, LVS_NEIGHBOUR, 0)
-    _place(ly, top, name, x)
+    x = _place(ly, top, LVS_NEIGHBOUR, 0) if name in NO_DEVICES else 0.0
+    top.insert(db.CellInstArray(ly.cell(name).cell_index(), db.Trans(int(round(x / T.DBU)), 0)))
     top.flatten(True)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out_gds), db.SaveLayoutOptions())
-    nb, me = _read_cdl(LVS_NEIGHBOUR), _read_cdl(name)
-    nb_ports, me_ports = subckt_ports(nb, LVS_NEIGHBOUR), subckt_ports(me, name)
-    ports = list(dict.fromkeys(nb_ports + me_ports))
-    out_cdl.write_text(f"{nb}\n{me}\n.SUBCKT {top_name} {' '.join(ports)}\n"
-                       f"X0 {' '.join(nb_ports)} {LVS_NEIGHBOUR}\nX1 {' '.join(me_ports)} {name}\n"
-                       f".ENDS\n")
+    cells = [LVS_NEIGHBOUR, name] if name in NO_DEVICES else [name]
+    texts = [_read_cdl(LVS_NEIGHBOUR)] if name in NO_DEVICES else []
+    texts.append(Path(cdl).read_text() if cdl else schematic(name).read_text())
+    ports = list(dict.fromkeys(p for c in cells for p in cell_ports(c)))
+    lines = [*texts, f".SUBCKT {top_name} {' '.join(ports)}"]
+    lines += [f"X{i} {' '.join(cell_ports(c))} {c}" for i, c in enumerate(cells)]
+    out_cdl.parent.mkdir(parents=True, exist_ok=True)
+    out_cdl.write_text("\n".join(lines + [".ENDS", ""]))
     return top_name
 
 
@@ -280,20 +294,25 @@ def check_drc(names=None) -> bool:
     return _save("drc", rows)
 
 
-def check_lvs(names=None) -> bool:
+def lvs_cell(name: str, work: Path = BUILD / "lvs", cdl: Path | None = None,
+             gds: Path | None = None):
+    """The LVS step on one cell: its context (lvs_context) written under `work` and the kit's
+    deck run on it (zapla.checks.lvs.run_lvs). cdl / gds: a copy to check instead of the
+    committed schematic / the built layout (the tests' damaged copies)."""
     from zapla.checks.lvs import run_lvs
+    gds_ctx, cdl_ctx = work / f"{name}_ctx.gds", work / f"{name}_ctx.cdl"
+    top = lvs_context(name, gds_ctx, cdl_ctx, cdl=cdl, gds=gds)
+    return run_lvs(gds_ctx, cdl_ctx, top, work / top)
+
+
+def check_lvs(names=None) -> bool:
     names = list(names or CELLS)
 
     def one(n):
         t = time.time()
-        if n in NO_DEVICES:
-            gds, cdl = BUILD / "lvs" / f"{n}_ctx.gds", BUILD / "lvs" / f"{n}_ctx.cdl"
-            top = lvs_context(n, gds, cdl)
-        else:
-            gds, cdl, top = gds_path(n), schematic(n), n
-        r = run_lvs(gds, cdl, top, BUILD / "lvs" / top)
-        print(f"  lvs {top}: {r.summary()} ({time.time() - t:.0f} s)", flush=True)
-        return n, {"clean": r.clean, "summary": r.summary(), "db": r.db, "top": top}
+        r = lvs_cell(n)
+        print(f"  lvs {r.top}: {r.summary()} ({time.time() - t:.0f} s)", flush=True)
+        return n, {"clean": r.clean, "summary": r.summary(), "db": r.db, "top": r.top}
     return _save("lvs", dict(_parallel(one, names)))
 
 
@@ -376,8 +395,9 @@ def report(_names=None) -> None:
     lines = ["# zapla cells", "",
              f"Row {T.ROW_H:.2f} um ({T.TRACKS} tracks of {T.TRACK} um), site {T.SITE_W} um. "
              "DRC: the cell between two zapla_tap, kit deck with --no_density, items in the "
-             "result database. LVS: kit deck, every cross-reference pair a plain Match "
-             f"(cells without devices compared abutted to {LVS_NEIGHBOUR}). "
+             "result database. LVS: kit deck, every cross-reference pair a plain Match, each "
+             "cell instanced in a context cell by its declared port order (cells without "
+             f"devices abutted to {LVS_NEIGHBOUR}). "
              "XOR: Activ, GatPoly and Metal1 against every kit cell. Written by `make report`.", "",
              "| cell | width um | area um2 | DRC | LVS | XOR | kit cell | kit width um | kit area um2 |",
              "|---|---|---|---|---|---|---|---|---|"]

@@ -94,6 +94,19 @@ INFO = {
     "zapla_tmrdff": CellInfo("seq", "tmrdff", "CORE", ("CLK", "D"), {"Q": "IQ"}),
 }
 POWER_PINS = ("VDD", "VSS")
+
+
+def ports(name: str) -> tuple:
+    """The port order of `name`'s subcircuit, declared here once: its inputs, then its outputs
+    (in INFO's order), then POWER_PINS. Every schematic's .SUBCKT line lists its ports so
+    (tests/test_lvs_edges.py), and the LVS step instances every cell by this order, never by the
+    header it checks (zapla.library.lvs_context), so a header that disagrees mismatches."""
+    if name not in INFO:
+        raise KeyError(f"no cell {name!r} in the catalogue; known: {', '.join(INFO)}")
+    info = INFO[name]
+    return (*info.inputs, *info.outputs, *POWER_PINS)
+
+
 # cells with Liberty, Verilog and characterisation (the dynamic drivers have none)
 LIBERTY_CELLS = [n for n in CELLS if INFO[n].kind != "dynamic"]
 assert set(INFO) == set(CELLS)

@@ -247,9 +247,21 @@ the row cells (its Metal1 rules are 0.14/0.14 where the deck wants 0.16/0.18, an
   output strap (M1.b 0.18) is caught, and in the one-layout run it is charged to that cell only.
 - **LVS**: `run_lvs.py`; its exit code is 0 even on a mismatch, so the `.lvsdb` cross-reference is
   read: every circuit, net, pin and device pair must be a plain Match, no schematic port may be
-  missing from the layout or matched to an unnamed net, and the deck's `Status | PASS` must agree.
-  Cells without devices (tap, fill) are compared abutted to `zapla_inv_1` with a netlist made of the
-  two hand-written subcircuits: the kit's LVS drops a circuit with no devices. Tests: the poly contact
-  of inv_1's input removed, buf_1's inner node cut, a wrong W in the schematic: each fails.
+  missing from the layout or matched to an unnamed net, and the deck's `Status | PASS` must agree
+  with its Outcome line saying the netlists match (the kit prints Status PASS also when KLayout
+  stopped before comparing); a run that leaves no `.lvsdb` fails naming the log's first error.
+  Every cell is compared inside a context cell `<cell>_ctx` (`zapla.library.lvs_context`) whose
+  netlist instances it by the port order declared in the catalogue (`zapla.cells.ports`: inputs,
+  outputs, VDD VSS), never by the `.SUBCKT` line under test: KLayout pairs a top cell's pins by
+  name, so a header with two ports swapped matched when the cell was compared as the top. Every
+  schematic's header lists the declared order (a test names a cell that does not). Cells without
+  devices (tap, fill) sit after `zapla_inv_1` in theirs: the kit's LVS drops a circuit with no
+  devices. MOS W and L match within KLayout's default 1e-6 of their mean (the deck sets no MOS
+  tolerance; measured, `zapla/checks/lvs.py`). Tests: the poly contact of inv_1's input removed,
+  buf_1's inner node cut, a wrong W in the schematic; one device's W one grid step above and below
+  and L one grid step longer, and each just past the tolerance (twins just inside it, and the
+  exact values written otherwise, pass); A/Y of inv_1 and CLK/D of the dff swapped in the
+  `.SUBCKT` line; a port label removed from the layout (the wrapper's missing-pin and unnamed-net
+  checks): each fails (`tests/test_damaged.py`, `tests/test_lvs_edges.py`).
 - **XOR**: Activ, GatPoly and Metal1 of each cell against all kit standard cells, in four
   orientations, names ignored. Tests: a renamed and a mirrored kit cell are caught.
