@@ -550,6 +550,19 @@ FAULTS = (
     fault("lvs_contact", "the poly contact of inv_1's input removed: LVS fails"),
     fault("lvs_inner_node", "buf_1's inner node cut: LVS fails"),
     fault("lvs_width", "a wrong W in a schematic: LVS fails, not a warning"),
+    # LVS at its edges (the deck compares MOS W and L to 1e-6 of their mean, zapla/checks/lvs.py)
+    fault("lvs_w_above", "one device's W one grid step (0.005 um) above, and just past the "
+          "tolerance: LVS fails on that device alone"),
+    fault("lvs_w_below", "one device's W one grid step below, and just past the tolerance: LVS "
+          "fails on that device alone"),
+    fault("lvs_l_longer", "one device's L one grid step longer, and just past the tolerance: LVS "
+          "fails on that device alone"),
+    fault("lvs_port_swap", "two ports swapped in a cell's .SUBCKT line only (A and Y of "
+          "zapla_inv_1, CLK and D of zapla_dff): LVS fails"),
+    fault("lvs_port_missing", "a schematic port missing from the layout: the LVS wrapper's own "
+          "check fails"),
+    fault("lvs_unnamed_net", "a port net matched to an unnamed layout net: the LVS wrapper's own "
+          "check fails"),
     fault("xor_kit_copy", "a renamed and a mirrored kit cell: the XOR finds them"),
     fault("lef_pin", "a LEF pin moved off its shape, a pin removed: the LEF check fails"),
     fault("liberty_halved", "a Liberty delay halved: the table check fails"),

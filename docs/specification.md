@@ -294,7 +294,12 @@ max (`make crosscheck`). Promised.
 ## 11. Planted faults
 A check is believed only after it has been seen to fail: each planted fault is a test that damages
 a copy and passes only when the check fails on it. Built: a Metal1 space under M1.b (DRC, charged
-to its cell alone); a removed poly contact, a cut inner node, a wrong W (LVS); a renamed and a
+to its cell alone); a removed poly contact, a cut inner node, a wrong W (LVS); LVS at its edges,
+each cell compared in a context that instances it by its declared port order: one device's W one
+grid step above and below and its L one grid step longer, each also just past the compare's
+tolerance (1e-6 of the two values' mean) while a copy just inside it passes, two ports swapped in a
+.SUBCKT line, a schematic port missing from the layout and a port net matched to an unnamed layout
+net (the wrapper's own checks); a renamed and a
 mirrored kit cell (XOR); a moved and a removed LEF pin; a halved Liberty delay; a Verilog model
 with a wrong function; one shape of one cell moved (its record refused); one arc's slow-corner
 fall delay 10.5 % above and below the re-simulated point, the rest exact; an AND-plane '1' made '-' and a delay
