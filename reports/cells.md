@@ -1,6 +1,6 @@
 # zapla cells
 
-Row 5.04 um (12 tracks of 0.42 um), site 0.48 um. DRC: the cell between two zapla_tap, kit deck with --no_density, items in the result database. LVS: kit deck, every cross-reference pair a plain Match (cells without devices compared abutted to zapla_inv_1). XOR: Activ, GatPoly and Metal1 against every kit cell. Written by `make report`.
+Row 5.04 um (12 tracks of 0.42 um), site 0.48 um. DRC: the cell between two zapla_tap, kit deck with --no_density, items in the result database. LVS: kit deck, every cross-reference pair a plain Match, each cell instanced in a context cell by its declared port order (cells without devices abutted to zapla_inv_1). XOR: Activ, GatPoly and Metal1 against every kit cell. Written by `make report`.
 
 | cell | width um | area um2 | DRC | LVS | XOR | kit cell | kit width um | kit area um2 |
 |---|---|---|---|---|---|---|---|---|
@@ -121,4 +121,4 @@ zapla: our Liberty (ngspice on the klayout-pex 2.5D RC extraction). kit lib: the
 | zapla_fill_4 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 | zapla_fill_8 | fast_1p32V_m40C | VDD to VSS current below 1.0 pA | -1.97e-19 pA: pass |
 
-Characterisation of the library at three corners: 81 simulations, 119.0 s on 4 workers.
+Characterisation of the library at three corners: 81 simulations, 88.2 s on 4 workers.

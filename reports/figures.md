@@ -83,7 +83,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_one_xor_layer | fault | a kit cell copy differing in one layer of three: the XOR passes it as not equal, and all three equal is caught | 11 | build/records/fault_one_xor_layer.json is missing |
 | fault_block_hold_fast | fault | the block's hold at the fast corner 1 ps negative, the rest met: sign-off fails | 11 | build/records/fault_block_hold_fast.json is missing |
 
-## Met (12 figures, 60 built)
+## Met (12 figures, 66 built)
 
 ### Figures met (12)
 
@@ -102,7 +102,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | generation_6x6x38 | personality -> GDS, LEF, Verilog for 6/6/38 with TMR (wall, one process) | 4.1 | < 10 | s | 14 | make bench: `reports/bench.json` generation_6x6x38_s |
 | minimise_10x4 | minimiser on a 10-input 4-output function (the slower of cmp5 and rand10x4s1, CPU) | 0.118 | < 1 | s | 14 | make bench: `reports/bench.json` minimise_10x4_s |
 
-### Built (60)
+### Built (66)
 
 | row | kind | what | specification | evidence missing |
 |---|---|---|---|---|
@@ -151,15 +151,21 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_lvs_contact | fault | the poly contact of inv_1's input removed: LVS fails | 11 | built |
 | fault_lvs_inner_node | fault | buf_1's inner node cut: LVS fails | 11 | built |
 | fault_lvs_width | fault | a wrong W in a schematic: LVS fails, not a warning | 11 | built |
+| fault_lvs_w_above | fault | one device's W one grid step (0.005 um) above, and just past the tolerance: LVS fails on that device alone | 11 | built |
+| fault_lvs_w_below | fault | one device's W one grid step below, and just past the tolerance: LVS fails on that device alone | 11 | built |
+| fault_lvs_l_longer | fault | one device's L one grid step longer, and just past the tolerance: LVS fails on that device alone | 11 | built |
+| fault_lvs_port_swap | fault | two ports swapped in a cell's .SUBCKT line only (A and Y of zapla_inv_1, CLK and D of zapla_dff): LVS fails | 11 | built |
+| fault_lvs_port_missing | fault | a schematic port missing from the layout: the LVS wrapper's own check fails | 11 | built |
+| fault_lvs_unnamed_net | fault | a port net matched to an unnamed layout net: the LVS wrapper's own check fails | 11 | built |
 | fault_xor_kit_copy | fault | a renamed and a mirrored kit cell: the XOR finds them | 11 | built |
 | fault_lef_pin | fault | a LEF pin moved off its shape, a pin removed: the LEF check fails | 11 | built |
 | fault_liberty_halved | fault | a Liberty delay halved: the table check fails | 11 | built |
 | fault_verilog_function | fault | a Verilog model with a wrong function: the truth-table check fails | 11 | built |
 | fault_record_moved_shape | fault | one shape of one cell moved: make test refuses that cell's characterisation record, naming it | 11 | built |
-| fault_and_plane | fault | an AND-plane '1' made '-': the macro's truth table fails | 11 | built |
-| fault_race_bench | fault | a 0-stage delay chain on the critical path: the race shows at tt and ss | 11 | built |
-| fault_race_macro | fault | a 0-stage delay chain in an extracted macro: wrong at ss at a clock the shipped chain meets | 11 | built |
-| fault_tmr_clock_cut | fault | one zapla_tmrdff copy's clock cut: single-copy injection flags it | 11 | built |
+| fault_and_plane | fault | an AND-plane '1' made '-' (a patch on a copy): the macro's truth table fails | 11 | built |
+| fault_race_bench | fault | zapla_dlychain drawn without a delay stage (a patch on a copy): the critical-path bench fails at tt and ss | 11 | built |
+| fault_race_macro | fault | zapla_dlychain without a delay stage in an extracted macro (a patch on a copy): wrong at ss at a clock the shipped chain meets | 11 | built |
+| fault_tmr_clock_cut | fault | one zapla_tmrdff copy's clock tied to VSS in its layout (a patch on a copy): the logic test passes, single-copy injection flags it | 11 | built |
 | fault_kit_netlist | fault | one output of the kit-cell alternative inverted: its netlist check fails | 11 | built |
 | fault_minimiser | fault | a damaged cover: the verifier finds the differing row | 11 | built |
 | fault_figure_regress | fault | a met figure moved past its target: the figures audit fails | 11 | built |

@@ -17,17 +17,13 @@ same TMR bit (3 x sg13g2_dfrbp_1 + a voter) per output (zapla.pla.kit_synth; spe
 
 | case | corner | CLK->OUT rise / fall ns | energy per cycle pJ (truth-table rows) | generation s |
 |---|---|---|---|---|
-| ess4x4_12 | typ_1p20V_25C | 0.247 / 0.338 | 1.472 at 200 MHz | 6.16 |
-| ess4x4_12 | slow_1p08V_125C | 0.395 / 0.532 | 1.160 at 200 MHz | 6.16 |
-| ess6x6_38 | typ_1p20V_25C | 0.256 / 0.345 | 5.321 at 200 MHz | 8.44 |
-| ess6x6_38 | slow_1p08V_125C | 0.391 / 0.530 | 4.207 at 200 MHz | 8.44 |
+| ess4x4_12 | typ_1p20V_25C | 0.247 / 0.338 | 1.472 at 200 MHz | 7.22 |
+| ess4x4_12 | slow_1p08V_125C | 0.395 / 0.532 | 1.160 at 200 MHz | 7.22 |
+| ess6x6_38 | typ_1p20V_25C | 0.256 / 0.345 | 5.321 at 200 MHz | 8.43 |
+| ess6x6_38 | slow_1p08V_125C | 0.391 / 0.530 | 4.207 at 200 MHz | 8.43 |
 
-Planted faults, built with TMR and extracted like the cases:
+The planted faults these checks must catch (an AND-plane '1' made '-', a delay chain with no delay stage in a 16-input macro) are patches applied to copies of the checkout by tests/test_faults.py (tests/faults/), not cases of this flow.
 
-- `fault_and_2x1.pla`, product 0, input 0: '1' -> '-': caught at tt, 1 wrong outputs in 4 rows (make test)
-- `race_16in.pla` (one product of all 16 inputs), delay chain of 0 stages (one inverter): caught at slow_1p08V_125C, 3.2 ns clock: 1 wrong outputs in 16 rows, where the same macro with the shipped 2-stage chain gives 0 (make test)
-
-The race in the extracted macro (waveforms by hand, tt, 200 MHz): with 0 stages `cut` rises to 0.60 V while `a` is still about 0.6 V, then `a`, still rising through the half-open pull-up, pulls `cut` back through the NOR; `a` passes 90 % of VDD 0.65 ns after CLK falls, against 0.37 ns with the shipped chain (whose `cut` stays below 0.04 V). So the race costs time rather than latching a wrong value at a slow clock (at 200 MHz both chains pass), and the check clocks both at 3.2 ns at ss, between the shortest periods the two pass at (by hand: 3.0 ns with 2 stages, 3.6 ns with 0).
 
 Active power at tt, 8 pseudo-random rows per run, extracted macros (TMR flops included):
 
@@ -42,4 +38,4 @@ Active power at tt, 8 pseudo-random rows per run, extracted macros (TMR flops in
 | ess6x6_38 | 150 | 815.41 | 1975.82 | -58.7 % |  |
 | ess6x6_38 | 200 | 1079.76 | 2013.8 | -46.4 % | -30.5 % |
 
-Flow time: 751.0 s.
+Flow time: 975.7 s.
