@@ -135,7 +135,7 @@ reference of the power sweep (section 10.2).
 The conventional dynamic PLA: both planes pre-charged through a clocked PMOS and evaluated through
 a foot NMOS, the OR plane on a delayed clock (Conditional-evaluation dynamic CMOS PLA, section 2,
 Fig. 1(a)); `zapla build --variant clockdelayed`, both cases proven as in section 10.1; its
-0-stage delay chain is a planted fault (section 11). Promised.
+delay chain without a delay stage is a planted fault, a patch on a copy (section 11). Promised.
 - `clockdelayed_power_200mhz` <= -30 %: the 6/6/38 macro's active power at 200 MHz at tt,
   conditional evaluation against clock-delayed.
 - `clockdelayed_pdp_200mhz` < 0 %: its power-delay product against clock-delayed's.
