@@ -57,20 +57,14 @@ PLA cases: a p (cycle 1): product false: a held low by the AND pull-down; raisin
 
 ## Single-copy injection
 
-Every storage node (m1, m2, s1, Q) of each copy X0, X1, X2 of zapla_tmrdff, D = 0 and 1 (so each node is struck with the polarity that can flip it), at 50, 1000 fC; voted Q sampled at the end of the hold (away from the clock edges) must equal D.
+Every storage node (m1, m2, s1, Q) of each copy X0, X1, X2 of zapla_tmrdff, D = 0 and 1 (so each node is struck with the polarity that can flip it), at 50, 1000 fC; voted Q sampled at the end of the hold (away from the clock edges) must equal D, and every copy must have taken both edges: each copy's output !D just before the edge that stores D, and D at the end in the two copies not struck (a copy that has lost its clock is hidden by the vote and may have powered up holding D; tests/test_faults.py plants one).
 
-| corner | strikes | copy output upset | voted Q wrong |
-|---|---|---|---|
-| typ_1p20V_25C | 48 | 48 | 0 |
-| slow_1p08V_125C | 48 | 48 | 0 |
+| corner | strikes | copy output upset | voted Q wrong | a copy missed an edge |
+|---|---|---|---|---|
+| typ_1p20V_25C | 48 | 48 | 0 | 0 |
+| slow_1p08V_125C | 48 | 48 | 0 | 0 |
 
-Result: PASS: no single-copy strike up to 1 pC flips the voted output.
-
-## Planted fault
-
-A copy of zapla_tmrdff with copy X2's CLK tied to VSS (in the schematic: the instance's CLK pin; extracted: the gates of that copy's CLK-driven devices). Plain logic test (D = 0, 1, 1, 0, 1, 0 clocked in, typ_1p20V_25C): good cell passes, faulty cell passes (Q 0.00, 1.20, 1.20, 0.00, 1.20, 0.00 V). Single-copy injection at 1000 fC on the faulty cell: 16 of 24 strikes flip voted Q (X0/Q D=0, X0/Q D=1, X0/m1 D=0, X0/m1 D=1, X0/m2 D=0, X0/m2 D=1, X0/s1 D=0, X0/s1 D=1, X1/Q D=0, X1/Q D=1, X1/m1 D=0, X1/m1 D=1, X1/m2 D=0, X1/m2 D=1, X1/s1 D=0, X1/s1 D=1).
-
-Result: CAUGHT: the lost redundancy is flagged by the single-copy test.
+Result: PASS: no single-copy strike up to 1 pC flips the voted output, and every copy took every edge.
 
 ## Node spacing
 
@@ -89,4 +83,4 @@ zapla_tmrdff is `zapla_maj3 | zapla_dff | zapla_setf | zapla_dff | zapla_fill_4 
 
 Filter width (the narrower polarity): typ_1p20V_25C 230 ps; slow_1p08V_125C 369 ps.
 
-511 simulations on 4 workers, 1430 s.
+485 simulations on 4 workers, 1324 s.
