@@ -100,7 +100,13 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   (char: 2630 s of CPU down to about 300 s), runs the array bench's seven verdict runs only (544
   s down to 265 s), strikes the planted clock-cut copy once (105 s down to 27 s), reads the array
   bench's and the characterisation's verdicts in the tests instead of re-simulating them, and
-  plants the AND-plane fault on a 2-input macro (its extraction 158 s down to 56 s).
+  plants the AND-plane fault on a 2-input macro (its extraction 158 s down to 56 s). With the
+  planted faults moved into patches on copies (`tests/test_faults.py`, a third test group that
+  rebuilds, extracts and simulates in each copy) and LVS at its edges (`tests/test_lvs_edges.py`,
+  16 LVS runs), at 5f3bda6 it passed (354 tests) in 43 min 41 s under `taskset -c 0,1` (5075 s of
+  CPU: the macro flow 2138 s, the sweep 614 s, the fault group 420 s) while `make seu` ran on the
+  other six cores of this host (`taskset -c 2-7`), which slows a run's cores too; this is the run
+  `reports/ci_time_2cores.json` records.
 - **Records**: every cell's tables at every corner are a committed record
   (`lib/char/<cell>_<corner>.json`, `zapla.char.records`) keyed by the sha256 of the cell's GDS
   (written without timestamps), of its extracted netlist read as a graph (kpex's element order and
