@@ -106,7 +106,7 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   16 LVS runs), at 5f3bda6 it passed (354 tests) in 43 min 41 s under `taskset -c 0,1` (5075 s of
   CPU: the macro flow 2138 s, the sweep 614 s, the fault group 420 s) while `make seu` ran on the
   other six cores of this host (`taskset -c 2-7`), which slows a run's cores too; this is the run
-  `reports/ci_time_2cores.json` records. At 00a7d5f, alone on 8 cores, it passed (354 tests) in
+  `reports/ci_time_2cores.json` records. At f3d9b69, alone on 8 cores, it passed (354 tests) in
   16 min 35 s (5124 s of CPU; the macro flow 951 s of wall time, the longest stage, beside the
   rest): `reports/ci_time_8cores.json`.
 - **Records**: every cell's tables at every corner are a committed record
