@@ -7,7 +7,7 @@ Stages, each timed: the PLA macro (zapla build of tests/cases/block_fsm.pla, TMR
 OpenROAD (flow/block.tcl: floorplan, macro, taps, PDN, placement, CTS, hold repair, fillers,
 routing, SPEF), merge (the kit flow's def2stream under KLayout: routed DEF + our cell GDS + the
 macro GDS), kit DRC (--no_density) and kit LVS (deep, against the routed netlist expanded with
-the hand-written schematics and the macro's CDL) side by side, OpenSTA at typ and slow with the
+the independently written schematics and the macro's CDL) side by side, OpenSTA at typ and slow with the
 SPEF; then reports/block.md from summary.json.
 
 The macro's Liberty comes from an extracted characterisation (zapla build --char, minutes), so it
@@ -241,7 +241,7 @@ def _net(n: str) -> str:
 
 
 def lvs_netlist(routed_pg_v: Path, macro_cdl: Path, out: Path) -> Path:
-    """The routed netlist (write_verilog -include_pwr_gnd) as a CDL: each cell our hand-written
+    """The routed netlist (write_verilog -include_pwr_gnd) as a CDL: each cell our independently written
     schematic (zapla.library.schematic: composite cells carry their parts), the macro its CDL
     from the personality. Cells without devices (taps, fillers) are left out: the kit's LVS drops
     a circuit with no devices on both sides."""
@@ -261,7 +261,7 @@ def lvs_netlist(routed_pg_v: Path, macro_cdl: Path, out: Path) -> Path:
     add(texts[0], macro_cdl.name)
     for c, t in zip(masters, texts[1:]):
         add(t, f"schematic of {c}")
-    lines = [f"* {top}: routed netlist {routed_pg_v.name} expanded with zapla's hand-written "
+    lines = [f"* {top}: routed netlist {routed_pg_v.name} expanded with zapla's independently written "
              f"schematics and {macro_cdl.name}; written by flow/run_block.py"]
     order = []                                  # subckts ahead of their users
     def visit(n):
@@ -337,7 +337,7 @@ def stage_macro(out, pla, s):
 
 
 def stage_synth(out, env, s):
-    # synth.ys names build/block/ (so it runs by hand too): point it at --out
+    # synth.ys names build/block/ (so it also runs on its own): point it at --out
     ys = (FLOW / "synth.ys").read_text().replace("build/block/", f"{out}/")
     (out / "synth.ys").write_text(ys)
     r = subprocess.run(["yosys", "-q", "-l", str(out / "synth.log"), str(out / "synth.ys")],

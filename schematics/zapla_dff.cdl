@@ -2,7 +2,7 @@
 * (m1 = !D, m2 = !m1) is transparent while CLK is low and holds through its feedback clocked
 * inverter while CLK is high; the slave (s1 = !m2, Q = !s1) is transparent while CLK is high and
 * holds while CLK is low, so Q takes D at CLK's rising edge. Every storage node is driven
-* statically in both clock phases (no floating node for a strike to discharge). Written by hand.
+* statically in both clock phases (no floating node for a strike to discharge). Written independently of the layout.
 .SUBCKT zapla_dff CLK D Q VDD VSS
 * clock inverter
 MNC clkb CLK VSS VSS sg13_lv_nmos W=0.40u L=0.13u

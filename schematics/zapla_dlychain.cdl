@@ -1,5 +1,5 @@
 * zapla_dlychain: clock delay chain of 2 stages: CLK through 5 inverters (2 x 2 + 1) to CLKD_B.
-* Written by hand; zapla.char.array_bench.dlychain_cdl writes the same circuit for other counts.
+* Written independently of the layout; zapla.char.array_bench.dlychain_cdl writes the same circuit for other counts.
 .SUBCKT zapla_dlychain CLK CLKD_B VDD VSS
 MN0 d1 CLK VSS VSS sg13_lv_nmos W=0.40u L=0.13u
 MP0 d1 CLK VDD VDD sg13_lv_pmos W=0.60u L=0.13u

@@ -1,4 +1,4 @@
-* zapla_inv_1: Y = !A. Written by hand from the circuit.
+* zapla_inv_1: Y = !A. Written from the circuit, independently of the layout.
 .SUBCKT zapla_inv_1 A Y VDD VSS
 MN0 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MP0 Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u

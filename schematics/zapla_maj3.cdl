@@ -1,6 +1,6 @@
 * zapla_maj3: 3-input majority voter, Y = AB + BC + CA. A mirror gate (self-dual, so the PMOS
 * network has the NMOS network's shape) gives yb = !maj(A,B,C); an inverter restores Y.
-* Written by hand.
+* Written independently of the layout.
 .SUBCKT zapla_maj3 A B C Y VDD VSS
 * yb pulled low by A.B or by C.(A+B)
 MN1 yb A n1 VSS sg13_lv_nmos W=0.50u L=0.13u

@@ -1,5 +1,5 @@
 * zapla_nor2_1: Y = !(A|B). NMOS in parallel, PMOS in series (A next to VDD). The series PMOS
-* take the template's largest W (1.82 um); the NMOS are inv_1's. Written by hand from the circuit.
+* take the template's largest W (1.82 um); the NMOS are inv_1's. Written from the circuit, independently of the layout.
 .SUBCKT zapla_nor2_1 A B Y VDD VSS
 MN0 Y A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MN1 Y B VSS VSS sg13_lv_nmos W=0.74u L=0.13u

@@ -1,6 +1,6 @@
 * zapla_outbuf: OR-plane output: MPB precharges B while CLK is high (clkb low), the weak keeper MPK
 * (L 1.0) holds B high through evaluation unless a crosspoint pulls it down, and OUT = !B.
-* Written by hand.
+* Written independently of the layout.
 .SUBCKT zapla_outbuf CLK OUT B VDD VSS
 MNC clkb CLK VSS VSS sg13_lv_nmos W=0.40u L=0.13u
 MPC clkb CLK VDD VDD sg13_lv_pmos W=0.60u L=0.13u

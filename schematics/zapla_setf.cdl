@@ -2,7 +2,7 @@
 * reaches Y. Two long-channel inverters (L 0.30) give Ad; the guard gate (an inverting C-element)
 * drives gb only while A and Ad agree; the output inverter gives Y and a weak long-channel keeper
 * (Y -> gb) holds gb while they disagree. In each series pair Ad sits next to the rail and A next
-* to gb. Written by hand from the circuit.
+* to gb. Written from the circuit, independently of the layout.
 .SUBCKT zapla_setf A Y VDD VSS
 * delay element: A -> d1 -> Ad
 MN1 d1 A VSS VSS sg13_lv_nmos W=0.37u L=0.30u

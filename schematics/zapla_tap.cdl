@@ -1,3 +1,3 @@
-* zapla_tap: substrate (ptap) and NWell (ntap) ties only; no devices. Written by hand.
+* zapla_tap: substrate (ptap) and NWell (ntap) ties only; no devices. Written independently of the layout.
 .SUBCKT zapla_tap VDD VSS
 .ENDS

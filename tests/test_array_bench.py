@@ -30,7 +30,7 @@ def test_critical_path_correct(driver, corner):
 
 
 def test_extracted_deck_uses_extracted_parts():
-    """No hand-written subckt in the extracted deck: every part comes from an .include."""
+    """No schematic subckt in the extracted deck: every part comes from an .include."""
     text, _, _ = deck("condeval", TT, 200.0, MIN_STAGES)
     assert ".SUBCKT" not in text.upper()
     for part in ("zapla_pdrv", "zapla_condeval", f"zapla_dlychain_{MIN_STAGES}st", "zapla_ifc", "zapla_outbuf",

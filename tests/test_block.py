@@ -28,7 +28,7 @@ def test_synthesis_uses_our_cells_and_the_macro(s):
     assert s["synth_ok"], s.get("error")
     cells = s["synth_cells"]
     assert cells[RB.MACRO] == 1                       # next-state and output logic
-    assert cells["zapla_tmrdff"] == 2                 # the error count, by hand
+    assert cells["zapla_tmrdff"] == 2                 # the error count, instanced in flow/block.v
     assert cells.get("zapla_dff", 0) > 0              # counters through dfflibmap
     assert cells.get("zapla_tiehi", 0) and cells.get("zapla_tielo", 0)   # hilomap
     assert all(c.startswith("zapla_") for c in cells)

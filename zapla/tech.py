@@ -1,6 +1,6 @@
 """SG13G2 layers, the design rules zapla draws to, and the 5.04 um row template.
 
-Every rule value is copied by hand from the kit's DRC deck
+Every rule value is taken from the kit's DRC deck (written here, not read at run time)
 ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json and
 docs/*_rules.md); the rule name travels with the value so an error can say which rule it broke.
 Coordinates are in um; the layout database unit is 1 nm and every edge sits on the 5 nm grid.

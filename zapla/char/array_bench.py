@@ -9,7 +9,7 @@ from cycle to cycle (the paper's 50 % input probability) and changes while CLK i
 netlists="extracted" (the default, used by the report and the tests): the row cells' klayout-pex
 extractions (build/pex, `make pex`), instanced in their .SUBCKT port order, and a generated
 product line, output line and the other stage counts' delay chains, drawn, signed off and
-extracted by zapla.char.array_pex. netlists="schematic": the hand-written schematics, one tile
+extracted by zapla.char.array_pex. netlists="schematic": the independently written schematics, one tile
 schematic per pull-down.
 """
 import json
@@ -49,7 +49,7 @@ def check_stages(stages: int) -> None:
 
 
 def cdl_to_spice(text: str) -> str:
-    """A hand-written CDL subckt for ngspice: the kit's MOS models are subcircuits (X, not M)."""
+    """A schematic (CDL) subckt for ngspice: the kit's MOS models are subcircuits (X, not M)."""
     return re.sub(r"^M(\S+)", r"XM\1", text, flags=re.M)
 
 
@@ -136,7 +136,7 @@ def _parts(driver: str, stages: int, netlists: str) -> tuple[list[str], list[str
             else:
                 insts.append(_inst(inst_name[n], n, subckt_ports(net, n), nodes[n]))
         return subs, insts
-    # the hand-written schematics: one tile schematic per pull-down
+    # the independently written schematics: one tile schematic per pull-down
     for n in cells:
         text = dlychain_cdl(stages) if n == chain else (SCHEMATICS / f"{n}.cdl").read_text()
         subs.append(cdl_to_spice(text))
@@ -328,7 +328,7 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
     lines += ["", "A chain with no delay stage (one inverter) cuts the pull-up before a rises, so a "
               "true product reads false (the OR-plane race): tests/test_faults.py plants it "
               "(tests/faults/dlychain_no_delay.patch) and this bench must fail at tt and ss.", "",
-              "The same bench on the hand-written schematics (`netlists=\"schematic\"`, one tile "
+              "The same bench on the independently written schematics (`netlists=\"schematic\"`, one tile "
               "schematic per pull-down), for comparison:", "",
               "| driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |",
               "|---|---|---|---|---|---|"]

@@ -30,7 +30,7 @@ Netlists: "extracted" (default) instantiates build/pex/<cell>.pex.spice (`make p
 port order; schematic node names are found in it through kpex's LVS cross-reference (the
 .lvsdb beside the extraction) or by name (kpex keeps the schematic's names, possibly with a
 hierarchical prefix or a numeric suffix); the pulse goes into the net's drain diffusion node (its
-nSD sub-node for an n strike, pSD for p) where there is one. "schematic": the hand-written CDL
+nSD sub-node for an n strike, pSD for p) where there is one. "schematic": the independently written CDL
 (M -> XM, as array_bench.cdl_to_spice).
 """
 import json
@@ -697,7 +697,7 @@ def report(out: Path = REPORT, netlists: str = "extracted", corners=SEU_CORNERS,
     L = ["# Single-event effects", "",
          f"Written by `make seu` (zapla.char.seu) on the {netlists} netlists"
          + (" (klayout-pex 2.5D RC, build/pex)" if netlists == "extracted" else
-            " (hand-written schematics/*.cdl)") + ". "
+            " (independently written schematics/*.cdl)") + ". "
          f"A strike is a double-exponential current I(t) = Q/(tf - tr) (exp(-t/tf) - exp(-t/tr)), "
          f"tau rise {tr_ps:g} ps, tau fall {tf_ps:g} ps, injected into the node (for extracted "
          "nets: its drain-diffusion sub-node, nSD for an NMOS strike, pSD for a PMOS one). "

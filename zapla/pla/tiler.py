@@ -18,7 +18,7 @@ Floorplan (y up; docs/array.md says why):
   (VSS); the OR plane's VSS tap column reaches row 0's VSS rail straight down on Metal1, which the
   channel leaves free.
 
-The LVS netlist comes from the personality and the cells' hand-written schematics, never from
+The LVS netlist comes from the personality and the cells' independently written schematics, never from
 this layout.
 """
 import math
@@ -777,7 +777,7 @@ class Nets:
         return out
 
 
-# --- the netlist, from the personality and the hand-written cell schematics -----------------------
+# --- the netlist, from the personality and the independently written cell schematics -----------------------
 def _subckt(name: str) -> tuple[list[str], str]:
     text = (SCHEMATICS / f"{name}.cdl").read_text()
     for line in text.splitlines():
@@ -889,7 +889,7 @@ def main() -> int:
              "'-' mixed) tiled by `zapla.pla.tiler` with its input buffers, drivers, delay chain, "
              "OR plane, output buffers, taps and supplies (docs/array.md, Floorplan). Kit DRC "
              "(`--no_density`) on the whole array; kit LVS (deep mode) against a netlist written "
-             "from the personality and the cells' hand-written schematics. Written by "
+             "from the personality and the cells' independently written schematics. Written by "
              "`make testarray`.", "",
              "| driver | size um | area um2 | band rows x slots | DRC | LVS |", "|---|---|---|---|---|---|"]
     for v, r in rows.items():

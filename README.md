@@ -32,7 +32,7 @@ the block. Every target figure is stated there once, in its section, and declare
 `zapla/figures.py` with the section, its comparison, unit and the results file and key its
 measured value comes from. Beside the figures, `zapla/figures.py` holds a row for every cell,
 feature and planted fault the specification promises, each with the evidence that shows it built,
-read from what the flow writes and never set by hand: a cell's MACRO in the LEF, its cell in every
+read from what the flow writes and never typed into the list: a cell's MACRO in the LEF, its cell in every
 corner's Liberty and clean DRC, LVS, XOR and functional verdicts in `build/results/`; a feature's
 make target or `zapla` option and a passing verdict in its results file; a planted fault's record,
 which the suite writes when the test marked `@pytest.mark.proves(key)` passes (the check it
@@ -177,7 +177,7 @@ against a netlist written from the personality: `reports/test_array.md`.
 minimises and verifies the personality, tiles it (`zapla.pla.tiler`: input buffers, AND plane,
 drivers with conditional evaluation, delay chain, OR plane, output buffers, a `zapla_tmrdff` per
 output in rows below the array unless `--no-tmr`, taps and supplies) and writes, whole or not at
-all, `DIR/<name>.gds`, `.cdl` (the LVS netlist, from the personality and the hand-written
+all, `DIR/<name>.gds`, `.cdl` (the LVS netlist, from the personality and the independently written
 schematics), `.lef` (block LEF: SIZE, pins on their drawn layers, Metal4 pads for the TMR outputs,
 OBS), `.v` (functional model; `specify` once characterised), `.png` and `report.md` (size,
 areas, and the verdicts of what ran). `--signoff` adds the kit's DRC and LVS (`report.md` gives the
@@ -202,7 +202,7 @@ of it for `tests/cases/ess4x4_12.pla` and `ess6x6_38.pla`.
 state register of the scrub sequencer in `flow/block.v`), synthesises the glue onto zapla cells with
 Yosys (`flow/synth.ys`), places and routes with OpenROAD (`flow/block.tcl`: zapla site, 12 x 0.42 um
 tracks, end taps, Metal1 follow-pins and straps, CTS, hold repair, fillers), merges the GDS
-(def2stream), runs the kit's DRC and deep LVS (routed netlist expanded with the hand-written
+(def2stream), runs the kit's DRC and deep LVS (routed netlist expanded with the independently written
 schematics and the macro's CDL) and OpenSTA with SPEF at typ and slow: `reports/block.md`,
 `docs/block.md`. The macro's Liberty is characterised once and committed in `flow/` with the
 personality's sha256; a changed personality is refused until `flow/run_block.py --char` is run.
@@ -251,7 +251,7 @@ damage a copy of data inside a test (a GDS, LEF, Liberty or CDL copy) stay in th
 | `zapla/library.py` | the flow: cells, wrappers for the checks, report |
 | `zapla/figures.py` | every target, cell, feature and planted fault of the specification, with its evidence; `reports/figures.md` |
 | `docs/specification.md` | what zapla promises, in numbered sections |
-| `schematics/` | hand-written LVS netlists, one per cell |
+| `schematics/` | LVS netlists written from each circuit, independently of its layout, one per cell |
 | `docs/template.md` | the template policy, each number with the rule that sets it |
 | `reports/cells.md` | cell, width, area, verdicts, the kit's equivalent |
 

@@ -9,7 +9,7 @@ high, then raises it only on lines that stayed low, which opens the pull-up and 
 short-circuit current Blair's driver (`zapla_pdrv_blair`, one PMOS on CLK) draws for the whole
 evaluation. `zapla_ifc` buffers `a` onto the OR plane's gate line `c`; OR-plane pull-downs discharge
 the output line `b`, which `zapla_outbuf` pre-charges while CLK is high, keeps with a weak keeper and
-inverts to the output. Schematics: `schematics/zapla_*.cdl`, written by hand.
+inverts to the output. Schematics: `schematics/zapla_*.cdl`, written from the circuit, independently of the layout.
 
 `zapla_dlychain` with n stages is 2n+1 inverters from CLK to `clkd_b` (n = `DLYCHAIN_STAGES` = 2,
 in `zapla/cells/__init__.py`). Its delay must outlast the rise of `a` at the slow corner, or the
@@ -118,7 +118,7 @@ pitch-matched to the 0.84 um product rows; the tiler routes to them instead (bel
   row offsets (0.21 um steps) until one is clean.
 - **LVS** runs in the kit's deep mode: flat mode lifts every label of every subcell to the top,
   where each becomes a port the schematic does not have. The netlist is written from the
-  personality and the cells' hand-written schematics (`tiler.netlist`), never from the layout.
+  personality and the cells' independently written schematics (`tiler.netlist`), never from the layout.
 
 Measured (reports/test_array.md): the 4 x 6 x 3 test array is 47.52 x 21.62 um (condeval) and
 34.08 x 21.20 um (Blair), 0 DRC items, LVS match; the 6/6/38 case tiles to 67.2 x 53.5 um

@@ -9,7 +9,7 @@ A scrub sequencer: on `start` it requests the bus, waits for `ack` (with a timeo
 address counter through 16 words, counts `err` and ends in DONE or FAULT.
 
 - **Next-state and output logic: the PLA macro** `zapla_block_fsm`, built by `zapla build` from
-  `tests/cases/block_fsm.pla` (written by hand: 9 inputs, 7 outputs, 11 terms) with TMR outputs.
+  `tests/cases/block_fsm.pla` (written directly as a PLA, not generated: 9 inputs, 7 outputs, 11 terms) with TMR outputs.
   Its zapla_tmrdff (one per output, clocked by the block clock) are the **state register**:
   OUT0-2 are the state and feed back to IN0-2; req/busy/done/fault leave the macro registered.
 - Glue in the rows: address and timeout counters (zapla_dff by `dfflibmap`, logic by `abc` from
@@ -36,7 +36,7 @@ address counter through 16 words, counts `err` and ends in DONE or FAULT.
    then `extract_parasitics` and SPEF (after the DEF: KIT.md).
 4. Merge: the kit flow's `def2stream.py` under KLayout with a tech from `generate_klayout_tech.py`.
 5. Kit DRC (`--no_density`) and kit LVS (`--run_mode=deep`) side by side. The LVS netlist is the
-   routed Verilog with each cell's hand-written schematic and the macro's CDL; taps and fillers
+   routed Verilog with each cell's independently written schematic and the macro's CDL; taps and fillers
    (no devices) are left out. zapla_tmrdff is drawn flat, so its schematic (setf, three dff, maj3)
    is written flat: deep LVS pairs a schematic subckt with a layout cell of the same name, and
    zapla_dff is one.
@@ -49,7 +49,7 @@ address counter through 16 words, counts `err` and ends in DONE or FAULT.
   rises: a margin its truth-table run proves, not a minimum. The state fed back from the macro's
   own outputs misses it by about 1 ns; `repair_timing -hold` with zapla_buf_1 only took 114
   buffers, with zapla_setf allowed (its delay line is the library's longest delay per area)
-  26 more zapla_setf (29 placed, 3 of them by hand). Once zapla_nand2_1/nor2_1 made the glue
+  26 more zapla_setf (29 placed, 3 of them instanced in the netlist itself). Once zapla_nand2_1/nor2_1 made the glue
   faster, one `repair_timing -hold` stopped 0.32 ns short (RSZ-0064, whatever -max_passes or
   -max_buffer_percent); a second estimate-and-repair pass closes it (10 + 4 hold buffers).
 - The macro LEF must name, for a Metal1 pin, the Metal2/Metal3 joined to it through the macro's

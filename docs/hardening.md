@@ -1,6 +1,6 @@
 # Hardening cells: zapla_dff, zapla_maj3, zapla_setf, zapla_tmrdff
 
-## Circuits (hand-written schematics in schematics/)
+## Circuits (schematics in schematics/, written independently of the layout)
 - `zapla_dff`: positive-edge static master-slave flop of clocked inverters (clkb from a local
   inverter). Both latches hold through clocked feedback inverters, so every storage node is driven
   in both clock phases: a strike must overpower a driver, never only discharge a floating node.

@@ -97,7 +97,7 @@ and 10.5.
 
 ### 3.7 What every cell carries
 Every row cell and every cell drawn at the array's pitch: GDS (built, never committed); a
-hand-written schematic (`schematics/`); the kit's DRC clean
+independently written schematic (`schematics/`); the kit's DRC clean
 between taps and in the abutment array (every cell beside every other, mirrored and flipped);
 the kit's LVS matching; an XOR against every kit standard cell in four orientations finding no
 equal; a klayout-pex extraction; a functional check after extraction at tt and ss (every input
@@ -227,7 +227,7 @@ clear error naming the limit, the shape or the net; no partial macro is written.
 
 ## 8. Views
 Per cell: GDS, LEF (`lef/zapla.lef`, array tiles in `lef/zapla_array.lef`), Liberty per corner
-(`lib/zapla_<corner>.lib`), Verilog with `specify` (`verilog/zapla.v`), and the hand-written CDL
+(`lib/zapla_<corner>.lib`), Verilog with `specify` (`verilog/zapla.v`), and the independently written CDL
 schematic. Per macro: GDS, CDL (the LVS netlist), block LEF, Liberty per corner, Verilog with
 `specify`, a picture and a report. The committed LEF, Liberty and Verilog regenerate byte-equal.
 A cell's Liberty tables come from its characterisation records (`lib/char/<cell>_<corner>.json`,

@@ -31,7 +31,7 @@ Delay chain (extracted, each chain drawn and extracted): the shipped chain has 2
 
 A chain with no delay stage (one inverter) cuts the pull-up before a rises, so a true product reads false (the OR-plane race): tests/test_faults.py plants it (tests/faults/dlychain_no_delay.patch) and this bench must fail at tt and ss.
 
-The same bench on the hand-written schematics (`netlists="schematic"`, one tile schematic per pull-down), for comparison:
+The same bench on the independently written schematics (`netlists="schematic"`, one tile schematic per pull-down), for comparison:
 
 | driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |
 |---|---|---|---|---|---|

@@ -3,7 +3,7 @@
 Written by `make macros` (zapla.pla.macro_flow) and, for the power table, `make macro-power`.
 Each case is built by `zapla build` (conditional evaluation, a zapla_tmrdff per output), signed
 off with the kit's DRC (`--no_density`) and LVS (deep, against the netlist written from the
-personality and the cells' hand-written schematics), extracted whole (klayout-pex 2.5D, C only),
+personality and the cells' independently written schematics), extracted whole (klayout-pex 2.5D, C only),
 and every row of its truth table is clocked through the extracted macro in ngspice at tt and ss
 (200 MHz at typ_1p20V_25C, 200 MHz at slow_1p08V_125C), outputs read at the
 TMR flops. The kit alternative is the same function synthesised by Yosys and abc onto the kit's

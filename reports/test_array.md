@@ -1,6 +1,6 @@
 # PLA test array (specification 4.1)
 
-`tests/cases/test_array_4x6x3.pla` (4 inputs, 6 product terms, 3 outputs; '1', '0' and '-' mixed) tiled by `zapla.pla.tiler` with its input buffers, drivers, delay chain, OR plane, output buffers, taps and supplies (docs/array.md, Floorplan). Kit DRC (`--no_density`) on the whole array; kit LVS (deep mode) against a netlist written from the personality and the cells' hand-written schematics. Written by `make testarray`.
+`tests/cases/test_array_4x6x3.pla` (4 inputs, 6 product terms, 3 outputs; '1', '0' and '-' mixed) tiled by `zapla.pla.tiler` with its input buffers, drivers, delay chain, OR plane, output buffers, taps and supplies (docs/array.md, Floorplan). Kit DRC (`--no_density`) on the whole array; kit LVS (deep mode) against a netlist written from the personality and the cells' independently written schematics. Written by `make testarray`.
 
 | driver | size um | area um2 | band rows x slots | DRC | LVS |
 |---|---|---|---|---|---|
