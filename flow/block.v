@@ -7,8 +7,8 @@
 // tests/cases/block_fsm.pla with TMR outputs: its zapla_tmrdff (one per output, clocked by clk)
 // are the state register, and req/busy/done/fault leave it registered. The counters are glue in
 // the rows: the address and timeout counters are plain registers (dfflibmap: zapla_dff), the
-// error count is two zapla_tmrdff instanced in flow/block.v. Inputs enter through zapla_setf (SET filter), rst
-// through zapla_inbuf, outputs leave through zapla_buf_2.
+// error count is two zapla_tmrdff instanced in flow/block.v. Inputs enter through zapla_setf
+// (SET filter), rst through zapla_inbuf, outputs leave through zapla_buf_2.
 //
 // A replica lane of the PLA's dynamic cells sits in the rows too, so that every zapla row cell is
 // placed and routed at least once: a product line with no crosspoint (zapla_dlychain ->

@@ -7,8 +7,8 @@ Stages, each timed: the PLA macro (zapla build of tests/cases/block_fsm.pla, TMR
 OpenROAD (flow/block.tcl: floorplan, macro, taps, PDN, placement, CTS, hold repair, fillers,
 routing, SPEF), merge (the kit flow's def2stream under KLayout: routed DEF + our cell GDS + the
 macro GDS), kit DRC (--no_density) and kit LVS (deep, against the routed netlist expanded with
-the independently written schematics and the macro's CDL) side by side, OpenSTA at typ and slow with the
-SPEF; then reports/block.md from summary.json.
+the independently written schematics and the macro's CDL) side by side, OpenSTA at typ and
+slow with the SPEF; then reports/block.md from summary.json.
 
 The macro's Liberty comes from an extracted characterisation (zapla build --char, minutes), so it
 is committed in flow/ with the personality's sha256 in its first line; a personality that no
@@ -241,8 +241,8 @@ def _net(n: str) -> str:
 
 
 def lvs_netlist(routed_pg_v: Path, macro_cdl: Path, out: Path) -> Path:
-    """The routed netlist (write_verilog -include_pwr_gnd) as a CDL: each cell our independently written
-    schematic (zapla.library.schematic: composite cells carry their parts), the macro its CDL
+    """The routed netlist (write_verilog -include_pwr_gnd) as a CDL: each cell our independently
+    written schematic (zapla.library.schematic: composite cells carry their parts), the macro its CDL
     from the personality. Cells without devices (taps, fillers) are left out: the kit's LVS drops
     a circuit with no devices on both sides."""
     from zapla.library import schematic
@@ -261,8 +261,8 @@ def lvs_netlist(routed_pg_v: Path, macro_cdl: Path, out: Path) -> Path:
     add(texts[0], macro_cdl.name)
     for c, t in zip(masters, texts[1:]):
         add(t, f"schematic of {c}")
-    lines = [f"* {top}: routed netlist {routed_pg_v.name} expanded with zapla's independently written "
-             f"schematics and {macro_cdl.name}; written by flow/run_block.py"]
+    lines = [f"* {top}: routed netlist {routed_pg_v.name} expanded with zapla's independently "
+             f"written schematics and {macro_cdl.name}; written by flow/run_block.py"]
     order = []                                  # subckts ahead of their users
     def visit(n):
         if n in order or n not in defs:

@@ -13,7 +13,6 @@ run in the copy, fails on it. The product keeps no switch, constant or results k
 Bad input: a patch that does not apply, lacks its header, changes nothing or changes a file the
 check does not read fails its test naming the patch.
 """
-import json
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -80,7 +79,7 @@ def _race_code(out: Path) -> str:
             f"run = C.truth_run(m, pex, {SS!r}, list(range({RACE_ROWS})), out / 'spice', 'race',\n"
             f"                  period={RACE_PERIOD})\n"
             f"v = C.truth_verdict(m, {SS!r}, [run])\n"
-            "print(json.dumps({'bad': v['bad'], 'rows': v['rows'], 'chain': m.arr.info['stages']}))\n")
+            "print(json.dumps({'bad': v['bad'], 'rows': v['rows']}))\n")
 
 
 @pytest.mark.proves("fault_race_macro")

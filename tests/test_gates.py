@@ -28,7 +28,8 @@ def test_no_wider_than_kit(cell):
 
 @pytest.mark.parametrize("cell", GATES)
 def test_schematic_sizes_match_the_call(cell):
-    """Each device's W in the independently written schematic is the wn / wp the cell is drawn with."""
+    """Each device's W in the independently written schematic is the wn / wp the cell is drawn
+    with."""
     kw = CELLS[cell].keywords
     text = (SCHEMATICS / f"{cell}.cdl").read_text()
     ws = {"n": set(), "p": set()}

@@ -94,7 +94,8 @@ def test_tile_lef_committed_and_read_by_openroad(tmp_path):
 
 
 def _gate_area_from_schematic(name: str) -> dict:
-    """Sum of W x L (um2) of the gates on each port of the independently written netlist, flattened."""
+    """Sum of W x L (um2) of the gates on each port of the independently written netlist,
+    flattened."""
     from zapla.library import schematic
     subs, cur = {}, None
     for line in schematic(name).read_text().splitlines():
@@ -126,8 +127,8 @@ def _gate_area_from_schematic(name: str) -> dict:
 
 @pytest.mark.parametrize("name", [n for n in INFO if INFO[n].inputs or INFO[n].outputs])
 def test_antenna_gate_area_matches_the_schematic(name):
-    """ANTENNAGATEAREA is flooded from the drawing (lef._antenna); the independently written netlist's W x L
-    on the same pin (LVS has proven the devices equal) must give the same area."""
+    """ANTENNAGATEAREA is flooded from the drawing (lef._antenna); the independently written
+    netlist's W x L on the same pin (LVS has proven the devices equal) must give the same area."""
     from zapla.views.lef import read_cell
     want = _gate_area_from_schematic(name)
     got = read_cell(name)["antenna"]

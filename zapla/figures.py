@@ -11,7 +11,8 @@ met is decided here from the value and the target, never declared. A row (cell, 
 fault) is built when every piece of its evidence is there: a MACRO in a LEF, a cell in every
 corner's Liberty, a verdict in a results file, a make target, an option of the `zapla` command, or
 a record that a test of the suite wrote when it passed (build/records/, tests/conftest.py). Nothing
-is typed into the list: a row leaves the not-met table when its evidence appears and returns when it goes.
+is typed into the list: a row leaves the not-met table when its evidence appears and returns when
+it goes.
 
 Sources under build/ are written by `make test` on every CI run; those under reports/ by `make`
 (the main job) or a 2-core clean-clone `.ci/run`, and committed. A declared source that its make

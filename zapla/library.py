@@ -129,8 +129,8 @@ def _read_cdl(name: str) -> str:
 
 
 def schematic(name: str) -> Path:
-    """The schematic netlist (written independently of the layout) of `name`, self-contained: a cell assembled from other zapla
-    cells (zapla_tmrdff) instances their subckts by name, so theirs are written ahead of it into
+    """The schematic netlist (written independently of the layout) of `name`, self-contained: a
+    cell assembled from other zapla cells (zapla_tmrdff) instances their subckts by name, so theirs are written ahead of it into
     build/schematics/<name>.cdl; a leaf cell's file is returned as it is."""
     own = SCHEMATICS / f"{name}.cdl"
     text = own.read_text()

@@ -1,6 +1,7 @@
 """zapla cells: each name maps to the function call that draws it.
 
-Sizes (W in um, L = 0.13 um) are ours; the independently written schematics in schematics/ state the same.
+Sizes (W in um, L = 0.13 um) are ours; the independently written schematics in schematics/ state
+the same.
 """
 from dataclasses import dataclass, field
 from functools import partial

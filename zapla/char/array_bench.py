@@ -9,8 +9,8 @@ from cycle to cycle (the paper's 50 % input probability) and changes while CLK i
 netlists="extracted" (the default, used by the report and the tests): the row cells' klayout-pex
 extractions (build/pex, `make pex`), instanced in their .SUBCKT port order, and a generated
 product line, output line and the other stage counts' delay chains, drawn, signed off and
-extracted by zapla.char.array_pex. netlists="schematic": the independently written schematics, one tile
-schematic per pull-down.
+extracted by zapla.char.array_pex. netlists="schematic": the independently written schematics,
+one tile schematic per pull-down.
 """
 import json
 import re
@@ -328,8 +328,8 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
     lines += ["", "A chain with no delay stage (one inverter) cuts the pull-up before a rises, so a "
               "true product reads false (the OR-plane race): tests/test_faults.py plants it "
               "(tests/faults/dlychain_no_delay.patch) and this bench must fail at tt and ss.", "",
-              "The same bench on the independently written schematics (`netlists=\"schematic\"`, one tile "
-              "schematic per pull-down), for comparison:", "",
+              "The same bench on the independently written schematics "
+              "(`netlists=\"schematic\"`, one tile schematic per pull-down), for comparison:", "",
               "| driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |",
               "|---|---|---|---|---|---|"]
     for c in (tt, ss):

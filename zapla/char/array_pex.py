@@ -9,9 +9,9 @@ What the bench needs besides the row cells' own extractions (build/pex/<cell>.pe
 - `zapla_dlychain_<n>st`: the delay chain drawn with fewer stages than the shipped one (2n + 1
   inverters, the same logic.inv_chain and sizes as zapla_dlychain), for the margin the bench
   measures; their schematics are written from the circuit (array_bench.dlychain_cdl).
-The shipped chain is zapla_dlychain itself (zapla.cells.DLYCHAIN_STAGES stages). Each layout here is signed off before it is
-extracted: kit DRC (chains between two zapla_tap), kit LVS against its independently written or
-personality netlist, and for the chains the XOR against every kit cell. GDS, netlists and check
+The shipped chain is zapla_dlychain itself (zapla.cells.DLYCHAIN_STAGES stages). Each layout
+here is signed off before it is extracted: kit DRC (chains between two zapla_tap), kit LVS
+against its independently written or personality netlist, and for the chains the XOR against every kit cell. GDS, netlists and check
 runs land in build/array_pex/ (never committed).
 """
 import math

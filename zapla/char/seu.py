@@ -30,15 +30,15 @@ Netlists: "extracted" (default) instantiates build/pex/<cell>.pex.spice (`make p
 port order; schematic node names are found in it through kpex's LVS cross-reference (the
 .lvsdb beside the extraction) or by name (kpex keeps the schematic's names, possibly with a
 hierarchical prefix or a numeric suffix); the pulse goes into the net's drain diffusion node (its
-nSD sub-node for an n strike, pSD for p) where there is one. "schematic": the independently written CDL
-(M -> XM, as array_bench.cdl_to_spice).
+nSD sub-node for an n strike, pSD for p) where there is one. "schematic": the independently
+written CDL (M -> XM, as array_bench.cdl_to_spice).
 """
 import json
 import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from zapla.char import spice
@@ -367,7 +367,7 @@ class FlopRun:
     qlo: float               # output min/max between strike and sample, V
     qhi: float
     vdd: float
-    before: dict = field(default_factory=dict)   # the probes just before T1 (they hold !D), V
+    before: dict             # the probes just before T1 (where they hold !D), V
 
     def level(self, v):
         return 1 if v > 0.8 * self.vdd else 0 if v < 0.2 * self.vdd else None
@@ -572,8 +572,8 @@ def single_copy(corner: str = "typ_1p20V_25C", netlists: str = "extracted",
         return list(ex.map(one, jobs))
 
 
-def logic_test(netlists: str = "extracted", corner: str = "typ_1p20V_25C", cell: str = "zapla_tmrdff",
-               seq=(0, 1, 1, 0, 1, 0), period_ns: float = 4.0) -> tuple[bool, list]:
+def logic_test(netlists: str = "extracted", corner: str = "typ_1p20V_25C",
+               cell: str = "zapla_tmrdff", seq=(0, 1, 1, 0, 1, 0), period_ns: float = 4.0) -> tuple[bool, list]:
     """Clock the sequence in (D changes mid low phase), Q sampled before each next rising edge."""
     check_corner(corner)
     c = CORNERS[corner]

@@ -15,8 +15,8 @@ run flattened and mapped by abc, and the smaller kept: from the sum of products
 statement over every input row, truth_table_verilog), which leaves abc free to find a
 structure the product terms hide. Both netlists are checked against the personality.
 
-The TMR bit is instanced explicitly from kit cells, not left to dfflibmap/abc, so that the numbers are
-the ones zapla.library.KIT_TMR quotes (181.44 um2) and the voter is neither optimised away nor
+The TMR bit is instanced explicitly from kit cells, not left to dfflibmap/abc, so that the
+numbers are the ones zapla.library.KIT_TMR quotes (181.44 um2) and the voter is neither optimised away nor
 merged with its neighbours:
   - 3 x sg13g2_dfrbp_1. The kit has no D flop without reset (every ff in its Liberty has a
     clear), so the flops are the reset ones with RESET_B tied high by one shared sg13g2_tiehi.
@@ -135,7 +135,8 @@ def _yosys_script(src, netlist, stat):
         f"hierarchy -check -top {TOP}",
         f"setattr -mod -set keep_hierarchy 1 {LOGIC}",   # its area is read apart
         f"synth -flatten -top {TOP}",                    # flat inside the logic module
-        f"dfflibmap -liberty {lib} {skip}",  # no-op here (flops are instanced explicitly); maps any stray one
+        # no-op here (the flops are instanced explicitly); maps any stray one
+        f"dfflibmap -liberty {lib} {skip}",
         f"abc -liberty {lib} {skip}",
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",  # constants
         "opt_clean",

@@ -4,7 +4,8 @@ Minimise and verify the personality, tile it (zapla.pla.tiler: array, periphery 
 --no-tmr, a zapla_tmrdff per output), and write into DIR, whole or not at all:
 
     <name>.gds    the layout (not committed anywhere: rebuilt)
-    <name>.cdl    the LVS netlist, from the personality and the cells' independently written schematics
+    <name>.cdl    the LVS netlist, from the personality and the cells' independently written
+                  schematics
     <name>.lef    block LEF: SIZE, pins on their drawn layers, OBS from the drawn metal
     <name>.v      functional model with a specify block (timing once characterised)
     <name>.png    a picture of the layout

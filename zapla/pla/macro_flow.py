@@ -86,7 +86,8 @@ def write_report() -> None:
          "Written by `make macros` (zapla.pla.macro_flow) and, for the power table, `make macro-power`.",
          "Each case is built by `zapla build` (conditional evaluation, a zapla_tmrdff per output), signed",
          "off with the kit's DRC (`--no_density`) and LVS (deep, against the netlist written from the",
-         "personality and the cells' independently written schematics), extracted whole (klayout-pex 2.5D, C only),",
+         "personality and the cells' independently written schematics), extracted whole "
+         "(klayout-pex 2.5D, C only),",
          "and every row of its truth table is clocked through the extracted macro in ngspice at tt and ss",
          f"({', '.join(f'{1e3 / C.PERIOD[c]:g} MHz at {c}' for c in C.CHECK_CORNERS)}), outputs read at the",
          "TMR flops. The kit alternative is the same function synthesised by Yosys and abc onto the kit's",

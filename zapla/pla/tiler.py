@@ -18,8 +18,8 @@ Floorplan (y up; docs/array.md says why):
   (VSS); the OR plane's VSS tap column reaches row 0's VSS rail straight down on Metal1, which the
   channel leaves free.
 
-The LVS netlist comes from the personality and the cells' independently written schematics, never from
-this layout.
+The LVS netlist comes from the personality and the cells' independently written schematics,
+never from this layout.
 """
 import math
 from dataclasses import dataclass, field
@@ -777,7 +777,7 @@ class Nets:
         return out
 
 
-# --- the netlist, from the personality and the independently written cell schematics -----------------------
+# --- the netlist, from the personality and the independently written cell schematics ----------
 def _subckt(name: str) -> tuple[list[str], str]:
     text = (SCHEMATICS / f"{name}.cdl").read_text()
     for line in text.splitlines():
