@@ -1,4 +1,4 @@
-/* zapla flow/run_block.py: characterised from block_fsm.pla, sha256 8719f2251c4d1dcd3257414c7241c7002c8a5b73a731d4dbc285067aa16be949 */
+/* zapla flow/run_block.py: characterised from block_fsm.pla, sha256 2865553da68396a66852522b0eb0fdc7e9ba52ba94c30d797232b11f52503d38 */
 /* zapla_block_fsm at slow_1p08V_125C: from zapla.pla.macro_char on the extracted macro; CLK->OUT and
    OUT transitions are the worst over every truth-table row at 0.01 pF and 0.05 ns
    input ramps; pin capacitance is the charge over a rising edge / VDD (the largest seen);
@@ -28,7 +28,7 @@ library (zapla_block_fsm_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.2785;
+      capacitance : 0.2751;
     }
     pin (IN0) {
       direction : input;
@@ -96,7 +96,7 @@ library (zapla_block_fsm_slow_1p08V_125C) {
     }
     pin (IN4) {
       direction : input;
-      capacitance : 0.0029;
+      capacitance : 0.0033;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
