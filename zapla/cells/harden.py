@@ -131,8 +131,8 @@ def setf(name: str = "zapla_setf", ld: float = SETF_LD, lk: float = SETF_LK,
 
     [d1] A [S] d1 [Ad]            two inverters of channel length `ld` (the filter width knob)
     [S] Ad A [gb]                 guard gate: NMOS VSS-Ad-A-gb, PMOS VDD-Ad-A-gb, in series
-    Y (keeper, L `lk`) [S]        keeper inverter Y -> gb, drawn on its own (not by the
-                                  stack helper): its W is below the guard's, so its Activ
+    Y (keeper, L `lk`) [S]        keeper inverter Y -> gb, drawn on its own, outside the
+                                  device stack: its W is below the guard's, so its Activ
                                   steps Gat.d clear of its own gate
     gb [Y]                        output inverter gb -> Y
 
