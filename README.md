@@ -108,7 +108,11 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   other six cores of this host (`taskset -c 2-7`), which slows a run's cores too; this is the run
   `reports/ci_time_2cores.json` records. At f3d9b69, alone on 8 cores, it passed (354 tests) in
   16 min 35 s (5124 s of CPU; the macro flow 951 s of wall time, the longest stage, beside the
-  rest): `reports/ci_time_8cores.json`.
+  rest). At bb13af4 (since then only comments, a docstring and the block macro's Liberty
+  changed) it passed again alone on 8 cores (354 tests) in 21 min 7 s (6581 s of CPU; the macro
+  flow 1211 s of wall time): every stage took about 1.3 times the CPU of the f3d9b69 run on this
+  host, as the spread noted above. `reports/ci_time_8cores.json` records this later run, so
+  `ci_8cores` (<= 20 min) reads 21.1 and is not met: the macro flow, the longest stage, decides it.
 - **Records**: every cell's tables at every corner are a committed record
   (`lib/char/<cell>_<corner>.json`, `zapla.char.records`) keyed by the sha256 of the cell's GDS
   (written without timestamps), of its extracted netlist read as a graph (kpex's element order and
