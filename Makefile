@@ -21,10 +21,10 @@ export UV_CACHE_DIR := $(CURDIR)/.venv/uv-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_HOME := $(CURDIR)/build/klayout
 
-.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power sweep sweep-ci block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-f pytest-m timing clean
+.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power sweep sweep-ci char-sweep char-sweep-ci block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-f pytest-m timing clean
 
 # the suite runs before the figures: its tests leave the records the figures list reads
-all: check char-full kitref array-report testarray macros macro-power sweep block seu report bench pytest-a pytest-b pytest-f pytest-m figures timing
+all: check char-full kitref array-report testarray macros macro-power sweep char-sweep block seu report bench pytest-a pytest-b pytest-f pytest-m figures timing
 
 setup: $(VENV)/.done
 
@@ -131,6 +131,19 @@ sweep: setup
 sweep-ci: setup
 	@$(call timed,sweep,$(PY) -m zapla.pla.sweep ci)
 
+# specification 10.1, the characterisation sweep: the personalities tests/cases/char_*.pla (an
+# output always 0 or always 1, one term, one input, an output that changes once over the rows) in
+# both drivers with and without TMR, and random shapes (fixed seed) of 1-8 inputs, 1-9 outputs and
+# 1-38 terms, each through `zapla build --signoff --char`: every truth-table row at tt and ss after
+# extraction and a Liberty per corner that OpenSTA reads: reports/char_sweep.md,
+# reports/char_sweep.json. char-sweep-ci (in make test): eight of them, each kind at least once,
+# both drivers, with and without TMR: build/char_sweep/results.json
+char-sweep: setup
+	@$(call timed,char-sweep,$(PY) -m zapla.pla.char_sweep)
+
+char-sweep-ci: setup
+	@$(call timed,char-sweep,$(PY) -m zapla.pla.char_sweep ci)
+
 # specification 13: flow/block.v with the PLA macro of tests/cases/block_fsm.pla, synthesised onto zapla
 # cells by Yosys, placed and routed by OpenROAD (flow/block.tcl) on the zapla site, merged with the
 # cells' GDS (def2stream), kit DRC and deep LVS, OpenSTA with SPEF at typ and slow:
@@ -161,7 +174,7 @@ figures: setup
 # 351 s of CPU, B 296 s); F plants the faults that are patches (tests/faults/) into copies of the
 # checkout and rebuilds, extracts and simulates there (about 360 s of wall time on 8 cores).
 JOBS ?= 2
-STAGES := check char kitref array testarray block sweep-ci
+STAGES := check char kitref array testarray block sweep-ci char-sweep-ci
 TESTS_A := tests/test_seu.py tests/test_damaged.py tests/test_library.py tests/test_lef.py tests/test_verilog.py
 TESTS_M := tests/test_macro.py
 TESTS_F := tests/test_faults.py

@@ -68,6 +68,8 @@ OUTPUTS = {
     "build/crosscheck/results.json": "make crosscheck",
     "build/sweep/results.json": "make sweep-ci",
     "reports/sweep.json": "make sweep",
+    "build/char_sweep/results.json": "make char-sweep-ci",
+    "reports/char_sweep.json": "make char-sweep",
     "reports/large.json": "make large",
     "build/fsm/results.json": "make fsm",
     "build/block2/summary.json": "make block2",
@@ -331,6 +333,10 @@ FIGURES = (
     Figure("corner_delay_vs_kit", "worst cell delay / its kit twin on the same bench over the "
            "kit's six corners", "<=", 1.05, "x", "reports/corners.json", "worst_delay_ratio",
            "9", ("make_corners",)),
+    Figure("char_sweep_pass", "fraction of the characterisation sweep's personalities that pass "
+           "`zapla build --signoff --char` (every truth-table row at tt and ss after extraction, a "
+           "Liberty per corner)", ">=", 1.0, "fraction", "reports/char_sweep.json", "pass_fraction",
+           "10.1", ("char_sweep",)),
     Figure("condeval_power_50mhz", "6/6/38 macro active power against Blair-style, 50 MHz, tt",
            "<=", -80.0, "%", "reports/pla_power.json", "ess6x6_38.change_pct.50", "10.2"),
     Figure("dff_qcrit_ss", "zapla_dff worst critical charge at ss (extracted)",
@@ -505,6 +511,12 @@ FEATURES = (
         "(`make sweep`; a fixed subset in CI)", "7.2",
         (Target("sweep"), Verdict("build/sweep/results.json", "pass"),
          Verdict("reports/sweep.json", "pass"))),
+    Row("char_sweep", "feature", "every personality works after extraction: `zapla build "
+        "--signoff --char` on an output always 0 or always 1, one term, one input, an output "
+        "that changes once, both drivers with and without TMR, and random shapes (`make "
+        "char-sweep`; eight in CI)", "10.1",
+        (Target("char-sweep"), Verdict("build/char_sweep/results.json", "pass"),
+         Verdict("reports/char_sweep.json", "pass"))),
     Row("limits_24_128", "feature", "limits of 24 outputs with TMR and 128 product terms, a "
         "12/16/64 case proven in CI and 16/24/128 in `make`", "7.2",
         (Verdict(MACROS, "ess12x16_64.pass"), Verdict("reports/large.json", "ess16x24_128.pass"))),

@@ -126,3 +126,46 @@ def subckt_ports(netlist: Path, top: str) -> list[str]:
     if not m:
         raise ExtractionError(f"{top}: no .SUBCKT {top} in {netlist}")
     return m.group(1).replace("\n+", " ").split()
+
+
+def floating_nets(netlist: Path, top: str) -> list[str]:
+    """Nets of `top` with no DC path to any of its ports: each net joined to the nets across a
+    device's channel (drain to source) and across every resistor; a group that holds no port is
+    held only by leakage, so a simulator's operating point there is a guess (ngspice then warns of
+    a singular matrix). Gates and capacitors carry no DC current and join nothing. Sorted names;
+    empty when every net reaches a port."""
+    ports = set(subckt_ports(netlist, top))
+    lines = []
+    for raw in Path(netlist).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif raw.strip() and not raw.startswith("*"):
+            lines.append(raw.strip())
+    up: dict[str, str] = {}
+
+    def find(n: str) -> str:
+        up.setdefault(n, n)
+        while up[n] != n:
+            up[n] = up[up[n]]
+            n = up[n]
+        return n
+
+    for line in lines:
+        t = line.split()
+        kind = t[0][0].upper()
+        if t[0].startswith("."):
+            continue
+        if kind == "X":
+            k = next((i for i, x in enumerate(t) if "=" in x), len(t))
+            nets = t[1:k - 1]            # kpex's MOS: drain gate source bulk, then the model
+            if len(nets) != 4:
+                raise ExtractionError(f"{netlist}: cannot read the device line {line[:60]!r}")
+            d, g, s, b = nets
+            find(g), find(b)
+            up[find(d)] = find(s)
+        elif kind == "R":
+            up[find(t[1])] = find(t[2])
+        elif kind == "C":
+            find(t[1]), find(t[2])
+    held = {find(p) for p in ports if p in up}
+    return sorted(n for n in up if find(n) not in held and n != "0")

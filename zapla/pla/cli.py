@@ -69,10 +69,11 @@ def _build(a):
         print(f"{m.name}: DRC {res['drc']}, LVS {res['lvs']}", file=sys.stderr)
         rc = 0 if res["clean"] else 1
     if a.char and rc == 0:
+        from .macro import shape
         from .macro_char import characterise
         bad = characterise(m, Path(a.out))
-        for b in bad:
-            print(f"{m.name}: {b}", file=sys.stderr)
+        for b in bad:            # each names its corner (or the extraction); no Liberty written
+            print(f"zapla build: {m.name} ({shape(m)}): {b}", file=sys.stderr)
         rc = 1 if bad else 0
     return rc
 

@@ -214,7 +214,8 @@ def macro_verilog(m: Macro, timing: dict | None = None) -> str:
     """The macro's behaviour: with TMR, OUT<j> takes the product-term OR at CLK's rising edge
     (the array evaluates while CLK is low, the flops sample its outputs at the edge); without,
     OUT<j> is the OR while CLK is low and 0 while CLK is high (the pre-charge). `timing` (from
-    macro_char): {'clk_out': (rise, fall) ns, 'setup': ns, 'hold': ns} for the specify block."""
+    macro_char): {'clk_out': (rise, fall) ns, 'setup': ns, 'hold': ns, 'fixed': outputs that never
+    switch} for the specify block."""
     n_in, n_out = len(m.inputs), len(m.outputs)
     ports = [f"IN{i}" for i in range(n_in)] + ["CLK"] + [f"OUT{j}" for j in range(n_out)]
     lines = [f"// {m.name}: zapla PLA macro from {m.pla.name} ({m.variant}, "
@@ -239,8 +240,9 @@ def macro_verilog(m: Macro, timing: dict | None = None) -> str:
         lines += [f"  assign OUT{j} = ~CLK & f{j};" for j in range(n_out)]
     if timing:
         r, f = timing["clk_out"]
+        fixed = {int(j) for j in timing.get("fixed", {})}
         lines.append("  specify")
-        for j in range(n_out):
+        for j in (j for j in range(n_out) if j not in fixed):    # an output that never switches: no path
             lines.append(f"    (posedge CLK => (OUT{j} +: 1'bx)) = ({r:.3f}, {f:.3f});" if m.tmr else
                          f"    (CLK => OUT{j}) = ({r:.3f}, {f:.3f});")
         for i in range(n_in):
@@ -296,8 +298,12 @@ def report(m: Macro, timing: dict | None = None, signoff: dict | None = None) ->
         verdict = f"FAIL: {len(t['bad'])} wrong" if t["bad"] else "pass"
         lines.append(f"| truth table at {c} | {t['rows']} rows, {verdict} |")
         if None not in t["clk_out"]:
-            lines += [f"| CLK->OUT at {c} (rise / fall) | {t['clk_out'][0]:.3f} / {t['clk_out'][1]:.3f} ns |",
-                      f"| energy per cycle at {c}, {t['mhz']:g} MHz | {t['energy_pj']:.3f} pJ |"]
+            lines.append(f"| CLK->OUT at {c} (rise / fall) | {t['clk_out'][0]:.3f} / {t['clk_out'][1]:.3f} ns |")
+        lines.append(f"| energy per cycle at {c}, {t['mhz']:g} MHz | {t['energy_pj']:.3f} pJ |")
+    fixed = next(iter((timing or {}).get("corners", {}).values()), {}).get("fixed", {})
+    for j, why in sorted(fixed.items(), key=lambda x: int(x[0])):
+        lines.append(f"| OUT{j} ({m.outputs[int(j)]}) | {why}: never switches, so no timing arc in "
+                     f"the Liberty or the specify block |")
     if not signoff:
         lines += ["", "Kit DRC and LVS: not run (`zapla build --signoff`)."]
     if not timing:

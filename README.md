@@ -185,9 +185,15 @@ all, `DIR/<name>.gds`, `.cdl` (the LVS netlist, from the personality and the ind
 schematics), `.lef` (block LEF: SIZE, pins on their drawn layers, Metal4 pads for the TMR outputs,
 OBS), `.v` (functional model; `specify` once characterised), `.png` and `report.md` (size,
 areas, and the verdicts of what ran). `--signoff` adds the kit's DRC and LVS (`report.md` gives the
-DRC item count and the LVS verdict); `--char` also extracts the whole macro, clocks every
-truth-table row through it at tt and ss (`report.md` gives each corner's verdict), and writes
-`DIR/<name>_<corner>.lib` and the specify timing; exit 0, 1 when a check failed, 2 when refused.
+DRC item count and the LVS verdict); `--char` also extracts the whole macro, refuses a net with
+no DC path to a port, clocks every truth-table row through it at tt and ss (`report.md` gives
+each corner's verdict), and writes `DIR/<name>_<corner>.lib` and the specify timing, with TMR a
+CLK-rising arc per output, without one a CLK-falling arc (OUT rises in the evaluation) and a
+CLK-rising one (OUT falls in the pre-charge). An output that never switches (always 0; with TMR
+also always 1) has no arc, its reason in `report.md` and in a comment in the Liberty. A macro that
+cannot be characterised prints one line per failure, `zapla build: <name> (<shape>): <corner>:
+<reason>`, and no Liberty is written (all corners' files are made before any is written); exit 0,
+1 when a check failed, 2 when refused.
 **Limits** (specification 7.2), refused up front with the limit named and nothing written: at most
 16 inputs (the critical path's bench), at most 9 outputs with or without TMR (the flops' tracks
 over row 0; the most the shape sweep proves), and at most 38 product terms after minimisation (the
@@ -198,7 +204,11 @@ count below, and every corner of the limits in all eight combinations of sparse 
 driver and TMR, each with the kit's DRC and LVS (`reports/sweep.md`); `make test` runs the 64
 corner shapes and signs off six of them, and shapes one past each limit must be refused naming
 it. A failure while drawing names the shape and the net, and writes nothing. `make macros` (in `make test`) does all
-of it for `tests/cases/ess4x4_12.pla` and `ess6x6_38.pla`.
+of it for `tests/cases/ess4x4_12.pla` and `ess6x6_38.pla`. `make char-sweep` (in `make`) runs `zapla
+build --signoff --char` over the personalities `tests/cases/char_*.pla` (an output always 0 or
+always 1, one term, one input, an output that changes once over the rows) in both drivers with and
+without TMR, and 16 random shapes of 1-8 inputs (`reports/char_sweep.md`); `make test` runs eight
+of them (`make char-sweep-ci`).
 `make macro-power` adds Blair-style macros and the power sweep; `reports/pla.md` holds the figures.
 
 ## Block (`make block`)

@@ -253,7 +253,19 @@ macro cases at all six, with a Liberty per corner.
 ### 10.1 Every truth-table row after extraction
 Each macro case is extracted whole and every row of its truth table is clocked through the TMR
 outputs at tt and ss; the critical path of both drivers is simulated on extracted netlists at tt
-and ss at 200 MHz (`make array`).
+and ss at 200 MHz (`make array`). The characterisation sweep (`make char-sweep`) does the same
+for personalities of the kinds a state machine produces: an output always 0 or always 1, a single
+product term, a single input, an output that changes once over the rows in order
+(`tests/cases/char_*.pla`, each with both drivers, with and without TMR), and random shapes with a
+fixed seed over 1-8 inputs, 1-9 outputs and 1-38 terms, each through `zapla build --signoff
+--char`: every truth-table row at tt and ss after extraction and a Liberty per corner that OpenSTA
+reads. The bench finds its operating point in the pre-charge (CLK high) and ends every run with
+its first row again, so an output that changes anywhere rises and falls after CLK; an output that
+never switches has no timing arc, with its reason in the report and the Liberty. Every net of the
+extracted macro must reach a port through a device's channel or a resistor. In CI, eight cases
+holding each kind, both drivers, with and without TMR. A case that fails stays in the sweep as a
+listed miss with its reason.
+- `char_sweep_pass` >= 1 fraction: the sweep's cases that pass.
 
 ### 10.2 Power
 Active power of the extracted macros at 50, 100, 150 and 200 MHz, conditional evaluation against
