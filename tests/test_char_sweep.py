@@ -295,3 +295,33 @@ def test_characterise_names_the_corner_of_a_failed_run(tmp_path, monkeypatch):
     bad = C.characterise(m, tmp_path)
     assert bad == [f"{SS}: ngspice failed (singular matrix)"], bad
     assert not list(tmp_path.glob("*.lib"))
+
+
+# --- reading an ngspice run's failure ------------------------------------------------------------------
+SING = "Warning: singular matrix:  check node x1.\\$216\n"
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+SOURCE = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n" + SING +
+          "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+          "Note: Source stepping completed\n")
+
+
+def test_an_operating_point_recovered_by_stepping_is_not_a_failure():
+    from zapla.char.spice import failure
+    assert failure(0, "qdd = -1e-11\n", SING + GMIN) is None
+    assert failure(0, "qdd = -1e-11\n", "Note: Starting dynamic gmin stepping\n" + SOURCE) is None
+    assert failure(0, "", "") is None
+
+
+@pytest.mark.parametrize("stdout,stderr,rc", [
+    ("", SING, 0),                                    # never recovered
+    ("", GMIN + SING, 0),                             # met after the operating point was found
+    (GMIN, SING, 0),                                  # recovered in the other stream only
+    ("", SING + GMIN, 1),                             # a non-zero exit
+    ("", "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 0),
+    ("", "Error: simulation(s) aborted\n", 0),
+    ("", "doAnalyses: OP failed\n", 0),
+    ("Error on line 12 :\n", "", 0)], ids=["never", "after", "other_stream", "exit", "timestep",
+                                           "aborted", "op_failed", "deck_line"])
+def test_each_ngspice_failure_is_read(stdout, stderr, rc):
+    from zapla.char.spice import failure
+    assert failure(rc, stdout, stderr)

@@ -71,12 +71,37 @@ def run(deck: str, workdir: Path, tag: str, what: str) -> str:
                        text=True)
     out = p.stdout + p.stderr
     (rd / f"{tag}.log").write_text(out)
-    bad = re.search(r"(timestep too small|singular matrix|simulation\(s\) aborted|"
-                    r"doAnalyses: .*failed|Error on line)", out, re.I)
-    if p.returncode != 0 or bad:
-        raise CharError(f"{what}: ngspice failed ({bad.group(1) if bad else f'exit {p.returncode}'}),"
-                        f" see {rd / (tag + '.log')}")
+    bad = failure(p.returncode, p.stdout, p.stderr)
+    if bad:
+        raise CharError(f"{what}: ngspice failed ({bad}), see {rd / (tag + '.log')}")
     return out
+
+
+FATAL = re.compile(r"(timestep too small|simulation\(s\) aborted|doAnalyses: .*failed|"
+                   r"Error on line)", re.I)
+SINGULAR = re.compile(r"singular matrix", re.I)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+def failure(returncode: int, stdout: str, stderr: str) -> str | None:
+    """Why an ngspice run failed, or None. A non-zero exit, an abort (a time step cut below its
+    minimum, an analysis that failed, a deck line it cannot read) fails. So does a singular
+    matrix, unless it was met while ngspice looked for the operating point and a gmin or source
+    stepping completed after it in the same stream: ngspice's first Newton solve from all nodes at
+    0 V meets one in circuits that hold state (a latch's loop), and the stepping then finds the
+    operating point. A node with no DC path at all is refused before simulating
+    (zapla.checks.pex.floating_nets)."""
+    if returncode != 0:
+        return f"exit {returncode}"
+    for text in (stdout, stderr):
+        m = FATAL.search(text)
+        if m:
+            return m.group(1)
+        sing = [x.end() for x in SINGULAR.finditer(text)]
+        done = [x.end() for x in RECOVERED.finditer(text)]
+        if sing and (not done or sing[-1] > done[-1]):
+            return "singular matrix"
+    return None
 
 
 MEAS = re.compile(r"^([-\w().#]+)\s*=\s*([-+0-9.eE]+)", re.M)

@@ -262,7 +262,9 @@ fixed seed over 1-8 inputs, 1-9 outputs and 1-38 terms, each through `zapla buil
 reads. The bench finds its operating point in the pre-charge (CLK high) and ends every run with
 its first row again, so an output that changes anywhere rises and falls after CLK; an output that
 never switches has no timing arc, with its reason in the report and the Liberty. Every net of the
-extracted macro must reach a port through a device's channel or a resistor. In CI, eight cases
+extracted macro must reach a port through a device's channel or a resistor; an ngspice run fails
+on an abort, a non-zero exit or a singular matrix, except one met while it looks for the
+operating point and followed by a completed gmin or source stepping. In CI, eight cases
 holding each kind, both drivers, with and without TMR. A case that fails stays in the sweep as a
 listed miss with its reason.
 - `char_sweep_pass` >= 1 fraction: the sweep's cases that pass.
