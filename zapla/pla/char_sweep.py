@@ -210,8 +210,20 @@ def jobs() -> int:
     return len(os.sched_getaffinity(0))
 
 
+def revision() -> str:
+    """The checkout's commit, with '+changes' when files differ from it (the run names it)."""
+    def git(*a):
+        return subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        return "no git commit"
+    dirty = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    return head.stdout.strip() + ("+changes" if dirty else "")
+
+
 def run(cases: list[Case], root: Path = OUT, keep: bool = False) -> dict:
     t0 = time.time()
+    started = time.strftime("%Y-%m-%d", time.gmtime())
     res = {}
     # the largest first: a late start of a long case would set the wall time
     order = sorted(cases, key=lambda c: -(c.shape.n_terms * c.shape.n_out * 2 ** c.shape.n_in
@@ -238,7 +250,7 @@ def run(cases: list[Case], root: Path = OUT, keep: bool = False) -> dict:
     # a failing case not listed fails the gate; so does a listed miss that now passes (its entry
     # in MISSES is then out of date and must go)
     gate = [r for r in res.values() if r["pass"] == bool(r["miss"])]
-    return {"pass": not gate, "seed": SEED, "tried": len(res), "passed": len(passed),
+    return {"pass": not gate, "commit": revision(), "date": started, "seed": SEED, "tried": len(res), "passed": len(passed),
             "pass_fraction": round(len(passed) / max(len(res), 1), 4),
             "misses": {n: r["miss"] for n, r in res.items() if r["miss"]},
             "kinds_held": sorted({k for r in res.values() for k in r.get("kinds", [])}),
@@ -254,7 +266,8 @@ def write_reports(res: dict) -> None:
                       for n, r in res["cases"].items()}
     REPORT_JSON.write_text(json.dumps(short, indent=1) + "\n")
     L = ["# Characterisation sweep (specification 10.1)", "",
-         "Written by `make char-sweep` (zapla.pla.char_sweep). Each case is built by `zapla build "
+         f"Written by `make char-sweep` (zapla.pla.char_sweep) at {res['commit']} on {res['date']}. "
+         "Each case is built by `zapla build "
          "--signoff --char`: the kit's DRC and LVS, the whole macro extracted (klayout-pex 2.5D), "
          f"every row of its truth table clocked through at {' and '.join(CHECK_CORNERS)}, and a "
          "Liberty per corner written and read back by OpenSTA. The cases are the personalities "

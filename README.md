@@ -48,8 +48,8 @@ no part of the flow writes (`zapla.figures.OUTPUTS`) is an error naming it, and 
 then writes nothing. Sources measured by `make test` live under `build/` (CI measures them
 afresh); those too costly for CI or that time the machine are committed records under `reports/`
 written by `make` (`make seu`: `seu.json`, `setf.json`; `make macro-power`: `pla_power.json`;
-`make bench`: `bench.json`) or by a clean-clone `taskset -c 0,1 bash .ci/run`
-(`ci_time_2cores.json`). Speed is a benchmark, never a timed test: `make bench` (flow/bench.py, in
+`make char-sweep`: `char_sweep.json`; `make bench`: `bench.json`) or by a clean-clone
+`taskset -c 0,1 bash .ci/run` (`ci_time_2cores.json`). Speed is a benchmark, never a timed test: `make bench` (flow/bench.py, in
 `make`) measures generation, the minimiser, characterisation CPU per simulated point and the block
 on two CPUs into `reports/bench.md`. No test is skipped (tests/conftest.py turns a skip or xfail
 into a failure), no run has a wall-clock limit, a missing tool fails the run, and nothing reads
