@@ -84,9 +84,9 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_one_xor_layer | fault | a kit cell copy differing in one layer of three: the XOR passes it as not equal, and all three equal is caught | 11 | build/records/fault_one_xor_layer.json is missing |
 | fault_block_hold_fast | fault | the block's hold at the fast corner 1 ps negative, the rest met: sign-off fails | 11 | build/records/fault_block_hold_fast.json is missing |
 
-## Met (11 figures, 66 built)
+## Met (12 figures, 67 built)
 
-### Figures met (11)
+### Figures met (12)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
@@ -94,6 +94,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | and_crosspoint | AND-plane crosspoint (one input, both lines, by one product term) | 0.9324 | <= 1 | um2 | 4.1 | make testarray: `build/results/tiles.json` and_crosspoint_um2 |
 | condeval_delay_cost | conditional evaluation delay over Blair-style, extracted critical path, tt | 7.68 | <= 10 | % | 4.2 | make array: `build/array/results.json` delay_cost_pct.typ_1p20V_25C |
 | shapes_built | fraction of the shapes inside the stated limits that build and sign off (shape sweep) | 1 | >= 1 | fraction | 7.2 | make sweep: `reports/sweep.json` built_fraction |
+| char_sweep_pass | fraction of the characterisation sweep's personalities that pass `zapla build --signoff --char` (every truth-table row at tt and ss after extraction, a Liberty per corner) | 1 | >= 1 | fraction | 10.1 | make char-sweep: `reports/char_sweep.json` pass_fraction |
 | condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -85.6 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
 | area_per_bit_6x6x38 | 6/6/38 macro area per hardened bit (its TMR rows / outputs), against the kit's 3 x sg13g2_dfrbp_1 + voter, 181.44 um2 | 169.34 | <= 181.44 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_bit |
 | ci_2cores | clean-clone `bash .ci/run` on 2 cores | 43.7 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
@@ -102,7 +103,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | generation_6x6x38 | personality -> GDS, LEF, Verilog for 6/6/38 with TMR (wall, one process) | 4.1 | < 10 | s | 14 | make bench: `reports/bench.json` generation_6x6x38_s |
 | minimise_10x4 | minimiser on a 10-input 4-output function (the slower of cmp5 and rand10x4s1, CPU) | 0.118 | < 1 | s | 14 | make bench: `reports/bench.json` minimise_10x4_s |
 
-### Built (66)
+### Built (67)
 
 | row | kind | what | specification | evidence missing |
 |---|---|---|---|---|
@@ -142,6 +143,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | equations_input | feature | Boolean equations input (`zapla equations`) | 6.2 | built |
 | minimiser | feature | minimiser and exhaustive verifier (`zapla minimise`, `zapla verify`) | 6.3 | built |
 | shape_sweep | feature | every personality inside the limits builds and signs off (`make sweep`; a fixed subset in CI) | 7.2 | built |
+| char_sweep | feature | every personality works after extraction: `zapla build --signoff --char` on an output always 0 or always 1, one term, one input, an output that changes once, both drivers with and without TMR, and random shapes (`make char-sweep`; eight in CI) | 10.1 | built |
 | library_views | feature | library LEF, Liberty and Verilog with specify, regenerated equal to the committed files | 8 | built |
 | macro_views | feature | macro views: GDS, CDL, block LEF, Liberty and Verilog per case | 8 | built |
 | critical_path | feature | the critical path of both drivers at tt and ss on extracted netlists, 200 MHz | 10.1 | built |
