@@ -105,8 +105,12 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   rebuilds, extracts and simulates in each copy) and LVS at its edges (`tests/test_lvs_edges.py`,
   16 LVS runs), at 5f3bda6 it passed (354 tests) in 43 min 41 s under `taskset -c 0,1` (5075 s of
   CPU: the macro flow 2138 s, the sweep 614 s, the fault group 420 s) while `make seu` ran on the
-  other six cores of this host (`taskset -c 2-7`), which slows a run's cores too; this is the run
-  `reports/ci_time_2cores.json` records. At f3d9b69, alone on 8 cores, it passed (354 tests) in
+  other six cores of this host (`taskset -c 2-7`), which slows a run's cores too. With the
+  characterisation sweep's CI part (`make char-sweep-ci`: eight `zapla build --signoff --char`
+  runs), at 2c4ebe6 (2026-12-18) it passed (394 tests) in 37 min 55 s under `taskset -c 0,1`,
+  alone on the host (4433 s of CPU: the macro flow 1524 s, the char sweep 766 s, the shape sweep
+  414 s); this is the run `reports/ci_time_2cores.json` records. Its stages took less CPU than
+  at 5f3bda6 (the macro flow 1524 s against 2138 s) for the same work, the spread noted above. At f3d9b69, alone on 8 cores, it passed (354 tests) in
   16 min 35 s (5124 s of CPU; the macro flow 951 s of wall time, the longest stage, beside the
   rest). At bb13af4 (since then only comments, a docstring and the block macro's Liberty
   changed) it passed again alone on 8 cores (354 tests) in 21 min 7 s (6581 s of CPU; the macro

@@ -97,7 +97,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | char_sweep_pass | fraction of the characterisation sweep's personalities that pass `zapla build --signoff --char` (every truth-table row at tt and ss after extraction, a Liberty per corner) | 1 | >= 1 | fraction | 10.1 | make char-sweep: `reports/char_sweep.json` pass_fraction |
 | condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -85.6 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
 | area_per_bit_6x6x38 | 6/6/38 macro area per hardened bit (its TMR rows / outputs), against the kit's 3 x sg13g2_dfrbp_1 + voter, 181.44 um2 | 169.34 | <= 181.44 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_bit |
-| ci_2cores | clean-clone `bash .ci/run` on 2 cores | 43.7 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
+| ci_2cores | clean-clone `bash .ci/run` on 2 cores | 37.9 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
 | block_utilisation | block row utilisation (row cells, taps in, fillers out) | 0.6801 | >= 0.5 | fraction | 13 | make block: `build/block/summary.json` utilisation |
 | block_2cores | `make block` on 2 cores | 1.76 | <= 5 | min | 14 | make bench: `reports/bench.json` block_2cores_min |
 | generation_6x6x38 | personality -> GDS, LEF, Verilog for 6/6/38 with TMR (wall, one process) | 4.1 | < 10 | s | 14 | make bench: `reports/bench.json` generation_6x6x38_s |
