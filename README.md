@@ -115,8 +115,12 @@ the same bench), `make views` (regenerates the committed `lef/zapla.lef`, `lib/z
   rest). At bb13af4 (since then only comments, a docstring and the block macro's Liberty
   changed) it passed again alone on 8 cores (354 tests) in 21 min 7 s (6581 s of CPU; the macro
   flow 1211 s of wall time): every stage took about 1.3 times the CPU of the f3d9b69 run on this
-  host, as the spread noted above. `reports/ci_time_8cores.json` records this later run, so
-  `ci_8cores` (<= 20 min) reads 21.1 and is not met: the macro flow, the longest stage, decides it.
+  host, as the spread noted above. At 46508f6 (2026-12-18, with `make char-sweep-ci`), alone on
+  8 cores, it passed (394 tests) in 13 min 24 s (5038 s of CPU; the macro flow 772 s of wall
+  time, the longest stage, the char sweep 348 s beside it); `reports/ci_time_8cores.json` records
+  this run, so `ci_8cores` (<= 20 min) reads 13.4 and is met. The 21 min of bb13af4 and the
+  13 min here are the same work on this host: the macro flow, which decides it, took 1211 s and
+  772 s of wall time.
 - **Records**: every cell's tables at every corner are a committed record
   (`lib/char/<cell>_<corner>.json`, `zapla.char.records`) keyed by the sha256 of the cell's GDS
   (written without timestamps), of its extracted netlist read as a graph (kpex's element order and

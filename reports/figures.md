@@ -2,9 +2,9 @@
 
 Written by `make figures` (zapla.figures) from the latest measured values and evidence; every target, cell, feature and planted fault of the specification (docs/specification.md) is declared once in zapla/figures.py with the section that states it. Sources under build/ are measured by `make test` on every CI run; those under reports/ by `make` (the main job) or a 2-core clean-clone `.ci/run`, and committed. CI prints the not-met table at the end of every run. No release is tagged while it has a row.
 
-## Not met (25 figures, 45 not built)
+## Not met (24 figures, 45 not built)
 
-### Figures not met (25)
+### Figures not met (24)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,6 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | area_per_term_6x6x38 | 6/6/38 macro area per product term, TMR rows left out | 94.68 | <= 25 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_term_array |
 | tmrdff_area | zapla_tmrdff area (voter and SET filter in) | 162.09 | <= 160 | um2 | 10.5 | make cells: `build/results/cells.json` zapla_tmrdff.area_um2 |
 | fsm_area_vs_kit | largest FSM macro area / the same state table on the kit's cells with TMR state and output bits, over the machines in tests/cases | not built | <= 0.7 | x | 10.5 | make fsm: `build/fsm/results.json` worst_kit_ratio |
-| ci_8cores | clean-clone `bash .ci/run` on 8 cores | 21.1 | <= 20 | min | 12 | .ci/run: `reports/ci_time_8cores.json` wall_min |
 | block2_area_vs_kit | second block: zapla cell area / the kit's cells on the same design | not built | <= 1.3 | x | 13 | make block2: `build/block2/summary.json` cell_area_ratio |
 | block2_period_vs_kit | second block: shortest clock period met / the kit's on the same design | not built | <= 1.05 | x | 13 | make block2: `build/block2/summary.json` period_ratio |
 | gf_pla_overhead | zapla.gf.pla on 6/6/38 over `zapla build` of the same personality (the import of ihp left out) | not built | <= 2 | s | 14 | make bench: `reports/bench.json` gf_pla_overhead_s |
@@ -84,9 +83,9 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_one_xor_layer | fault | a kit cell copy differing in one layer of three: the XOR passes it as not equal, and all three equal is caught | 11 | build/records/fault_one_xor_layer.json is missing |
 | fault_block_hold_fast | fault | the block's hold at the fast corner 1 ps negative, the rest met: sign-off fails | 11 | build/records/fault_block_hold_fast.json is missing |
 
-## Met (12 figures, 67 built)
+## Met (13 figures, 67 built)
 
-### Figures met (12)
+### Figures met (13)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
@@ -98,6 +97,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -85.6 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
 | area_per_bit_6x6x38 | 6/6/38 macro area per hardened bit (its TMR rows / outputs), against the kit's 3 x sg13g2_dfrbp_1 + voter, 181.44 um2 | 169.34 | <= 181.44 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_bit |
 | ci_2cores | clean-clone `bash .ci/run` on 2 cores | 37.9 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
+| ci_8cores | clean-clone `bash .ci/run` on 8 cores | 13.4 | <= 20 | min | 12 | .ci/run: `reports/ci_time_8cores.json` wall_min |
 | block_utilisation | block row utilisation (row cells, taps in, fillers out) | 0.6801 | >= 0.5 | fraction | 13 | make block: `build/block/summary.json` utilisation |
 | block_2cores | `make block` on 2 cores | 1.76 | <= 5 | min | 14 | make bench: `reports/bench.json` block_2cores_min |
 | generation_6x6x38 | personality -> GDS, LEF, Verilog for 6/6/38 with TMR (wall, one process) | 4.1 | < 10 | s | 14 | make bench: `reports/bench.json` generation_6x6x38_s |
