@@ -32,7 +32,7 @@ def results():
 def test_ci_subset_holds_every_kind_both_drivers_with_and_without_tmr():
     cases = S.ci()
     assert len(cases) >= 8
-    held = {k for c in cases for k in S.kinds(CASES / f"{c.pla}.pla")}
+    held = {k for c in cases for k in S.kinds(M.plan(CASES / f"{c.pla}.pla"))}
     assert held == set(S.KINDS), set(S.KINDS) - held
     assert {(c.variant, c.tmr) for c in cases} == set(S.COMBOS)
     # the personalities that once failed `zapla build --char` are in it
@@ -53,10 +53,10 @@ def test_full_sweep_holds_every_named_case_in_every_combination_and_random_shape
 
 
 def test_kinds_are_read_from_the_cover():
-    assert S.kinds(CASES / "char_xor2.pla") == []
-    assert S.kinds(CASES / "char_const1.pla") == ["output always 1",
+    assert S.kinds(M.plan(CASES / "char_xor2.pla")) == []
+    assert S.kinds(M.plan(CASES / "char_const1.pla")) == ["output always 1",
                                                   "output changes once in the row order"]
-    assert S.kinds(CASES / "char_3x5x3_unused.pla") == ["output always 0"]
+    assert S.kinds(M.plan(CASES / "char_3x5x3_unused.pla")) == ["output always 0"]
 
 
 def test_ci_subset_passes(results):
@@ -269,23 +269,25 @@ def test_floating_nets(tmp_path):
         floating_nets(p, "top")
 
 
-def test_characterise_refuses_a_floating_net(tmp_path, monkeypatch):
+def _extracted_as(tmp_path, monkeypatch, extra):
+    """A planned 2-input macro named `top` whose extraction gives NETLIST with `extra` lines."""
     m = _macro(tmp_path, ".i 2\n.o 1\n11 1\n.e\n")
     m.name = "top"
     p = tmp_path / "n.spice"
-    p.write_text(NETLIST.format(extra=""))
+    p.write_text(NETLIST.format(extra=extra))
     monkeypatch.setattr(C, "extract_macro", lambda m, out: p)
+    return m
+
+
+def test_characterise_refuses_a_floating_net(tmp_path, monkeypatch):
+    m = _extracted_as(tmp_path, monkeypatch, "")
     monkeypatch.setattr(C, "truth_table", lambda *a: pytest.fail("simulated a floating net"))
     bad = C.characterise(m, tmp_path)
     assert len(bad) == 1 and "floating" in bad[0] and "g" in bad[0], bad
 
 
 def test_characterise_names_the_corner_of_a_failed_run(tmp_path, monkeypatch):
-    m = _macro(tmp_path, ".i 2\n.o 1\n11 1\n.e\n")
-    m.name = "top"
-    p = tmp_path / "n.spice"
-    p.write_text(NETLIST.format(extra="R1 g Y 10\n"))
-    monkeypatch.setattr(C, "extract_macro", lambda m, out: p)
+    m = _extracted_as(tmp_path, monkeypatch, "R1 g Y 10\n")
 
     def run(m, pex, corner, workdir):
         if corner == SS:

@@ -62,15 +62,21 @@ class Graph:
     nets: dict        # node -> its label after ROUNDS refinements
 
 
-def graph(text: str, what: str = "netlist") -> Graph:
-    """Each element labelled by its kind, model and values, each node by its net's name, then
-    ROUNDS times every label refined by its neighbours' (a device's by terminal position)."""
+def _lines(text: str) -> list[str]:
+    """A netlist's lines with continuations ("+") joined, comments and blank lines dropped."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
         elif raw.strip() and not raw.startswith("*"):
             lines.append(raw.strip())
+    return lines
+
+
+def graph(text: str, what: str = "netlist") -> Graph:
+    """Each element labelled by its kind, model and values, each node by its net's name, then
+    ROUNDS times every label refined by its neighbours' (a device's by terminal position)."""
+    lines = _lines(text)
     head, elems, body = [], [], []           # elems: (label, nets, ordered)
     for line in lines:
         t = line.split()
@@ -135,12 +141,7 @@ def floating_nets(netlist: Path, top: str) -> list[str]:
     a singular matrix). Gates and capacitors carry no DC current and join nothing. Sorted names;
     empty when every net reaches a port."""
     ports = set(subckt_ports(netlist, top))
-    lines = []
-    for raw in Path(netlist).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw.strip())
+    lines = _lines(Path(netlist).read_text())
     up: dict[str, str] = {}
 
     def find(n: str) -> str:

@@ -100,10 +100,9 @@ def ci() -> list[Case]:
     return [Case(_name(p, v, t), v, t, pla=p) for p, v, t in CI]
 
 
-def kinds(pla: Path) -> list[str]:
-    """The degenerate kinds the personality's minimised cover holds (KINDS)."""
+def kinds(m: M.Macro) -> list[str]:
+    """The degenerate kinds a planned macro's minimised cover holds (KINDS)."""
     from zapla.pla.macro_char import implemented
-    m = M.plan(pla)
     n = len(m.inputs)
     full_set = (1 << (1 << n)) - 1
     sets = implemented(m)
@@ -162,7 +161,7 @@ def run_case(c: Case, root: Path = OUT) -> dict:
     mp = M.plan(pla)
     r = {"case": c.name, "source": f"tests/cases/{c.pla}.pla" if c.pla else c.shape.describe(),
          "inputs": len(mp.inputs), "outputs": len(mp.outputs), "terms": len(mp.and_rows),
-         "variant": c.variant, "tmr": c.tmr, "kinds": kinds(pla), "exit": p.returncode,
+         "variant": c.variant, "tmr": c.tmr, "kinds": kinds(mp), "exit": p.returncode,
          "seconds": round(time.time() - t0, 1)}
     rep = (out / "report.md").read_text() if (out / "report.md").exists() else None
     libs = [out / f"{cell}_{corner}.lib" for corner in CHECK_CORNERS]

@@ -29,6 +29,7 @@ from zapla.char.bench import supplies
 from zapla.char.spice import CHECK_CORNERS, CORNERS, CharError
 from zapla.checks.kit import KIT_NAME, tool_env, workers
 from zapla.checks.pex import KPEX, ExtractionError, floating_nets, subckt_ports
+from zapla.pla.personality import write_whole
 from zapla.pla.verify import cube_set, literal_masks, table_of
 
 PERIOD = {"typ_1p20V_25C": 5.0, "slow_1p08V_125C": 5.0}   # ns: 200 MHz at both
@@ -125,13 +126,13 @@ def fixed_outputs(m) -> dict[int, str]:
     """The outputs that never switch on any input sequence, each with why: they get no timing
     arc. With TMR an output switches when its cover is neither always 0 nor always 1. Without,
     OUT is 0 while CLK is high (the pre-charge) and the cover's value while CLK is low, so an
-    output switches every cycle in which its cover is 1: only an output with no term is fixed."""
+    output switches every cycle in which its cover is 1: only an output with no term is fixed.
+    (A cover is 0 everywhere only when no term drives it: every term covers some row.)"""
     full = (1 << (1 << len(m.inputs))) - 1
     out = {}
     for j, s in enumerate(implemented(m)):
         if s == 0:
-            out[j] = "constant 0 (no product term)" if not any(o[j] == "1" for o in m.or_rows) \
-                else "constant 0"
+            out[j] = "constant 0 (no product term)"
         elif s == full and m.tmr:
             out[j] = "constant 1"
     return out
@@ -341,10 +342,10 @@ def truth_verdict(m, corner: str, runs: list[dict]) -> dict:
     seen = {(j, e) for j, e, _, _ in edges}
     for j in range(len(m.outputs)):
         if j in fixed:
-            for _, e, d, te in (x for x in edges if x[0] == j):
+            x = next((x for x in edges if x[0] == j), None)
+            if x:
                 bad.append(f"{corner}: OUT{j} ({m.outputs[j]}) is {fixed[j]} but crossed "
-                           f"VDD/2 ({e}) {d:.3f} ns after the CLK edge at {te:.3f} ns")
-                break
+                           f"VDD/2 ({x[1]}) {x[2]:.3f} ns after the CLK edge at {x[3]:.3f} ns")
             continue
         for e in ("rise", "fall"):
             if (j, e) not in seen:
@@ -492,9 +493,7 @@ def write_timing(m, out: Path, timing: dict) -> list[str]:
         except CharError as e:
             return [f"{corner}: {e}"]
     for path, text in libs.items():
-        part = path.with_suffix(".lib.part")
-        part.write_text(text)
-        part.replace(path)
+        write_whole(path, text)
     first = next(iter(timing["corners"]))
     (out / f"{m.name}.v").write_text(macro_verilog(m, {"clk_out": timing["corners"][first]["clk_out"],
                                                        "setup": PERIOD[first] / 4,
