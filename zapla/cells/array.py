@@ -128,11 +128,13 @@ def pin_row(ly: db.Layout, n_in: int, name: str, below: bool = False) -> db.Cell
 
 
 def and_plane(rows: list[str], name: str = "zapla_and_plane", tap_every: int = 16,
-              pins_below: bool = False) -> db.Layout:
+              pins_below: bool = False, pad_rows: int = 0) -> db.Layout:
     """Tile a personality's AND plane (one string of 1/0/- per product term): pin row on top (or
     below the plane with `pins_below`, where a macro's input buffers sit), tap rows before the
     first product row, every `tap_every` rows and after the last; odd input columns mirrored about
-    their vertical axis (shared ground strips). Product row k's bottom is at and_row_y(k)."""
+    their vertical axis (shared ground strips). Product row k's bottom is at and_row_y(k).
+    pad_rows: rows of '-' tiles with no product line after the last term (the driver column's
+    tiles hold two rows, so an odd count leaves one), before the last tap row."""
     if not rows or len({len(r) for r in rows}) != 1:
         raise DesignError("AND plane: rows must be non-empty and all of one width")
     bad = sorted({ch for r in rows for ch in r} - set(AND_KINDS))
@@ -160,6 +162,10 @@ def and_plane(rows: list[str], name: str = "zapla_and_plane", tap_every: int = 1
         # the label needs a pin shape under it on Metal1.pin
         top.shapes(ly.layer(*T.LAYERS["Metal1.pin"])).insert(
             db.Box(_um(0.3), _um(y + A_Y - 0.08), _um(0.7), _um(y + A_Y + 0.08)))
+        y += ROW_H
+    for _ in range(pad_rows):
+        for i in range(n_in):
+            place(tiles["-"], i * AND_W, y, mirror=i % 2 == 1)
         y += ROW_H
     place(tap, 0, y)
     y += TAP_H
