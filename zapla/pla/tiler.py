@@ -38,8 +38,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SCHEMATICS = ROOT / "schematics"
 H = T.ROW_H
 TRACK = T.TRACK
-VARIANTS = {"condeval": ("zapla_pdrv", "zapla_condeval", "zapla_ifc"),
-            "blair": ("zapla_pdrv_blair", "zapla_ifc")}
+VARIANTS = ("condeval", "blair")      # the driver column's tiles: zapla_drv, zapla_drv_blair
 FILLS = (("zapla_fill_8", 3.84), ("zapla_fill_4", 1.92), ("zapla_fill_2", 0.96), ("zapla_fill_1", 0.48))
 TAP, TAP_W = "zapla_tap", 0.96
 MAX_IN, MAX_ROWS = 16, 256
@@ -150,12 +149,17 @@ def planes_of(p) -> tuple[list[str], list[str]]:
 
 # --- the array ------------------------------------------------------------------------------------
 CHAIN = "zapla_dlychain"     # the conditional-evaluation clock delay (zapla.cells.DLYCHAIN_STAGES)
+CLKD_INV = "zapla_inv_2"     # the column's delayed clock clkd = !clkd_b: one inverter, every line
+CLK_X = (0.0, -0.41)         # x from the AND plane's right edge of the Metal2 lines that join the
+                             # column's tap rows' clock bars (CLK, clkd), over the AND plane's
+                             # last column (which has no Metal2), 0.41 apart
 
 
 def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
          name: str = "zapla_pla", tmr: bool = False) -> Array:
     """The array with its periphery; with `tmr`, a zapla_tmrdff per output in rows below row 0
     (see _tmr_plan), and the macro's outputs OUT<j> are the voted flop outputs."""
+    from zapla.pla import column as COL
     check_personality(and_rows, or_rows)
     if tmr and len(or_rows[0]) > MAX_TMR_OUT:
         raise DesignError(f"{len(or_rows[0])} outputs with TMR: at most {MAX_TMR_OUT} (their lines "
@@ -163,33 +167,37 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
     if variant not in VARIANTS:
         raise DesignError(f"unknown driver variant {variant!r}: condeval or blair")
     n_in, n_out, n_p = len(and_rows[0]), len(or_rows[0]), len(and_rows)
-    slot_cells = VARIANTS[variant]
+    pad = n_p % 2                           # the column's tiles hold two rows
     ly = db.Layout()
     ly.dbu = T.DBU
     top = ly.create_cell(name)
     lib = Lib(ly)
     wr = Wiring(ly, top)
     chain = CHAIN
+    condeval = variant == "condeval"
 
-    # -- x plan -----------------------------------------------------------------------------------
+    # -- x plan: AND plane | driver column | OR plane, abutted; row 0 from left of the AND plane --
     w_and = n_in * A.AND_W
+    _, col, cinfo = COL.column(n_p, variant, name=f"{name}_col", ly=ly)
+    w_col = cinfo["width"]
+    x_or = round(w_and + w_col, 3)
+    or_w = 0.84 + A.OR_TAP_W + n_out * A.OR_W
     x_r0 = -(TAP_W + 0.48)                                   # row 0 starts left of the AND plane
+    x_vss, x_vdd = (round(x_r0 + x, 3) for x in TMR_SPINES)  # supply spines over row 0's left tap
     x_inbuf = [round(x_r0 + TAP_W + i * lib.width("zapla_inbuf"), 3) for i in range(n_in)]
-    inbuf_end = x_r0 + TAP_W + n_in * lib.width("zapla_inbuf")
-    x_ap = snap(max(w_and + 0.65, inbuf_end + 0.3))          # a_k via stacks, then the spines
-    x_vss = round(x_ap + 0.75, 3)
-    x_vdd = round(x_vss + 0.80, 3)
-    xb = _up(x_vdd + 0.80, x_r0)                             # band rows' left edge (a tap)
-    slot_w = round(sum(lib.width(c) for c in slot_cells), 3)
+    inbuf_end = round(x_r0 + TAP_W + n_in * lib.width("zapla_inbuf"), 3)
 
-    # -- row 0 (under everything): inbufs, then the delay chain and outbufs under the bands ----
-    x_dly = _up(xb + TAP_W, x_r0)
-    w_dly = lib.width(chain) if variant == "condeval" else 0.0
-    w_ob = lib.width("zapla_outbuf")
-    x_ob0 = round(x_dly + w_dly, 3)
-    row0 = [(TAP, x_r0)] + [("zapla_inbuf", x) for x in x_inbuf]
-    if variant == "condeval":
+    # -- row 0 (under everything): inbufs, the delay chain and its inverter, outbufs ---------------
+    x = inbuf_end
+    row0 = [(TAP, x_r0)] + [("zapla_inbuf", xi) for xi in x_inbuf]
+    if condeval:
+        x_dly = x
         row0.append((chain, x_dly))
+        x_inv = round(x_dly + lib.width(chain), 3)
+        row0.append((CLKD_INV, x_inv))
+        x = round(x_inv + lib.width(CLKD_INV), 3)
+    w_ob = lib.width("zapla_outbuf")
+    x_ob0 = x
     row0 += [("zapla_outbuf", round(x_ob0 + j * w_ob, 3)) for j in range(n_out)]
     # its drops: one landing per pin, Metal2 columns PITCH apart and clear of the spines
     want = []
@@ -202,13 +210,28 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
                  (f"CLK@ob{j}", xc, lib.landings("zapla_outbuf", "CLK"))]
         if tmr:                    # the output line down to its flop (a track over row 0)
             want.append((f"pla{j}", xc, lib.landings("zapla_outbuf", "OUT")))
-    if variant == "condeval":
+    if condeval:
         want += [("CLK@dly", x_dly, lib.landings(chain, "CLK")),
-                 ("clkd_b", x_dly, lib.landings(chain, "CLKD_B"))]
-    low = pick_columns(want, taken=[x_vss, x_vdd] + ([x_r0 + x for x in TMR_SPINES] if tmr else []))
+                 ("clkd_b", x_dly, lib.landings(chain, "CLKD_B")),
+                 ("clkd_b@inv", x_inv, lib.landings(CLKD_INV, "A")),
+                 ("clkd", x_inv, lib.landings(CLKD_INV, "Y"))]
+    low = pick_columns(want, taken=[x_vss, x_vdd])
+
+    # -- the column's clock drops: on each clock bar of its lowest tap row, a place whose Via1 and
+    # Metal2 keep Mn.b from the tap row's strip straps
+    p2 = cinfo["pair"]
+    straps = [round((x1 + x2) / 2, 3) for _, x1, x2 in p2.strips]
+    col_drop = {}
+    for net, (b1, b2) in cinfo["bars"].items():
+        spots = [round(b1 + 0.05 * k, 3) for k in range(int((b2 - b1) / 0.05) + 1)]
+        ok = [xx for xx in spots if all(abs(xx - s) >= PAD_W / 2 + SPACE + D_STRAP / 2 for s in straps)
+              and xx >= b1 + 0.145 - 1e-9 and xx <= b2 - 0.145 + 1e-9 and xx > 0.6]
+        if not ok:
+            raise DesignError(f"driver column: no place on its {net} bar for a via stack")
+        col_drop[{"CLK": "CLK", "clkd": "clkd"}[net]] = ok[0]
 
     # -- channel tracks: the input lines share tracks where their spans do not meet (left-edge
-    # packing); outputs and clocks, which span the bands, take one each above them
+    # packing); outputs and clocks, which span the planes, take one each above them
     line_x = {nm: round((x1 + x2) / 2, 3) for i in range(n_in) for nm, x1, x2 in A._lines(i)}
     spans = sorted((min(low[n].x, line_x[n]), max(low[n].x, line_x[n]), n) for n in line_x)
     ends, track_of = [], {}
@@ -216,59 +239,30 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
         t = next((t for t, e in enumerate(ends) if e + 2 * END + SPACE <= lo), len(ends))
         ends[t:t + 1] = [hi]
         track_of[n] = t
-    rest = [f"b{j}" for j in range(n_out)] + ["CLK"] + (["clkd_b"] if variant == "condeval" else [])
+    rest = [f"b{j}" for j in range(n_out)] + ["CLK"] + (["clkd_b", "clkd"] if condeval else [])
     track_of.update({n: len(ends) + t for t, n in enumerate(rest)})
     track_y = {n: round(H + 0.60 + t * TRACK, 3) for n, t in track_of.items()}
     y_and = round(max(track_y.values()) + TRACK, 3)
-    y_k = [round(y_and + A.and_row_y(k, pins_below=True) + A.A_Y, 3) for k in range(n_p)]
+    y_col = round(y_and + A.ROW_H, 3)                         # the AND plane's pin row is below it
     y_or = round(y_and + A.and_row_y(0, pins_below=True), 3)
 
-    # -- band rows: the lowest start whose routing has no conflict -------------------------------
-    why = []
-    for step in range(16):
-        yb = round(y_and + 2 * A.ROW_H + step * TRACK / 2, 3)
-        try:
-            plan = _bands(lib, slot_cells, variant, y_k, yb, xb, slot_w)
-        except DesignError as e:
-            why.append(str(e))
-            continue
-        g = _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_and,
-                   x_r0, row0, {k: v for k, v in low.items() if not k.startswith("pla")},
-                   x_ap, x_vss, x_vdd, xb, slot_w)
-        if tmr:
-            g["tmr"] = _tmr_plan(lib, g["nets"], n_out, x_r0, g["row0"], low,
-                                 g["y_top"])       # the height of everything above y 0
-        bad = g["nets"].conflicts()
-        if not bad:
-            break
-        why.append("; ".join(bad[:3]))
-    else:
-        raise DesignError("no band row offset routes every net without a conflict: " + why[-1])
-    yb, n_bands, n_slots = plan[0], plan[1], plan[2]
-    used = {(s["band"], s["slot"]) for s in plan[3].values()}
+    g = _route(lib, n_in, n_out, n_p, pad, track_y, y_and, y_col, y_or, w_and, x_or, or_w, x_r0, row0,
+               {k: v for k, v in low.items() if not k.startswith("pla")}, x_vss, x_vdd, cinfo,
+               col_drop, condeval)
+    if tmr:
+        g["tmr"] = _tmr_plan(lib, g["nets"], n_out, x_r0, g["row0"], low, g["y_top"])
+    bad = g["nets"].conflicts()
+    if bad:
+        raise DesignError("the macro's wiring has nets too close: " + "; ".join(bad[:4]))
 
-    # -- place: AND plane, OR plane -------------------------------------------------------------
-    and_ly = A.and_plane(and_rows, f"{name}_and", pins_below=True)
+    # -- place: AND plane (pins below), the driver column, OR plane -------------------------------
+    and_ly = A.and_plane(and_rows, f"{name}_and", pins_below=True, pad_rows=pad)
     or_ly = A.or_plane(or_rows, f"{name}_or", gap_every=16)
-    for sub, nm, x, y in ((and_ly, f"{name}_and", 0.0, y_and), (or_ly, f"{name}_or", g["x_or"], y_or)):
+    for sub, nm, x, y in ((and_ly, f"{name}_and", 0.0, y_and), (or_ly, f"{name}_or", x_or, y_or)):
         c = ly.create_cell(nm)          # by name: a plane whose tiles are not all used has
         c.copy_tree(sub.cell(nm))       # those tile cells as extra top cells
         top.insert(db.CellInstArray(c.cell_index(), db.Trans(round(x / T.DBU), round(y / T.DBU))))
-    # -- place: band rows (alternate rows mirrored: shared rails) ------------------------------------
-    for i in range(n_bands):
-        y, mirror = round(yb + i * H, 3), i % 2 == 1
-        x = xb
-        _place(top, lib.cell(TAP), x, y, mirror)
-        x += TAP_W
-        for s in range(n_slots):
-            if (i, s) in used:
-                for c in slot_cells:
-                    _place(top, lib.cell(c), x, y, mirror)
-                    x = round(x + lib.width(c), 3)
-            else:                                 # a slot no product needs: filler
-                _fill(lib, top, x, round(x + slot_w, 3), y, mirror)
-                x = round(x + slot_w, 3)
-        _place(top, lib.cell(TAP), x, y, mirror)
+    top.insert(db.CellInstArray(col.cell_index(), db.Trans(round(w_and / T.DBU), round(y_col / T.DBU))))
     # -- place: row 0, mirrored: VDD rail at y 0, VSS rail at y H beside the channel --------------
     x = x_r0
     for c, xc in g["row0"]:
@@ -289,6 +283,9 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
         y_low = -len(t["rows"]) * H
         x_right = max(x_right, t["x_right"])
     g["nets"].flush(wr)
+    # c of every product: the column's Metal1 on to the OR plane's c pads; the column's VSS bars
+    # on to the OR plane's tap column (Metal1, which the nets' checks do not cover)
+    COL.bridge(lambda layer, x1, y1, x2, y2: wr.box(layer, x1, y1 + y_col, x2, y2 + y_col), n_p, x_or)
     # -- pins (labels on Metal1) ----------------------------------------------------------------
     for i, xc in enumerate(x_inbuf):
         px, py = lib.pin_centre("zapla_inbuf", "A")
@@ -304,31 +301,34 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
     wr.label("VDD", x_vdd, 0.0)
     wr.label("VSS", x_vss, H)
     x_left = min(x_r0, -A.STRIP_HW)
-    y_hi = max(g["y_top"], y_or + _or_height(n_p), y_and + A.and_tap_rows_y(n_p, pins_below=True)[-1] + A.TAP_H)
+    y_hi = max(g["y_top"], y_or + _or_height(n_p),
+               y_and + A.and_tap_rows_y(n_p + pad, pins_below=True)[-1] + A.TAP_H)
     size = (round(x_right - x_left, 3), round(y_hi - y_low + 2 * T.RAIL_HW, 3))
     wr.box("prBoundary", x_left, y_low - T.RAIL_HW, x_right, y_hi + T.RAIL_HW)
-    info = dict(n_in=n_in, n_out=n_out, n_p=n_p, variant=variant, stages=DLYCHAIN_STAGES, bands=n_bands, slots=n_slots,
+    info = dict(n_in=n_in, n_out=n_out, n_p=n_p, variant=variant, stages=DLYCHAIN_STAGES,
+                column_width=w_col, driver_um2_per_line=round(w_col * A.ROW_H, 3),
                 width=size[0], height=size[1], area=round(size[0] * size[1], 2), tmr=tmr,
                 tmr_rows=len(g["tmr"]["rows"]) if tmr else 0,
                 origin=(round(x_left, 3), round(y_low - T.RAIL_HW, 3)))
     return Array(name, ly, netlist(and_rows, or_rows, variant, name, tmr), size, info)
 
 
-def _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_and, x_r0, row0,
-           low, x_ap, x_vss, x_vdd, xb, slot_w) -> dict:
-    """Every wire of the macro for one band-row plan, recorded by net (nothing drawn yet)."""
-    yb, n_bands, n_slots, slot_of, cols, shapes = plan
+D_STRAP = 0.20               # the column's Metal2 supply straps (zapla.cells.drvcol.STRAP)
+
+
+def _route(lib, n_in, n_out, n_p, pad, track_y, y_and, y_col, y_or, w_and, x_or, or_w, x_r0, row0,
+           low, x_vss, x_vdd, cinfo, col_drop, condeval) -> dict:
+    """Every wire of the macro, recorded by net (nothing drawn yet)."""
+    from zapla.cells import drvcol as D
+    from zapla.pla import column as COL
     nets = Nets()
-    band_w = round(2 * TAP_W + n_slots * slot_w, 3)
-    x_or = round(xb + band_w + 0.80, 3)
-    or_w = 0.84 + A.OR_TAP_W + n_out * A.OR_W
     row0 = row0 + [(TAP, _up(max(row0[-1][1] + lib.width(row0[-1][0]), x_or + or_w + 0.3), x_r0))]
     for key, l in low.items():
         net = key.split("@")[0]
-        pad = l.pad and (l.pad[0], _row_y(l.pad[1], 0, True), l.pad[2], _row_y(l.pad[3], 0, True))
-        nets.wr(net).pin_drop(l.x, _row_y(l.y, 0, True), pad, track_y[net])
+        pad_ = l.pad and (l.pad[0], _row_y(l.pad[1], 0, True), l.pad[2], _row_y(l.pad[3], 0, True))
+        nets.wr(net).pin_drop(l.x, _row_y(l.y, 0, True), pad_, track_y[net])
 
-    # upper ends of the channel nets, on Metal4: AND plane pins, OR plane b pins, band columns
+    # upper ends of the channel nets, on Metal4: AND plane pins, OR plane b pins, column clocks
     for i in range(n_in):
         for nm, x1, x2 in A._lines(i):
             x, y = round((x1 + x2) / 2, 3), round(y_and + A.ROW_H / 2, 3)
@@ -344,35 +344,28 @@ def _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_an
         w.stack(x, y, 1, 4)
         w.wire("Metal4", x, y, x, track_y[f"b{j}"])
         w.via(3, x, track_y[f"b{j}"])
-    y_tr = round(yb - 0.35, 3)
-    for net, xs in cols.items():
+    # the column's clocks: its tap rows' bars (Metal1) joined by a Metal2 line each over the AND
+    # plane's last column, a Metal3 stub per tap row from the line to a via stack on the bar; the
+    # lowest tap row's stack goes on up to Metal4, down to the clock's channel track
+    taps = [round(y_col + t, 3) for t in cinfo["taps"]]
+    for net, key in (("CLK", "CLK"), ("clkd", "clkd")):
+        if key not in cinfo["bars"]:
+            continue
+        xl = round(w_and + CLK_X[0 if net == "CLK" else 1], 3)
+        xs = round(w_and + col_drop[net], 3)
         w = nets.wr(net)
-        for x in xs:
-            w.stack(x, y_tr, 2, 4)
-            w.wire("Metal4", x, y_tr, x, track_y[net])
-            w.via(3, x, track_y[net])
-
-    # the band rows' drops and columns, planned in _bands
-    for net, kind, args in shapes:
-        getattr(nets.wr(net), kind)(*args)
-    # a_k: Metal1 from the AND plane's edge to its via stack at x_ap, Metal3 on to its slot;
-    # c_k: Metal3 from the slot to the OR plane's c pad, a Metal2 jog to the pad's height
-    xc_pad = round(x_or + 0.42, 3)
-    or_rows_y = A._or_rows(n_p, 16)
-    for k, y in enumerate(y_k):
-        w = nets.wr(f"a{k}")
-        w.box("Metal1", w_and - 0.01, y - 0.08, x_ap + 0.145, y + 0.08)
-        w.box("Metal1", x_ap - 0.145, y - 0.105, x_ap + 0.145, y + 0.105)
-        w.stack(x_ap, y, 1, 3, vertical=True)
-        w.wire("Metal3", x_ap, y, slot_of[k]["a_end"], y)
-        ry, mirror = or_rows_y[k]
-        cy = round(y_or + ry + (A.ROW_H - sum(A.C_Y) / 2 if mirror else sum(A.C_Y) / 2), 3)
-        w = nets.wr(f"c{k}")
-        w.wire("Metal3", slot_of[k]["c_x"], y, xc_pad, y)
-        w.via(2, xc_pad, y)
-        w.via(1, xc_pad, cy)
-        lo, hi = sorted((y, cy))
-        w.box("Metal2", xc_pad - 0.17, lo - END, xc_pad + 0.17, hi + END)
+        yb = [round(t + D.BAR_Y[key], 3) for t in taps]
+        for y in yb:
+            w.via(1, xs, y)
+            w.box("Metal1", xs - 0.145, y - 0.13, xs + 0.145, y + 0.13)
+            w.via(2, xs, y)
+            w.pad("Metal2", xs, y)
+            w.wire("Metal3", xl, y, xs, y)
+            w.via(2, xl, y)
+        w.wire("Metal2", xl, yb[0], xl, yb[-1])
+        w.via(3, xs, yb[0])
+        w.wire("Metal4", xs, yb[0], xs, track_y[net])
+        w.via(3, xs, track_y[net])
 
     # the channel's tracks: from the leftmost to the rightmost via on each
     for net, y in track_y.items():
@@ -380,31 +373,34 @@ def _route(lib, plan, variant, n_in, n_out, n_p, y_k, track_y, y_and, y_or, w_an
         if xs:
             nets.wr(net).wire("Metal3", min(xs), y, max(xs), y)
 
-    # supplies
-    y_top = round(yb + n_bands * H, 3)
-    taps = [round(y_and + ty + A.TAP_H / 2, 3) for ty in A.and_tap_rows_y(n_p, pins_below=True)]
+    # supplies: Metal2 spines over row 0's left tap; VSS joins every AND tap row's band (Metal1,
+    # which the column's tap rows carry on to its VSS ties and straps); VDD joins, on Metal3 in
+    # every column tap row, each of the column's VDD straps
+    y_top = round(y_col + cinfo["taps"][-1] + A.TAP_H, 3)
+    and_taps = [round(y_and + ty + A.TAP_H / 2, 3) for ty in A.and_tap_rows_y(n_p + pad, pins_below=True)]
     vss, vdd = nets.wr("VSS"), nets.wr("VDD")
-    vss.box("Metal2", x_vss - 0.15, H - END, x_vss + 0.15, max(y_top, *taps) + END)
-    # row 0's VDD via sits 0.1 up its rail, so the spine's end keeps Mn.b from whatever Metal2
-    # lies under row 0 (a TMR row's flop wiring reaches 0.32 below it)
-    vdd.box("Metal2", x_vdd - 0.15, 0.1 - END, x_vdd + 0.15, y_top + END)
+    vss.wire("Metal2", x_vss, H, x_vss, max(and_taps))
     vss.via(1, x_vss, H)
-    vdd.via(1, x_vdd, 0.1)
-    for i in range(n_bands + 1):                      # band rails: VSS on even boundaries
-        y = round(yb + i * H, 3)
-        w, xs = (vss, x_vss) if i % 2 == 0 else (vdd, x_vdd)
-        w.box("Metal1", xs - 0.15, y - T.RAIL_HW, xb + 0.01, y + T.RAIL_HW)
-        w.via(1, xs, y)
-    rails = [round(yb + i * H, 3) for i in range(0, n_bands + 1, 2)]
-    for yc in taps:                                   # the AND plane's tap rows
-        near = [y for y in rails if abs(y - yc) < 1.0]
-        lo, hi = min([yc, *near]), max([yc, *near])   # a rail close by: one piece of Metal1
-        vss.box("Metal1", w_and, lo - T.RAIL_HW, x_vss + 0.15, hi + T.RAIL_HW)
-        if not near:
-            vss.via(1, x_vss, yc)
+    for yc in and_taps:
+        vss.box("Metal1", x_vss - 0.145, yc - 0.30, -0.01, yc + 0.30)
+        vss.via(1, x_vss, yc)
+    vstraps = [round(w_and + (x1 + x2) / 2, 3) for net, x1, x2 in cinfo["pair"].strips if net == "VDD"]
+    y_v = [round(y_col + t + VDD_BAR_Y, 3) for t in cinfo["taps"]]
+    # on row 0's VDD rail at the TMR rows' VDD spine's place (the same via when there are TMR
+    # rows, which the spine then continues down to)
+    vdd.wire("Metal2", x_vdd, 0.0, x_vdd, max(y_v))
+    vdd.via(1, x_vdd, 0.0)
+    for y in y_v:
+        vdd.wire("Metal3", x_vdd, y, max(vstraps), y)
+        vdd.via(2, x_vdd, y)
+        for xv in vstraps:
+            vdd.via(2, xv, y)
     tx = x_or + 0.84                                  # the OR plane's tap column, down to row 0
     vss.box("Metal1", tx + 0.02, H, tx + A.OR_TAP_W - 0.02, y_or + 0.01)
     return dict(nets=nets, x_or=x_or, row0=row0, y_top=y_top)
+
+
+VDD_BAR_Y = 0.35             # the VDD Metal3 in a column tap row: below its ties' Via1 (0.70)
 
 
 # --- TMR rows: a zapla_tmrdff per output below row 0 ---------------------------------------------
@@ -624,90 +620,6 @@ def _or_height(n_p: int) -> float:
     return y + A.ROW_H
 
 
-def _bands(lib: Lib, slot_cells, variant, y_k, yb, xb, slot_w):
-    """Assign products to band rows and slots and plan their drops and columns for band rows
-    starting at yb. Returns (yb, n_bands, n_slots, slot_of, columns, shapes) or raises
-    DesignError when a drop would meet another net's."""
-    top_y = max(y_k) + 2 * TRACK
-    n_bands = max(1, math.ceil((top_y - yb) / H))
-    if min(y_k) - TRACK < yb:
-        raise DesignError("products below the band rows")
-    band = [int((y - yb) // H) for y in y_k]
-    per = {}
-    for k, b in enumerate(band):
-        per.setdefault(b, []).append(k)
-    n_slots = max(len(v) for v in per.values())
-    # one slot's pins, planned once for a whole band row (every row alike)
-    want = []
-    x = xb + TAP_W
-    for s in range(n_slots):
-        for c in slot_cells:
-            pins = {"zapla_pdrv": ("A", "CLK", "CUT"), "zapla_pdrv_blair": ("A", "CLK"),
-                    "zapla_condeval": ("A", "CLKD_B", "CUT"), "zapla_ifc": ("A", "C")}[c]
-            for p in pins:
-                want.append((f"{s}:{c}:{p}", round(x, 3), lib.landings(c, p)))
-            x += lib.width(c)
-    got = pick_columns(want)
-    shapes = []           # (net, Wiring method, args)
-    slot_of = {}
-    y_top_pin = {}
-    for b, ks in per.items():
-        y_row, mirror = round(yb + b * H, 3), b % 2 == 1
-        for s, k in enumerate(sorted(ks, key=lambda k: y_k[k])):
-            yk, ycut = y_k[k], round(y_k[k] + TRACK, 3)
-            a_x, c_x = [], None
-            for key, l in got.items():
-                ss, c, p = key.split(":")
-                if int(ss) != s:
-                    continue
-                ly_ = _row_y(l.y, y_row, mirror)
-                pad = l.pad and (l.pad[0], _row_y(l.pad[1], y_row, mirror), l.pad[2],
-                                 _row_y(l.pad[3], y_row, mirror))
-                if p == "A":
-                    shapes.append((f"a{k}", "pin_drop", (l.x, ly_, pad, yk)))
-                    a_x.append(l.x)
-                elif p == "CUT":
-                    shapes.append((f"cut{k}", "pin_drop", (l.x, ly_, pad, ycut)))
-                elif p == "C":
-                    shapes.append((f"c{k}", "pin_drop", (l.x, ly_, pad, yk)))
-                    c_x = l.x
-            cut_x = [l.x for key, l in got.items() if key.startswith(f"{s}:") and key.endswith(":CUT")]
-            if cut_x:
-                shapes.append((f"cut{k}", "wire", ("Metal3", min(cut_x), ycut, max(cut_x), ycut)))
-            slot_of[k] = {"a_end": max(a_x), "c_x": c_x, "band": b, "slot": s}
-    # the columns: a Via1 on every band row's pin, Metal2 from below the lowest row to the top one
-    cols_used = {}
-    for net, pin in (("CLK", "CLK"), ("clkd_b", "CLKD_B")):
-        for key, l in got.items():
-            if not key.endswith(f":{pin}"):
-                continue
-            ys = []
-            s = int(key.split(":")[0])
-            for b in range(n_bands):
-                if not any(v["band"] == b and v["slot"] == s for v in slot_of.values()):
-                    continue
-                y_row, mirror = round(yb + b * H, 3), b % 2 == 1
-                y = _row_y(l.y, y_row, mirror)
-                pad = l.pad and (l.pad[0], _row_y(l.pad[1], y_row, mirror), l.pad[2],
-                                 _row_y(l.pad[3], y_row, mirror))
-                shapes.append((net, "via", (1, l.x, y)))
-                if pad:
-                    shapes.append((net, "box", ("Metal1", *pad)))
-                ys.append(y)
-            if ys:
-                shapes.append((net, "wire", ("Metal2", l.x, round(yb - 0.35, 3), l.x, max(ys))))
-                cols_used.setdefault(net, []).append(l.x)
-    cols = {n: sorted(xs) for n, xs in cols_used.items()}
-    # would any two nets' Metal2 or Metal3 meet?  (checked on the shapes alone, before drawing)
-    probe = Nets()
-    for net, kind, args in shapes:
-        getattr(probe.wr(net), kind)(*args)
-    bad = probe.conflicts()
-    if bad:
-        raise DesignError("; ".join(bad[:4]))
-    return yb, n_bands, n_slots, slot_of, cols, shapes
-
-
 # --- shapes by net, so conflicts between nets are found before the kit's DRC -----------------
 class NetWiring(Wiring):
     """A Wiring that records its shapes under one net instead of drawing them."""
@@ -788,10 +700,14 @@ def _subckt(name: str) -> tuple[list[str], str]:
 
 def netlist(and_rows: list[str], or_rows: list[str], variant: str, name: str,
             tmr: bool = False) -> str:
+    """The macro's LVS netlist from its personality and the cells' independently written
+    schematics: row cells as instances, the driver column's devices inline from its tiles'
+    schematics (zapla.pla.column.column_devices), the planes' crosspoints as devices."""
+    from zapla.pla.column import column_devices
     n_in, n_out = len(and_rows[0]), len(or_rows[0])
-    used = ["zapla_inbuf", "zapla_outbuf", *VARIANTS[variant]]
+    used = ["zapla_inbuf", "zapla_outbuf"]
     if variant == "condeval":
-        used.append(CHAIN)
+        used += [CHAIN, CLKD_INV]
     if tmr:
         used.append(TMR)
     ports = {n: _subckt(n)[0] for n in used}
@@ -812,13 +728,9 @@ def netlist(and_rows: list[str], or_rows: list[str], variant: str, name: str,
         lines.append(inst(f"IB{i}", "zapla_inbuf", A=f"IN{i}", XC=f"xc{i}", XT=f"xt{i}", **pw))
     if variant == "condeval":
         lines.append(inst("DLY", CHAIN, CLK="CLK", CLKD_B="clkd_b", **pw))
+        lines.append(inst("DLYI", CLKD_INV, A="clkd_b", Y="CLKD", **pw))
+    lines += column_devices(len(and_rows), variant)
     for k, r in enumerate(and_rows):
-        if variant == "condeval":
-            lines.append(inst(f"PD{k}", "zapla_pdrv", A=f"a{k}", CLK="CLK", CUT=f"cut{k}", **pw))
-            lines.append(inst(f"CE{k}", "zapla_condeval", A=f"a{k}", CLKD_B="clkd_b", CUT=f"cut{k}", **pw))
-        else:
-            lines.append(inst(f"PD{k}", "zapla_pdrv_blair", A=f"a{k}", CLK="CLK", **pw))
-        lines.append(inst(f"IF{k}", "zapla_ifc", A=f"a{k}", C=f"c{k}", **pw))
         for i, ch in enumerate(r):
             if ch != "-":
                 g = f"xc{i}" if ch == "1" else f"xt{i}"
@@ -891,10 +803,10 @@ def main() -> int:
              "(`--no_density`) on the whole array; kit LVS (deep mode) against a netlist written "
              "from the personality and the cells' independently written schematics. Written by "
              "`make testarray`.", "",
-             "| driver | size um | area um2 | band rows x slots | DRC | LVS |", "|---|---|---|---|---|---|"]
+             "| driver | size um | area um2 | driver column um (um2 per line) | DRC | LVS |", "|---|---|---|---|---|---|"]
     for v, r in rows.items():
-        lines.append(f"| {v} | {r['width']} x {r['height']} | {r['area']} | {r['bands']} x {r['slots']} "
-                     f"| {r['drc']} | {r['lvs']} |")
+        lines.append(f"| {v} | {r['width']} x {r['height']} | {r['area']} | {r['column_width']} "
+                     f"({r['driver_um2_per_line']}) | {r['drc']} | {r['lvs']} |")
     lines += ["", f"Generation of both layouts and netlists: {gen:.1f} s.", ""]
     (ROOT / "reports" / "test_array.md").write_text("\n".join(lines))
     return 0 if all(r["clean"] for r in rows.values()) else 1
