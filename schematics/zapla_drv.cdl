@@ -8,25 +8,25 @@
 * layout.
 .SUBCKT zapla_drv A0 A1 CLK CLKD C0 C1 VDD VSS
 MD0 A0 CLK VSS VSS sg13_lv_nmos W=0.40u L=0.13u
-MPC0 M0 CLK VDD VDD sg13_lv_pmos W=0.80u L=0.13u
-MPX0 A0 CUT0 M0 VDD sg13_lv_pmos W=0.80u L=0.13u
+MPC0 M0 CLK VDD VDD sg13_lv_pmos W=0.83u L=0.13u
+MPX0 A0 CUT0 M0 VDD sg13_lv_pmos W=0.83u L=0.13u
 MN10 CUT0 CLKD VSS VSS sg13_lv_nmos W=0.40u L=0.13u
 MN20 CUT0 A0 VSS VSS sg13_lv_nmos W=0.40u L=0.13u
-MP10 N10 CLKD VDD VDD sg13_lv_pmos W=0.95u L=0.13u
-MP20 CUT0 A0 N10 VDD sg13_lv_pmos W=0.95u L=0.13u
+MP10 N10 CLKD VDD VDD sg13_lv_pmos W=0.50u L=0.13u
+MP20 CUT0 A0 N10 VDD sg13_lv_pmos W=0.50u L=0.13u
 MN00 AN0 A0 VSS VSS sg13_lv_nmos W=0.40u L=0.13u
-MP00 AN0 A0 VDD VDD sg13_lv_pmos W=0.60u L=0.13u
+MP00 AN0 A0 VDD VDD sg13_lv_pmos W=0.40u L=0.13u
 MNC0 C0 AN0 VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 MPC10 C0 AN0 VDD VDD sg13_lv_pmos W=0.75u L=0.13u
 MD1 A1 CLK VSS VSS sg13_lv_nmos W=0.40u L=0.13u
-MPC1 M1 CLK VDD VDD sg13_lv_pmos W=0.80u L=0.13u
-MPX1 A1 CUT1 M1 VDD sg13_lv_pmos W=0.80u L=0.13u
+MPC1 M1 CLK VDD VDD sg13_lv_pmos W=0.83u L=0.13u
+MPX1 A1 CUT1 M1 VDD sg13_lv_pmos W=0.83u L=0.13u
 MN11 CUT1 CLKD VSS VSS sg13_lv_nmos W=0.40u L=0.13u
 MN21 CUT1 A1 VSS VSS sg13_lv_nmos W=0.40u L=0.13u
-MP11 N11 CLKD VDD VDD sg13_lv_pmos W=0.95u L=0.13u
-MP21 CUT1 A1 N11 VDD sg13_lv_pmos W=0.95u L=0.13u
+MP11 N11 CLKD VDD VDD sg13_lv_pmos W=0.50u L=0.13u
+MP21 CUT1 A1 N11 VDD sg13_lv_pmos W=0.50u L=0.13u
 MN01 AN1 A1 VSS VSS sg13_lv_nmos W=0.40u L=0.13u
-MP01 AN1 A1 VDD VDD sg13_lv_pmos W=0.60u L=0.13u
+MP01 AN1 A1 VDD VDD sg13_lv_pmos W=0.40u L=0.13u
 MNC1 C1 AN1 VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 MPC11 C1 AN1 VDD VDD sg13_lv_pmos W=0.75u L=0.13u
 .ENDS

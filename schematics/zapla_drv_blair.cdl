@@ -7,13 +7,13 @@
 MD0 A0 CLK VSS VSS sg13_lv_nmos W=0.40u L=0.13u
 MPC0 A0 CLK VDD VDD sg13_lv_pmos W=0.40u L=0.13u
 MN00 AN0 A0 VSS VSS sg13_lv_nmos W=0.40u L=0.13u
-MP00 AN0 A0 VDD VDD sg13_lv_pmos W=0.60u L=0.13u
+MP00 AN0 A0 VDD VDD sg13_lv_pmos W=0.40u L=0.13u
 MNC0 C0 AN0 VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 MPC10 C0 AN0 VDD VDD sg13_lv_pmos W=0.75u L=0.13u
 MD1 A1 CLK VSS VSS sg13_lv_nmos W=0.40u L=0.13u
 MPC1 A1 CLK VDD VDD sg13_lv_pmos W=0.40u L=0.13u
 MN01 AN1 A1 VSS VSS sg13_lv_nmos W=0.40u L=0.13u
-MP01 AN1 A1 VDD VDD sg13_lv_pmos W=0.60u L=0.13u
+MP01 AN1 A1 VDD VDD sg13_lv_pmos W=0.40u L=0.13u
 MNC1 C1 AN1 VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 MPC11 C1 AN1 VDD VDD sg13_lv_pmos W=0.75u L=0.13u
 .ENDS

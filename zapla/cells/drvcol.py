@@ -189,8 +189,13 @@ def half_spec(blair: bool) -> Half:
 
 
 # device widths (um, L 0.13): schematics/zapla_drv.cdl and zapla_drv_blair.cdl state the same
-W = {"MD": 0.40, "MN1": 0.40, "MN2": 0.40, "N0": 0.40, "N1": 0.50, "MP1": 0.95, "MPC": 0.80,
-     "P0": 0.60, "P1": 0.75, "MPC_B": 0.40}
+# MPC/MPX as wide as MPX's poly contact above it allows under the next tile's a bar (0.835);
+# MP1/MP2 (only cut's rise, which ends the short-circuit current, hangs on them) and P0 (a's
+# fall, outside the critical path) small, so a carries little beyond its pull-downs: the
+# critical-path bench (make array) puts conditional evaluation at +9.9 % over Blair at tt with
+# these, +12.6 % with MPC 0.80, MP1 0.95, P0 0.60
+W = {"MD": 0.40, "MN1": 0.40, "MN2": 0.40, "N0": 0.40, "N1": 0.50, "MP1": 0.50, "MPC": 0.83,
+     "P0": 0.40, "P1": 0.75, "MPC_B": 0.40}
 
 ACT_B = rule("Act.b")
 WELL_GAP = rule("NW.d") + rule("NW.c")        # N+ Activ to NWell to P+ Activ: 0.62

@@ -1,16 +1,20 @@
 """Critical path of the dynamic NOR-NOR PLA, as in Conditional-evaluation dynamic CMOS PLA,
 section 3, Fig. 2: one AND-plane pull-down driven, the others grounded,
 the product line's driver (conditional evaluation or Blair-style), the plane interface, one
-OR-plane pull-down driven by it with the others grounded, and the output buffer.
+OR-plane pull-down driven by it with the others off, and the output buffer.
 
 CLK high pre-discharges a and pre-charges b; CLK low evaluates. The input alternates high and low
 from cycle to cycle (the paper's 50 % input probability) and changes while CLK is high.
 
-netlists="extracted" (the default, used by the report and the tests): the row cells' klayout-pex
-extractions (build/pex, `make pex`), instanced in their .SUBCKT port order, and a generated
-product line, output line and the other stage counts' delay chains, drawn, signed off and
-extracted by zapla.char.array_pex. netlists="schematic": the independently written schematics,
-one tile schematic per pull-down.
+netlists="extracted" (the default, used by the report and the tests): the driver as the macro
+draws it, a slice of N_OR product lines (an AND plane of N_AND inputs, the driver column, an OR
+plane of N_OR outputs) drawn, signed off and extracted by zapla.char.array_pex, with the delay
+chain, the column's delayed-clock inverter (zapla_inv_2) and the output buffer from the row
+cells' klayout-pex extractions (build/pex, `make pex`), instanced in their .SUBCKT port order.
+netlists="schematic": the same from the independently written schematics (the slice's netlist
+from its personality and the tiles' schematics). netlists="rowcells": the row-cell drivers
+zapla_pdrv / zapla_pdrv_blair with zapla_condeval and zapla_ifc (extracted) on a generated
+product line and output line, their own proof (the macro no longer uses them).
 """
 import json
 import re
@@ -33,9 +37,10 @@ CYCLES = 4
 # first (the race). A request below it is refused.
 MIN_STAGES = 1
 FREQS = (50.0, 100.0, 150.0, 200.0)
-# the dynamic row cells on the critical path, by the drivers whose runs prove them
-PROVES = {"zapla_pdrv": ("condeval",), "zapla_pdrv_blair": ("blair",),
-          "zapla_outbuf": ("condeval", "blair")}
+# the dynamic cells on the critical path, by the (driver, netlists) runs that prove them
+PROVES = {"zapla_pdrv": (("condeval", "rowcells"),), "zapla_pdrv_blair": (("blair", "rowcells"),),
+          "zapla_outbuf": (("condeval", "extracted"), ("blair", "extracted")),
+          "zapla_drv": (("condeval", "extracted"),), "zapla_drv_blair": (("blair", "extracted"),)}
 
 
 class ArrayError(ValueError):
@@ -87,7 +92,8 @@ class Result:
         return self.energy_pj * self.freq_mhz
 
 
-NETLISTS = ("extracted", "schematic")
+NETLISTS = ("extracted", "schematic", "rowcells")
+CLKD_INV = "zapla_inv_2"   # the driver column's delayed-clock inverter (zapla.pla.tiler.CLKD_INV)
 ROW_CELLS = ("zapla_pdrv", "zapla_pdrv_blair", "zapla_condeval", "zapla_ifc", "zapla_outbuf")
 
 
@@ -107,8 +113,51 @@ def _chain(stages: int) -> str:
 
 def _parts(driver: str, stages: int, netlists: str) -> tuple[list[str], list[str]]:
     """(subckt definitions or .include lines, instance lines) of the critical path."""
+    if netlists == "rowcells":
+        return _rowcell_parts(driver, stages)
     from zapla.char import array_pex as ap
     from zapla.library import subckt_ports as cdl_ports
+    chain = _chain(stages)
+    sl = ap.SLICE[driver]
+    # the slice: xt0 driven, every other input line grounded but the last complement line, which
+    # holds products 1.. false; line 0's a, c, cut brought out
+    nd = {"xt0": "x", f"xc{N_AND - 1}": "vdd", "b0": "b", "CLK": "clk", "CLKD": "clkd",
+          "a0": "a", "c0": "c", "cut0": "cut", "VDD": "vdd", "VSS": "vss"}
+    nd |= {f"xt{i}": "vss" for i in range(1, N_AND)} | {f"xc{i}": "vss" for i in range(N_AND - 1)}
+    cells = [chain, CLKD_INV] if driver == "condeval" else []
+    cells += ["zapla_outbuf"]
+    nodes = {chain: {"CLK": "clk", "CLKD_B": "clkd_b", "VDD": "vdd", "VSS": "vss"},
+             CLKD_INV: {"A": "clkd_b", "Y": "clkd", "VDD": "vdd", "VSS": "vss"},
+             "zapla_outbuf": {"B": "b", "CLK": "clk", "OUT": "out", "VDD": "vdd", "VSS": "vss"}}
+    inst_name = {chain: "XCH", CLKD_INV: "XCI", "zapla_outbuf": "XOB"}
+    subs, insts = [], []
+    if netlists == "extracted":
+        ap.ensure([stages] if stages != DLYCHAIN_STAGES else [])
+        net = ap.netlist(sl)
+        subs.append(f".include {net}")
+        ports = subckt_ports(net, sl)
+        insts.append(_inst("XSL", sl, ports, {k: v for k, v in nd.items() if k.lower() in {p.lower() for p in ports}}))
+        for n in cells:
+            net = ap.netlist(n)
+            subs.append(f".include {net}")
+            insts.append(_inst(inst_name[n], n, subckt_ports(net, n), nodes[n]))
+        return subs, insts
+    text = ap.slice_netlist(driver)
+    subs.append(cdl_to_spice(text))
+    ports = cdl_ports(text, sl)
+    insts.append(_inst("XSL", sl, ports, {k: v for k, v in nd.items() if k.lower() in {p.lower() for p in ports}}))
+    for n in cells:
+        text = dlychain_cdl(stages) if n == chain else (SCHEMATICS / f"{n}.cdl").read_text()
+        subs.append(cdl_to_spice(text))
+        insts.append(_inst(inst_name[n], n, cdl_ports(text, n), nodes[n]))
+    return subs, insts
+
+
+def _rowcell_parts(driver: str, stages: int) -> tuple[list[str], list[str]]:
+    """The row-cell drivers (zapla_pdrv or zapla_pdrv_blair, zapla_condeval, zapla_ifc), the
+    delay chain and the output buffer, extracted, on a generated product line of N_AND AND
+    tiles and output line of N_OR OR tiles (zapla.char.array_pex)."""
+    from zapla.char import array_pex as ap
     chain = _chain(stages)
     cells = {"condeval": ["zapla_pdrv", "zapla_condeval", chain], "blair": ["zapla_pdrv_blair"]}[driver]
     cells += ["zapla_ifc", "zapla_outbuf"]
@@ -121,29 +170,19 @@ def _parts(driver: str, stages: int, netlists: str) -> tuple[list[str], list[str
     inst_name = {"zapla_pdrv": "XDR", "zapla_pdrv_blair": "XDR", "zapla_condeval": "XCE",
                  chain: "XCH", "zapla_ifc": "XIF", "zapla_outbuf": "XOB"}
     subs, insts = [], []
-    if netlists == "extracted":
-        ap.ensure([stages] if stages != DLYCHAIN_STAGES else [])
-        for n in cells + [ap.AND_LINE, ap.OR_LINE]:
-            net = ap.netlist(n)
-            subs.append(f".include {net}")
-            if n == ap.AND_LINE:       # xt0 driven, the other 15 gates and every xc grounded
-                nd = {"a0": "a", "xt0": "x", "VSS": "vss"}
-                nd |= {f"xt{i}": "vss" for i in range(1, N_AND)} | {f"xc{i}": "vss" for i in range(N_AND)}
-                insts.append(_inst("XAND", n, subckt_ports(net, n), nd))
-            elif n == ap.OR_LINE:      # c0 from zapla_ifc, the other 7 grounded
-                nd = {"b0": "b", "c0": "c", "VSS": "vss"} | {f"c{k}": "vss" for k in range(1, N_OR)}
-                insts.append(_inst("XORL", n, subckt_ports(net, n), nd))
-            else:
-                insts.append(_inst(inst_name[n], n, subckt_ports(net, n), nodes[n]))
-        return subs, insts
-    # the independently written schematics: one tile schematic per pull-down
-    for n in cells:
-        text = dlychain_cdl(stages) if n == chain else (SCHEMATICS / f"{n}.cdl").read_text()
-        subs.append(cdl_to_spice(text))
-        insts.append(_inst(inst_name[n], n, cdl_ports(text, n), nodes[n]))
-    subs += [cdl_to_spice((SCHEMATICS / f"{n}.cdl").read_text()) for n in ("zapla_and_0", "zapla_or_1")]
-    insts += ["XA0 a x xnc vss zapla_and_0"] + [f"XA{i} a vss xnc vss zapla_and_0" for i in range(1, N_AND)]
-    insts += ["XO0 b c vss zapla_or_1"] + [f"XO{i} b vss vss zapla_or_1" for i in range(1, N_OR)]
+    ap.ensure([stages] if stages != DLYCHAIN_STAGES else [])
+    for n in cells + [ap.AND_LINE, ap.OR_LINE]:
+        net = ap.netlist(n)
+        subs.append(f".include {net}")
+        if n == ap.AND_LINE:       # xt0 driven, the other 15 gates and every xc grounded
+            nd = {"a0": "a", "xt0": "x", "VSS": "vss"}
+            nd |= {f"xt{i}": "vss" for i in range(1, N_AND)} | {f"xc{i}": "vss" for i in range(N_AND)}
+            insts.append(_inst("XAND", n, subckt_ports(net, n), nd))
+        elif n == ap.OR_LINE:      # c0 from zapla_ifc, the other 7 grounded
+            nd = {"b0": "b", "c0": "c", "VSS": "vss"} | {f"c{k}": "vss" for k in range(1, N_OR)}
+            insts.append(_inst("XORL", n, subckt_ports(net, n), nd))
+        else:
+            insts.append(_inst(inst_name[n], n, subckt_ports(net, n), nodes[n]))
     return subs, insts
 
 
@@ -254,8 +293,9 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
     counts = range(MIN_STAGES, DLYCHAIN_STAGES + 1)
     array_pex.build(counts)
     tt, ss = "typ_1p20V_25C", "slow_1p08V_125C"
-    X, S = "extracted", "schematic"
-    jobs = {(d, c, 200.0, DLYCHAIN_STAGES, X) for d in ("condeval", "blair") for c in (tt, ss)}
+    X, S, R = "extracted", "schematic", "rowcells"
+    jobs = {(d, c, 200.0, DLYCHAIN_STAGES, nl) for d in ("condeval", "blair") for c in (tt, ss)
+            for nl in (X, R)}
     jobs |= {("condeval", ss, 200.0, n, X) for n in counts}
     if not checks_only:
         jobs |= {(d, c, 200.0, DLYCHAIN_STAGES, S) for d in ("condeval", "blair") for c in (tt, ss)}
@@ -280,8 +320,12 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
             dr: {c: {"ok": r(dr, c).ok, "netlists": r(dr, c).netlists, "stages": r(dr, c).stages,
                      "delay_ns": round(r(dr, c).delay_ns, 4)} for c in (tt, ss)}
             for dr in ("condeval", "blair")},
-        # the dynamic row cells this bench proves after extraction (their functional verdict)
-        "cells": {c: {"clean": all(by_driver[d] for d in ds)} for c, ds in PROVES.items()}}
+        # the dynamic cells this bench proves after extraction (their functional verdict): the
+        # column's tiles and the output buffer in the slice, the row-cell drivers on their own
+        "cells": {c: {"clean": all(r(d, cc, nl=nl).ok for d, nl in ds for cc in (tt, ss))}
+                  for c, ds in PROVES.items()},
+        "rowcells": {dr: {c: {"ok": r(dr, c, nl=R).ok, "delay_ns": round(r(dr, c, nl=R).delay_ns, 4)}
+                          for c in (tt, ss)} for dr in ("condeval", "blair")}}
     ok = all(x.ok for x in rows) and all(chains_ss.values()) and d <= 0.10
     if checks_only:
         _write_results(results)
@@ -293,11 +337,14 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
     cost = {nl: r("condeval", tt, nl=nl).delay_ns / r("blair", tt, nl=nl).delay_ns - 1 for nl in (X, S)}
     lines = ["# PLA critical path (extracted netlists)", "",
              "The critical path of Conditional-evaluation dynamic CMOS PLA, section 3, Fig. 2, on extracted "
-             "netlists (klayout-pex 2.5D RC): the row cells zapla_pdrv or zapla_pdrv_blair, "
-             "zapla_condeval, zapla_dlychain, zapla_ifc and zapla_outbuf from `make pex`; a product "
-             f"line of {N_AND} AND tiles (one gate driven, the others grounded) and an output line "
-             f"of {N_OR} OR tiles (one driven by zapla_ifc, the others grounded), generated by "
-             "zapla.cells.array, signed off (kit DRC and LVS) and extracted by zapla.char.array_pex. "
+             "netlists (klayout-pex 2.5D RC): the driver as the macro draws it, in a slice of "
+             f"{N_OR} product lines (an AND plane of {N_AND} inputs, the driver column's tiles "
+             f"zapla_drv or zapla_drv_blair, an OR plane of {N_OR} outputs; line 0 has a pull-down "
+             "on every input's true line, one driven and the others grounded, and one on output "
+             f"line b0, which the other {N_OR - 1} lines' pull-downs load), generated by "
+             "zapla.cells.column, signed off (kit DRC, deep LVS) and extracted by "
+             "zapla.char.array_pex; zapla_dlychain, the column's delayed-clock inverter "
+             "zapla_inv_2 and zapla_outbuf from `make pex`. "
              f"Delay chain of {DLYCHAIN_STAGES} stages, 10 fF on the output, 200 MHz. The input "
              "alternates low/high each cycle (product true when it is low). Written by `make array-report`; "
              "waveforms (CLK, a, cut, out) in build/array/critical_path_<corner>.png.", "",
@@ -335,6 +382,16 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
     for c in (tt, ss):
         for dr in ("condeval", "blair"):
             x = r(dr, c, nl=S)
+            lines.append(f"| {x.driver} | {x.corner} | {_outs(x)} | {'yes' if x.ok else 'NO'} | "
+                         f"{x.delay_ns:.3f} | {x.energy_pj * 1000:.1f} |")
+    lines += ["", "The row-cell drivers zapla_pdrv and zapla_pdrv_blair (with zapla_condeval, zapla_ifc "
+              f"and zapla_outbuf), which the macro no longer uses, on a generated product line of "
+              f"{N_AND} AND tiles and output line of {N_OR} OR tiles, all extracted (their own proof):", "",
+              "| driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |",
+              "|---|---|---|---|---|---|"]
+    for c in (tt, ss):
+        for dr in ("condeval", "blair"):
+            x = r(dr, c, nl=R)
             lines.append(f"| {x.driver} | {x.corner} | {_outs(x)} | {'yes' if x.ok else 'NO'} | "
                          f"{x.delay_ns:.3f} | {x.energy_pj * 1000:.1f} |")
     lines += [""]

@@ -21,14 +21,19 @@ class ExtractionError(RuntimeError):
     pass
 
 
-def extract(gds: Path, cdl: Path, top: str, out: Path) -> Path:
-    """Extract `top` to `out` (a .pex.spice file); raise naming the cell if kpex fails."""
+def extract(gds: Path, cdl: Path, top: str, out: Path, mode: str = "RC") -> Path:
+    """Extract `top` to `out` (a .pex.spice file); raise naming the cell if kpex fails. mode
+    "CC" (capacitance only) for layouts whose devices reach a supply only through an Activ
+    strip, which kpex's RC mode does not model (it then finds a source off its net's resistor
+    network and refuses the netlist): the driver column and the planes' strips."""
+    if mode not in ("RC", "CC"):
+        raise ExtractionError(f"{top}: unknown extraction mode {mode!r}: RC or CC")
     run_dir = out.with_name(out.name.replace(".pex.spice", "") + "_kpex")
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     env = tool_env()
-    cmd = [str(KPEX), "extract", "--pdk", KIT_NAME, "--2.5D", "--mode", "RC", "--threads", "1",
+    cmd = [str(KPEX), "extract", "--pdk", KIT_NAME, "--2.5D", "--mode", mode, "--threads", "1",
            "--gds", str(gds), "--cell", top, "--schematic", str(cdl), "--out-dir", str(run_dir),
            "-o", str(out)]
     with open(run_dir / "kpex.log", "w") as log:

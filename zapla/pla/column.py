@@ -1,225 +1,144 @@
-"""The PLA's driver column as a macro block: pair tiles (zapla.cells.drvcol) between tap rows
-level with the AND plane's, its netlist written from the personality's size and the tiles'
-independently written schematics, and the slice a column sits in (AND plane | column | OR plane)
-for its sign-off.
+"""Sign-off of the driver column (zapla.cells.column, zapla.cells.drvcol), as for every cell:
 
-    python -m zapla.pla.column      # kit DRC and LVS of slices of 16 and 17 product lines, both
-                                    # drivers; XOR of the tiles against the kit's cells;
-                                    # reports/drvcol.md, build/drvcol/results.json
+    python -m zapla.pla.column      # `make drvcol`
 
-docs/array.md (Driver column) gives the tile, the pitch, the tap rows and the rules behind them.
+- kit DRC (`--no_density`) and kit LVS (deep) of slices of 16 and of 17 product lines (AND
+  plane | column | OR plane, with their tap rows; 17 crosses a tap row and ends in the one-line
+  tile), both drivers, against netlists written from each slice's personality and the tiles'
+  independently written schematics;
+- the XOR of every tile (two-line, one-line, tap row; both drivers) against every kit standard
+  cell in four orientations;
+- klayout-pex of the 16-line slices (flat, their own pins only; 2.5D, capacitance only, as the
+  macro's, since the strips' Activ is outside kpex's resistance model): the extracted netlist
+  must hold every device of the slice's netlist;
+- the tiles' size: driver area per product line.
+Verdicts in build/drvcol/results.json, reports/drvcol.md. The LEF of the tiles is in
+lef/zapla_array.lef (zapla.views.tile_lef); their function after extraction is the critical-path
+bench's (zapla.char.array_bench, `make array`).
 """
 import json
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import klayout.db as db
-
-from zapla import tech as T
-from zapla.cells import array as A
+from zapla.cells import column as C
 from zapla.cells import drvcol as D
-from zapla.cells.draw import DesignError
+from zapla.cells.array import ROW_H
 
 ROOT = Path(__file__).resolve().parents[2]
-SCHEMATICS = ROOT / "schematics"
 OUT = ROOT / "build" / "drvcol"
-VARIANTS = {"condeval": False, "blair": True}
-MAX_ROWS = 256
-TAP_EVERY = 16
-LU = T.rule("LU.b")                  # = LU.a: every Activ within 20 um of a tie
+SIZES = (16, 17)                    # one segment of tap rows, and one row past it (odd: the one-line tile)
 
 
-def tile_names(blair: bool) -> tuple[str, str]:
-    base = "zapla_drv_blair" if blair else "zapla_drv"
-    return base, base + "_1"
+def _devices(cdl: str) -> int:
+    return sum(1 for l in cdl.splitlines() if l[:1] in "MX")
 
 
-def check(n: int, variant: str, tap_every: int = TAP_EVERY) -> None:
-    """Refuse what the column cannot build: an unknown driver, no line, more lines than
-    MAX_ROWS, or tap rows too far apart for every device to have a tie within LU.a/LU.b."""
-    if variant not in VARIANTS:
-        raise DesignError(f"unknown driver variant {variant!r}: {' or '.join(VARIANTS)}")
-    if n < 1:
-        raise DesignError("driver column: at least one product line")
-    if n > MAX_ROWS:
-        raise DesignError(f"driver column: {n} product lines, at most {MAX_ROWS}")
-    if tap_every < 2 or tap_every % 2:
-        raise DesignError(f"driver column: tap rows every {tap_every} rows: an even count of at "
-                          f"least 2 (a tile holds two rows)")
-    # the farthest device from a tie: half a segment of rows from the nearest tap row
-    reach = round(tap_every * A.ROW_H / 2, 3)
-    if reach > LU:
-        raise DesignError(f"driver column: tap rows every {tap_every} rows leave devices "
-                          f"{reach} um from a tie, over LU.a/LU.b ({LU} um)")
+def check_slice(n: int, variant: str, out: Path = OUT) -> dict:
+    """Kit DRC and deep LVS of the slice of n lines; for 16, its extraction too."""
+    from zapla.checks.drc import run_drc
+    from zapla.checks.lvs import run_lvs
+    ly, name, cdl, info = C.build_slice(n, variant)
+    out.mkdir(parents=True, exist_ok=True)
+    gds, net = out / f"{name}.gds", out / f"{name}.cdl"
+    ly.write(str(gds))
+    net.write_text(cdl)
+    d = run_drc(gds, name, out / "drc" / name)
+    l = run_lvs(gds, net, name, out / "lvs" / name, deep=True)
+    res = {"lines": n, "variant": variant, "drc": d.summary(), "lvs": l.summary(),
+           "clean": d.clean and l.clean, "tiles": [t for t, _, _ in info["tiles"]]}
+    if n == SIZES[0]:
+        res["pex"] = extract_slice(gds, net, name, cdl, out)
+        res["clean"] = res["clean"] and res["pex"]["ok"]
+    return res
 
 
-def column(n: int, variant: str = "condeval", tap_every: int = TAP_EVERY, name: str = "zapla_drvcol",
-           ly: db.Layout | None = None) -> tuple[db.Layout, db.Cell, dict]:
-    """n product lines' drivers in the AND plane's coordinates (and_plane with its pins on top:
-    tap row at y 0, product row k's bottom at and_row_y(k)): pair tiles, a one-line tile for an
-    odd n, a tap row level with each of the AND plane's. Returns the layout, the column's cell
-    and facts (width, tiles and their y, tap rows, the clock bars of a tap row)."""
-    check(n, variant, tap_every)
-    blair = VARIANTS[variant]
-    if ly is None:
-        ly = db.Layout()
-        ly.dbu = T.DBU
-    top = ly.create_cell(name)
-    two, one = tile_names(blair)
-    p2 = D.pair(blair, 2, two, ly)
-    tap = D.tap_row(p2, two + "_tap")
-    p1 = D.pair(blair, 1, one, ly) if n % 2 else None
-    um = lambda v: round(v / T.DBU)
-    tiles = []
-    for k in range(0, n, 2):
-        p = p2 if k + 1 < n else p1
-        y = A.and_row_y(k, tap_every)
-        top.insert(db.CellInstArray(p.cell.cell_index(), db.Trans(0, um(y))))
-        tiles.append((p.name, k, y))
-    taps = A.and_tap_rows_y(n + n % 2, tap_every)     # an odd n: the last tile's second row
-    for y in taps:
-        top.insert(db.CellInstArray(tap.cell_index(), db.Trans(0, um(y))))
-    return ly, top, dict(width=p2.width, tiles=tiles, taps=taps, pair=p2, bars=tap.bars)
+def extract_slice(gds: Path, net: Path, name: str, cdl: str, out: Path) -> dict:
+    """klayout-pex (2.5D, C only) of the slice flattened with its own pins: ok when it holds as
+    many devices as the slice's netlist."""
+    from zapla.char.array_pex import flat_copy
+    from zapla.checks.pex import ExtractionError, extract
+    pex = out / f"{name}.pex.spice"
+    try:
+        extract(flat_copy(gds, name, out / f"{name}_flat.gds"), net, name, pex, mode="CC")
+    except ExtractionError as e:
+        return {"ok": False, "why": str(e)}
+    got = sum(1 for l in pex.read_text().splitlines() if re.match(r"^[MX]", l) and "sg13_lv_" in l)
+    want = _devices(cdl)
+    return {"ok": got == want, "devices": got, "want": want}
 
 
-# --- netlists from the schematics ------------------------------------------------------------------
-def _subckt(name: str) -> tuple[list[str], list[list[str]]]:
-    """Ports and device lines (as token lists) of schematics/<name>.cdl."""
-    ports, devs = None, []
-    for line in (SCHEMATICS / f"{name}.cdl").read_text().splitlines():
-        t = line.split()
-        if not t or t[0].startswith("*"):
-            continue
-        if t[0].upper() == ".SUBCKT" and t[1] == name:
-            ports = t[2:]
-        elif t[0].upper() == ".ENDS":
-            break
-        elif ports is not None:
-            devs.append(t)
-    if ports is None:
-        raise DesignError(f"schematics/{name}.cdl has no .SUBCKT {name}")
-    return ports, devs
-
-
-def expand(name: str, inst: str, conn: dict) -> list[str]:
-    """The devices of schematic `name` for one instance, inline: ports to the nets in conn,
-    internal nets and device names prefixed with the instance's. Inline, not as subcircuit
-    instances: a tile's MD shares its source with the AND plane's strip, outside the tile, so
-    the tile alone is no circuit the LVS could match; the kit's LVS flattens it instead."""
-    ports, devs = _subckt(name)
-    missing = set(ports) - set(conn)
-    if missing:
-        raise DesignError(f"{name}: no connection for {sorted(missing)}")
-    out = []
-    for t in devs:
-        nets = [conn[x] if x in ports else f"{inst}_{x}" for x in t[1:5]]
-        out.append(" ".join([f"{t[0][0]}{inst}_{t[0][1:]}", *nets, *t[5:]]))
+def xor_tiles() -> dict:
+    """The tiles against every kit standard cell, four orientations: names of equal kit cells."""
+    from zapla.checks.xor import equal_kit_cells, kit_cells
+    import klayout.db as db
+    kit = kit_cells()
+    out = {}
+    OUT.mkdir(parents=True, exist_ok=True)
+    for variant in C.VARIANTS:
+        ly, col, _ = C.column(3, variant, name=f"xor_{variant}")
+        gds = OUT / f"tiles_{variant}.gds"
+        ly.write(str(gds))
+        for c in ly.each_cell():
+            if c.name.startswith("zapla_drv"):
+                out[c.name] = equal_kit_cells(gds, c.name, kit)
     return out
 
 
-def column_devices(n: int, variant: str, inst: str = "DRV") -> list[str]:
-    """The column's devices for product lines a0..a<n-1> -> c0..c<n-1>, from the tiles'
-    schematics (one zapla_drv per two lines, zapla_drv_1 for the last of an odd n)."""
-    two, one = tile_names(VARIANTS[variant])
-    lines = []
-    for k in range(0, n, 2):
-        conn = {"A0": f"a{k}", "C0": f"c{k}", "CLK": "CLK", "CLKD": "CLKD", "VDD": "VDD", "VSS": "VSS"}
-        if k + 1 < n:
-            conn |= {"A1": f"a{k + 1}", "C1": f"c{k + 1}"}
-        lines += expand(two if k + 1 < n else one, f"{inst}{k // 2}", conn)
-    return lines
+def tile_sizes() -> dict:
+    out = {}
+    for variant, blair in C.VARIANTS.items():
+        p = D.pair(blair)
+        out[p.name] = {"width_um": p.width, "height_um": D.PAIR_H,
+                       "um2_per_line": round(p.width * ROW_H, 3)}
+    return out
 
 
-# --- the slice: AND plane | column | OR plane ---------------------------------------------------------
-def slice_rows(n: int, n_in: int = 3, n_out: int = 2) -> tuple[list[str], list[str]]:
-    """A personality that uses every line and tells every line apart (the LVS matches each
-    product line by its crosspoints, not by a guess between equals): AND row k is k + 1 in base
-    3 over the inputs (1, 0, -), each product in one output."""
-    if n >= 3 ** n_in:
-        raise DesignError(f"slice personality: {n} distinct rows need more than {n_in} inputs")
-    chars = "-10"
-    and_rows = []
-    for k in range(n):
-        v, r = k + 1, ""
-        for _ in range(n_in):
-            r += chars[v % 3]
-            v //= 3
-        and_rows.append(r)
-    or_rows = ["".join("1" if j == k % n_out else "0" for j in range(n_out)) for k in range(n)]
-    return and_rows, or_rows
+def main() -> int:
+    from zapla.checks.kit import workers
+    t0 = time.time()
+    jobs = [(n, v) for v in C.VARIANTS for n in SIZES]
+    with ThreadPoolExecutor(workers()) as ex:
+        slices = dict(zip([f"{v}_{n}" for n, v in jobs], ex.map(lambda j: check_slice(*j), jobs)))
+    xor = xor_tiles()
+    sizes = tile_sizes()
+    res = {"slices": slices, "xor": xor, "sizes": sizes}
+    # per tile: clean when every slice of its driver is, and it equals no kit cell
+    for variant, blair in C.VARIANTS.items():
+        two, one = C.tile_names(blair)
+        ok = all(s["clean"] for s in slices.values() if s["variant"] == variant)
+        for t in (two, one):
+            res[t] = {"clean": ok and not xor.get(t) and t in xor, **sizes.get(t, {})}
+    res["pass"] = all(res[t]["clean"] for v, b in C.VARIANTS.items() for t in C.tile_names(b))
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "results.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    lines = ["# Driver column sign-off", "",
+             "Written by `make drvcol` (zapla.pla.column). Slices of 16 and of 17 product lines: the "
+             "AND plane (3 inputs, pins on top), the driver column (zapla.cells.column: pair tiles "
+             "between tap rows level with the AND plane's; 17 lines cross a tap row and end in the "
+             "one-line tile) and the OR plane (2 outputs), every product line told apart by its "
+             "crosspoints. Kit DRC (`--no_density`) and kit LVS (deep) against the netlist written "
+             "from the slice's personality and the tiles' schematics (schematics/zapla_drv*.cdl); "
+             "klayout-pex (2.5D, C only) of the 16-line slices; the XOR of every tile against the kit's "
+             "standard cells.", "",
+             "| slice | DRC | LVS | extraction |", "|---|---|---|---|"]
+    for k, s in slices.items():
+        px = s.get("pex")
+        pxs = "-" if px is None else (f"{px['devices']} devices of {px['want']}" if "devices" in px else px["why"])
+        lines.append(f"| {k} | {s['drc']} | {s['lvs']} | {pxs} |")
+    lines += ["", "| tile | size um | um2 per product line | equal kit cells |", "|---|---|---|---|"]
+    for t in sorted(xor):
+        sz = sizes.get(t)
+        lines.append(f"| {t} | " + (f"{sz['width_um']} x {sz['height_um']} | {sz['um2_per_line']}"
+                                      if sz else "- | -") + f" | {', '.join(xor[t]) or 'none'} |")
+    lines += ["", f"Run time: {time.time() - t0:.0f} s on {workers()} workers.", ""]
+    (ROOT / "reports" / "drvcol.md").write_text("\n".join(lines))
+    for k, s in slices.items():
+        print(f"  {k}: DRC {s['drc']}, LVS {s['lvs']}" + (f", pex {s['pex']}" if "pex" in s else ""))
+    return 0 if res["pass"] else 1
 
 
-def build_slice(n: int, variant: str, n_in: int = 3, n_out: int = 2) -> tuple[db.Layout, str, str, dict]:
-    """Layout and LVS netlist of a slice: the AND plane (pins on top) and the OR plane (its rows
-    level with the AND plane's) abutting the driver column of n lines; the column's c Metal1
-    runs on to the OR plane's c pads; its VSS ties reach the AND plane's tap-row band and the OR
-    plane's tap column. Top pins: the input lines, the output lines, CLK and CLKD on the lowest
-    tap row's bars, VDD on a strap, VSS on the AND plane's lowest tap row."""
-    and_rows, or_rows = slice_rows(n, n_in, n_out)
-    name = f"zapla_drvslice_{variant}_{n}"
-    ly = db.Layout()
-    ly.dbu = T.DBU
-    top = ly.create_cell(name)
-    _, col, info = column(n, variant, name=f"{name}_col", ly=ly)
-    w_and = n_in * A.AND_W
-    um = lambda v: round(v / T.DBU)
-    for sub, nm, x, y in ((A.and_plane(and_rows, f"{name}_and", pad_rows=n % 2), f"{name}_and", 0.0, 0.0),
-                          (A.or_plane(or_rows, f"{name}_or", gap_every=TAP_EVERY), f"{name}_or",
-                           w_and + info["width"], A.and_row_y(0))):
-        c = ly.create_cell(nm)
-        c.copy_tree(sub.cell(nm))
-        top.insert(db.CellInstArray(c.cell_index(), db.Trans(um(x), um(y))))
-    top.insert(db.CellInstArray(col.cell_index(), db.Trans(um(w_and), 0)))
-    box = lambda layer, x1, y1, x2, y2: top.shapes(ly.layer(*T.LAYERS[layer])).insert(
-        db.Box(um(x1), um(y1), um(x2), um(y2)))
-    x_or = round(w_and + info["width"], 3)
-    bridge(box, n, x_or)
-    # labels: CLK and CLKD on the lowest tap row's bars, VDD on the first VDD strap there, VSS on
-    # the AND plane's lowest tap row
-    p = info["pair"]
-    for net, (x1, _) in info["bars"].items():
-        y = D.BAR_Y[net]
-        _label(top, ly, {"CLK": "CLK", "clkd": "CLKD"}[net], w_and + x1, y)
-    xv = min((x1 + x2) / 2 for net, x1, x2 in p.strips if net == "VDD")
-    _label(top, ly, "VDD", w_and + xv, D.TIE_Y[0] + 0.25)
-    _label(top, ly, "VSS", w_and - 0.5, A.TAP_H / 2)
-    # the planes' pins, lifted to the top: the input lines' pads on the AND plane's pin row, the
-    # output lines below the OR plane
-    y_pins = round(A.and_tap_rows_y(n + n % 2)[-1] + A.TAP_H + A.ROW_H / 2, 3)
-    for i in range(n_in):
-        for nm, x1, x2 in A._lines(i):
-            _label(top, ly, nm, (x1 + x2) / 2, y_pins)
-    for j in range(n_out):
-        xb = x_or + 0.84 + A.OR_TAP_W + j * A.OR_W + (A.OR_TAB[0] + A.OR_TAB[1]) / 2
-        _label(top, ly, f"b{j}", xb, A.and_row_y(0) - 0.4)
-    ports = ([f"x{t}{i}" for i in range(n_in) for t in "tc"] + [f"b{j}" for j in range(n_out)]
-             + ["CLK", "CLKD", "VDD", "VSS"])
-    lines = [f"* {name}: driver-column slice generated from its personality and the tiles' "
-             "schematics", f".SUBCKT {name} {' '.join(ports)}"]
-    lines += [l for l in A.and_plane_cdl(and_rows).splitlines() if l.startswith("MN")]
-    lines += [re.sub(r"^MN", "MO", l) for l in A.or_plane_cdl(or_rows).splitlines() if l.startswith("MN")]
-    lines += column_devices(n, variant)
-    cdl = "\n".join(lines + [".ENDS", ""])
-    return ly, name, cdl, info
-
-
-def bridge(box, n: int, x_or: float) -> None:
-    """Metal1 from the column's right edge onto the OR plane's c pads (its pin column, 0.22 um
-    in), level with each product row's c line; and the column's VSS bar of every tap row on to
-    the OR plane's tap column (across its pin column, empty at tap-row height)."""
-    for k in range(n):
-        y0 = A.and_row_y(k)
-        cy = round(y0 + (D.C_ROWS[0] if k % 2 == 0 else D.C_ROWS[1] - A.ROW_H), 3)
-        box("Metal1", x_or - 0.01, cy - 0.08, x_or + 0.30, cy + 0.08)
-    for y in A.and_tap_rows_y(n + n % 2):
-        yb = round(y + D.VSS_BAR_Y, 3)
-        box("Metal1", x_or - 0.01, yb - 0.08, x_or + 0.84 + 0.10, yb + 0.08)
-
-
-def _label(top: db.Cell, ly: db.Layout, text: str, x: float, y: float) -> None:
-    um = lambda v: round(v / T.DBU)
-    top.shapes(ly.layer(*T.LAYERS["Metal1.text"])).insert(db.Text(text, db.Trans(um(x), um(y))))
-    top.shapes(ly.layer(*T.LAYERS["Metal1.pin"])).insert(
-        db.Box(um(x - 0.05), um(y - 0.05), um(x + 0.05), um(y + 0.05)))
+if __name__ == "__main__":
+    sys.exit(main())

@@ -159,7 +159,7 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
          name: str = "zapla_pla", tmr: bool = False) -> Array:
     """The array with its periphery; with `tmr`, a zapla_tmrdff per output in rows below row 0
     (see _tmr_plan), and the macro's outputs OUT<j> are the voted flop outputs."""
-    from zapla.pla import column as COL
+    from zapla.cells import column as COL
     check_personality(and_rows, or_rows)
     if tmr and len(or_rows[0]) > MAX_TMR_OUT:
         raise DesignError(f"{len(or_rows[0])} outputs with TMR: at most {MAX_TMR_OUT} (their lines "
@@ -320,7 +320,7 @@ def _route(lib, n_in, n_out, n_p, pad, track_y, y_and, y_col, y_or, w_and, x_or,
            low, x_vss, x_vdd, cinfo, col_drop, condeval) -> dict:
     """Every wire of the macro, recorded by net (nothing drawn yet)."""
     from zapla.cells import drvcol as D
-    from zapla.pla import column as COL
+    from zapla.cells import column as COL
     nets = Nets()
     row0 = row0 + [(TAP, _up(max(row0[-1][1] + lib.width(row0[-1][0]), x_or + or_w + 0.3), x_r0))]
     for key, l in low.items():
@@ -703,7 +703,7 @@ def netlist(and_rows: list[str], or_rows: list[str], variant: str, name: str,
     """The macro's LVS netlist from its personality and the cells' independently written
     schematics: row cells as instances, the driver column's devices inline from its tiles'
     schematics (zapla.pla.column.column_devices), the planes' crosspoints as devices."""
-    from zapla.pla.column import column_devices
+    from zapla.cells.column import column_devices
     n_in, n_out = len(and_rows[0]), len(or_rows[0])
     used = ["zapla_inbuf", "zapla_outbuf"]
     if variant == "condeval":
