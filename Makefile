@@ -21,10 +21,10 @@ export UV_CACHE_DIR := $(CURDIR)/.venv/uv-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_HOME := $(CURDIR)/build/klayout
 
-.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray macros macro-power sweep sweep-ci char-sweep char-sweep-ci block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-f pytest-m timing clean
+.PHONY: all setup cells drc lvs xor check pex char char-full kitref views report array array-report seu testarray drvcol macros macro-power sweep sweep-ci char-sweep char-sweep-ci block bench bench-minimise figures figures-audit test stages-and-tests pytest-a pytest-b pytest-f pytest-m timing clean
 
 # the suite runs before the figures: its tests leave the records the figures list reads
-all: check char-full kitref array-report testarray macros macro-power sweep char-sweep block seu report bench pytest-a pytest-b pytest-f pytest-m figures timing
+all: check char-full kitref array-report testarray drvcol macros macro-power sweep char-sweep block seu report bench pytest-a pytest-b pytest-f pytest-m figures timing
 
 setup: $(VENV)/.done
 
@@ -107,6 +107,12 @@ seu: pex
 testarray: setup
 	@$(call timed,testarray,$(PY) -m zapla.pla.tiler)
 
+# the driver column (zapla.cells.column): slices of 16 and 17 product lines (AND plane | column |
+# OR plane), both drivers, kit DRC and deep LVS, the 16-line slices extracted, every tile XORed
+# against the kit's cells: build/drvcol/results.json, reports/drvcol.md
+drvcol: setup
+	@$(call timed,drvcol,$(PY) -m zapla.pla.column)
+
 # the PLA macro on tests/cases/ess4x4_12.pla and ess6x6_38.pla (zapla build, TMR outputs): kit
 # DRC and LVS, extraction of the whole macro, the truth table through the TMR outputs at tt and
 # ss, block LEF / Liberty / Verilog: build/macros/, verdicts in build/macros/results.json,
@@ -174,7 +180,7 @@ figures: setup
 # 351 s of CPU, B 296 s); F plants the faults that are patches (tests/faults/) into copies of the
 # checkout and rebuilds, extracts and simulates there (about 360 s of wall time on 8 cores).
 JOBS ?= 2
-STAGES := check char kitref array testarray block sweep-ci char-sweep-ci
+STAGES := check char kitref array testarray drvcol block sweep-ci char-sweep-ci
 TESTS_A := tests/test_seu.py tests/test_damaged.py tests/test_library.py tests/test_lef.py tests/test_verilog.py
 TESTS_M := tests/test_macro.py
 TESTS_F := tests/test_faults.py

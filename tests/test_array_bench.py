@@ -1,6 +1,7 @@
-"""The PLA critical path on extracted netlists (row cells from `make pex`, the generated product and
-output lines and the shorter chains from zapla.char.array_pex): both drivers correct at tt and ss
-at 200 MHz; every chain from MIN_STAGES to the shipped one correct at ss (the margin);
+"""The PLA critical path on extracted netlists (the driver column's slice and the shorter chains from
+zapla.char.array_pex, the chain, the column's inverter and the output buffer from `make pex`):
+both drivers correct at tt and ss at 200 MHz, and the row-cell drivers on their own; every chain
+from MIN_STAGES to the shipped one correct at ss (the margin, stated as the fewest passing);
 conditional evaluation within 10 % of Blair's delay at tt; bad requests are refused. A chain with
 no delay stage is planted by tests/test_faults.py (tests/faults/dlychain_no_delay.patch).
 The runs are `make array`'s (zapla.char.array_bench.report, each simulated once): their verdicts
@@ -30,12 +31,41 @@ def test_critical_path_correct(driver, corner):
 
 
 def test_extracted_deck_uses_extracted_parts():
-    """No schematic subckt in the extracted deck: every part comes from an .include."""
+    """No schematic subckt in the extracted decks: every part comes from an .include, the
+    driver from the column's slice (the row-cell drivers in their own deck)."""
     text, _, _ = deck("condeval", TT, 200.0, MIN_STAGES)
     assert ".SUBCKT" not in text.upper()
-    for part in ("zapla_pdrv", "zapla_condeval", f"zapla_dlychain_{MIN_STAGES}st", "zapla_ifc", "zapla_outbuf",
-                 "zapla_and_line", "zapla_or_line"):
+    for part in ("zapla_benchslice_condeval", f"zapla_dlychain_{MIN_STAGES}st", "zapla_inv_2",
+                 "zapla_outbuf"):
         assert f"{part}.pex.spice" in text, part
+    assert "zapla_pdrv" not in text and "zapla_condeval." not in text
+    text, _, _ = deck("condeval", TT, 200.0, MIN_STAGES, netlists="rowcells")
+    assert ".SUBCKT" not in text.upper()
+    for part in ("zapla_pdrv", "zapla_condeval", f"zapla_dlychain_{MIN_STAGES}st", "zapla_ifc",
+                 "zapla_outbuf", "zapla_and_line", "zapla_or_line"):
+        assert f"{part}.pex.spice" in text, part
+
+
+@pytest.mark.parametrize("driver", ["condeval", "blair"])
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_row_cell_drivers_correct(driver, corner):
+    """zapla_pdrv / zapla_pdrv_blair, which the macro no longer uses, keep their proof."""
+    assert results()["rowcells"][driver][corner]["ok"]
+
+
+def test_chain_margin_states_the_fewest_passing():
+    """The fewest stages that pass is the lowest count from which every count up to the shipped
+    one passes, whatever order the record lists them in; a failing shipped chain has none."""
+    from zapla.char.array_bench import chain_margin
+    for ok in ({"1": True, "2": True}, {"2": True, "1": True}):
+        assert chain_margin(ok, 2) == (1, 1)
+    for ok in ({"1": False, "2": True}, {"2": True, "1": False}):
+        assert chain_margin(ok, 2) == (2, 0)
+    assert chain_margin({"1": True, "2": True, "3": True}, 3) == (1, 2)
+    assert chain_margin({"1": True, "2": False, "3": True}, 3) == (3, 0)
+    assert chain_margin({"1": True, "2": False}, 2) == (None, None)
+    r = results()
+    assert (r["fewest_stages_ss"], r["chain_margin_stages"]) == chain_margin(r["chains_ok_ss"])
 
 
 def test_every_chain_from_min_stages_passes_at_ss():

@@ -77,8 +77,10 @@ def test_openroad_reads_lef(lef, tmp_path):
 
 
 def test_tile_lef_committed_and_read_by_openroad(tmp_path):
-    """lef/zapla_array.lef (the PLA crosspoint tiles) equals a fresh one and OpenROAD reads it."""
-    from zapla.views.tile_lef import tile_shapes, tiles, write_tile_lef
+    """lef/zapla_array.lef (the PLA crosspoint tiles and the driver column's tiles) equals a
+    fresh one, every tile has the pins it abuts with, and OpenROAD reads it."""
+    import re
+    from zapla.views.tile_lef import drv_tiles, tile_shapes, tiles, write_tile_lef
     root = Path(__file__).resolve().parent.parent
     fresh = tmp_path / "zapla_array.lef"
     text = write_tile_lef(fresh)
@@ -86,11 +88,20 @@ def test_tile_lef_committed_and_read_by_openroad(tmp_path):
     for name, d in tiles().items():
         pins = set(tile_shapes(name, d.top)["pins"])
         assert pins == ({"a", "xt", "xc"} if name.startswith("zapla_and") else {"b", "c"}), (name, pins)
+    drv = drv_tiles()
+    for name in drv:
+        body = text[text.index(f"MACRO {name}\n"):text.index(f"END {name}\n")]
+        pins = set(re.findall(r"^  PIN (\S+)$", body, flags=re.M))
+        lines = ["0"] if name.endswith("_1") else ["0", "1"]
+        want = {f"{p}{k}" for p in "AC" for k in lines} | {"CLK", "VDD", "VSS"}
+        want |= set() if "blair" in name else {"CLKD"}
+        assert pins == want, (name, pins)
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_lef {TECH_LEF}\nread_lef {fresh}\nexit\n")
     r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(tcl)],
                        capture_output=True, text=True)
-    assert r.returncode == 0 and "created 5 library cells" in r.stdout + r.stderr, r.stdout + r.stderr
+    n = len(tiles()) + len(drv)
+    assert r.returncode == 0 and f"created {n} library cells" in r.stdout + r.stderr, r.stdout + r.stderr
 
 
 def _gate_area_from_schematic(name: str) -> dict:

@@ -39,7 +39,8 @@ def test_every_character_and_mirroring_is_exercised():
     and_rows, or_rows = planes_of(read_pla(TEST_CASE))
     assert {c for r in and_rows for c in r} == {"1", "0", "-"}
     assert all(sum(r[j] == "1" for r in or_rows) >= 2 for j in range(3))
-    assert tile(and_rows, or_rows).info["bands"] >= 2        # mirrored band rows
+    info = tile(and_rows, or_rows).info     # six lines: three driver tiles, mirrored OR rows
+    assert info["n_p"] == 6 and info["driver_um2_per_line"] == round(info["column_width"] * 0.84, 3)
 
 
 @pytest.mark.parametrize("and_rows,or_rows,msg", [

@@ -49,6 +49,7 @@ OUTPUTS = {
     "build/results/tiles.json": "make testarray",
     "build/results/test_array.json": "make testarray",
     "build/array/results.json": "make array",
+    "build/drvcol/results.json": "make drvcol",
     "build/macros/results.json": "make macros",
     "build/block/summary.json": "make block",
     "build/records/*.json": "make test",
@@ -293,9 +294,15 @@ FIGURES = (
            "4 decimals)", "<=", 1.3333, "x", "build/results/kit_bench.json", "worst.area_ratio", "3.1"),
     Figure("and_crosspoint", "AND-plane crosspoint (one input, both lines, by one product term)",
            "<=", 1.0, "um2", "build/results/tiles.json", "and_crosspoint_um2", "4.1"),
+    Figure("driver_area_per_line", "driver column area per product line, conditional "
+           "evaluation (zapla_drv: its width x 0.84 um)", "<=", 8.0, "um2",
+           "build/drvcol/results.json", "sizes.zapla_drv.um2_per_line", "3.4"),
     Figure("condeval_delay_cost", "conditional evaluation delay over Blair-style, extracted "
            "critical path, tt", "<=", 10.0, "%", "build/array/results.json",
            "delay_cost_pct.typ_1p20V_25C", "4.2"),
+    Figure("chain_margin", "delay-chain stages shipped over the fewest that pass the "
+           "critical-path bench at ss (extracted)", ">=", 1.0, "stages", "build/array/results.json",
+           "chain_margin_stages", "4.2"),
     Figure("clockdelayed_power_200mhz", "6/6/38 macro active power, conditional evaluation "
            "against clock-delayed, 200 MHz, tt", "<=", -30.0, "%", "reports/pla_power.json",
            "ess6x6_38.vs_clockdelayed_pct.200", "4.4", ("clock_delayed",)),
@@ -350,6 +357,10 @@ FIGURES = (
     Figure("macro_area_4x4x12", "4/4/12 TMR macro area / the same function on the kit's cells "
            "(the smaller synthesis)", "<=", 0.70, "x", "build/macros/results.json",
            "ess4x4_12.kit_ratio", "10.5"),
+    Figure("macro_um2_6x6x38", "6/6/38 macro area with TMR outputs", "<=", 2800.0, "um2",
+           "build/macros/results.json", "ess6x6_38.areas.total", "10.5"),
+    Figure("macro_um2_4x4x12", "4/4/12 macro area with TMR outputs", "<=", 1700.0, "um2",
+           "build/macros/results.json", "ess4x4_12.areas.total", "10.5"),
     Figure("area_per_term_6x6x38", "6/6/38 macro area per product term, TMR rows left out",
            "<=", 25.0, "um2", "build/macros/results.json", "ess6x6_38.areas.per_term_array",
            "10.5"),
@@ -427,6 +438,18 @@ def array_cell(name: str, section: str = "3.4") -> Row:
                 Verdict("build/results/functional.json", f"{name}.clean")))
 
 
+def column_cell(name: str) -> Row:
+    """A driver-column tile: its MACRO in the array LEF; signed off where it works, in slices of
+    16 and 17 product lines between the planes (kit DRC and deep LVS, the 16-line slice
+    extracted, the XOR against the kit's cells: `make drvcol`); working after extraction through
+    the critical-path bench (section 10.1), and inside both macro cases."""
+    return Row(name, "cell", f"driver-column tile {name}", "3.4",
+               (Lef(ARRAY_LEF, name), Verdict("build/drvcol/results.json", f"{name}.clean"),
+                Verdict(DYNAMIC_PROOF, f"cells.{name}.clean"),
+                Verdict("build/macros/results.json", "ess4x4_12.pass"),
+                Verdict("build/macros/results.json", "ess6x6_38.pass")))
+
+
 def tile_cell(name: str) -> Row:
     """A crosspoint tile: its MACRO in the array LEF; signed off inside the test array (kit DRC
     and LVS of both variants) and proven inside both macro cases."""
@@ -447,8 +470,8 @@ PROMISED_CELLS = {
         "zapla_buf_8")},
     "zapla_dffr": ("3.5", True),
 }
-PROMISED_ARRAY_CELLS = ("zapla_drv", "zapla_drv_blair", "zapla_inbuf_col", "zapla_outbuf_col",
-                        "zapla_offset")
+COLUMN_CELLS = ("zapla_drv", "zapla_drv_blair")
+PROMISED_ARRAY_CELLS = ("zapla_inbuf_col", "zapla_outbuf_col", "zapla_offset")
 # the dynamic row cells are proven by the critical-path bench (zapla.char.array_bench)
 DYNAMIC_PROOF = "build/array/results.json"
 
@@ -466,6 +489,7 @@ def cell_rows() -> list[Row]:
                              proof=Verdict(DYNAMIC_PROOF, f"cells.{name}.clean") if dynamic else None))
     rows += [tile_cell(n) for n in (*AND_KINDS.values(), *OR_KINDS.values())]
     rows += [row_cell(n, s, liberty=lib) for n, (s, lib) in PROMISED_CELLS.items()]
+    rows += [column_cell(n) for n in COLUMN_CELLS]
     rows += [array_cell(n) for n in PROMISED_ARRAY_CELLS]
     return rows
 

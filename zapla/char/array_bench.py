@@ -309,8 +309,10 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
     chains_ss = {str(n): r("condeval", ss, n=n).ok for n in counts}
     d = r("condeval", tt).delay_ns / r("blair", tt).delay_ns - 1
     by_driver = {dr: all(x.ok for x in rows if x.driver == dr) for dr in ("condeval", "blair")}
+    fewest, margin = chain_margin(chains_ss)
     results = {
         "delay_cost_pct": {tt: round(d * 100, 3)},
+        "fewest_stages_ss": fewest, "chain_margin_stages": margin,
         # the chain of every stage count from MIN_STAGES to the shipped one, correct at ss
         "chains_ok_ss": chains_ss, "correct": all(x.ok for x in rows),
         "correct_by_driver": by_driver,
@@ -402,6 +404,19 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
     print(f"wrote {out.relative_to(ROOT)}: {len(jobs)} simulations on {workers()} workers, "
           f"{time.time() - t_start:.0f} s with the extractions")
     return ok
+
+
+def chain_margin(chains_ok: dict, shipped: int = DLYCHAIN_STAGES) -> tuple:
+    """(fewest stages that pass, shipped - fewest) from {stages: passed} at one corner: the
+    fewest is the smallest count from which every count up to the shipped one passes (the order
+    the dict lists them in does not matter); (None, None) when the shipped one fails."""
+    ok = {int(k): bool(v) for k, v in chains_ok.items()}
+    if not ok.get(shipped):
+        return None, None
+    n = shipped
+    while ok.get(n - 1):
+        n -= 1
+    return n, shipped - n
 
 
 def _write_results(results: dict) -> None:

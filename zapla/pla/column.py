@@ -60,6 +60,7 @@ def extract_slice(gds: Path, net: Path, name: str, cdl: str, out: Path) -> dict:
     many devices as the slice's netlist."""
     from zapla.char.array_pex import flat_copy
     from zapla.checks.pex import ExtractionError, extract
+    out.mkdir(parents=True, exist_ok=True)
     pex = out / f"{name}.pex.spice"
     try:
         extract(flat_copy(gds, name, out / f"{name}_flat.gds"), net, name, pex, mode="CC")
