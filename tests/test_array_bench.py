@@ -70,7 +70,7 @@ def test_chain_margin_states_the_fewest_passing():
 
 def test_every_chain_from_min_stages_passes_at_ss():
     """The shipped chain's margin: every stage count from MIN_STAGES up wins the race at ss."""
-    assert MIN_STAGES < DLYCHAIN_STAGES
+    assert MIN_STAGES == 0 < DLYCHAIN_STAGES
     got = results()["chains_ok_ss"]
     assert got == {str(n): True for n in range(MIN_STAGES, DLYCHAIN_STAGES + 1)}, got
 
@@ -83,18 +83,18 @@ def test_condeval_delay_within_10_percent_of_blair():
 
 
 def test_bad_requests_refused():
-    with pytest.raises(ArrayError, match="race"):
+    with pytest.raises(ArrayError, match="at least"):
         check_stages(MIN_STAGES - 1)
-    with pytest.raises(ArrayError, match="race"):
+    with pytest.raises(ArrayError, match="at least"):
         check_stages(-1)
     check_stages(MIN_STAGES)
     with pytest.raises(ArrayError, match="unknown driver"):
         run("wang", TT)
     with pytest.raises(ArrayError, match="unknown netlists"):
         run("condeval", TT, netlists="layout")
-    with pytest.raises(ArrayError, match="race"):
+    with pytest.raises(ArrayError, match="at least"):
         run("condeval", TT, stages=MIN_STAGES - 1)
-    with pytest.raises(ArrayError, match="race"):
+    with pytest.raises(ArrayError, match="at least"):
         check_stages(True)
     with pytest.raises(ArrayError, match="unknown corner"):
         run("condeval", "ff_hot")

@@ -4,7 +4,8 @@ run in the copy, fails on it. The product keeps no switch, constant or results k
 
 - dlychain_no_delay.patch: zapla_dlychain drawn as one inverter. The critical-path bench must go
   wrong at tt and ss, and an extracted 16-input macro must be wrong at ss at a clock that the same
-  macro with the shipped chain meets.
+  macro with the shipped chain meets. Both are listed misses (RACE_MISSES): with the driver
+  column neither goes wrong, and a stale listing fails.
 - and_plane_literal_dropped.patch: one AND-plane '1' made '-' after verification. The macro's
   truth table at tt must show the wrong row.
 - tmrdff_copy2_clock_on_vss.patch: zapla_tmrdff's copy X2 clocked by VSS. The plain logic test
@@ -34,21 +35,48 @@ CLOCK_CUT = FAULTS / "tmrdff_copy2_clock_on_vss.patch"
 # 3.4 ns (the runs that set this period, with the earlier in-product 0-stage chain); the check
 # clocks both at RACE_PERIOD, between the two, over the first RACE_ROWS rows (row 0 is the one
 # true row, the others false).
+# Listed misses: the pitch-matched driver column does not lose the race behind a chain without
+# delay stage. Its a has no route (it abuts its driver) and the column's delayed clock comes
+# through one inverter loaded by every line's NOR, so a is past the NOR's threshold before clkd
+# falls (the bench of this change: the slices of 2 and 8 lines, 0-stage chain, correct at tt and
+# ss; race_16in at ss at RACE_PERIOD correct). Each test passes only while its fault is still
+# missed, and its record holds false with this reason (the fault's row stays unbuilt).
+RACE_MISSES = {
+    "fault_race_bench": "with the driver column a chain without delay stage wins the race (the "
+                        "column's a is past the NOR's threshold before clkd falls)",
+    "fault_race_macro": "with the driver column a chain without delay stage wins the race in the "
+                        "race_16in macro at ss as well",
+}
 RACE_CASE = "tests/cases/race_16in.pla"
 RACE_PERIOD = 3.2     # ns
 RACE_ROWS = 16
 
 
+def _judge(request, key: str, caught: bool, why: str) -> None:
+    """A fault caught proves its row, unless it is a listed miss (then the listing is stale: a
+    failure); a fault missed fails, unless it is listed (then the test passes, the row stays
+    unbuilt with the listed reason)."""
+    from conftest import listed_miss
+    if key in RACE_MISSES:
+        assert not caught, f"{key} is listed as a miss but the check caught it: drop the listing"
+        listed_miss(request, key, RACE_MISSES[key])
+        return
+    assert caught, why
+
+
 # --- the critical-path bench ----------------------------------------------------------------------
 @pytest.mark.proves("fault_race_bench")
-def test_no_delay_chain_fails_the_critical_path(tmp_path):
+def test_no_delay_chain_fails_the_critical_path(tmp_path, request):
     """The bench (condeval, extracted, 200 MHz) with the copy's zapla_dlychain re-drawn and
-    re-extracted; the other parts' extractions are the checkout's (the patch changes none of
-    them). The shipped chain's verdicts are tests/test_array_bench.py's."""
+    re-extracted; the other parts' extractions (the driver column's slice among them) are the
+    checkout's (the patch changes none of them). The shipped chain's verdicts are
+    tests/test_array_bench.py's."""
     p = Planted(NO_DELAY, tmp_path / "copy")
     p.share_build(*(f"pex/{c}.pex.spice" for c in ("zapla_pdrv", "zapla_condeval", "zapla_ifc",
-                                                   "zapla_outbuf")),
-                  "array_pex/zapla_and_line.pex.spice", "array_pex/zapla_or_line.pex.spice")
+                                                   "zapla_outbuf", "zapla_inv_2")),
+                  "array_pex/zapla_and_line.pex.spice", "array_pex/zapla_or_line.pex.spice",
+                  "array_pex/zapla_benchslice_condeval.pex.spice",
+                  "array_pex/zapla_benchslice_blair.pex.spice")
     got = last_json(p.run(
         "import json\n"
         "from zapla import library\n"
@@ -63,9 +91,9 @@ def test_no_delay_chain_fails_the_critical_path(tmp_path):
         "                  'outs': {c: r.outs for c, r in res.items()}}))\n",
         "the critical-path bench"))
     assert got["devices"] == 2, f"the patched chain should be one inverter: {got}"
-    for corner in (TT, SS):
-        assert got["ok"][corner] is False, \
-            f"a chain without delay passed the critical path at {corner}: {got['outs'][corner]}"
+    caught = all(got["ok"][c] is False for c in (TT, SS))
+    _judge(request, "fault_race_bench", caught,
+           f"a chain without delay passed the critical path: {got['ok']} {got['outs']}")
 
 
 # --- the macro's truth table ------------------------------------------------------------------------
@@ -83,7 +111,7 @@ def _race_code(out: Path) -> str:
 
 
 @pytest.mark.proves("fault_race_macro")
-def test_no_delay_chain_fails_the_macro_at_ss(tmp_path):
+def test_no_delay_chain_fails_the_macro_at_ss(tmp_path, request):
     """race_16in built, extracted and clocked at ss at RACE_PERIOD twice at once: from the copy
     (chain without delay) and from the checkout (the shipped chain). The race is caught only if
     the shipped chain passes the same clock: else the period is simply too short for the macro."""
@@ -94,7 +122,8 @@ def test_no_delay_chain_fails_the_macro_at_ss(tmp_path):
         bad, ref = last_json(bad.result()), last_json(ref.result())
     assert ref["rows"] == bad["rows"] == RACE_ROWS, (ref, bad)
     assert not ref["bad"], f"the shipped chain fails at {RACE_PERIOD} ns at ss: {ref['bad'][:3]}"
-    assert bad["bad"], f"the chain without delay passed at {RACE_PERIOD} ns at ss (race not shown)"
+    _judge(request, "fault_race_macro", bool(bad["bad"]),
+           f"the chain without delay passed at {RACE_PERIOD} ns at ss (race not shown)")
 
 
 @pytest.mark.proves("fault_and_plane")

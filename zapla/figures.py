@@ -257,6 +257,9 @@ class Record:
         if why:
             return why
         if got is not True:
+            misses, _ = _json_key(root, self.paths()[0], "misses")
+            if misses:
+                return f"{self.paths()[0]}: listed miss: " + "; ".join(sorted(set(misses.values())))
             return f"{self.paths()[0]}: a test marked proves({self.key!r}) failed"
         tests, _ = _json_key(root, self.paths()[0], "tests")
         for nodeid in tests or ["(none named)"]:

@@ -163,9 +163,15 @@ def and_plane(rows: list[str], name: str = "zapla_and_plane", tap_every: int = 1
         top.shapes(ly.layer(*T.LAYERS["Metal1.pin"])).insert(
             db.Box(_um(0.3), _um(y + A_Y - 0.08), _um(0.7), _um(y + A_Y + 0.08)))
         y += ROW_H
+    if pad_rows:           # '-' tiles without their product line: a Metal1 line with no device
+        pad = ly.create_cell(f"{name}_padrow")      # would be a floating net in an extraction
+        src = tiles["-"]
+        for li in ly.layer_indexes():
+            if ly.get_info(li).layer != T.LAYERS["Metal1"][0]:
+                pad.shapes(li).insert(src.shapes(li))
     for _ in range(pad_rows):
         for i in range(n_in):
-            place(tiles["-"], i * AND_W, y, mirror=i % 2 == 1)
+            place(pad, i * AND_W, y, mirror=i % 2 == 1)
         y += ROW_H
     place(tap, 0, y)
     y += TAP_H

@@ -31,11 +31,12 @@ SCHEMATICS = ROOT / "schematics"
 N_AND = 16         # pull-downs on the product line (one driven): a 16-input product line
 N_OR = 8           # pull-downs on the output line (one driven)
 CYCLES = 4
-# Fewest stages whose delay outlasts a's rise on a 16-input line at the slow corner: the bench
-# runs every count from here to the shipped one at ss, and each must pass (the shipped chain's
-# margin); a chain with no delay stage (tests/faults/dlychain_no_delay.patch) cuts the pull-up
-# first (the race). A request below it is refused.
-MIN_STAGES = 1
+# The stage counts the bench runs at ss, from MIN_STAGES to the shipped one; the fewest that pass
+# and the shipped chain's margin over it are stated (figure chain_margin). With the driver column
+# no count loses the race: a line's `a` (its pull-downs, the tile's MD and NOR, no route) is past
+# the NOR's threshold before the column's shared inverter, loaded by every line, lets `clkd` fall,
+# even behind a chain of one inverter (0 stages). A request below 0 is refused.
+MIN_STAGES = 0
 FREQS = (50.0, 100.0, 150.0, 200.0)
 # the dynamic cells on the critical path, by the (driver, netlists) runs that prove them
 PROVES = {"zapla_pdrv": (("condeval", "rowcells"),), "zapla_pdrv_blair": (("blair", "rowcells"),),
@@ -49,8 +50,8 @@ class ArrayError(ValueError):
 
 def check_stages(stages: int) -> None:
     if not isinstance(stages, int) or isinstance(stages, bool) or stages < MIN_STAGES:
-        raise ArrayError(f"delay chain of {stages} stages: the slow corner needs at least "
-                         f"{MIN_STAGES} so the pull-up is not cut before a has risen (race)")
+        raise ArrayError(f"delay chain of {stages!r} stages: a whole number of at least "
+                         f"{MIN_STAGES} (2n + 1 inverters)")
 
 
 def cdl_to_spice(text: str) -> str:
@@ -366,17 +367,20 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
         lines.append(f"| {f:g} | {a.power_uw:.2f} | {b.power_uw:.2f} | "
                      f"{change[f]:+.1f} % | {paper.get(f, '-')} |")
     lines += ["", f"Delay chain (extracted, each chain drawn and extracted): the shipped chain has "
-              f"{DLYCHAIN_STAGES} stages; every count from MIN_STAGES = {MIN_STAGES} up must pass at "
-              f"ss (its margin). Output per cycle by stage count:", "",
+              f"{DLYCHAIN_STAGES} stages; every count from MIN_STAGES = {MIN_STAGES} (one inverter) "
+              f"up must pass at ss. Fewest stages that pass at ss: {fewest}; the shipped chain's "
+              f"margin over it: {margin} (target at least 1). Output per cycle by stage count:", "",
               "| stages | corner | output per cycle (V) | correct | CLK fall to out ns |", "|---|---|---|---|---|"]
     for n in counts:
         for c in (tt, ss):
             x = r("condeval", c, n=n)
             lines.append(f"| {n} | {c} | {_outs(x)} | {'yes' if x.ok else 'WRONG'} | "
                          + (f"{x.delay_ns:.3f} |" if x.delay_ns == x.delay_ns else "no rise |"))
-    lines += ["", "A chain with no delay stage (one inverter) cuts the pull-up before a rises, so a "
-              "true product reads false (the OR-plane race): tests/test_faults.py plants it "
-              "(tests/faults/dlychain_no_delay.patch) and this bench must fail at tt and ss.", "",
+    lines += ["", "A chain with no delay stage (one inverter) cut the pull-up before a rose with the "
+              "row-cell drivers, so a true product read false (the OR-plane race); with the driver "
+              "column a is past the NOR's threshold before clkd falls (the table above). "
+              "tests/test_faults.py still plants it (tests/faults/dlychain_no_delay.patch); its "
+              "checks here and in a whole macro are listed misses (docs/array.md).", "",
               "The same bench on the independently written schematics "
               "(`netlists=\"schematic\"`, one tile schematic per pull-down), for comparison:", "",
               "| driver | corner | output per cycle (V) | correct | CLK fall to out ns | energy fJ/cycle |",

@@ -1,22 +1,23 @@
-"""Tile a personality into a PLA array with its periphery: input buffers, AND plane, product-line
-drivers, OR plane, output buffers, delay chain, taps and supplies.
+"""Tile a personality into a PLA array with its periphery: input buffers, AND plane, the driver
+column, OR plane, output buffers, delay chain, taps and supplies.
 
 Floorplan (y up; docs/array.md says why):
 
-    bands:  [AND plane ] G1 [ driver bands: template rows, 6 product rows per row ] G2 [ OR plane ]
-    channel: Metal3 tracks, one per net, joining the bottom row to the planes and the drivers
-    row 0:  [tap][inbuf x n_in][fill][dlychain][fill][outbuf x n_out][tap]   (mirrored: VSS on top)
+    planes:  [AND plane][driver column][OR plane]          abutted, their rows level
+    channel: Metal3 tracks, one per net, joining the bottom row to the planes and the column
+    row 0:  [tap][inbuf x n_in][dlychain][inv_2][outbuf x n_out][fill][tap]   (mirrored: VSS on top)
 
-- The AND plane's pins are below it (pins_below); the OR plane's rows are level with the AND
-  plane's (gap_every), so product k's line a_k and the OR plane's c_k are at the same height.
-- Product k's driver slot (pdrv, condeval, ifc, or pdrv_blair, ifc) sits in the band row whose
-  height holds y_k; a_k and c_k run on Metal3 at y_k, cut_k at y_k + one track; Metal2 drops reach
-  the Metal1 pins through Via1 (route.landings). Alternate band rows are mirrored (shared rails).
-- CLK and clkd_b are Metal2 columns through every band row (one per slot), brought down to their
-  channel tracks on Metal4 so they cross no Metal2 drop of the bottom row.
-- Supplies: Metal2 spines in G1 join every band rail, row 0's rails and the AND plane's tap rows
-  (VSS); the OR plane's VSS tap column reaches row 0's VSS rail straight down on Metal1, which the
-  channel leaves free.
+- The AND plane's pins are below it (pins_below); the driver column (zapla.cells.column) abuts
+  its right edge, its tap rows level with the AND plane's; the OR plane's rows are level with the
+  AND plane's (gap_every), so product k's line a_k reaches its driver and the driver's c_k the
+  OR plane's gate line by abutment (a Metal1 bridge onto each c pad).
+- The column's tap rows' CLK and clkd bars are joined by Metal2 lines over the AND plane's last
+  column and reach the channel on Metal4; clkd = !clkd_b comes from one zapla_inv_2 after the
+  delay chain in row 0.
+- Supplies: Metal2 spines over row 0's left tap: VSS to every AND tap row's band (which the
+  column's tap rows carry on to its VSS ties and straps), VDD on Metal3 to every column VDD
+  strap; the OR plane's VSS tap column reaches row 0's VSS rail straight down on Metal1, which
+  the channel leaves free.
 
 The LVS netlist comes from the personality and the cells' independently written schematics,
 never from this layout.

@@ -166,20 +166,26 @@ proved minimal.
 
 ## PLA array
 `make array` runs the critical path of the dynamic NOR-NOR PLA (conditional evaluation and the
-Blair-style comparison) on extracted netlists at tt and ss (the row cells from `make pex`; a
-product line, an output line and the chains shorter than the shipped one down to MIN_STAGES (1
-stage; the shipped chain's margin, each must pass at ss) generated, signed off and extracted by
-`zapla.char.array_pex` into `build/array_pex/`) and writes its verdicts to
-`build/array/results.json` (in `make test`); `make array-report` (in `make`) adds the power sweep
-and the schematic comparison and writes `reports/array.md` and waveforms under `build/array/`. The AND- and OR-plane crosspoint tiles,
-their tap rows/columns and plane generators are drawn and signed off (DRC clean, LVS against
-netlists generated from the personality); `docs/array.md` gives pitch, orientation and crosspoint
-areas. The periphery (inbuf, dlychain, pdrv, pdrv_blair, condeval, ifc, outbuf) is drawn as template
-row cells and signed off with the library.
+Blair-style comparison) on extracted netlists at tt and ss (a slice of the driver column between
+a 16-input AND plane and an output line, and the chains shorter than the shipped one down to
+MIN_STAGES (0 stages, one inverter; the fewest that pass at ss and the shipped chain's margin over
+it are stated), generated, signed off and
+extracted by `zapla.char.array_pex` into `build/array_pex/`; the chain, the column's
+delayed-clock inverter and the output buffer from `make pex`; the row-cell drivers on their own)
+and writes its verdicts to `build/array/results.json` (in `make test`); `make array-report` (in
+`make`) adds the power sweep and the schematic comparison and writes `reports/array.md` and
+waveforms under `build/array/`. The AND- and OR-plane crosspoint tiles, their tap rows/columns and
+plane generators are drawn and signed off (DRC clean, LVS against netlists generated from the
+personality); `docs/array.md` gives pitch, orientation and crosspoint areas. The product-line
+drivers are the driver column (`zapla_drv`, `zapla_drv_blair`: two product rows per tile, abutting
+both planes): `make drvcol` signs it off in slices of 16 and 17 lines of both drivers (kit DRC,
+deep LVS, extraction, XOR against the kit's cells): `reports/drvcol.md`. The rest of the periphery
+(inbuf, dlychain, outbuf) and the earlier row-cell drivers (pdrv, pdrv_blair, condeval, ifc) are
+template row cells signed off with the library.
 
-`make testarray` tiles `tests/cases/test_array_4x6x3.pla` with `zapla.pla.tiler` (planes, driver
-band rows, input/output buffers, delay chain, taps, supplies, Metal2-Metal4 routing; floorplan in
-`docs/array.md`) for both drivers, and signs each off with the kit's DRC and (deep-mode) LVS
+`make testarray` tiles `tests/cases/test_array_4x6x3.pla` with `zapla.pla.tiler` (planes, the
+driver column, input/output buffers, delay chain, taps, supplies, Metal2-Metal4 routing; floorplan
+in `docs/array.md`) for both drivers, and signs each off with the kit's DRC and (deep-mode) LVS
 against a netlist written from the personality: `reports/test_array.md`.
 
 ## PLA macro (`zapla build`)
@@ -187,7 +193,7 @@ against a netlist written from the personality: `reports/test_array.md`.
     .venv/bin/zapla build IN.pla --out DIR [--name N] [--variant condeval|blair] [--no-tmr] [--signoff] [--char]
 
 minimises and verifies the personality, tiles it (`zapla.pla.tiler`: input buffers, AND plane,
-drivers with conditional evaluation, delay chain, OR plane, output buffers, a `zapla_tmrdff` per
+driver column with conditional evaluation, delay chain, OR plane, output buffers, a `zapla_tmrdff` per
 output in rows below the array unless `--no-tmr`, taps and supplies) and writes, whole or not at
 all, `DIR/<name>.gds`, `.cdl` (the LVS netlist, from the personality and the independently written
 schematics), `.lef` (block LEF: SIZE, pins on their drawn layers, Metal4 pads for the TMR outputs,
@@ -265,7 +271,7 @@ damage a copy of data inside a test (a GDS, LEF, Liberty or CDL copy) stay in th
 | path | what |
 |---|---|
 | `zapla/tech.py` | kit layer numbers, the rules we draw to (value and name), the 5.04 um template |
-| `zapla/cells/` | one module per family: `draw.py` (frame, stacks, contacts, pins), `logic.py` (inv, buf, nand2, nor2), `template.py` (tap, fill, ties), `driver.py` (PLA drivers), `array.py` (plane tiles), `seq.py` (dff), `harden.py` (maj3, setf), `tmr.py` (tmrdff), `route.py` (vias, pads, landings on pins) |
+| `zapla/cells/` | one module per family: `draw.py` (frame, stacks, contacts, pins), `logic.py` (inv, buf, nand2, nor2), `template.py` (tap, fill, ties), `driver.py` (PLA row drivers), `array.py` (plane tiles), `drvcol.py` (driver-column tiles), `column.py` (the driver column and its slices), `seq.py` (dff), `harden.py` (maj3, setf), `tmr.py` (tmrdff), `route.py` (vias, pads, landings on pins) |
 | `zapla/checks/` | kit DRC, kit LVS and KLayout XOR wrappers that read the result databases; kpex |
 | `zapla/char/` | ngspice benches (`bench.py`), corners (`spice.py`), the parallel run, kit reference, table check |
 | `zapla/views/` | LEF, Liberty and Verilog writers and readers |

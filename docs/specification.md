@@ -78,12 +78,18 @@ driver), `zapla_condeval` (the conditional-evaluation NOR and its delayed-clock 
 
 ### 3.4 Array tiles and columns (zapla/cells/array.py)
 Crosspoint tiles: `zapla_and_1`, `zapla_and_0`, `zapla_and_x` (AND plane: true literal,
-complement literal, neither) and `zapla_or_1`, `zapla_or_0` (OR plane). Promised, drawn at the
-array's pitch so that no routing stands between the planes and their periphery: `zapla_drv` and
-`zapla_drv_blair` (one product line's driver, abutting the AND plane's product line and the OR
-plane's gate line), `zapla_inbuf_col` (one input's driver at the AND plane's column pitch),
-`zapla_outbuf_col` (one output line's pre-charge, keeper and inverter at the OR plane's column
-pitch) and `zapla_offset` (section 4.6).
+complement literal, neither) and `zapla_or_1`, `zapla_or_0` (OR plane). The driver column
+(zapla/cells/drvcol.py, zapla/cells/column.py), drawn at the array's pitch so that no routing
+stands between the planes: `zapla_drv` and `zapla_drv_blair`, the drivers of two product lines
+in one tile of two rows (each line's driver abutting the AND plane's product line and the OR
+plane's gate line; a one-line variant of each, the first line only, ends a column of an odd
+count),
+between tap rows level with the AND plane's, signed off in slices of 16 and 17 product lines
+between the planes (`make drvcol`).
+- `driver_area_per_line` <= 8 um2: the conditional-evaluation tile's area per product line.
+Promised, at the planes' pitch: `zapla_inbuf_col` (one input's driver at the AND plane's column
+pitch), `zapla_outbuf_col` (one output line's pre-charge, keeper and inverter at the OR plane's
+column pitch) and `zapla_offset` (section 4.6).
 
 ### 3.5 Sequential (zapla/cells/seq.py)
 `zapla_dff` (positive-edge static flop of clocked inverters). Promised: `zapla_dffr` (positive
@@ -125,6 +131,8 @@ the delayed clock has passed (Conditional-evaluation dynamic CMOS PLA, section 3
 which removes the short-circuit current of the Blair-style driver.
 - `condeval_delay_cost` <= 10 %: conditional evaluation's delay over Blair-style on the extracted
   critical path at tt.
+- `chain_margin` >= 1 stages: the shipped delay chain's stages over the fewest that pass the
+  extracted critical path at ss (both stated in reports/array.md).
 
 ### 4.3 Blair-style (comparison)
 The product line pulled up by the clock alone (Conditional-evaluation dynamic CMOS PLA, section 2,
@@ -292,6 +300,8 @@ from the sum of products and from the truth table, keeping the smaller), with ev
 TMR bit of 3 x sg13g2_dfrbp_1 and the kit's smallest voter (181.44 um2).
 - `macro_area_6x6x38` <= 0.70 x: the 6/6/38 TMR macro's area over the alternative's.
 - `macro_area_4x4x12` <= 0.70 x: the same for 4/4/12.
+- `macro_um2_6x6x38` <= 2800 um2: the 6/6/38 TMR macro, a step on the way to the ratios above.
+- `macro_um2_4x4x12` <= 1700 um2: the same for 4/4/12.
 - `area_per_term_6x6x38` <= 25 um2: 6/6/38 area per product term, TMR rows left out.
 - `area_per_bit_6x6x38` <= 181.44 um2: 6/6/38 area per hardened bit (its TMR rows over its
   outputs), against the kit's TMR bit.
