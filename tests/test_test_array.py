@@ -49,6 +49,7 @@ def test_every_character_and_mirroring_is_exercised():
     (["10", "101"], ["1", "1"], "same width"),
     (["10"], ["1", "0"], "one AND row and one OR row"),
     (["1" * 17], ["1"], "at most 16"),
+    (["1"] * 257, ["1"] * 257, "at most 256"),     # more rows than the driver column is built for
 ])
 def test_bad_personality_refused(and_rows, or_rows, msg):
     with pytest.raises(DesignError, match=msg):

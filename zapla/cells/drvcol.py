@@ -52,7 +52,6 @@ STRAP = 0.20                           # Metal2 over a supply strip
 M1_LAND = 0.43                         # a 0.21 um wide Metal1 landing of M1.d's area (0.09 um2)
 MN_B = rule("Mn.b")
 M1_B = rule("M1.b")
-TRACKS = (0.20, 0.62, 1.08, 1.50)      # Metal3 tracks of one line, centres (0.20 wide, >= 0.22 apart)
 WIRE = rule("Mn.a")
 
 
@@ -366,28 +365,6 @@ M2_END = round(V1H + rule("Vn.c1"), 3)        # a drop runs 0.145 past its via c
 M2_MIN = rule("Mn.d") / WIRE                  # 0.72: the shortest 0.20 um wide Metal2 piece
 
 
-def _drop(pen: Pen, x: float, y1: float, y2: float, layer: str = "Metal2") -> tuple:
-    """A vertical wire between via centres y1 and y2 (any order), at least Mn.d in area."""
-    lo, hi = sorted((y1, y2))
-    lo, hi = round(lo - M2_END, 3), round(hi + M2_END, 3)
-    short = M2_MIN - (hi - lo)
-    if short > 0:
-        grow = round(T.GRID * (int(short / 2 / T.GRID) + 1), 3)
-        lo, hi = round(lo - grow, 3), round(hi + grow, 3)
-    pen.box(layer, x - WIRE / 2, lo, x + WIRE / 2, hi)
-    return (x - WIRE / 2, lo, x + WIRE / 2, hi)
-
-
-def _via_y(t: Term, yt: float) -> float:
-    """Where t's Via1 goes: on its Metal1 (t.span), as near its track yt as the Via1's Metal1
-    enclosure (0.145 from the ends) allows."""
-    lo, hi = t.span
-    if hi - lo < 0.29:
-        return round((lo + hi) / 2, 3)
-    return round(min(max(yt, lo + 0.145), hi - 0.145), 3)
-
-
-H_PAD = (0.61, 0.24)                          # a horizontal Metal2 landing of Mn.d's area
 
 
 def _shapes(t: Term, yt: float):
@@ -537,7 +514,6 @@ C_ROWS = (0.555, 0.84 + 0.285)       # the OR plane's c lines (row k as drawn, r
 G_MID = 0.45                         # between the two halves' ends: c drops and c tracks apart
 EXIT = 1.45                          # the exit column: three via stacks, 0.41 apart
 V_EXIT = {"cB": 0.35, "aB": 0.76, "cA": 1.20}   # their x past half B's own x = 0 (to the right)
-Y_X = {"aB": ROW_H * 1.5, "cA": None}            # Metal4 crossings: a of line B at its row, c of A on its track
 
 
 @dataclass

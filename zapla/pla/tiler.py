@@ -32,6 +32,7 @@ from zapla import tech as T
 from zapla.cells import DLYCHAIN_STAGES, build
 from zapla.cells import array as A
 from zapla.cells.draw import DesignError
+from zapla.cells.drvcol import STRAP        # the column's Metal2 supply straps
 from zapla.cells.route import (END, PAD_L, PAD_W, PITCH, SPACE, VH, WIRE, Landing, Wiring,
                                _box, _region, landings, pick_columns, pin_box, snap)
 
@@ -225,11 +226,11 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
     col_drop = {}
     for net, (b1, b2) in cinfo["bars"].items():
         spots = [round(b1 + 0.05 * k, 3) for k in range(int((b2 - b1) / 0.05) + 1)]
-        ok = [xx for xx in spots if all(abs(xx - s) >= PAD_W / 2 + SPACE + D_STRAP / 2 for s in straps)
+        ok = [xx for xx in spots if all(abs(xx - s) >= PAD_W / 2 + SPACE + STRAP / 2 for s in straps)
               and xx >= b1 + 0.145 - 1e-9 and xx <= b2 - 0.145 + 1e-9 and xx > 0.6]
         if not ok:
             raise DesignError(f"driver column: no place on its {net} bar for a via stack")
-        col_drop[{"CLK": "CLK", "clkd": "clkd"}[net]] = ok[0]
+        col_drop[net] = ok[0]
 
     # -- channel tracks: the input lines share tracks where their spans do not meet (left-edge
     # packing); outputs and clocks, which span the planes, take one each above them
@@ -312,9 +313,6 @@ def tile(and_rows: list[str], or_rows: list[str], variant: str = "condeval",
                 tmr_rows=len(g["tmr"]["rows"]) if tmr else 0,
                 origin=(round(x_left, 3), round(y_low - T.RAIL_HW, 3)))
     return Array(name, ly, netlist(and_rows, or_rows, variant, name, tmr), size, info)
-
-
-D_STRAP = 0.20               # the column's Metal2 supply straps (zapla.cells.drvcol.STRAP)
 
 
 def _route(lib, n_in, n_out, n_p, pad, track_y, y_and, y_col, y_or, w_and, x_or, or_w, x_r0, row0,
