@@ -35,9 +35,9 @@ N0 0.40 / P0 0.40 (P0 raises `an` when `a` falls, outside the critical path), N1
 `zapla_inv_2` (0.74/1.12, two fingers) for `clkd`; delay-chain inverters 0.40/0.60. MPC/MPX are as
 wide as MPX's poly contact, above its Activ, allows under the next tile's `a` bar (0.835). With
 the row-cell sizes (MPC/MPX 0.80 in the tile, MP1/MP2 0.95, P0 0.60) the extracted critical path
-put conditional evaluation at +12.6 % over Blair at tt; with these, +9.9 % (the bench runs of
-this change, /tmp scripts on the slice of zapla.char.array_pex, 2026-12-18; `make array` states
-the committed figure). The row-cell drivers `zapla_pdrv`, `zapla_pdrv_blair`, `zapla_condeval`,
+put conditional evaluation at +12.6 % over Blair at tt (a bench run on the slice of
+zapla.char.array_pex, 2026-12-18); with these, +9.92 % (`make array-report` at f4f3f0d,
+2026-12-18, reports/array.md). The row-cell drivers `zapla_pdrv`, `zapla_pdrv_blair`, `zapla_condeval`,
 `zapla_ifc` (5.04 um row cells, section 3.3) stay in the library with their own proof on the same
 bench (`netlists="rowcells"`); the macro no longer uses them.
 
@@ -154,6 +154,16 @@ and the tap rows; pSD 0.18 (pSD.c) wider than the P zones, through the tiles.
 only); the AND plane gets one row of `-` tiles (`and_plane(pad_rows=1)`), so its last tap row
 stays level with the column's.
 
+**Measured** (`make drvcol`, `make macros`, `make macro-power` at f4f3f0d, 2026-12-18,
+reports/drvcol.md and reports/pla.md): the slices of 16 and 17 lines are clean in DRC and LVS for
+both drivers; the tile is 14.41 um2 per product line (target 8: not met; Blair 9.79), against
+33.9 um2 of row-cell slot (46 with its band-row fillers) before; 4/4/12 with TMR is 36.0 x 45.98 um
+= 1655 um2 (target 1700: met; 2461 before), 6/6/38 is 49.44 x 83.36 um = 4121 um2 (target 2800:
+not met; 4614 before). The column narrows the array to 31.1 um, so row 0 (49.4 um, six output
+buffers) sets the macro's width and the TMR rows hold one flop each (6/6/38: six rows, 249 um2
+per hardened bit against 169 before): the floorplan of the periphery and the TMR rows is the
+next step.
+
 **Clocks and supplies in a macro** (zapla.pla.tiler): the tap rows' CLK and clkd bars are joined
 by Metal2 lines over the AND plane's last column (which has no Metal2), a Metal3 stub in each tap
 row; the lowest tap row's stack reaches the channel on Metal4. A poly line runs at most 8 tiles
@@ -204,7 +214,7 @@ of 16 inputs and one output line (zapla.char.array_pex).
   personality and the cells' independently written schematics (`tiler.netlist`; the column's
   devices inline, `zapla.cells.column.column_devices`), never from the layout.
 
-Measured (reports/test_array.md, `make testarray`): the 4 x 6 x 3 test array is 31.2 x 20.36 um
+Measured (reports/test_array.md, `make testarray` at f4f3f0d): the 4 x 6 x 3 test array is 31.2 x 20.36 um
 (condeval; 47.52 x 21.62 with the earlier driver band rows) and 24.0 x 19.52 um (Blair), 0 DRC
 items, LVS match.
 

@@ -1,6 +1,6 @@
 # Characterisation sweep (specification 10.1)
 
-Written by `make char-sweep` (zapla.pla.char_sweep) at 55006ba on 2026-12-18. Each case is built by `zapla build --signoff --char`: the kit's DRC and LVS, the whole macro extracted (klayout-pex 2.5D), every row of its truth table clocked through at typ_1p20V_25C and slow_1p08V_125C, and a Liberty per corner written and read back by OpenSTA. The cases are the personalities tests/cases/char_*.pla in all four (driver, TMR) combinations and 16 random shapes (seed 38; 1-8 inputs, 1-9 outputs, 1-38 terms). An output that never switches has no timing arc, and its reason is in the macro's report and Liberty.
+Written by `make char-sweep` (zapla.pla.char_sweep) at f4f3f0d on 2026-12-18. Each case is built by `zapla build --signoff --char`: the kit's DRC and LVS, the whole macro extracted (klayout-pex 2.5D), every row of its truth table clocked through at typ_1p20V_25C and slow_1p08V_125C, and a Liberty per corner written and read back by OpenSTA. The cases are the personalities tests/cases/char_*.pla in all four (driver, TMR) combinations and 16 random shapes (seed 38; 1-8 inputs, 1-9 outputs, 1-38 terms). An output that never switches has no timing arc, and its reason is in the macro's report and Liberty.
 
 | quantity | value |
 |---|---|
@@ -8,7 +8,7 @@ Written by `make char-sweep` (zapla.pla.char_sweep) at 55006ba on 2026-12-18. Ea
 | passed | 48 |
 | fraction passed | 1.0 |
 | kinds held | output always 0, output always 1, output changes once in the row order, single input, single product term |
-| wall time | 27.6 min, 6 cases at once |
+| wall time | 35.8 min, 4 cases at once |
 
 Failures: none.
 

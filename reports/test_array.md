@@ -7,4 +7,4 @@
 | condeval | 31.2 x 20.36 | 635.23 | 17.16 (14.414) | 0 items | match |
 | blair | 24.0 x 19.52 | 468.48 | 11.66 (9.794) | 0 items | match |
 
-Generation of both layouts and netlists: 2.7 s.
+Generation of both layouts and netlists: 2.8 s.
