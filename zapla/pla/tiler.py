@@ -378,11 +378,17 @@ def _route(lib, n_in, n_out, n_p, pad, track_y, y_and, y_col, y_or, w_and, x_or,
     y_top = round(y_col + cinfo["taps"][-1] + A.TAP_H, 3)
     and_taps = [round(y_and + ty + A.TAP_H / 2, 3) for ty in A.and_tap_rows_y(n_p + pad, pins_below=True)]
     vss, vdd = nets.wr("VSS"), nets.wr("VDD")
+    # (on Metal3 to a via stack on the band's own left end: Metal1 at the spine would stand
+    # within M1.b of the rail a block's row brings to the macro's left edge)
     vss.wire("Metal2", x_vss, H, x_vss, max(and_taps))
     vss.via(1, x_vss, H)
+    x_band = 0.0                                      # on the AND plane's band (from -STRIP_HW)
     for yc in and_taps:
-        vss.box("Metal1", x_vss - 0.145, yc - 0.30, -0.01, yc + 0.30)
-        vss.via(1, x_vss, yc)
+        vss.via(2, x_vss, yc)
+        vss.wire("Metal3", x_vss, yc, x_band, yc)
+        vss.via(2, x_band, yc)
+        vss.pad("Metal2", x_band, yc)
+        vss.via(1, x_band, yc)
     vstraps = [round(w_and + (x1 + x2) / 2, 3) for net, x1, x2 in cinfo["pair"].strips if net == "VDD"]
     y_v = [round(y_col + t + VDD_BAR_Y, 3) for t in cinfo["taps"]]
     # on row 0's VDD rail at the TMR rows' VDD spine's place (the same via when there are TMR
