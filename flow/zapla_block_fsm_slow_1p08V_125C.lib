@@ -21,18 +21,18 @@ library (zapla_block_fsm_slow_1p08V_125C) {
   }
   default_operating_conditions : slow_1p08V_125C;
   cell (zapla_block_fsm) {
-    area : 3685.22;
+    area : 3240.46;
     dont_touch : true;
     pin (VDD) { direction : inout; }
     pin (VSS) { direction : inout; }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.2751;
+      capacitance : 0.2728;
     }
     pin (IN0) {
       direction : input;
-      capacitance : 0.0030;
+      capacitance : 0.0034;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -48,7 +48,7 @@ library (zapla_block_fsm_slow_1p08V_125C) {
     }
     pin (IN1) {
       direction : input;
-      capacitance : 0.0029;
+      capacitance : 0.0034;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -64,7 +64,7 @@ library (zapla_block_fsm_slow_1p08V_125C) {
     }
     pin (IN2) {
       direction : input;
-      capacitance : 0.0029;
+      capacitance : 0.0034;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -80,7 +80,7 @@ library (zapla_block_fsm_slow_1p08V_125C) {
     }
     pin (IN3) {
       direction : input;
-      capacitance : 0.0029;
+      capacitance : 0.0033;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -179,10 +179,10 @@ library (zapla_block_fsm_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.3941"); }
-        cell_fall (scalar) { values ("0.5268"); }
-        rise_transition (scalar) { values ("0.1142"); }
-        fall_transition (scalar) { values ("0.1016"); }
+        cell_rise (scalar) { values ("0.3942"); }
+        cell_fall (scalar) { values ("0.5293"); }
+        rise_transition (scalar) { values ("0.1144"); }
+        fall_transition (scalar) { values ("0.0969"); }
       }
     }
     pin (OUT1) {
@@ -190,10 +190,10 @@ library (zapla_block_fsm_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.3941"); }
-        cell_fall (scalar) { values ("0.5268"); }
-        rise_transition (scalar) { values ("0.1142"); }
-        fall_transition (scalar) { values ("0.1016"); }
+        cell_rise (scalar) { values ("0.3942"); }
+        cell_fall (scalar) { values ("0.5293"); }
+        rise_transition (scalar) { values ("0.1144"); }
+        fall_transition (scalar) { values ("0.0969"); }
       }
     }
     pin (OUT2) {
@@ -201,10 +201,10 @@ library (zapla_block_fsm_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.3941"); }
-        cell_fall (scalar) { values ("0.5268"); }
-        rise_transition (scalar) { values ("0.1142"); }
-        fall_transition (scalar) { values ("0.1016"); }
+        cell_rise (scalar) { values ("0.3942"); }
+        cell_fall (scalar) { values ("0.5293"); }
+        rise_transition (scalar) { values ("0.1144"); }
+        fall_transition (scalar) { values ("0.0969"); }
       }
     }
     pin (OUT3) {
@@ -212,10 +212,10 @@ library (zapla_block_fsm_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.3941"); }
-        cell_fall (scalar) { values ("0.5268"); }
-        rise_transition (scalar) { values ("0.1142"); }
-        fall_transition (scalar) { values ("0.1016"); }
+        cell_rise (scalar) { values ("0.3942"); }
+        cell_fall (scalar) { values ("0.5293"); }
+        rise_transition (scalar) { values ("0.1144"); }
+        fall_transition (scalar) { values ("0.0969"); }
       }
     }
     pin (OUT4) {
@@ -223,10 +223,10 @@ library (zapla_block_fsm_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.3941"); }
-        cell_fall (scalar) { values ("0.5268"); }
-        rise_transition (scalar) { values ("0.1142"); }
-        fall_transition (scalar) { values ("0.1016"); }
+        cell_rise (scalar) { values ("0.3942"); }
+        cell_fall (scalar) { values ("0.5293"); }
+        rise_transition (scalar) { values ("0.1144"); }
+        fall_transition (scalar) { values ("0.0969"); }
       }
     }
     pin (OUT5) {
@@ -234,10 +234,10 @@ library (zapla_block_fsm_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.3941"); }
-        cell_fall (scalar) { values ("0.5268"); }
-        rise_transition (scalar) { values ("0.1142"); }
-        fall_transition (scalar) { values ("0.1016"); }
+        cell_rise (scalar) { values ("0.3942"); }
+        cell_fall (scalar) { values ("0.5293"); }
+        rise_transition (scalar) { values ("0.1144"); }
+        fall_transition (scalar) { values ("0.0969"); }
       }
     }
     pin (OUT6) {
@@ -245,10 +245,10 @@ library (zapla_block_fsm_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.3941"); }
-        cell_fall (scalar) { values ("0.5268"); }
-        rise_transition (scalar) { values ("0.1142"); }
-        fall_transition (scalar) { values ("0.1016"); }
+        cell_rise (scalar) { values ("0.3942"); }
+        cell_fall (scalar) { values ("0.5293"); }
+        rise_transition (scalar) { values ("0.1144"); }
+        fall_transition (scalar) { values ("0.0969"); }
       }
     }
   }

@@ -21,18 +21,18 @@ library (zapla_block_fsm_typ_1p20V_25C) {
   }
   default_operating_conditions : typ_1p20V_25C;
   cell (zapla_block_fsm) {
-    area : 3685.22;
+    area : 3240.46;
     dont_touch : true;
     pin (VDD) { direction : inout; }
     pin (VSS) { direction : inout; }
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.2919;
+      capacitance : 0.2437;
     }
     pin (IN0) {
       direction : input;
-      capacitance : 0.0035;
+      capacitance : 0.0034;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -160,7 +160,7 @@ library (zapla_block_fsm_typ_1p20V_25C) {
     }
     pin (IN8) {
       direction : input;
-      capacitance : 0.0029;
+      capacitance : 0.0035;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
@@ -179,10 +179,10 @@ library (zapla_block_fsm_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.2495"); }
-        cell_fall (scalar) { values ("0.3380"); }
-        rise_transition (scalar) { values ("0.0788"); }
-        fall_transition (scalar) { values ("0.0659"); }
+        cell_rise (scalar) { values ("0.2493"); }
+        cell_fall (scalar) { values ("0.3388"); }
+        rise_transition (scalar) { values ("0.0786"); }
+        fall_transition (scalar) { values ("0.0657"); }
       }
     }
     pin (OUT1) {
@@ -190,10 +190,10 @@ library (zapla_block_fsm_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.2495"); }
-        cell_fall (scalar) { values ("0.3380"); }
-        rise_transition (scalar) { values ("0.0788"); }
-        fall_transition (scalar) { values ("0.0659"); }
+        cell_rise (scalar) { values ("0.2493"); }
+        cell_fall (scalar) { values ("0.3388"); }
+        rise_transition (scalar) { values ("0.0786"); }
+        fall_transition (scalar) { values ("0.0657"); }
       }
     }
     pin (OUT2) {
@@ -201,10 +201,10 @@ library (zapla_block_fsm_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.2495"); }
-        cell_fall (scalar) { values ("0.3380"); }
-        rise_transition (scalar) { values ("0.0788"); }
-        fall_transition (scalar) { values ("0.0659"); }
+        cell_rise (scalar) { values ("0.2493"); }
+        cell_fall (scalar) { values ("0.3388"); }
+        rise_transition (scalar) { values ("0.0786"); }
+        fall_transition (scalar) { values ("0.0657"); }
       }
     }
     pin (OUT3) {
@@ -212,10 +212,10 @@ library (zapla_block_fsm_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.2495"); }
-        cell_fall (scalar) { values ("0.3380"); }
-        rise_transition (scalar) { values ("0.0788"); }
-        fall_transition (scalar) { values ("0.0659"); }
+        cell_rise (scalar) { values ("0.2493"); }
+        cell_fall (scalar) { values ("0.3388"); }
+        rise_transition (scalar) { values ("0.0786"); }
+        fall_transition (scalar) { values ("0.0657"); }
       }
     }
     pin (OUT4) {
@@ -223,10 +223,10 @@ library (zapla_block_fsm_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.2495"); }
-        cell_fall (scalar) { values ("0.3380"); }
-        rise_transition (scalar) { values ("0.0788"); }
-        fall_transition (scalar) { values ("0.0659"); }
+        cell_rise (scalar) { values ("0.2493"); }
+        cell_fall (scalar) { values ("0.3388"); }
+        rise_transition (scalar) { values ("0.0786"); }
+        fall_transition (scalar) { values ("0.0657"); }
       }
     }
     pin (OUT5) {
@@ -234,10 +234,10 @@ library (zapla_block_fsm_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.2495"); }
-        cell_fall (scalar) { values ("0.3380"); }
-        rise_transition (scalar) { values ("0.0788"); }
-        fall_transition (scalar) { values ("0.0659"); }
+        cell_rise (scalar) { values ("0.2493"); }
+        cell_fall (scalar) { values ("0.3388"); }
+        rise_transition (scalar) { values ("0.0786"); }
+        fall_transition (scalar) { values ("0.0657"); }
       }
     }
     pin (OUT6) {
@@ -245,10 +245,10 @@ library (zapla_block_fsm_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
-        cell_rise (scalar) { values ("0.2495"); }
-        cell_fall (scalar) { values ("0.3380"); }
-        rise_transition (scalar) { values ("0.0788"); }
-        fall_transition (scalar) { values ("0.0659"); }
+        cell_rise (scalar) { values ("0.2493"); }
+        cell_fall (scalar) { values ("0.3388"); }
+        rise_transition (scalar) { values ("0.0786"); }
+        fall_transition (scalar) { values ("0.0657"); }
       }
     }
   }
