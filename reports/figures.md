@@ -2,14 +2,15 @@
 
 Written by `make figures` (zapla.figures) from the latest measured values and evidence; every target, cell, feature and planted fault of the specification (docs/specification.md) is declared once in zapla/figures.py with the section that states it. Sources under build/ are measured by `make test` on every CI run; those under reports/ by `make` (the main job) or a 2-core clean-clone `.ci/run`, and committed. CI prints the not-met table at the end of every run. No release is tagged while it has a row.
 
-## Not met (24 figures, 45 not built)
+## Not met (27 figures, 45 not built)
 
-### Figures not met (24)
+### Figures not met (27)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
 | cells_delay_vs_kit | worst cell delay / its kit twin's on the same bench, kit table point, typ (the slower of rise and fall), over the cells with a twin | 1.019 | <= 1 | x | 3.1 | make report: `build/results/kit_bench.json` worst.delay_ratio |
 | cells_energy_vs_kit | worst cell internal energy / its kit twin's on the same bench, kit table point, typ, over the cells with a twin | 1.4696 | <= 1.1 | x | 3.1 | make report: `build/results/kit_bench.json` worst.energy_ratio |
+| driver_area_per_line | driver column area per product line, conditional evaluation (zapla_drv: its width x 0.84 um) | 14.414 | <= 8 | um2 | 3.4 | make drvcol: `build/drvcol/results.json` sizes.zapla_drv.um2_per_line |
 | clockdelayed_power_200mhz | 6/6/38 macro active power, conditional evaluation against clock-delayed, 200 MHz, tt | not built | <= -30 | % | 4.4 | make macro-power: `reports/pla_power.json` ess6x6_38.vs_clockdelayed_pct.200 |
 | clockdelayed_pdp_200mhz | 6/6/38 macro power-delay product, conditional evaluation against clock-delayed, 200 MHz, tt | not built | < 0 | % | 4.4 | make macro-power: `reports/pla_power.json` ess6x6_38.pdp_vs_clockdelayed_pct.200 |
 | folding_saving | folded macro area below the unfolded one, sparse case | not built | >= 20 | % | 4.5 | make macros: `build/macros/results.json` folded.saving_pct |
@@ -24,9 +25,11 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | corner_delay_vs_kit | worst cell delay / its kit twin on the same bench over the kit's six corners | not built | <= 1.05 | x | 9 | make corners: `reports/corners.json` worst_delay_ratio |
 | dff_qcrit_ss | zapla_dff worst critical charge at ss (extracted) | 7.75 | >= 13 | fC | 10.3 | make seu: `reports/seu.json` worst_fc.zapla_dff.slow_1p08V_125C |
 | tmr_copy_spacing | zapla_tmrdff Activ gap between neighbouring flop copies (the smaller side) | 2.47 | >= 5 | um | 10.4 | make cells: `build/results/cells.json` zapla_tmrdff.copy_gap_min_um |
-| macro_area_6x6x38 | 6/6/38 TMR macro area / the same function on the kit's cells (the smaller synthesis) | 2.3923 | <= 0.7 | x | 10.5 | make macros: `build/macros/results.json` ess6x6_38.kit_ratio |
-| macro_area_4x4x12 | 4/4/12 TMR macro area / the same function on the kit's cells (the smaller synthesis) | 2.8033 | <= 0.7 | x | 10.5 | make macros: `build/macros/results.json` ess4x4_12.kit_ratio |
-| area_per_term_6x6x38 | 6/6/38 macro area per product term, TMR rows left out | 94.68 | <= 25 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_term_array |
+| macro_area_6x6x38 | 6/6/38 TMR macro area / the same function on the kit's cells (the smaller synthesis) | 2.1369 | <= 0.7 | x | 10.5 | make macros: `build/macros/results.json` ess6x6_38.kit_ratio |
+| macro_area_4x4x12 | 4/4/12 TMR macro area / the same function on the kit's cells (the smaller synthesis) | 1.8852 | <= 0.7 | x | 10.5 | make macros: `build/macros/results.json` ess4x4_12.kit_ratio |
+| macro_um2_6x6x38 | 6/6/38 macro area with TMR outputs | 4121.3 | <= 2800 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.total |
+| area_per_term_6x6x38 | 6/6/38 macro area per product term, TMR rows left out | 69.11 | <= 25 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_term_array |
+| area_per_bit_6x6x38 | 6/6/38 macro area per hardened bit (its TMR rows / outputs), against the kit's 3 x sg13g2_dfrbp_1 + voter, 181.44 um2 | 249.18 | <= 181.44 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_bit |
 | tmrdff_area | zapla_tmrdff area (voter and SET filter in) | 162.09 | <= 160 | um2 | 10.5 | make cells: `build/results/cells.json` zapla_tmrdff.area_um2 |
 | fsm_area_vs_kit | largest FSM macro area / the same state table on the kit's cells with TMR state and output bits, over the machines in tests/cases | not built | <= 0.7 | x | 10.5 | make fsm: `build/fsm/results.json` worst_kit_ratio |
 | block2_area_vs_kit | second block: zapla cell area / the kit's cells on the same design | not built | <= 1.3 | x | 13 | make block2: `build/block2/summary.json` cell_area_ratio |
@@ -54,8 +57,6 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | zapla_buf_4 | cell | row cell zapla_buf_4 | 3.1 | no MACRO zapla_buf_4 in lef/zapla.lef; no cell zapla_buf_4 in lib/zapla_typ_1p20V_25C.lib (+4 more) |
 | zapla_buf_8 | cell | row cell zapla_buf_8 | 3.1 | no MACRO zapla_buf_8 in lef/zapla.lef; no cell zapla_buf_8 in lib/zapla_typ_1p20V_25C.lib (+4 more) |
 | zapla_dffr | cell | row cell zapla_dffr | 3.5 | no MACRO zapla_dffr in lef/zapla.lef; no cell zapla_dffr in lib/zapla_typ_1p20V_25C.lib (+4 more) |
-| zapla_drv | cell | array cell zapla_drv | 3.4 | no MACRO zapla_drv in lef/zapla_array.lef; build/results/drc.json has no key 'zapla_drv.clean' (at 'zapla_drv') (+3 more) |
-| zapla_drv_blair | cell | array cell zapla_drv_blair | 3.4 | no MACRO zapla_drv_blair in lef/zapla_array.lef; build/results/drc.json has no key 'zapla_drv_blair.clean' (at 'zapla_drv_blair') (+3 more) |
 | zapla_inbuf_col | cell | array cell zapla_inbuf_col | 3.4 | no MACRO zapla_inbuf_col in lef/zapla_array.lef; build/results/drc.json has no key 'zapla_inbuf_col.clean' (at 'zapla_inbuf_col') (+3 more) |
 | zapla_outbuf_col | cell | array cell zapla_outbuf_col | 3.4 | no MACRO zapla_outbuf_col in lef/zapla_array.lef; build/results/drc.json has no key 'zapla_outbuf_col.clean' (at 'zapla_outbuf_col') (+3 more) |
 | zapla_offset | cell | array cell zapla_offset | 3.4 | no MACRO zapla_offset in lef/zapla_array.lef; build/results/drc.json has no key 'zapla_offset.clean' (at 'zapla_offset') (+3 more) |
@@ -71,6 +72,8 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | crosscheck | feature | independent check of every Liberty entry type and every reported figure (its own extraction, benches and Liberty reader) | 10.6 | no make target 'crosscheck'; build/crosscheck/results.json is missing |
 | block_signoff | feature | the block timed from its sign-off specification at the three corner-RC pairs | 13 | build/block/summary.json has no key 'signoff.pass' (at 'signoff') |
 | block2 | feature | a second block synthesised onto zapla's cells and onto the kit's, compared | 13 | build/block2/summary.json is missing |
+| fault_race_bench | fault | zapla_dlychain drawn without a delay stage (a patch on a copy): the critical-path bench fails at tt and ss | 11 | build/records/fault_race_bench.json: listed miss: with the driver column a chain without delay stage wins the race (the column's a is past the NOR's threshold before clkd falls) |
+| fault_race_macro | fault | zapla_dlychain without a delay stage in an extracted macro (a patch on a copy): wrong at ss at a clock the shipped chain meets | 11 | build/records/fault_race_macro.json: listed miss: with the driver column a chain without delay stage wins the race in the race_16in macro at ss as well |
 | fault_liberty_delay_x2 | fault | one Liberty delay table x2: the independent check fails | 11 | build/records/fault_liberty_delay_x2.json is missing |
 | fault_liberty_rise_fall_swapped | fault | one arc's rise and fall tables swapped: the independent check fails | 11 | build/records/fault_liberty_rise_fall_swapped.json is missing |
 | fault_liberty_sense_flipped | fault | one timing_sense flipped: the independent check fails | 11 | build/records/fault_liberty_sense_flipped.json is missing |
@@ -83,22 +86,23 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_one_xor_layer | fault | a kit cell copy differing in one layer of three: the XOR passes it as not equal, and all three equal is caught | 11 | build/records/fault_one_xor_layer.json is missing |
 | fault_block_hold_fast | fault | the block's hold at the fast corner 1 ps negative, the rest met: sign-off fails | 11 | build/records/fault_block_hold_fast.json is missing |
 
-## Met (13 figures, 67 built)
+## Met (14 figures, 67 built)
 
-### Figures met (13)
+### Figures met (14)
 
 | figure | what | measured | target | unit | specification | measured by (source, key) |
 |---|---|---|---|---|---|---|
 | cells_area_vs_kit | worst cell area / its kit twin's, over the cells with a twin (to 4 decimals) | 1.3333 | <= 1.3333 | x | 3.1 | make report: `build/results/kit_bench.json` worst.area_ratio |
 | and_crosspoint | AND-plane crosspoint (one input, both lines, by one product term) | 0.9324 | <= 1 | um2 | 4.1 | make testarray: `build/results/tiles.json` and_crosspoint_um2 |
-| condeval_delay_cost | conditional evaluation delay over Blair-style, extracted critical path, tt | 7.68 | <= 10 | % | 4.2 | make array: `build/array/results.json` delay_cost_pct.typ_1p20V_25C |
+| condeval_delay_cost | conditional evaluation delay over Blair-style, extracted critical path, tt | 9.92 | <= 10 | % | 4.2 | make array: `build/array/results.json` delay_cost_pct.typ_1p20V_25C |
+| chain_margin | delay-chain stages shipped over the fewest that pass the critical-path bench at ss (extracted) | 2 | >= 1 | stages | 4.2 | make array: `build/array/results.json` chain_margin_stages |
 | shapes_built | fraction of the shapes inside the stated limits that build and sign off (shape sweep) | 1 | >= 1 | fraction | 7.2 | make sweep: `reports/sweep.json` built_fraction |
 | char_sweep_pass | fraction of the characterisation sweep's personalities that pass `zapla build --signoff --char` (every truth-table row at tt and ss after extraction, a Liberty per corner) | 1 | >= 1 | fraction | 10.1 | make char-sweep: `reports/char_sweep.json` pass_fraction |
-| condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -85.6 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
-| area_per_bit_6x6x38 | 6/6/38 macro area per hardened bit (its TMR rows / outputs), against the kit's 3 x sg13g2_dfrbp_1 + voter, 181.44 um2 | 169.34 | <= 181.44 | um2 | 10.5 | make macros: `build/macros/results.json` ess6x6_38.areas.per_bit |
+| condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -92.21 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
+| macro_um2_4x4x12 | 4/4/12 macro area with TMR outputs | 1655.3 | <= 1700 | um2 | 10.5 | make macros: `build/macros/results.json` ess4x4_12.areas.total |
 | ci_2cores | clean-clone `bash .ci/run` on 2 cores | 37.9 | <= 45 | min | 12 | .ci/run: `reports/ci_time_2cores.json` wall_min |
 | ci_8cores | clean-clone `bash .ci/run` on 8 cores | 13.4 | <= 20 | min | 12 | .ci/run: `reports/ci_time_8cores.json` wall_min |
-| block_utilisation | block row utilisation (row cells, taps in, fillers out) | 0.6801 | >= 0.5 | fraction | 13 | make block: `build/block/summary.json` utilisation |
+| block_utilisation | block row utilisation (row cells, taps in, fillers out) | 0.8084 | >= 0.5 | fraction | 13 | make block: `build/block/summary.json` utilisation |
 | block_2cores | `make block` on 2 cores | 1.76 | <= 5 | min | 14 | make bench: `reports/bench.json` block_2cores_min |
 | generation_6x6x38 | personality -> GDS, LEF, Verilog for 6/6/38 with TMR (wall, one process) | 4.1 | < 10 | s | 14 | make bench: `reports/bench.json` generation_6x6x38_s |
 | minimise_10x4 | minimiser on a 10-input 4-output function (the slower of cmp5 and rand10x4s1, CPU) | 0.118 | < 1 | s | 14 | make bench: `reports/bench.json` minimise_10x4_s |
@@ -136,6 +140,8 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | zapla_and_x | cell | crosspoint tile zapla_and_x | 3.4 | built |
 | zapla_or_1 | cell | crosspoint tile zapla_or_1 | 3.4 | built |
 | zapla_or_0 | cell | crosspoint tile zapla_or_0 | 3.4 | built |
+| zapla_drv | cell | driver-column tile zapla_drv | 3.4 | built |
+| zapla_drv_blair | cell | driver-column tile zapla_drv_blair | 3.4 | built |
 | conditional_evaluation | feature | dynamic NOR-NOR array with conditional evaluation (the default variant), both macro cases proven | 4.2 | built |
 | blair | feature | Blair-style variant for comparison: test array signed off, critical path and power sweep | 4.3 | built |
 | harden_level_1 | feature | hardening level 1: SET filter, three flop copies and voter on every output, both cases proven through the TMR outputs | 5.2 | built |
@@ -165,8 +171,6 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | fault_verilog_function | fault | a Verilog model with a wrong function: the truth-table check fails | 11 | built |
 | fault_record_moved_shape | fault | one shape of one cell moved: make test refuses that cell's characterisation record, naming it | 11 | built |
 | fault_and_plane | fault | an AND-plane '1' made '-' (a patch on a copy): the macro's truth table fails | 11 | built |
-| fault_race_bench | fault | zapla_dlychain drawn without a delay stage (a patch on a copy): the critical-path bench fails at tt and ss | 11 | built |
-| fault_race_macro | fault | zapla_dlychain without a delay stage in an extracted macro (a patch on a copy): wrong at ss at a clock the shipped chain meets | 11 | built |
 | fault_tmr_clock_cut | fault | one zapla_tmrdff copy's clock tied to VSS in its layout (a patch on a copy): the logic test passes, single-copy injection flags it | 11 | built |
 | fault_kit_netlist | fault | one output of the kit-cell alternative inverted: its netlist check fails | 11 | built |
 | fault_minimiser | fault | a damaged cover: the verifier finds the differing row | 11 | built |
