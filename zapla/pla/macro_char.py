@@ -22,8 +22,6 @@ import math
 import subprocess
 from pathlib import Path
 
-import klayout.db as db
-
 from zapla.char import spice
 from zapla.char.bench import supplies
 from zapla.char.spice import CHECK_CORNERS, CORNERS, CharError
@@ -60,24 +58,9 @@ def signoff(m, out: Path) -> dict:
 
 
 # --- extraction ------------------------------------------------------------------------------------
-def flat_copy(gds: Path, top: str, out: Path) -> Path:
-    """The macro flattened, with only its own (top-level) labels: the geometry is unchanged."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    t = ly.cell(top)
-    for c in ly.each_cell():
-        if c.cell_index() != t.cell_index():
-            for li in ly.layer_indexes():
-                texts = [s for s in c.shapes(li).each() if s.is_text()]
-                for s in texts:
-                    c.shapes(li).erase(s)
-    t.flatten(-1, True)
-    ly.write(str(out))
-    return out
-
-
 def extract_macro(m, out: Path) -> Path:
     gds, cdl = out / f"{m.name}.gds", out / f"{m.name}.cdl"
+    from zapla.char.array_pex import flat_copy
     flat = flat_copy(gds, m.name, out / f"{m.name}_flat.gds")
     pex = out / f"{m.name}.pex.spice"
     run_dir = out / "kpex"
