@@ -70,7 +70,7 @@ def test_chain_margin_states_the_fewest_passing():
 
 def test_every_chain_from_min_stages_passes_at_ss():
     """The shipped chain's margin: every stage count from MIN_STAGES up wins the race at ss."""
-    assert MIN_STAGES == 0 < DLYCHAIN_STAGES
+    assert MIN_STAGES == 1 < DLYCHAIN_STAGES
     got = results()["chains_ok_ss"]
     assert got == {str(n): True for n in range(MIN_STAGES, DLYCHAIN_STAGES + 1)}, got
 

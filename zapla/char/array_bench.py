@@ -32,11 +32,11 @@ N_AND = 16         # pull-downs on the product line (one driven): a 16-input pro
 N_OR = 8           # pull-downs on the output line (one driven)
 CYCLES = 4
 # The stage counts the bench runs at ss, from MIN_STAGES to the shipped one; the fewest that pass
-# and the shipped chain's margin over it are stated (figure chain_margin). With the driver column
-# no count loses the race: a line's `a` (its pull-downs, the tile's MD and NOR, no route) is past
-# the NOR's threshold before the column's shared inverter, loaded by every line, lets `clkd` fall,
-# even behind a chain of one inverter (0 stages). A request below 0 is refused.
-MIN_STAGES = 0
+# and the shipped chain's margin over it are stated (figure chain_margin). A chain without delay
+# stage is not a configuration of the product: it is the planted fault
+# tests/faults/dlychain_no_delay.patch, applied to a copy by tests/test_faults.py. A request below
+# MIN_STAGES is refused.
+MIN_STAGES = 1
 FREQS = (50.0, 100.0, 150.0, 200.0)
 # the dynamic cells on the critical path, by the (driver, netlists) runs that prove them
 PROVES = {"zapla_pdrv": (("condeval", "rowcells"),), "zapla_pdrv_blair": (("blair", "rowcells"),),
@@ -51,7 +51,8 @@ class ArrayError(ValueError):
 def check_stages(stages: int) -> None:
     if not isinstance(stages, int) or isinstance(stages, bool) or stages < MIN_STAGES:
         raise ArrayError(f"delay chain of {stages!r} stages: a whole number of at least "
-                         f"{MIN_STAGES} (2n + 1 inverters)")
+                         f"{MIN_STAGES} delay stage (a chain without one is the planted fault "
+                         f"tests/faults/dlychain_no_delay.patch, not a product configuration)")
 
 
 def cdl_to_spice(text: str) -> str:
@@ -367,7 +368,7 @@ def report(out: Path = ROOT / "reports" / "array.md", checks_only: bool = False)
         lines.append(f"| {f:g} | {a.power_uw:.2f} | {b.power_uw:.2f} | "
                      f"{change[f]:+.1f} % | {paper.get(f, '-')} |")
     lines += ["", f"Delay chain (extracted, each chain drawn and extracted): the shipped chain has "
-              f"{DLYCHAIN_STAGES} stages; every count from MIN_STAGES = {MIN_STAGES} (one inverter) "
+              f"{DLYCHAIN_STAGES} stages; every count from MIN_STAGES = {MIN_STAGES} "
               f"up must pass at ss. Fewest stages that pass at ss: {fewest}; the shipped chain's "
               f"margin over it: {margin} (target at least 1). Output per cycle by stage count:", "",
               "| stages | corner | output per cycle (V) | correct | CLK fall to out ns |", "|---|---|---|---|---|"]

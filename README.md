@@ -168,8 +168,8 @@ proved minimal.
 `make array` runs the critical path of the dynamic NOR-NOR PLA (conditional evaluation and the
 Blair-style comparison) on extracted netlists at tt and ss (a slice of the driver column between
 a 16-input AND plane and an output line, and the chains shorter than the shipped one down to
-MIN_STAGES (0 stages, one inverter; the fewest that pass at ss and the shipped chain's margin over
-it are stated), generated, signed off and
+MIN_STAGES (1 stage; the fewest that pass at ss and the shipped chain's margin over it are
+stated), generated, signed off and
 extracted by `zapla.char.array_pex` into `build/array_pex/`; the chain, the column's
 delayed-clock inverter and the output buffer from `make pex`; the row-cell drivers on their own)
 and writes its verdicts to `build/array/results.json` (in `make test`); `make array-report` (in

@@ -16,17 +16,15 @@ after the delay chain) for the whole column. Schematics: `schematics/zapla_drv*.
 `zapla_dlychain` with n stages is 2n+1 inverters from CLK to `clkd_b` (n = `DLYCHAIN_STAGES` = 2,
 in `zapla/cells/__init__.py`); `zapla_inv_2` turns it into `clkd`. Its delay must outlast the rise
 of `a` at the slow corner, or the pull-up is cut first and a true product reads false (the race).
-The critical-path bench (`make array`, reports/array.md) runs every count from `MIN_STAGES` = 0
-(one inverter) to the shipped one at ss and states the fewest that passes and the shipped chain's
-margin over it (figure `chain_margin`, at least one stage); a count below 0 is refused. With the
-driver column no count loses the race: a line's `a` has no route (it abuts its driver) and `clkd`
-comes through one inverter loaded by every line's NOR, so `a` is past the NOR's threshold before
-`clkd` falls even behind a chain of one inverter (the runs of this change on slices of 2 and 8
-lines, tt and ss; the race_16in macro at ss). With the row-cell drivers it did lose: the chain
-drawn as one inverter is still planted (tests/faults/dlychain_no_delay.patch,
-tests/test_faults.py), and its two checks (the bench at tt and ss, race_16in at ss) are listed
-misses: their records hold false with that reason, and their tests fail once the race shows
-again.
+The critical-path bench (`make array`, reports/array.md) runs every count from `MIN_STAGES` = 1
+to the shipped one at ss and states the fewest that passes and the shipped chain's margin over it
+(figure `chain_margin`, at least one stage); a count below 1 is refused. A chain without delay
+stage is the planted fault tests/faults/dlychain_no_delay.patch, applied only to a copy by
+tests/test_faults.py. With the driver column it no longer breaks anything: a line's `a` has no
+route and `clkd` comes through one inverter loaded by every line's NOR, so `a` is past the NOR's
+threshold before `clkd` falls (the bench on the copy, tt and ss, and race_16in at ss). The
+fault's two checks are listed misses: their records hold false with that reason, and their tests
+fail once the race shows again.
 
 Sizes (all L 0.13): AND pull-down W 0.60, OR pull-down W 0.50 (crosspoint tiles); in the driver
 tile MD 0.40; MPC and MPX 0.83 + 0.83 in series against Blair's single 0.40; MN1, MN2 0.40, MP1

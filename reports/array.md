@@ -20,12 +20,10 @@ Power against clock frequency at tt (extracted):
 | 150 | 61.67 | 379.03 | -83.7 % | - |
 | 200 | 82.20 | 380.55 | -78.4 % | -30.5 % |
 
-Delay chain (extracted, each chain drawn and extracted): the shipped chain has 2 stages; every count from MIN_STAGES = 0 (one inverter) up must pass at ss. Fewest stages that pass at ss: 0; the shipped chain's margin over it: 2 (target at least 1). Output per cycle by stage count:
+Delay chain (extracted, each chain drawn and extracted): the shipped chain has 2 stages; every count from MIN_STAGES = 1 up must pass at ss. Fewest stages that pass at ss: 1; the shipped chain's margin over it: 1 (target at least 1). Output per cycle by stage count:
 
 | stages | corner | output per cycle (V) | correct | CLK fall to out ns |
 |---|---|---|---|---|
-| 0 | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.462 |
-| 0 | slow_1p08V_125C | 1.08, 0.00, 1.08, 0.00 | yes | 0.747 |
 | 1 | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.460 |
 | 1 | slow_1p08V_125C | 1.08, 0.00, 1.08, 0.00 | yes | 0.742 |
 | 2 | typ_1p20V_25C | 1.20, 0.00, 1.20, 0.00 | yes | 0.459 |

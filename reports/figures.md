@@ -95,7 +95,7 @@ Written by `make figures` (zapla.figures) from the latest measured values and ev
 | cells_area_vs_kit | worst cell area / its kit twin's, over the cells with a twin (to 4 decimals) | 1.3333 | <= 1.3333 | x | 3.1 | make report: `build/results/kit_bench.json` worst.area_ratio |
 | and_crosspoint | AND-plane crosspoint (one input, both lines, by one product term) | 0.9324 | <= 1 | um2 | 4.1 | make testarray: `build/results/tiles.json` and_crosspoint_um2 |
 | condeval_delay_cost | conditional evaluation delay over Blair-style, extracted critical path, tt | 9.92 | <= 10 | % | 4.2 | make array: `build/array/results.json` delay_cost_pct.typ_1p20V_25C |
-| chain_margin | delay-chain stages shipped over the fewest that pass the critical-path bench at ss (extracted) | 2 | >= 1 | stages | 4.2 | make array: `build/array/results.json` chain_margin_stages |
+| chain_margin | delay-chain stages shipped over the fewest that pass the critical-path bench at ss (extracted) | 1 | >= 1 | stages | 4.2 | make array: `build/array/results.json` chain_margin_stages |
 | shapes_built | fraction of the shapes inside the stated limits that build and sign off (shape sweep) | 1 | >= 1 | fraction | 7.2 | make sweep: `reports/sweep.json` built_fraction |
 | char_sweep_pass | fraction of the characterisation sweep's personalities that pass `zapla build --signoff --char` (every truth-table row at tt and ss after extraction, a Liberty per corner) | 1 | >= 1 | fraction | 10.1 | make char-sweep: `reports/char_sweep.json` pass_fraction |
 | condeval_power_50mhz | 6/6/38 macro active power against Blair-style, 50 MHz, tt | -92.21 | <= -80 | % | 10.2 | make macro-power: `reports/pla_power.json` ess6x6_38.change_pct.50 |
